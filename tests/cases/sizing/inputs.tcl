@@ -1,0 +1,32 @@
+# Test case for tests/sizing.test: a fixed set of inputs with the keys of sizing/inputs.tcl, so that
+# the tests of equations and checks do not move when the design's sizes are tuned. Not the design.
+set inputs [dict create]
+dict set inputs vdd_v        1.2
+dict set inputs rl_ohm       100
+dict set inputs vpp_min_mv   600
+dict set inputs itail_ma     4.5
+dict set inputs ttri_ps      220
+dict set inputs tau_ps       220
+dict set inputs vtri_v       0.5
+dict set inputs tpg_cap_ff   100
+dict set inputs tpg_imin_ma  0.3
+dict set inputs tpg_imax_ma  1.0
+dict set inputs w_n_um       60
+dict set inputs l_n_um       0.13
+dict set inputs w_p_um       120
+dict set inputs l_p_um       0.13
+dict set inputs w_tn_um      600
+dict set inputs l_tn_um      1
+dict set inputs w_tp_um      600
+dict set inputs l_tp_um      1
+dict set inputs w_swn_um     80
+dict set inputs l_swn_um     0.13
+dict set inputs w_swp_um     160
+dict set inputs l_swp_um     0.13
+dict set inputs cc_n_w_um    25
+dict set inputs cc_n_l_um    25
+dict set inputs cc_p_w_um    35
+dict set inputs cc_p_l_um    35
+dict set inputs vgdc_n_v     0.7
+dict set inputs vgdc_p_v     0.1
+return $inputs

@@ -1,0 +1,41 @@
+# Diplet
+
+Diplet is a Tcl library of hand-drawn Magic leaf cells and tilers on IHP SG13G2 (1.2 V devices only:
+sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim), and the analog blocks drawn from them. The first
+block is the transmitter of a wearable impulse radar: a duty-cycled UWB monocycle pulse generator (two
+triangle generators, an inverter delay chain, a complementary source-coupled shaper on 100 ohm) with its
+always-on bias network. Built so far: the leaf cells (MOS finger row with end dummies, tap edge and
+corner, cap_cmim unit), the tap-ring tiler, the sizing code, and the shaper.
+
+## Quick start (fresh machine)
+
+    make        # builds every layout and netlist from source into build/ (sizing, GDS, Magic views)
+    make test   # the project's tests (tclsh tests/all.tcl), then `signoff run` on each configuration
+
+`bash .ci/run` is what CI runs: it installs the Debian packages the project calls (make, tcl, tcllib,
+rsync) when they are missing, checks that the EDA tools and the kit are present, runs `make test`,
+prints the open items of signoff/pending and its own wall time.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
+  SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+- Magic (run as `magic -dnull`) with the kit's ihp-sg13g2 tech files, ngspice with the kit's models,
+  KLayout (the kit's DRC deck, through signoff), tclsh 8.6 with tcllib (tcltest), GNU make.
+- The kit is read from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk); nothing of it is copied here.
+
+## Tree
+
+    lib/diplet/          Tcl package: rules.tcl (kit rules as named constants), leaf/*.tcl, tile/*.tcl,
+                         build.tcl (the Magic driver that turns one cell script into .mag and GDS)
+    cells/shaper/        shaper.tcl (layout generator), shaper.spice (schematic, written apart)
+    sizing/              sizing code and its characterisation deck; writes build/sizing.{tcl,param}
+    benches/             ngspice decks (shaper.sp)
+    signoff/             pulsegen.toml, prims.toml, the locked limits files, pending (open items)
+    tests/               tcltest files and the runner (all.tcl); cases/ holds the project's own inputs
+    docs/                review.md (the design review's findings and their tests), shaper.md (figures)
+    doc/                 design_review.rst (cases of the second review of the plan)
+
+The specification's limits are locked in signoff/*.limits.toml (copies, never edited). signoff/pending
+lists every row, cell and fault of the specification not yet met or built; no release is cut while it
+holds a row.
