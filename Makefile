@@ -17,12 +17,15 @@ BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
 LIB_TCL := $(wildcard lib/diplet/*.tcl lib/diplet/leaf/*.tcl lib/diplet/tile/*.tcl)
 
-.PHONY: all sizing gds test signoff clean
+.PHONY: all sizing gds gds-prims test signoff clean
 all: sizing gds
 
 sizing: build/sizing.tcl build/sizing.param
 
 gds: $(PRIM_GDS) $(BLOCK_GDS)
+
+# the primitives alone (the size sweep), which need no sizing run
+gds-prims: $(PRIM_GDS)
 
 # ---- sizing (begin; owned by sizing/) --------------------------------------------------------
 # One run of the sizing step writes both files, or neither when a check fails (sizing/run.tcl).

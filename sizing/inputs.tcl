@@ -2,7 +2,13 @@
 # Sourced by diplet::sizing::inputs_load, which returns the dict built here; nothing else in the
 # project holds these numbers (generators read build/sizing.tcl, benches build/sizing.param).
 # Units are in the key names. The shaper is the complementary source-coupled pair of
-# "UWB CMOS Monocycle Pulse Generator", section IV-C, with a power-down switch on each tail.
+# "UWB CMOS Monocycle Pulse Generator", section IV-C, as drawn in the shaper schematic
+# (cells/shaper/shaper.spice): replica-biased triode tails, a switch cascode on each tail for
+# power-down, AC-coupled gates and a common-mode device in the PMOS tail.
+# Devices are given as the schematic draws them: finger width (wf_um), L (l_um) and finger count
+# (ng); the schematic's w is wf_um x ng. The kit's PSP model does not scale one wide finger like
+# many narrow ones, so the characterisation uses these three as they are. The sizing step refuses
+# to run when the schematic's w, l or ng of any device below differs (diplet::sizing::schematic_check).
 
 set inputs [dict create]
 
@@ -11,35 +17,67 @@ dict set inputs vdd_v        1.2   ;# supply, 1.2 V devices only
 dict set inputs rl_ohm       100   ;# differential antenna load
 dict set inputs vpp_min_mv   600   ;# output swing floor on rl_ohm
 
-# ---- design choices: currents and triangles ----------------------------------------------------
-dict set inputs itail_ma     4.5   ;# typical tail current; the swing needs >= 3 mA at the worst corner
+# ---- design choices: bias, triangles, TPG ----------------------------------------------------------
+dict set inputs iin_n_ua     225   ;# into IBN, the NMOS replica (gives a tail of about 5 mA at tt)
+dict set inputs iin_p_ua     225   ;# out of IBP, the PMOS replica
+dict set inputs vtri_v       0.6   ;# triangle peak at the TPG output, VDD/2
 dict set inputs ttri_ps      220   ;# nominal triangle, rise + fall (T0 budget at ss -20 C)
 dict set inputs tau_ps       220   ;# delay chain: tau equals one triangle
-dict set inputs vtri_v       0.5   ;# triangle peak at the TPG output, about VDD/2 less its loading
 dict set inputs tpg_cap_ff   100   ;# the TPG's own cap_cmim
 dict set inputs tpg_imin_ma  0.3   ;# TPG charge-current range of the architecture (0.3 to 1 mA)
 dict set inputs tpg_imax_ma  1.0
 
-# ---- design choices: shaper devices (sg13_lv_nmos, sg13_lv_pmos) --------------------------------
-dict set inputs w_n_um       60    ;# NMOS pair, each device
-dict set inputs l_n_um       0.13
-dict set inputs w_p_um       120   ;# PMOS pair, Wp = 2 Wn for a balanced trans-characteristic
-dict set inputs l_p_um       0.13
-dict set inputs w_tn_um      600   ;# NMOS tail current device
-dict set inputs l_tn_um      1
-dict set inputs w_tp_um      600   ;# PMOS tail current device
-dict set inputs l_tp_um      1
-dict set inputs w_swn_um     80    ;# NMOS power-down switch, gate EN (VDD awake)
-dict set inputs l_swn_um     0.13
-dict set inputs w_swp_um     160   ;# PMOS power-down switch, gate ENB (0 V awake)
-dict set inputs l_swp_um     0.13
+# ---- design choices: shaper devices (schematic instance in brackets) ----------------------------
+# pairs: NMOS (Xn1, Xn2) and PMOS (Xp1, Xp2), each device
+dict set inputs pair_n_wf_um     5
+dict set inputs pair_n_l_um      0.13
+dict set inputs pair_n_ng        12
+dict set inputs pair_p_wf_um     5
+dict set inputs pair_p_l_um      0.13
+dict set inputs pair_p_ng        24
+# triode tails (Xtailn, Xtailp): copies of the replicas' tails at the same gate
+dict set inputs tail_n_wf_um     5
+dict set inputs tail_n_l_um      0.5
+dict set inputs tail_n_ng        24
+dict set inputs tail_p_wf_um     5
+dict set inputs tail_p_l_um      0.5
+dict set inputs tail_p_ng        32    ;# two thirds of the PMOS tail; Xcmfb gives the rest
+# switch cascodes, the power-down (Xswn gate EN, Xswp gate ENB)
+dict set inputs sw_n_wf_um       5
+dict set inputs sw_n_l_um        0.13
+dict set inputs sw_n_ng          48
+dict set inputs sw_p_wf_um       5
+dict set inputs sw_p_l_um        0.13
+dict set inputs sw_p_ng          96
+# common-mode device (Xcmfb), VDD to the PMOS pair's source, gate VCM
+dict set inputs cmfb_wf_um       5
+dict set inputs cmfb_l_um        0.13
+dict set inputs cmfb_ng          40
+# NMOS replica (Xrepn_pair diode-connected at IBN, Xrepn_sw, Xrepn_tail)
+dict set inputs repn_pair_wf_um  5
+dict set inputs repn_pair_l_um   0.13
+dict set inputs repn_pair_ng     1
+dict set inputs repn_sw_wf_um    5
+dict set inputs repn_sw_l_um     0.13
+dict set inputs repn_sw_ng       2
+dict set inputs repn_tail_wf_um  5
+dict set inputs repn_tail_l_um   0.5
+dict set inputs repn_tail_ng     1
+# PMOS replica (Xrepp_pair diode-connected at IBP, Xrepp_sw, Xrepp_tail)
+dict set inputs repp_pair_wf_um  5
+dict set inputs repp_pair_l_um   0.13
+dict set inputs repp_pair_ng     2
+dict set inputs repp_sw_wf_um    5
+dict set inputs repp_sw_l_um     0.13
+dict set inputs repp_sw_ng       4
+dict set inputs repp_tail_wf_um  5
+dict set inputs repp_tail_l_um   0.5
+dict set inputs repp_tail_ng     2
 
-# ---- design choices: gate coupling (cap_cmim, one per gate) and DC levels ------------------------
-dict set inputs cc_n_w_um    25    ;# about 1 pF: ten times the NMOS gate, so V_S stays near vtri
-dict set inputs cc_n_l_um    25
-dict set inputs cc_p_w_um    35    ;# about 2 pF: ten times the PMOS gate
-dict set inputs cc_p_l_um    35
-dict set inputs vgdc_n_v     0.7   ;# NMOS gates' DC level: high, as far as the on-gate peak allows
-dict set inputs vgdc_p_v     0.1   ;# PMOS gates' DC level: low, as the on-device's gate stays there
+# ---- design choices: gate coupling (cap_cmim, one per gate: XCcn1/2, XCcp1/2) ----------------------
+dict set inputs cc_n_w_um    20
+dict set inputs cc_n_l_um    20
+dict set inputs cc_p_w_um    28
+dict set inputs cc_p_l_um    28
 
 return $inputs
