@@ -56,9 +56,11 @@ meas tran vop find v(outp) at=8.9n
 meas tran von find v(outn) at=8.9n
 meas tran vddv find v(vdd) at=8.9n
 meas tran iawake avg i(vdd) from=8n to=8.9n
-* wake: EN at 50% to the last time the VDD current comes within 10% of its value before the pulse
-let iwk = 1.1 * iawake
-meas tran t_wake when i(vdd)=iwk cross=last from=1n to=8.9n
+* wake: EN at 50% to the last time the VDD current lies outside 10% of its value before the pulse
+let ivdd = i(vdd)
+let inwin = (time gt ten_c) * (time lt 8.9e-9)
+let outside = (abs(ivdd / iawake - 1) gt 0.1) * inwin
+let t_wake = vecmax(outside * time)
 * the load the triangle source on C presents: charge over the rise, per volt of triangle
 meas tran qc integ i(vc) from=9n to=9.11n
 let cin_c_ff = -qc / vtri_c * 1e15
@@ -70,7 +72,7 @@ let vdsn_neg = vtn_neg * 1e3
 let vdsp_pos = (vddv - vtp_pos) * 1e3
 let vdsp_neg = (vddv - vtp_neg) * 1e3
 let iawake_ua = -iawake * 1e6
-let wake_ns = (t_wake - ten_c) * 1e9
+let wake_ns = max(t_wake - ten_c, 0) * 1e9
 echo "vpp_mv = $&vpp_mv"
 echo "t0_ps = $&t0_ps"
 echo "lobe_ratio = $&lobe_ratio"
