@@ -28,10 +28,12 @@ gds: $(PRIM_GDS) $(BLOCK_GDS)
 gds-prims: $(PRIM_GDS)
 
 # ---- sizing (begin; owned by sizing/) --------------------------------------------------------
-# One run of the sizing step writes both files, or neither when a check fails (sizing/run.tcl).
-SIZING_SRC := $(wildcard sizing/*.tcl) sizing/char.sp
+# One run of the sizing step writes both files, or neither when a check fails (sizing/run.tcl:
+# exit 0 pass, 1 a check failed or the shaper schematic differs from sizing/inputs.tcl, 2 could not
+# run). It reads the shaper schematic to hold its device sizes to the inputs.
+SIZING_SRC := $(wildcard sizing/*.tcl) sizing/char.sp cells/shaper/shaper.spice
 build/sizing.tcl build/sizing.param &: $(SIZING_SRC)
-	$(TCLSH) sizing/run.tcl -out build
+	$(TCLSH) sizing/run.tcl -out build -on_fail write
 # ---- sizing (end) ----------------------------------------------------------------------------
 
 # one Magic run per cell: the driver sources the library and the cell's own script

@@ -1,22 +1,31 @@
-Diplet shaper stack characterisation at ss -20 C (sizing/char.sp)
+Diplet shaper characterisation at ss -20 C (sizing/char.sp)
 * Runs from the sizing run folder (build/sizing/), which holds the kit's .spiceinit and
-* sizing.param, written by sizing/sizing.tcl from sizing/inputs.tcl. Nothing here is a size.
+* sizing.param, written by sizing/sizing.tcl from sizing/inputs.tcl. Nothing here is a size: every
+* device takes the schematic's finger width, L and finger count (w = wf x ng, ng), as the kit's PSP
+* model carries a different current in one wide finger than in many narrow ones.
 *
-* Each device is measured alone, its terminals held by ideal sources, in the order the tail
-* current meets them at a lobe peak, so that body effect is that of the stacked source:
-*   N half: VSS -> N tail -> N switch -> N on-device;  P half: VDD -> P tail -> P switch -> P on-device
-* Bulks are at the rails (N at VSS, P at VDD).
-*
-* Vdsat (model-independent): the |Vds| at which the drain current falls to sat_frac of its value at
-* |Vds| = vref_v, at the same gate voltage. A tail or on-device carrying the tail current I at its
-* Vdsat therefore has its gate where it carries I/sat_frac at vref_v; that gate is found first.
-* Vsw: the |Vds| of a switch carrying I with its gate at the rail.
-* Quiescent point (Vid = 0): each pair device carries I/2 at |Vds| = vds_q_v, half of what the tails
-* and switches leave of VDD; V_OV there is |Vgs| - |Vth| (Vth from the kit model's operating point).
-* idmax_*_ma: each device's current at the top of its sweep (gate at the rail or |Vgs| = VDD, |Vds| =
-* vref_v), printed so that a device that cannot carry the tail current says by how much.
-* Cg: total gate capacitance (AC, drain, source and bulk grounded), at the quiescent point and at
-* the on-peak point; the sizing code takes the greater.
+* What is measured, in order (N half; the P half mirrors it, |V| everywhere):
+* 1. replica: the NMOS replica stack of the shaper schematic (pair-replica diode at IBN, switch
+*    replica with its gate at VDD, tail replica with its gate at IBN) fed with iin_n: its gate level
+*    VBN and its tail's Vds. The PMOS replica likewise with iin_p out of IBP: VBP.
+* 2. tail: the tail (all its fingers) at gate VBN and the replica tail's Vds carries the tail
+*    current at rest, I. vds_tail_n_v is the Vds at which the tail carries I at gate VBN.
+*    PMOS: the fixed tail carries I_tp at rest, the same way; the common-mode device carries the rest
+*    of I (at DC the PMOS half carries the NMOS tail's current), so the P switch carries I_tp and the
+*    P on-device carries I.
+* 3. switch: |Vds| carrying its current with the gate at the rail, its source on the tail's Vds.
+* 4. on-device: |Vgs| carrying I at |Vds| = vds_on_v (a lobe peak lets it into triode down to
+*    0.1 V), its source on tail + switch. The sweep goes to 2 VDD so that the figure exists even
+*    where the gate could never reach it; the sizing checks judge the gate against the rails.
+* 5. common-mode device: |Vgs| carrying I - I_tp at the fixed branch's drop (tail + switch); its
+*    gate is the output common mode at rest, vcm_q_v = VDD - that |Vgs|.
+* 6. quiescent pair device: gate at its DC level (VBN / VBP), drain at vcm_q_v, source where it
+*    carries I/2; V_OV = |Vgs| - |Vth| (Vth from the model's operating point) for eq. 9.
+* 7. gate capacitance of each pair device (AC; drain, source and bulk held) at the quiescent
+*    point and at the on-point of 4; the coupling caps at cap_wcs.
+* idtop_*_ma: each device's current at the top of its sweep, printed so that a device that cannot
+* carry its current says by how much. ion_p_vbp_*: the P on-device with its gate at VBP (its level
+* in a lobe) and its source on the P tail + switch.
 * ngspice goes on after a failed measurement, so the figures after it are not meaningful; the
 * sizing code then rejects the whole run and names the missing figures.
 
@@ -26,47 +35,80 @@ Diplet shaper stack characterisation at ss -20 C (sizing/char.sp)
 .temp -20
 
 .csparam vdd_v = {vdd_v}
-.csparam itail_a = {itail_ma*1e-3}
-* definition of Vdsat: current at Vdsat is sat_frac of the current at vref_v
-.csparam vref_v = 0.6
-.csparam sat_frac = 0.95
+.csparam iin_n_a = {iin_n_ua*1e-6}
+.csparam iin_p_a = {iin_p_ua*1e-6}
+* |Vds| of an on-device at a lobe peak
+.csparam vds_on_v = 0.1
+* top of the |Vds| sweeps of tails and switches, and of the on-devices' |Vgs| sweeps
+.csparam vds_top_v = 0.6
+.csparam vgs_top_v = {2*vdd_v}
 * frequency of the gate-capacitance measurement (the pulse's band is 3 to 10 GHz; the model is
 * quasi-static, so the figure does not depend on it)
 .csparam fcg_hz = 1e9
 
 Vvdd vdd 0 dc {vdd_v}
 
-* ---- N half ---------------------------------------------------------------------------------
-Vtn_s  tn_s 0    dc 0
-Vtn_gs tn_g tn_s dc 0.6
-Vtn_ds tn_d tn_s dc 0.6
-Xtn tn_d tn_g tn_s 0 sg13_lv_nmos w={w_tn_um*1e-6} l={l_tn_um*1e-6} ng=1
+* ---- replicas, as the schematic draws them (EN = VDD, ENB = 0 while awake) -------------------------
+Iinn vdd ibn dc {iin_n_ua*1e-6}
+Xrepn_pair ibn ibn rn1 0 sg13_lv_nmos w={repn_pair_wf_um*repn_pair_ng*1e-6} l={repn_pair_l_um*1e-6} ng={repn_pair_ng}
+Xrepn_sw rn1 vdd rn2 0 sg13_lv_nmos w={repn_sw_wf_um*repn_sw_ng*1e-6} l={repn_sw_l_um*1e-6} ng={repn_sw_ng}
+Xrepn_tail rn2 ibn 0 0 sg13_lv_nmos w={repn_tail_wf_um*repn_tail_ng*1e-6} l={repn_tail_l_um*1e-6} ng={repn_tail_ng}
+Iinp ibp 0 dc {iin_p_ua*1e-6}
+Xrepp_pair ibp ibp rp1 vdd sg13_lv_pmos w={repp_pair_wf_um*repp_pair_ng*1e-6} l={repp_pair_l_um*1e-6} ng={repp_pair_ng}
+Xrepp_sw rp1 0 rp2 vdd sg13_lv_pmos w={repp_sw_wf_um*repp_sw_ng*1e-6} l={repp_sw_l_um*1e-6} ng={repp_sw_ng}
+Xrepp_tail rp2 ibp vdd vdd sg13_lv_pmos w={repp_tail_wf_um*repp_tail_ng*1e-6} l={repp_tail_l_um*1e-6} ng={repp_tail_ng}
+
+* ---- N half: each device alone, terminals on ideal sources, bulk at VSS --------------------------
+Vtn_g tn_g 0 dc 0
+Vtn_d tn_d 0 dc 0
+Xtn tn_d tn_g 0 0 sg13_lv_nmos w={tail_n_wf_um*tail_n_ng*1e-6} l={tail_n_l_um*1e-6} ng={tail_n_ng}
 
 Vswn_s  swn_s 0     dc 0
 Vswn_g  swn_g 0     dc {vdd_v}
-Vswn_ds swn_d swn_s dc 0.1
-Xswn swn_d swn_g swn_s 0 sg13_lv_nmos w={w_swn_um*1e-6} l={l_swn_um*1e-6} ng=1
+Vswn_ds swn_d swn_s dc 0
+Xswn swn_d swn_g swn_s 0 sg13_lv_nmos w={sw_n_wf_um*sw_n_ng*1e-6} l={sw_n_l_um*1e-6} ng={sw_n_ng}
 
 Vonn_s  onn_s 0     dc 0
-Vonn_gs onn_g onn_s dc 0.6 ac 1
-Vonn_ds onn_d onn_s dc 0.6
-Xonn onn_d onn_g onn_s 0 sg13_lv_nmos w={w_n_um*1e-6} l={l_n_um*1e-6} ng=1
+Vonn_gs onn_g onn_s dc 0 ac 1
+Vonn_ds onn_d onn_s dc 0
+Xonn onn_d onn_g onn_s 0 sg13_lv_nmos w={pair_n_wf_um*pair_n_ng*1e-6} l={pair_n_l_um*1e-6} ng={pair_n_ng}
 
-* ---- P half (sources written s -> g and s -> d so that every sweep is in |V|) -------------------
+Vqn_g qn_g 0 dc 0 ac 1
+Vqn_d qn_d 0 dc 0
+Vqn_s qn_s 0 dc 0
+Xqn qn_d qn_g qn_s 0 sg13_lv_nmos w={pair_n_wf_um*pair_n_ng*1e-6} l={pair_n_l_um*1e-6} ng={pair_n_ng}
+
+* ---- P half (sources written s -> g and s -> d so that every sweep is in |V|), bulk at VDD ---------
 Vtp_s  tp_s 0    dc {vdd_v}
-Vtp_sg tp_s tp_g dc 0.6
-Vtp_sd tp_s tp_d dc 0.6
-Xtp tp_d tp_g tp_s vdd sg13_lv_pmos w={w_tp_um*1e-6} l={l_tp_um*1e-6} ng=1
+Vtp_sg tp_s tp_g dc 0
+Vtp_sd tp_s tp_d dc 0
+Xtp tp_d tp_g tp_s vdd sg13_lv_pmos w={tail_p_wf_um*tail_p_ng*1e-6} l={tail_p_l_um*1e-6} ng={tail_p_ng}
 
 Vswp_s  swp_s 0     dc {vdd_v}
 Vswp_g  swp_g 0     dc 0
-Vswp_sd swp_s swp_d dc 0.1
-Xswp swp_d swp_g swp_s vdd sg13_lv_pmos w={w_swp_um*1e-6} l={l_swp_um*1e-6} ng=1
+Vswp_sd swp_s swp_d dc 0
+Xswp swp_d swp_g swp_s vdd sg13_lv_pmos w={sw_p_wf_um*sw_p_ng*1e-6} l={sw_p_l_um*1e-6} ng={sw_p_ng}
 
 Vonp_s  onp_s 0     dc {vdd_v}
-Vonp_sg onp_s onp_g dc 0.6 ac 1
-Vonp_sd onp_s onp_d dc 0.6
-Xonp onp_d onp_g onp_s vdd sg13_lv_pmos w={w_p_um*1e-6} l={l_p_um*1e-6} ng=1
+Vonp_sg onp_s onp_g dc 0 ac 1
+Vonp_sd onp_s onp_d dc 0
+Xonp onp_d onp_g onp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
+
+* the P on-device with its gate at VBP (absolute), source on the P tail + switch
+Vbp_s  bp_s 0    dc {vdd_v}
+Vbp_g  bp_g 0    dc 0
+Vbp_sd bp_s bp_d dc 0
+Xbp bp_d bp_g bp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
+
+Vcm_s  cm_s 0    dc {vdd_v}
+Vcm_sg cm_s cm_g dc 0
+Vcm_sd cm_s cm_d dc 0
+Xcm cm_d cm_g cm_s vdd sg13_lv_pmos w={cmfb_wf_um*cmfb_ng*1e-6} l={cmfb_l_um*1e-6} ng={cmfb_ng}
+
+Vqp_g qp_g 0 dc 0 ac 1
+Vqp_d qp_d 0 dc 0
+Vqp_s qp_s 0 dc {vdd_v}
+Xqp qp_d qp_g qp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
 
 * ---- coupling caps, one of each half ---------------------------------------------------------
 Vccn ccn 0 dc 0 ac 1
@@ -76,143 +118,173 @@ Xccp ccp 0 cap_cmim w={cc_p_w_um*1e-6} l={cc_p_l_um*1e-6}
 
 .control
 set num_threads = 1
-let tgt_a = itail_a / sat_frac
-let half_a = itail_a / 2
+* figures are kept in variables (set), as each analysis makes a new current plot
 
-* -- N tail: gate for I/sat_frac at vref_v, then Vdsat where it carries I
-dc vtn_gs 0 $&vdd_v 1m
-let id = -i(vtn_ds)
-let x = vecmax(id) * 1e3
-set idmax_tn = "$&x"
-meas dc m_vg_tn when id=$&tgt_a
-set vg_tn = "$&m_vg_tn"
-alter vtn_gs dc = $vg_tn
-dc vtn_ds 0 $&vref_v 0.5m
-let id = -i(vtn_ds)
-meas dc m_vdsat_tn when id=$&itail_a
-set vdsat_tn = "$&m_vdsat_tn"
+* -- 1. replicas
+op
+let x = v(ibn)
+set vbn = "$&x"
+let x = v(rn2)
+set vdsr_n = "$&x"
+let x = v(ibp)
+set vbp = "$&x"
+let x = vdd_v - v(rp2)
+set vdsr_p = "$&x"
 
-* -- N switch: source on the tail's Vdsat, gate at VDD
-alter vswn_s dc = $vdsat_tn
-dc vswn_ds 0 $&vref_v 0.5m
+* -- 2. tails at rest: gate on the replica's, drain on the replica tail's Vds
+alter vtn_g dc = $vbn
+alter vtn_d dc = $vdsr_n
+let x = vdd_v - $vbp
+set vsg_tp = "$&x"
+alter vtp_sg dc = $vsg_tp
+alter vtp_sd dc = $vdsr_p
+op
+let x = -i(vtn_d)
+set itn = "$&x"
+let x = -i(vtp_sd)
+set itp = "$&x"
+dc vtn_d 0 $&vds_top_v 2m
+let id = -i(vtn_d)
+let x = id[length(id) - 1] * 1e3
+set idtop_tn = "$&x"
+meas dc m_vds_tail_n when id=$itn
+set vds_tail_n = "$&m_vds_tail_n"
+dc vtp_sd 0 $&vds_top_v 2m
+let id = -i(vtp_sd)
+let x = id[length(id) - 1] * 1e3
+set idtop_tp = "$&x"
+meas dc m_vds_tail_p when id=$itp
+set vds_tail_p = "$&m_vds_tail_p"
+
+* -- 3. switches, gate at the rail, source on the tail
+alter vswn_s dc = $vds_tail_n
+dc vswn_ds 0 $&vds_top_v 2m
 let id = -i(vswn_ds)
-let x = vecmax(id) * 1e3
-set idmax_swn = "$&x"
-meas dc m_vsw_n when id=$&itail_a
+let x = id[length(id) - 1] * 1e3
+set idtop_swn = "$&x"
+meas dc m_vsw_n when id=$itn
 set vsw_n = "$&m_vsw_n"
-
-* -- N on-device: source on tail + switch
-let vs_onn = $vdsat_tn + $vsw_n
-alter vonn_s dc = $&vs_onn
-alter vonn_ds dc = $&vref_v
-dc vonn_gs 0 $&vdd_v 1m
-let id = -i(vonn_ds)
-let x = vecmax(id) * 1e3
-set idmax_on_n = "$&x"
-meas dc m_vgs_on_n when id=$&tgt_a
-set vgs_on_n = "$&m_vgs_on_n"
-alter vonn_gs dc = $vgs_on_n
-dc vonn_ds 0 $&vref_v 0.5m
-let id = -i(vonn_ds)
-meas dc m_vdsat_on_n when id=$&itail_a
-set vdsat_on_n = "$&m_vdsat_on_n"
-
-* -- P tail
-dc vtp_sg 0 $&vdd_v 1m
-let id = -i(vtp_sd)
-let x = vecmax(id) * 1e3
-set idmax_tp = "$&x"
-meas dc m_vg_tp when id=$&tgt_a
-set vg_tp = "$&m_vg_tp"
-alter vtp_sg dc = $vg_tp
-dc vtp_sd 0 $&vref_v 0.5m
-let id = -i(vtp_sd)
-meas dc m_vdsat_tp when id=$&itail_a
-set vdsat_tp = "$&m_vdsat_tp"
-
-* -- P switch: source on VDD minus the tail's Vdsat, gate at 0 V
-let vs_swp = vdd_v - $vdsat_tp
-alter vswp_s dc = $&vs_swp
-dc vswp_sd 0 $&vref_v 0.5m
+let x = vdd_v - $vds_tail_p
+alter vswp_s dc = $&x
+dc vswp_sd 0 $&vds_top_v 2m
 let id = -i(vswp_sd)
-let x = vecmax(id) * 1e3
-set idmax_swp = "$&x"
-meas dc m_vsw_p when id=$&itail_a
+let x = id[length(id) - 1] * 1e3
+set idtop_swp = "$&x"
+meas dc m_vsw_p when id=$itp
 set vsw_p = "$&m_vsw_p"
 
-* -- P on-device
-let vs_onp = vdd_v - $vdsat_tp - $vsw_p
-alter vonp_s dc = $&vs_onp
-alter vonp_sd dc = $&vref_v
-dc vonp_sg 0 $&vdd_v 1m
-let id = -i(vonp_sd)
-let x = vecmax(id) * 1e3
-set idmax_on_p = "$&x"
-meas dc m_vgs_on_p when id=$&tgt_a
-set vgs_on_p = "$&m_vgs_on_p"
-alter vonp_sg dc = $vgs_on_p
-dc vonp_sd 0 $&vref_v 0.5m
-let id = -i(vonp_sd)
-meas dc m_vdsat_on_p when id=$&itail_a
-set vdsat_on_p = "$&m_vdsat_on_p"
-
-* -- Cg and Cc at the on-peak point (both on-devices carry I at their Vdsat)
-alter vonn_ds dc = $vdsat_on_n
-alter vonp_sd dc = $vdsat_on_p
-ac lin 1 $&fcg_hz $&fcg_hz
-let cg = abs(imag(i(vonn_gs))) / (2 * pi * fcg_hz) * 1e15
-set cg_on_n = "$&cg"
-let cg = abs(imag(i(vonp_sg))) / (2 * pi * fcg_hz) * 1e15
-set cg_on_p = "$&cg"
-let cg = abs(imag(i(vccn))) / (2 * pi * fcg_hz) * 1e15
-set cc_n = "$&cg"
-let cg = abs(imag(i(vccp))) / (2 * pi * fcg_hz) * 1e15
-set cc_p = "$&cg"
-
-* -- quiescent point: I/2 each at vds_q; a stack that leaves under 50 mV is held at 50 mV here
-*    (the sizing code fails such a stack anyway)
-let vds_q = (vdd_v - $vdsat_tn - $vsw_n - $vdsat_tp - $vsw_p) / 2
-if vds_q < 0.05
-  let vds_q = 0.05
-end
-set vds_q = "$&vds_q"
-alter vonn_ds dc = $vds_q
-alter vonp_sd dc = $vds_q
-dc vonn_gs 0 $&vdd_v 1m
+* -- 4. on-devices carry I at |Vds| = vds_on_v, source on tail + switch
+let x = $vds_tail_n + $vsw_n
+alter vonn_s dc = $&x
+alter vonn_ds dc = $&vds_on_v
+dc vonn_gs 0 $&vgs_top_v 4m
 let id = -i(vonn_ds)
-meas dc m_vgs_q_n when id=$&half_a
-set vgs_q_n = "$&m_vgs_q_n"
-dc vonp_sg 0 $&vdd_v 1m
+let x = id[length(id) - 1] * 1e3
+set idtop_on_n = "$&x"
+meas dc m_vgs_on_n when id=$itn
+set vgs_on_n = "$&m_vgs_on_n"
+let x = vdd_v - $vds_tail_p - $vsw_p
+set vcsp = "$&x"
+alter vonp_s dc = $vcsp
+alter vonp_sd dc = $&vds_on_v
+dc vonp_sg 0 $&vgs_top_v 4m
 let id = -i(vonp_sd)
-meas dc m_vgs_q_p when id=$&half_a
-set vgs_q_p = "$&m_vgs_q_p"
-alter vonn_gs dc = $vgs_q_n
-alter vonp_sg dc = $vgs_q_p
-op
-let vth = abs(@n.xonn.nsg13_lv_nmos[vth])
-set vth_q_n = "$&vth"
-let vth = abs(@n.xonp.nsg13_lv_pmos[vth])
-set vth_q_p = "$&vth"
-ac lin 1 $&fcg_hz $&fcg_hz
-let cg = abs(imag(i(vonn_gs))) / (2 * pi * fcg_hz) * 1e15
-set cg_q_n = "$&cg"
-let cg = abs(imag(i(vonp_sg))) / (2 * pi * fcg_hz) * 1e15
-set cg_q_p = "$&cg"
+let x = id[length(id) - 1] * 1e3
+set idtop_on_p = "$&x"
+meas dc m_vgs_on_p when id=$itn
+set vgs_on_p = "$&m_vgs_on_p"
+* the P on-device with its gate at VBP: current at |Vds| = vds_on_v and at vds_top_v
+alter vbp_s dc = $vcsp
+alter vbp_g dc = $vbp
+dc vbp_sd 0 $&vds_top_v 2m
+let id = -i(vbp_sd)
+let x = id[length(id) - 1] * 1e3
+set ion_p_vbp_top = "$&x"
+meas dc m_ion_p_vbp find id at=$&vds_on_v
+let x = m_ion_p_vbp * 1e3
+set ion_p_vbp = "$&x"
 
+* -- 5. common-mode device: I - I_tp at the fixed branch's drop; its gate is the rest output level
+let x = $vds_tail_p + $vsw_p
+alter vcm_sd dc = $&x
+dc vcm_sg 0 $&vdd_v 4m
+let id = -i(vcm_sd)
+let x = id[length(id) - 1] * 1e3
+set idtop_cmfb = "$&x"
+let icm = $itn - $itp
+meas dc m_vsg_cmfb when id=icm
+set vsg_cmfb = "$&m_vsg_cmfb"
+let x = vdd_v - $vsg_cmfb
+set vcm_q = "$&x"
+
+* -- 6. quiescent pair devices: gate at the DC level, drain at vcm_q, I/2
+alter vqn_g dc = $vbn
+alter vqn_d dc = $vcm_q
+dc vqn_s 0 $vbn 2m
+let id = -i(vqn_d)
+let half = $itn / 2
+meas dc m_vs_q_n when id=half
+set vs_q_n = "$&m_vs_q_n"
+alter vqp_g dc = $vbp
+alter vqp_d dc = $vcm_q
+dc vqp_s $vbp $&vdd_v 2m
+let id = i(vqp_d)
+let half = $itn / 2
+meas dc m_vs_q_p when id=half
+set vs_q_p = "$&m_vs_q_p"
+alter vqn_s dc = $vs_q_n
+alter vqp_s dc = $vs_q_p
+alter vonn_gs dc = $vgs_on_n
+alter vonp_sg dc = $vgs_on_p
+op
+let x = abs(@n.xqn.nsg13_lv_nmos[vth])
+set vth_q_n = "$&x"
+let x = abs(@n.xqp.nsg13_lv_pmos[vth])
+set vth_q_p = "$&x"
+let x = $vbn - $vs_q_n
+set vgs_q_n = "$&x"
+let x = $vs_q_p - $vbp
+set vgs_q_p = "$&x"
+
+* -- 7. gate and coupling capacitance (same operating points as the op above)
+ac lin 1 $&fcg_hz $&fcg_hz
+let x = abs(imag(i(vqn_g))) / (2 * pi * fcg_hz) * 1e15
+set cg_q_n = "$&x"
+let x = abs(imag(i(vonn_gs))) / (2 * pi * fcg_hz) * 1e15
+set cg_on_n = "$&x"
+let x = abs(imag(i(vqp_g))) / (2 * pi * fcg_hz) * 1e15
+set cg_q_p = "$&x"
+let x = abs(imag(i(vonp_sg))) / (2 * pi * fcg_hz) * 1e15
+set cg_on_p = "$&x"
+let x = abs(imag(i(vccn))) / (2 * pi * fcg_hz) * 1e15
+set cc_n = "$&x"
+let x = abs(imag(i(vccp))) / (2 * pi * fcg_hz) * 1e15
+set cc_p = "$&x"
+
+let x = $itn * 1e3
+set itn_ma = "$&x"
+let x = $itp * 1e3
+set itp_ma = "$&x"
 echo "temp_c = $temp"
-echo "vg_tn_v = $vg_tn"
-echo "vdsat_tn_v = $vdsat_tn"
+echo "vds_on_v = $&vds_on_v"
+echo "vbn_v = $vbn"
+echo "vds_rep_tail_n_v = $vdsr_n"
+echo "itail_n_ma = $itn_ma"
+echo "vds_tail_n_v = $vds_tail_n"
 echo "vsw_n_v = $vsw_n"
 echo "vgs_on_n_v = $vgs_on_n"
-echo "vdsat_on_n_v = $vdsat_on_n"
-echo "vg_tp_v = $vg_tp"
-echo "vdsat_tp_v = $vdsat_tp"
+echo "vbp_v = $vbp"
+echo "vds_rep_tail_p_v = $vdsr_p"
+echo "itail_p_ma = $itp_ma"
+echo "vds_tail_p_v = $vds_tail_p"
 echo "vsw_p_v = $vsw_p"
 echo "vgs_on_p_v = $vgs_on_p"
-echo "vdsat_on_p_v = $vdsat_on_p"
-echo "vds_q_v = $vds_q"
+echo "vsg_cmfb_v = $vsg_cmfb"
+echo "vcm_q_v = $vcm_q"
+echo "vs_q_n_v = $vs_q_n"
 echo "vgs_q_n_v = $vgs_q_n"
 echo "vth_q_n_v = $vth_q_n"
+echo "vs_q_p_v = $vs_q_p"
 echo "vgs_q_p_v = $vgs_q_p"
 echo "vth_q_p_v = $vth_q_p"
 echo "cg_q_n_ff = $cg_q_n"
@@ -221,11 +293,14 @@ echo "cg_q_p_ff = $cg_q_p"
 echo "cg_on_p_ff = $cg_on_p"
 echo "cc_n_ff = $cc_n"
 echo "cc_p_ff = $cc_p"
-echo "idmax_tn_ma = $idmax_tn"
-echo "idmax_swn_ma = $idmax_swn"
-echo "idmax_on_n_ma = $idmax_on_n"
-echo "idmax_tp_ma = $idmax_tp"
-echo "idmax_swp_ma = $idmax_swp"
-echo "idmax_on_p_ma = $idmax_on_p"
+echo "ion_p_vbp_ma = $ion_p_vbp"
+echo "ion_p_vbp_top_ma = $ion_p_vbp_top"
+echo "idtop_tn_ma = $idtop_tn"
+echo "idtop_swn_ma = $idtop_swn"
+echo "idtop_on_n_ma = $idtop_on_n"
+echo "idtop_tp_ma = $idtop_tp"
+echo "idtop_swp_ma = $idtop_swp"
+echo "idtop_on_p_ma = $idtop_on_p"
+echo "idtop_cmfb_ma = $idtop_cmfb"
 .endc
 .end

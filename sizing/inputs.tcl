@@ -45,10 +45,10 @@ dict set inputs tail_p_ng        32    ;# two thirds of the PMOS tail; Xcmfb giv
 # switch cascodes, the power-down (Xswn gate EN, Xswp gate ENB)
 dict set inputs sw_n_wf_um       5
 dict set inputs sw_n_l_um        0.13
-dict set inputs sw_n_ng          48
+dict set inputs sw_n_ng          24
 dict set inputs sw_p_wf_um       5
 dict set inputs sw_p_l_um        0.13
-dict set inputs sw_p_ng          96
+dict set inputs sw_p_ng          48
 # common-mode device (Xcmfb), VDD to the PMOS pair's source, gate VCM
 dict set inputs cmfb_wf_um       5
 dict set inputs cmfb_l_um        0.13
@@ -59,7 +59,7 @@ dict set inputs repn_pair_l_um   0.13
 dict set inputs repn_pair_ng     1
 dict set inputs repn_sw_wf_um    5
 dict set inputs repn_sw_l_um     0.13
-dict set inputs repn_sw_ng       2
+dict set inputs repn_sw_ng       1
 dict set inputs repn_tail_wf_um  5
 dict set inputs repn_tail_l_um   0.5
 dict set inputs repn_tail_ng     1
@@ -69,7 +69,7 @@ dict set inputs repp_pair_l_um   0.13
 dict set inputs repp_pair_ng     2
 dict set inputs repp_sw_wf_um    5
 dict set inputs repp_sw_l_um     0.13
-dict set inputs repp_sw_ng       4
+dict set inputs repp_sw_ng       2
 dict set inputs repp_tail_wf_um  5
 dict set inputs repp_tail_l_um   0.5
 dict set inputs repp_tail_ng     2

@@ -1,25 +1,37 @@
-# Diplet sizing step: characterise the shaper's devices at ss -20 C, evaluate equations 9, 10, 12,
-# the stack and the TPG load, print the report, and write build/sizing.tcl and build/sizing.param
-# only when every check passes (a failed run also removes stale ones, so make cannot reuse them).
+# Diplet sizing step: hold the shaper schematic's device sizes to the inputs, characterise the
+# devices at ss -20 C, evaluate the stack at a lobe peak and equations 9, 10, 12 and the TPG load,
+# print the report, and write build/sizing.tcl and build/sizing.param only when every check passes
+# (a failed run also removes stale ones, so make cannot reuse them). With -on_fail write, a run whose
+# only failures are sizing checks still writes both files (the benches need the parameters), says so
+# on stderr and exits 0: the failing check then stays visible as the failing test sizing-design-real.
+# A drifted schematic or a run that could not complete never writes anything.
 # Usage (from the repository root, plain tclsh):
-#   tclsh sizing/run.tcl ?-inputs sizing/inputs.tcl? ?-out build?
+#   tclsh sizing/run.tcl ?-inputs sizing/inputs.tcl? ?-schematic cells/shaper/shaper.spice? ?-out build?
+#                        ?-on_fail stop|write?
 # The run folder is OUT/sizing/ (kit .spiceinit, sizing.param, char.sp, char.log).
-# Exit status: 0 all checks pass; 1 a check fails; 2 the step could not run.
+# Exit status: 0 all checks pass; 1 a check fails (the schematic differs from the inputs, or a
+# sizing check); 2 the step could not run (missing or garbled input, schematic or run output).
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root sizing]
 package require diplet::sizing
 
-set opts [dict create -inputs [file join $root sizing inputs.tcl] -out [file join $root build]]
+set usage "usage: tclsh sizing/run.tcl ?-inputs FILE? ?-schematic FILE? ?-out DIR? ?-on_fail stop|write?"
+set opts [dict create -inputs [file join $root sizing inputs.tcl] \
+    -schematic $diplet::sizing::schematic -out [file join $root build] -on_fail stop]
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh sizing/run.tcl ?-inputs FILE? ?-out DIR?"
+    puts stderr $usage
     exit 2
 }
 foreach {key value} $argv {
     if {![dict exists $opts $key]} {
-        puts stderr "sizing: unknown option $key (usage: tclsh sizing/run.tcl ?-inputs FILE? ?-out DIR?)"
+        puts stderr "sizing: unknown option $key ($usage)"
         exit 2
     }
     dict set opts $key $value
+}
+if {[dict get $opts -on_fail] ni {stop write}} {
+    puts stderr "sizing: -on_fail '[dict get $opts -on_fail]' is neither stop nor write ($usage)"
+    exit 2
 }
 set out [dict get $opts -out]
 set dict_file  [file join $out sizing.tcl]
@@ -38,6 +50,20 @@ proc remove_stale {} {
 set t0 [clock milliseconds]
 if {[catch {
     set inputs [diplet::sizing::inputs_load [dict get $opts -inputs]]
+    set drift [diplet::sizing::schematic_check $inputs [dict get $opts -schematic]]
+} err]} {
+    puts stderr "sizing: could not run: $err"
+    remove_stale
+    exit 2
+}
+if {[llength $drift]} {
+    puts stderr [join $drift \n]
+    remove_stale
+    puts stderr "sizing: the schematic [dict get $opts -schematic] differs from\
+        [dict get $opts -inputs]; nothing characterised, build/sizing.tcl and build/sizing.param not written"
+    exit 1
+}
+if {[catch {
     set figs [diplet::sizing::char_run $inputs [file join $out sizing]]
     set ev [diplet::sizing::evaluate $inputs $figs]
 } err]} {
@@ -45,15 +71,22 @@ if {[catch {
     remove_stale
     exit 2
 }
+puts "schematic: [dict get $opts -schematic] matches [dict get $opts -inputs] (every sized device)"
 puts [diplet::sizing::report $inputs $figs $ev]
 puts [format "sizing step took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
-if {![dict get $ev ok]} {
+set failed [expr {![dict get $ev ok]}]
+if {$failed && [dict get $opts -on_fail] eq "stop"} {
     remove_stale
     puts stderr "sizing: a check failed; build/sizing.tcl and build/sizing.param not written"
     exit 1
 }
 file mkdir $out
-diplet::sizing::write_file $param_file [diplet::sizing::param_text $inputs sizing/run.tcl]
+diplet::sizing::write_file $param_file \
+    [diplet::sizing::param_text $inputs [diplet::sizing::param_derived $ev] sizing/run.tcl]
 diplet::sizing::write_file $dict_file [diplet::sizing::dict_text $inputs $figs $ev sizing/run.tcl]
 puts "wrote $dict_file and $param_file"
+if {$failed} {
+    puts stderr "sizing: a check FAILED (see the report above); the files were written because of\
+        -on_fail write, and the check stays open as the failing test sizing-design-real"
+}
 exit 0

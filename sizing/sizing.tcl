@@ -1,13 +1,15 @@
 # diplet::sizing -- the shaper's sizing, computed from sizing/inputs.tcl:
 #   - equations 9, 10 and 12 of "UWB CMOS Monocycle Pulse Generator" (section IV-C; eq. 12 in
 #     section V), each a proc with its units in its name;
-#   - the 1.2 V stack of each shaper half at ss -20 C (Diplet design review, finding 1), from an
-#     ngspice characterisation of the kit's devices (sizing/char.sp), never from typed voltages;
-#   - the load each TPG output sees and the charge current it needs (reported, not gated).
+#   - the 1.2 V stack of the shaper at a lobe peak at ss -20 C (Diplet design review, finding 1),
+#     from an ngspice characterisation of the schematic's devices with their fingers
+#     (sizing/char.sp), never from typed voltages;
+#   - the load each TPG output sees and the charge current it needs (reported, not gated);
+#   - the shaper schematic's device sizes held to sizing/inputs.tcl, so that the two cannot drift.
 # A check proc refuses with a message naming the figure, its value and the rule; it returns
 # nothing on a pass. Writers write nothing unless every check passes (see sizing/run.tcl).
 package require Tcl 8.6
-package provide diplet::sizing 0.1
+package provide diplet::sizing 0.2
 
 namespace eval ::diplet::sizing {
     variable dir [file dirname [file normalize [info script]]]
@@ -17,25 +19,57 @@ namespace eval ::diplet::sizing {
     variable timeout_s 60
     variable char_temp_c -20
 
-    # every figure sizing/char.sp echoes; a run must give each exactly once
-    variable char_figures {
-        temp_c
-        vg_tn_v vdsat_tn_v vsw_n_v vgs_on_n_v vdsat_on_n_v
-        vg_tp_v vdsat_tp_v vsw_p_v vgs_on_p_v vdsat_on_p_v
-        vds_q_v vgs_q_n_v vth_q_n_v vgs_q_p_v vth_q_p_v
-        cg_q_n_ff cg_on_n_ff cg_q_p_ff cg_on_p_ff cc_n_ff cc_p_ff
-        idmax_tn_ma idmax_swn_ma idmax_on_n_ma idmax_tp_ma idmax_swp_ma idmax_on_p_ma
+    # the shaper schematic, the design truth the inputs must match
+    variable schematic [file join [file dirname $dir] cells shaper shaper.spice]
+    variable schematic_subckt shaper
+
+    # devices of the schematic that matter to the stack and the load: input-key prefix, kit
+    # device, and the instances that must carry those sizes. MOS devices are given as finger
+    # width, L and finger count; caps as W and L.
+    variable mos_devices {
+        pair_n    sg13_lv_nmos {Xn1 Xn2}
+        pair_p    sg13_lv_pmos {Xp1 Xp2}
+        tail_n    sg13_lv_nmos {Xtailn}
+        tail_p    sg13_lv_pmos {Xtailp}
+        sw_n      sg13_lv_nmos {Xswn}
+        sw_p      sg13_lv_pmos {Xswp}
+        cmfb      sg13_lv_pmos {Xcmfb}
+        repn_pair sg13_lv_nmos {Xrepn_pair}
+        repn_sw   sg13_lv_nmos {Xrepn_sw}
+        repn_tail sg13_lv_nmos {Xrepn_tail}
+        repp_pair sg13_lv_pmos {Xrepp_pair}
+        repp_sw   sg13_lv_pmos {Xrepp_sw}
+        repp_tail sg13_lv_pmos {Xrepp_tail}
+    }
+    variable cap_devices {
+        cc_n cap_cmim {XCcn1 XCcn2}
+        cc_p cap_cmim {XCcp1 XCcp2}
     }
 
-    # every key of sizing/inputs.tcl; all are numbers, all > 0 but the gate DC levels (>= 0)
+    # every key of sizing/inputs.tcl; all are numbers > 0, the finger counts whole numbers
     variable input_keys {
         vdd_v rl_ohm vpp_min_mv
-        itail_ma ttri_ps tau_ps vtri_v tpg_cap_ff tpg_imin_ma tpg_imax_ma
-        w_n_um l_n_um w_p_um l_p_um w_tn_um l_tn_um w_tp_um l_tp_um
-        w_swn_um l_swn_um w_swp_um l_swp_um
-        cc_n_w_um cc_n_l_um cc_p_w_um cc_p_l_um vgdc_n_v vgdc_p_v
+        iin_n_ua iin_p_ua vtri_v ttri_ps tau_ps tpg_cap_ff tpg_imin_ma tpg_imax_ma
     }
-    variable input_keys_nonneg {vgdc_n_v vgdc_p_v}
+    foreach {key model insts} $mos_devices {
+        lappend input_keys ${key}_wf_um ${key}_l_um ${key}_ng
+    }
+    foreach {key model insts} $cap_devices {
+        lappend input_keys ${key}_w_um ${key}_l_um
+    }
+    unset key model insts
+
+    # every figure sizing/char.sp echoes; a run must give each exactly once
+    variable char_figures {
+        temp_c vds_on_v
+        vbn_v vds_rep_tail_n_v itail_n_ma vds_tail_n_v vsw_n_v vgs_on_n_v
+        vbp_v vds_rep_tail_p_v itail_p_ma vds_tail_p_v vsw_p_v vgs_on_p_v
+        vsg_cmfb_v vcm_q_v
+        vs_q_n_v vgs_q_n_v vth_q_n_v vs_q_p_v vgs_q_p_v vth_q_p_v
+        cg_q_n_ff cg_on_n_ff cg_q_p_ff cg_on_p_ff cc_n_ff cc_p_ff
+        ion_p_vbp_ma ion_p_vbp_top_ma
+        idtop_tn_ma idtop_swn_ma idtop_on_n_ma idtop_tp_ma idtop_swp_ma idtop_on_p_ma idtop_cmfb_ma
+    }
 
     # figures of "UWB CMOS Monocycle Pulse Generator" that the equations recompute or that are
     # printed beside ours as a comparison only
@@ -67,8 +101,15 @@ proc ::diplet::sizing::need_positive {who name value} {
     }
 }
 
-proc ::diplet::sizing::v3 {x} { format %.4f $x }
+proc ::diplet::sizing::need_number {who name value} {
+    if {![is_number $value]} {
+        error "$who: $name '$value' is not a number"
+    }
+}
+
+proc ::diplet::sizing::v4 {x} { format %.4f $x }
 proc ::diplet::sizing::mv {x} { format %+.1f [expr {$x * 1e3}] }
+proc ::diplet::sizing::by_mv {x} { format %.1f [expr {$x * 1e3}] }
 
 # ---- inputs -------------------------------------------------------------------------------------
 
@@ -83,7 +124,6 @@ proc ::diplet::sizing::inputs_load {file} {
 
 proc ::diplet::sizing::inputs_check {inputs} {
     variable input_keys
-    variable input_keys_nonneg
     if {[catch {dict size $inputs}]} {
         error "inputs: not a dict"
     }
@@ -100,23 +140,177 @@ proc ::diplet::sizing::inputs_check {inputs} {
         if {![is_number $value]} {
             error "inputs: $key '$value' is not a number"
         }
-        if {$key in $input_keys_nonneg} {
-            if {$value < 0} { error "inputs: $key $value is under 0" }
-        } elseif {$value <= 0} {
+        if {$value <= 0} {
             error "inputs: $key $value must be > 0"
         }
-    }
-    set vdd [dict get $inputs vdd_v]
-    foreach key $input_keys_nonneg {
-        if {[dict get $inputs $key] > $vdd} {
-            error "inputs: $key [dict get $inputs $key] is over vdd_v $vdd"
+        if {[string match *_ng $key] && ![regexp {^[0-9]+$} $value]} {
+            error "inputs: $key $value is not a whole number of fingers"
         }
+    }
+    if {[dict get $inputs vtri_v] > [dict get $inputs vdd_v]} {
+        error "inputs: vtri_v [dict get $inputs vtri_v] is over vdd_v [dict get $inputs vdd_v]"
     }
     if {[dict get $inputs tpg_imin_ma] > [dict get $inputs tpg_imax_ma]} {
         error "inputs: tpg_imin_ma [dict get $inputs tpg_imin_ma] is over tpg_imax_ma\
             [dict get $inputs tpg_imax_ma]"
     }
     return
+}
+
+# ---- the shaper schematic against the inputs -----------------------------------------------------
+
+# a SPICE length: a number with an optional u suffix (um), or a plain number in metres; in um
+proc ::diplet::sizing::spice_um {s} {
+    if {[regexp -nocase {^(.*)u$} $s -> num] && [is_number $num]} {
+        return [expr {double($num)}]
+    }
+    if {[is_number $s]} {
+        return [expr {double($s) * 1e6}]
+    }
+    return {}
+}
+
+# the instances of the shaper subcircuit that the sizing models, as a dict
+#   lower-case instance name -> {name NAME model MODEL line N params {key value ...}}
+# with lengths in um and ng as given. Lines of other instances are not interpreted. A missing
+# file, a missing subcircuit, an instance given twice or a value that is not a number fails.
+proc ::diplet::sizing::schematic_read {file} {
+    variable schematic_subckt
+    variable mos_devices
+    variable cap_devices
+    if {![file readable $file]} {
+        error "schematic: file $file is missing or unreadable"
+    }
+    set wanted {}
+    foreach {key model insts} [concat $mos_devices $cap_devices] {
+        foreach inst $insts { lappend wanted [string tolower $inst] }
+    }
+    set fh [open $file r]
+    set raw [split [read $fh] \n]
+    close $fh
+    # join continuation lines, keeping the first line's number
+    set lines {}
+    set n 0
+    foreach line $raw {
+        incr n
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] $rest"
+        } else {
+            lappend lines [list $n $line]
+        }
+    }
+    set inside 0
+    set found_subckt 0
+    set closed 0
+    set out [dict create]
+    foreach pair $lines {
+        lassign $pair n line
+        set line [string trim [regsub {\s;.*$|\$.*$} $line {}]]
+        if {$line eq {} || [string index $line 0] eq {*}} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq {.subckt}} {
+            if {[string tolower [lindex $words 1]] eq $schematic_subckt} {
+                set inside 1
+                set found_subckt 1
+            }
+            continue
+        }
+        if {$first eq {.ends}} {
+            if {$inside} { set closed 1 }
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne {x}} { continue }
+        if {$first ni $wanted} { continue }
+        if {[dict exists $out $first]} {
+            error "schematic: $file line $n: [lindex $words 0] is given twice"
+        }
+        # X name nodes... model key=value...: the model is the last word before the first key=value
+        set pos [lsearch -regexp $words {=}]
+        if {$pos < 3} {
+            error "schematic: $file line $n: [lindex $words 0] has no model and parameters ('$line')"
+        }
+        set model [lindex $words [expr {$pos - 1}]]
+        set params [dict create]
+        foreach word [lrange $words $pos end] {
+            if {![regexp {^([A-Za-z][A-Za-z0-9_]*)=(\S+)$} $word -> pname pvalue]} {
+                error "schematic: $file line $n: [lindex $words 0] parameter '$word' is garbled"
+            }
+            set pname [string tolower $pname]
+            if {$pname in {w l}} {
+                set um [spice_um $pvalue]
+                if {$um eq {}} {
+                    error "schematic: $file line $n: [lindex $words 0] $pname '$pvalue' is not a length"
+                }
+                dict set params $pname $um
+            } else {
+                if {![is_number $pvalue]} {
+                    error "schematic: $file line $n: [lindex $words 0] $pname '$pvalue' is not a number"
+                }
+                dict set params $pname $pvalue
+            }
+        }
+        dict set out $first [dict create name [lindex $words 0] model $model line $n params $params]
+    }
+    if {!$found_subckt} {
+        error "schematic: $file has no .subckt $schematic_subckt"
+    }
+    if {!$closed} {
+        error "schematic: $file has no .ends after .subckt $schematic_subckt"
+    }
+    return $out
+}
+
+# every difference between the schematic and the inputs, one message each; empty when they agree
+proc ::diplet::sizing::schematic_check {inputs file} {
+    variable mos_devices
+    variable cap_devices
+    inputs_check $inputs
+    set found [schematic_read $file]
+    set out {}
+    foreach kind {mos cap} devices [list $mos_devices $cap_devices] {
+        foreach {key model insts} $devices {
+            if {$kind eq {mos}} {
+                set wf [dict get $inputs ${key}_wf_um]
+                set ng [dict get $inputs ${key}_ng]
+                set want [dict create w [expr {$wf * $ng}] l [dict get $inputs ${key}_l_um] ng $ng]
+                set why [dict create w "${key}_wf_um x ${key}_ng = $wf x $ng" \
+                    l ${key}_l_um ng ${key}_ng]
+            } else {
+                set want [dict create w [dict get $inputs ${key}_w_um] l [dict get $inputs ${key}_l_um]]
+                set why [dict create w ${key}_w_um l ${key}_l_um]
+            }
+            foreach inst $insts {
+                set id [string tolower $inst]
+                if {![dict exists $found $id]} {
+                    lappend out "schematic: $inst is missing (the sizing's $key, $model)"
+                    continue
+                }
+                set d [dict get $found $id]
+                set name [dict get $d name]
+                set params [dict get $d params]
+                if {[string tolower [dict get $d model]] ne $model} {
+                    lappend out "schematic: $name is [dict get $d model], the sizing's $key is $model"
+                }
+                dict for {p value} $want {
+                    if {![dict exists $params $p]} {
+                        lappend out "schematic: $name has no $p (the sizing's [dict get $why $p] is $value)"
+                    } elseif {abs([dict get $params $p] - $value) > 1e-6 * max(1.0, abs($value))} {
+                        set unit [expr {$p eq {ng} ? {} : { um}}]
+                        lappend out "schematic: $name $p [dict get $params $p]$unit differs from the\
+                            sizing's [dict get $why $p] = [expr {double($value)}]$unit (sizing/inputs.tcl)"
+                    }
+                }
+                foreach p [dict keys $params] {
+                    if {![dict exists $want $p]} {
+                        lappend out "schematic: $name has $p=[dict get $params $p], which the sizing does not model"
+                    }
+                }
+            }
+        }
+    }
+    return $out
 }
 
 # ---- eq. 9: V_OV <= V_S / 2 ------------------------------------------------------------------------
@@ -138,12 +332,11 @@ proc ::diplet::sizing::vov_max_v {vs_v} {
 proc ::diplet::sizing::check_eq9 {vov_v vs_v {what pair}} {
     variable cite_9
     # V_OV at or under 0 (weak inversion at the quiescent point) meets the inequality
-    if {![is_number $vov_v]} {
-        error "check_eq9: vov_v '$vov_v' is not a number"
-    }
+    need_number check_eq9 vov_v $vov_v
     set max [vov_max_v $vs_v]
     if {$vov_v > $max} {
-        error "eq9: $what vov_v [v3 $vov_v] is over vs_v/2 = [v3 $max] (vs_v [v3 $vs_v]; $cite_9)"
+        error "eq9: $what vov_v [v4 $vov_v] is over vs_v/2 = [v4 $max] by [by_mv [expr {$vov_v - $max}]] mV\
+            (vs_v [v4 $vs_v]; $cite_9)"
     }
     return
 }
@@ -184,11 +377,11 @@ proc ::diplet::sizing::pulse_energy_j {vmax_v t0_s rl_ohm} {
 
 # ---- gate capacitance and the TPG's load ------------------------------------------------------------
 
-# the gate sees its device from the quiescent point to full on: take the greater
+# a driven gate sees its device from the quiescent point to full on: take the greater
 proc ::diplet::sizing::cg_worst_ff {cg_q_ff cg_on_ff} {
     need_positive cg_worst_ff cg_q_ff $cg_q_ff
     need_positive cg_worst_ff cg_on_ff $cg_on_ff
-    return [expr {$cg_q_ff >= $cg_on_ff ? $cg_q_ff : $cg_on_ff}]
+    return [expr {$cg_q_ff >= $cg_on_ff ? double($cg_q_ff) : double($cg_on_ff)}]
 }
 
 proc ::diplet::sizing::series_ff {a_ff b_ff} {
@@ -211,97 +404,69 @@ proc ::diplet::sizing::tpg_current_a {load_ff vpeak_v ttri_ps} {
     return [expr {$load_ff * 1e-15 * $vpeak_v / ($ttri_ps * 1e-12 / 2.0)}]
 }
 
-# ---- the stack of each half at a lobe peak (design review, finding 1) ---------------------------------
-# At a lobe peak the whole tail current I flows VDD -> P tail -> P switch -> P on-device -> R_L ->
-# N on-device -> N switch -> N tail -> VSS. The triangles are positive-going ("UWB CMOS Monocycle
-# Pulse Generator", section II-B: with C high, M1N and M2P are on): the N on-device's gate is at
-# its DC level plus V_S, while the P on-device's gate stays at its DC level and the P off-device's
-# gate rises to the DC level plus V_S.
+# ---- the stack at a lobe peak (design review, finding 1) ------------------------------------------------
+# At a lobe peak the whole tail current I flows VDD -> P tail (+ switch, beside the common-mode
+# device) -> P on-device -> R_L -> N on-device -> N switch -> N tail -> VSS. The triangles are
+# positive-going ("UWB CMOS Monocycle Pulse Generator", section II-B): with C high the N on-device's
+# gate is at VBN plus V_S_n, while the P on-device's gate stays at VBP and the P off-device's gate
+# rises by V_S_p. Each check below takes its terms as characterised at ss -20 C.
 
-proc ::diplet::sizing::stack {figs inputs} {
-    set vdd  [dict get $inputs vdd_v]
-    set irl  [expr {[dict get $inputs itail_ma] * 1e-3 * [dict get $inputs rl_ohm]}]
-    set vtri [dict get $inputs vtri_v]
+# (a) the current path: both tails, both switches, both on-devices at |Vds| = vds_on_v, I x R_L
+proc ::diplet::sizing::path_terms {figs irl_v} {
     set f $figs
-    set cg_n [cg_worst_ff [dict get $f cg_q_n_ff] [dict get $f cg_on_n_ff]]
-    set cg_p [cg_worst_ff [dict get $f cg_q_p_ff] [dict get $f cg_on_p_ff]]
-    set vs_n [gate_swing_v $vtri [dict get $f cc_n_ff] $cg_n]
-    set vs_p [gate_swing_v $vtri [dict get $f cc_p_ff] $cg_p]
-
-    set terms [list \
-        vdsat_tn_v   [dict get $f vdsat_tn_v] \
+    return [list \
+        vds_tail_n_v [dict get $f vds_tail_n_v] \
         vsw_n_v      [dict get $f vsw_n_v] \
-        vdsat_on_n_v [dict get $f vdsat_on_n_v] \
-        irl_v        $irl \
-        vdsat_on_p_v [dict get $f vdsat_on_p_v] \
+        vds_on_n_v   [dict get $f vds_on_v] \
+        irl_v        $irl_v \
+        vds_on_p_v   [dict get $f vds_on_v] \
         vsw_p_v      [dict get $f vsw_p_v] \
-        vdsat_tp_v   [dict get $f vdsat_tp_v]]
-    set path 0.0
-    foreach {name value} $terms { set path [expr {$path + $value}] }
-
-    set gate_n [expr {[dict get $f vdsat_tn_v] + [dict get $f vsw_n_v] + [dict get $f vgs_on_n_v]}]
-    set gate_p [expr {[dict get $f vdsat_tp_v] + [dict get $f vsw_p_v] + [dict get $f vgs_on_p_v]}]
-    set dc_n [dict get $inputs vgdc_n_v]
-    set dc_p [dict get $inputs vgdc_p_v]
-    set on_n_peak  [expr {$dc_n + $vs_n}]
-    set off_p_peak [expr {$dc_p + $vs_p}]
-
-    return [dict create \
-        vdd_v $vdd irl_v $irl cg_n_ff $cg_n cg_p_ff $cg_p vs_n_v $vs_n vs_p_v $vs_p \
-        path_terms $terms \
-        path_sum_v $path path_margin_v [expr {$vdd - $path}] \
-        gate_n_sum_v $gate_n gate_n_margin_v [expr {$vdd - $gate_n}] \
-        gate_p_sum_v $gate_p gate_p_margin_v [expr {$vdd - $gate_p}] \
-        vgdc_n_v $dc_n vgdc_p_v $dc_p ongate_n_peak_v $on_n_peak \
-        reach_n_margin_v [expr {$on_n_peak - $gate_n}] \
-        rail_n_margin_v  [expr {$vdd - $on_n_peak}] \
-        reach_p_margin_v [expr {($vdd - $dc_p) - $gate_p}] \
-        offgate_p_peak_v $off_p_peak \
-        rail_p_margin_v  [expr {$vdd - $off_p_peak}] \
-        dc_n_lo_v [expr {$gate_n - $vs_n}] dc_n_hi_v [expr {$vdd - $vs_n}] \
-        dc_p_lo_v 0.0 dc_p_hi_v [expr {min($vdd - $gate_p, $vdd - $vs_p)}] \
-        qroom_n_v [expr {$dc_n - [dict get $f vgs_q_n_v] - [dict get $f vdsat_tn_v] - [dict get $f vsw_n_v]}] \
-        qroom_p_v [expr {$vdd - $dc_p - [dict get $f vgs_q_p_v] - [dict get $f vdsat_tp_v] - [dict get $f vsw_p_v]}]]
+        vds_tail_p_v [dict get $f vds_tail_p_v]]
 }
 
-# each inequality of the stack as {name ok message}
-proc ::diplet::sizing::stack_checks {st} {
+proc ::diplet::sizing::check_path {terms vdd_v} {
     variable cite_r1
-    set vdd [dict get $st vdd_v]
-    set out {}
-    set terms {}
-    foreach {name value} [dict get $st path_terms] { lappend terms "$name [v3 $value]" }
-    lappend out [list stack_path [expr {[dict get $st path_margin_v] >= 0}] \
-        "stack: path_sum_v [v3 [dict get $st path_sum_v]] is over vdd_v $vdd\
-         ([join $terms {, }]; $cite_r1)"]
-    foreach h {n p} H {N P} {
-        lappend out [list stack_gate_$h [expr {[dict get $st gate_${h}_margin_v] >= 0}] \
-            "stack: gate_${h}_sum_v [v3 [dict get $st gate_${h}_sum_v]] (Vdsat_t + Vsw +\
-             |Vgs_on| of the $H half) is over vdd_v $vdd ($cite_r1)"]
+    set sum 0.0
+    set parts {}
+    foreach {name value} $terms {
+        need_number check_path $name $value
+        set sum [expr {$sum + $value}]
+        lappend parts "$name [v4 $value]"
     }
-    lappend out [list stack_reach_n [expr {[dict get $st reach_n_margin_v] >= 0}] \
-        "stack: N on-gate peak vgdc_n_v + vs_n_v = [v3 [dict get $st ongate_n_peak_v]] is under\
-         gate_n_sum_v [v3 [dict get $st gate_n_sum_v]] ($cite_r1)"]
-    lappend out [list stack_rail_n [expr {[dict get $st rail_n_margin_v] >= 0}] \
-        "stack: N on-gate peak vgdc_n_v + vs_n_v = [v3 [dict get $st ongate_n_peak_v]] is over\
-         vdd_v $vdd ($cite_r1)"]
-    lappend out [list stack_reach_p [expr {[dict get $st reach_p_margin_v] >= 0}] \
-        "stack: P on-gate vgdc_p_v [v3 [dict get $st vgdc_p_v]] is over vdd_v - gate_p_sum_v =\
-         [v3 [expr {$vdd - [dict get $st gate_p_sum_v]}]] ($cite_r1)"]
-    lappend out [list stack_rail_p [expr {[dict get $st rail_p_margin_v] >= 0}] \
-        "stack: P off-gate peak vgdc_p_v + vs_p_v = [v3 [dict get $st offgate_p_peak_v]] is over\
-         vdd_v $vdd ($cite_r1)"]
-    return $out
+    if {$sum > $vdd_v} {
+        error "stack (a): path_sum_v [v4 $sum] is over vdd_v $vdd_v by [by_mv [expr {$sum - $vdd_v}]] mV\
+            ([join $parts { + }]; $cite_r1)"
+    }
+    return
 }
 
-proc ::diplet::sizing::check_stack {st} {
-    set failed {}
-    foreach c [stack_checks $st] {
-        lassign $c name ok message
-        if {!$ok} { lappend failed $message }
+# (b) the N on-device's gate at the peak, VBN + V_S_n, reaches tail + switch + Vgs_on_n
+proc ::diplet::sizing::check_gate_n {vbn_v vs_n_v vds_tail_n_v vsw_n_v vgs_on_n_v} {
+    variable cite_r1
+    foreach name {vbn_v vs_n_v vds_tail_n_v vsw_n_v vgs_on_n_v} {
+        need_number check_gate_n $name [set $name]
     }
-    if {[llength $failed]} {
-        error [join $failed \n]
+    set peak [expr {$vbn_v + $vs_n_v}]
+    set need [expr {$vds_tail_n_v + $vsw_n_v + $vgs_on_n_v}]
+    if {$peak < $need} {
+        error "stack (b): N on-gate peak vbn_v + vs_n_v = [v4 $vbn_v] + [v4 $vs_n_v] = [v4 $peak] is\
+            under vds_tail_n_v + vsw_n_v + vgs_on_n_v = [v4 $vds_tail_n_v] + [v4 $vsw_n_v] +\
+            [v4 $vgs_on_n_v] = [v4 $need] by [by_mv [expr {$need - $peak}]] mV ($cite_r1)"
+    }
+    return
+}
+
+# (c) the P on-device's gate stays at VBP in its lobe: VBP <= VDD - (tail + switch + |Vgs_on_p|)
+proc ::diplet::sizing::check_gate_p {vbp_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p_v} {
+    variable cite_r1
+    foreach name {vbp_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p_v} {
+        need_number check_gate_p $name [set $name]
+    }
+    set max [expr {$vdd_v - ($vds_tail_p_v + $vsw_p_v + $vgs_on_p_v)}]
+    if {$vbp_v > $max} {
+        error "stack (c): P on-gate vbp_v [v4 $vbp_v] is over vdd_v - (vds_tail_p_v + vsw_p_v +\
+            vgs_on_p_v) = $vdd_v - ([v4 $vds_tail_p_v] + [v4 $vsw_p_v] + [v4 $vgs_on_p_v]) =\
+            [v4 $max] by [by_mv [expr {$vbp_v - $max}]] mV ($cite_r1)"
     }
     return
 }
@@ -317,7 +482,7 @@ proc ::diplet::sizing::char_parse {text} {
     set problems {}
     set errors {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp {^\s*ERROR} $line]} {
+        if {[regexp -nocase {^\s*error\M} $line]} {
             lappend errors [string trim $line]
             continue
         }
@@ -367,27 +532,18 @@ proc ::diplet::sizing::char_parse {text} {
         if {[llength $errors]} {
             append msg "\n  ngspice: [join [lsort -unique $errors] "\n  ngspice: "]"
         }
-        # a device that cannot carry the tail current shows here by how much; each half is
-        # walked in the deck's order and stops at its first device without figures, as the
-        # devices after it were swept at a meaningless source voltage
+        # what each device carries at the top of its sweep, beside what it must carry, so that a
+        # device that cannot carry its current says by how much
         set top {}
-        foreach {dev names} {
-            tn {vg_tn_v vdsat_tn_v} swn {vsw_n_v} on_n {vgs_on_n_v vdsat_on_n_v}
-            tp {vg_tp_v vdsat_tp_v} swp {vsw_p_v} on_p {vgs_on_p_v vdsat_on_p_v}
-        } {
-            if {$dev in {tn tp}} { set walking 1 }
-            if {!$walking} { continue }
-            set name idmax_${dev}_ma
+        foreach name [concat {itail_n_ma itail_p_ma} [lsearch -all -inline $char_figures idtop_*]] {
             if {[dict exists $figs $name] && [dict get $figs $name] ne {}} {
                 lappend top "$name [format %.3f [dict get $figs $name]]"
             }
-            foreach n $names {
-                if {![dict exists $figs $n] || [dict get $figs $n] eq {}} { set walking 0 }
-            }
         }
         if {[llength $errors] && [llength $top]} {
-            append msg "\n  current at the top of each sweep (gate at the rail or |Vgs| = VDD,\
-                |Vds| = vref_v): [join $top {, }]"
+            append msg "\n  currents to carry and at the top of each sweep (tails and switches at\
+                |Vds| = 0.6 V, on-devices at |Vgs| = 2 VDD, the common-mode device at |Vgs| = VDD):\
+                [join $top {, }]"
         }
         error $msg
     }
@@ -448,7 +604,7 @@ proc ::diplet::sizing::char_run {inputs rundir args} {
     file delete -force $log
     file copy -force $spiceinit [file join $rundir .spiceinit]
     file copy -force $deck [file join $rundir char.sp]
-    write_file [file join $rundir sizing.param] [param_text $inputs "sizing/sizing.tcl (char_run)"]
+    write_file [file join $rundir sizing.param] [param_text $inputs {} "sizing/sizing.tcl (char_run)"]
 
     set here [pwd]
     set had_omp [info exists ::env(OMP_NUM_THREADS)]
@@ -476,17 +632,6 @@ proc ::diplet::sizing::char_run {inputs rundir args} {
         error "char: ngspice exited with $rc (log $log)[char_log_tail $log]"
     }
     if {[catch {char_read $log} figs]} {
-        # the Vdsat definition's constants, as the deck states them
-        set fh [open $deck r]
-        set text [read $fh]
-        close $fh
-        if {[regexp -line {^\.csparam\s+sat_frac\s*=\s*(\S+)} $text -> frac]
-                && [regexp -line {^\.csparam\s+vref_v\s*=\s*(\S+)} $text -> vref]
-                && [is_number $frac] && [is_number $vref] && $frac > 0} {
-            append figs "\n  tail current I = [dict get $inputs itail_ma] mA: a tail or on-device must\
-                carry I/$frac = [format %.3f [expr {[dict get $inputs itail_ma] / $frac}]] mA at\
-                |Vds| = $vref V"
-        }
         error "$figs (log $log)"
     }
     return $figs
@@ -502,110 +647,179 @@ proc ::diplet::sizing::char_log_tail {log} {
 
 # ---- evaluation: every equation and check from the inputs and the characterised figures -------------
 
+# checks as a list of {name ok message margin}, the margin > 0 inside the limit (in V; eq10 in mA);
+# derived figures as a dict
 proc ::diplet::sizing::evaluate {inputs figs} {
     variable paper
+    variable char_figures
     inputs_check $inputs
-    set st [stack $figs $inputs]
+    foreach name $char_figures {
+        if {![dict exists $figs $name]} { error "evaluate: figure $name is missing" }
+        need_number evaluate $name [dict get $figs $name]
+    }
+    set f $figs
     set vdd  [dict get $inputs vdd_v]
     set rl   [dict get $inputs rl_ohm]
+    set vtri [dict get $inputs vtri_v]
 
-    set vov_n [expr {[dict get $figs vgs_q_n_v] - [dict get $figs vth_q_n_v]}]
-    set vov_p [expr {[dict get $figs vgs_q_p_v] - [dict get $figs vth_q_p_v]}]
+    # I: the NMOS tail's current at rest, which the PMOS half also carries at DC
+    set itail_ma [dict get $f itail_n_ma]
+    set irl [expr {$itail_ma * 1e-3 * $rl}]
+    set cg_n [cg_worst_ff [dict get $f cg_q_n_ff] [dict get $f cg_on_n_ff]]
+    set cg_p [cg_worst_ff [dict get $f cg_q_p_ff] [dict get $f cg_on_p_ff]]
+    set vs_n [gate_swing_v $vtri [dict get $f cc_n_ff] $cg_n]
+    set vs_p [gate_swing_v $vtri [dict get $f cc_p_ff] $cg_p]
+    set vov_n [expr {[dict get $f vgs_q_n_v] - [dict get $f vth_q_n_v]}]
+    set vov_p [expr {[dict get $f vgs_q_p_v] - [dict get $f vth_q_p_v]}]
+
+    set terms [path_terms $f $irl]
+    set path 0.0
+    foreach {name value} $terms { set path [expr {$path + $value}] }
+    set gate_n_peak [expr {[dict get $f vbn_v] + $vs_n}]
+    set gate_n_need [expr {[dict get $f vds_tail_n_v] + [dict get $f vsw_n_v] + [dict get $f vgs_on_n_v]}]
+    set vbp_max [expr {$vdd - ([dict get $f vds_tail_p_v] + [dict get $f vsw_p_v] + [dict get $f vgs_on_p_v])}]
+
     set need_a [itail_need_a [dict get $inputs vpp_min_mv] $rl]
     set t0_ps [expr {[dict get $inputs tau_ps] + [dict get $inputs ttri_ps]}]
-    set vmax  [dict get $st irl_v]
-    set ep_j  [pulse_energy_j $vmax [expr {$t0_ps * 1e-12}] $rl]
+    set ep_j  [pulse_energy_j $irl [expr {$t0_ps * 1e-12}] $rl]
     set ep_paper_j [pulse_energy_j [dict get $paper vmax_v] [dict get $paper t0_s] [dict get $paper rl_ohm]]
-    set ec_j  [expr {$vdd * [dict get $inputs itail_ma] * 1e-3 * $t0_ps * 1e-12}]
-    set load  [tpg_load_ff [dict get $inputs tpg_cap_ff] [dict get $figs cc_n_ff] \
-        [dict get $st cg_n_ff] [dict get $figs cc_p_ff] [dict get $st cg_p_ff]]
-    set itpg  [tpg_current_a $load [expr {$vdd / 2.0}] [dict get $inputs ttri_ps]]
+    set ec_j  [expr {$vdd * $itail_ma * 1e-3 * $t0_ps * 1e-12}]
+    set load  [tpg_load_ff [dict get $inputs tpg_cap_ff] [dict get $f cc_n_ff] $cg_n \
+        [dict get $f cc_p_ff] $cg_p]
+    set itpg_ma [expr {[tpg_current_a $load $vtri [dict get $inputs ttri_ps]] * 1e3}]
+    set tpg_flag [expr {$itpg_ma > [dict get $inputs tpg_imax_ma] ? "over" :
+        ($itpg_ma < [dict get $inputs tpg_imin_ma] ? "under" : "")}]
 
     set checks {}
-    foreach h {n p} H {N P} vov [list $vov_n $vov_p] {
-        set ok [expr {![catch {check_eq9 $vov [dict get $st vs_${h}_v] "$H pair"} msg]}]
-        lappend checks [list eq9_$h $ok $msg]
+    set ok [expr {![catch {check_path $terms $vdd} msg]}]
+    lappend checks [list stack_path $ok $msg [expr {$vdd - $path}]]
+    set ok [expr {![catch {check_gate_n [dict get $f vbn_v] $vs_n [dict get $f vds_tail_n_v] \
+        [dict get $f vsw_n_v] [dict get $f vgs_on_n_v]} msg]}]
+    lappend checks [list stack_gate_n $ok $msg [expr {$gate_n_peak - $gate_n_need}]]
+    set ok [expr {![catch {check_gate_p [dict get $f vbp_v] $vdd [dict get $f vds_tail_p_v] \
+        [dict get $f vsw_p_v] [dict get $f vgs_on_p_v]} msg]}]
+    lappend checks [list stack_gate_p $ok $msg [expr {$vbp_max - [dict get $f vbp_v]}]]
+    foreach h {n p} H {N P} vov [list $vov_n $vov_p] vs [list $vs_n $vs_p] {
+        set ok [expr {![catch {check_eq9 $vov $vs "$H pair"} msg]}]
+        lappend checks [list eq9_$h $ok $msg [expr {[vov_max_v $vs] - $vov}]]
     }
-    set ok [expr {![catch {check_eq10 [dict get $inputs itail_ma] [dict get $inputs vpp_min_mv] $rl} msg]}]
-    lappend checks [list eq10 $ok $msg]
-    lappend checks {*}[stack_checks $st]
+    set ok [expr {![catch {check_eq10 $itail_ma [dict get $inputs vpp_min_mv] $rl} msg]}]
+    lappend checks [list eq10 $ok $msg [expr {$itail_ma - $need_a * 1e3}]]
 
-    set derived [dict merge $st [dict create \
+    set derived [dict create \
+        itail_ma $itail_ma irl_v $irl \
+        cg_n_ff $cg_n cg_p_ff $cg_p vs_n_v $vs_n vs_p_v $vs_p \
+        path_sum_v $path path_margin_v [expr {$vdd - $path}] \
+        gate_n_peak_v $gate_n_peak gate_n_need_v $gate_n_need \
+        gate_n_margin_v [expr {$gate_n_peak - $gate_n_need}] \
+        vbp_max_v $vbp_max gate_p_margin_v [expr {$vbp_max - [dict get $f vbp_v]}] \
         vov_n_v $vov_n vov_p_v $vov_p \
-        vov_max_n_v [vov_max_v [dict get $st vs_n_v]] vov_max_p_v [vov_max_v [dict get $st vs_p_v]] \
+        vov_max_n_v [vov_max_v $vs_n] vov_max_p_v [vov_max_v $vs_p] \
+        eq9_n_margin_v [expr {[vov_max_v $vs_n] - $vov_n}] \
+        eq9_p_margin_v [expr {[vov_max_v $vs_p] - $vov_p}] \
+        icmfb_ma [expr {$itail_ma - [dict get $f itail_p_ma]}] \
+        csn_pair_v [dict get $f vs_q_n_v] \
+        csn_tail_v [expr {[dict get $f vds_tail_n_v] + [dict get $f vsw_n_v]}] \
+        csp_pair_v [dict get $f vs_q_p_v] \
+        csp_tail_v [expr {$vdd - [dict get $f vds_tail_p_v] - [dict get $f vsw_p_v]}] \
         itail_need_ma [expr {$need_a * 1e3}] \
         ibias_paper_ma [expr {[ibias_a [dict get $paper vodmax_v] $rl] * 1e3}] \
         t0_ps $t0_ps ep_pj [expr {$ep_j * 1e12}] ep_paper_pj [expr {$ep_paper_j * 1e12}] \
         ec_shaper_pj [expr {$ec_j * 1e12}] ec_paper_pj [expr {[dict get $paper ec_j] * 1e12}] \
-        tpg_load_ff $load tpg_i_ma [expr {$itpg * 1e3}] \
-        tpg_flag [expr {$itpg * 1e3 > [dict get $inputs tpg_imax_ma]}]]]
-    dict unset derived path_terms
-    return [dict create derived $derived checks $checks \
-        ok [expr {[llength [lsearch -all -index 1 $checks 0]] == 0}] \
-        path_terms [dict get $st path_terms]]
+        tpg_load_ff $load tpg_i_ma $itpg_ma tpg_flag $tpg_flag]
+    return [dict create derived $derived checks $checks path_terms $terms \
+        ok [expr {[llength [lsearch -all -index 1 $checks 0]] == 0}]]
 }
 
 # the short report: each equation, each stack term and margin, pass/fail
 proc ::diplet::sizing::report {inputs figs ev} {
     variable paper
     set d [dict get $ev derived]
+    set f $figs
     set lines {}
-    set status [dict create]
     foreach c [dict get $ev checks] {
-        lassign $c name ok msg
+        lassign $c name ok msg margin
         dict set status $name [expr {$ok ? "pass" : "FAIL"}]
+        if {$name eq {eq10}} {
+            dict set marg $name [format %+.3f $margin]
+        } else {
+            dict set marg $name [mv $margin]
+        }
     }
+    set vdd [dict get $inputs vdd_v]
     lappend lines "Diplet shaper sizing at ss -20 C (mos_ss, cap_wcs; ngspice run of sizing/char.sp)"
-    lappend lines "eq. 9  (V_OV <= V_S/2; V_S = vtri_v x Cc/(Cc + Cg), Cg the greater of quiescent and on-peak)"
+    lappend lines [format "bias: NMOS replica at iin_n %g uA: VBN %s V, replica tail Vds %s V -> tail I %.3f mA\
+        (tail at VBN: Vds %s V carrying I)" [dict get $inputs iin_n_ua] [v4 [dict get $f vbn_v]] \
+        [v4 [dict get $f vds_rep_tail_n_v]] [dict get $d itail_ma] [v4 [dict get $f vds_tail_n_v]]]
+    lappend lines [format "      PMOS replica at iin_p %g uA: VBP %s V, replica tail |Vds| %s V -> fixed P tail\
+        I_tp %.3f mA (|Vds| %s V carrying it); common-mode device I - I_tp = %.3f mA at |Vgs| %s V\
+        -> rest output level %s V" [dict get $inputs iin_p_ua] [v4 [dict get $f vbp_v]] \
+        [v4 [dict get $f vds_rep_tail_p_v]] [dict get $f itail_p_ma] [v4 [dict get $f vds_tail_p_v]] \
+        [dict get $d icmfb_ma] [v4 [dict get $f vsg_cmfb_v]] [v4 [dict get $f vcm_q_v]]]
+
+    lappend lines "stack (a) current path at a lobe peak: VDD -> P tail + switch -> P on -> R_L -> N on ->\
+        N switch -> N tail -> VSS"
+    set notes [dict create \
+        vds_tail_n_v "N tail at VBN carrying I" \
+        vsw_n_v      "N switch, gate at VDD, carrying I" \
+        vds_on_n_v   "N on-device in triode" \
+        irl_v        [format "I x R_L = %.3f mA x %g ohm" [dict get $d itail_ma] [dict get $inputs rl_ohm]] \
+        vds_on_p_v   "P on-device in triode" \
+        vsw_p_v      [format "P switch, gate at 0, carrying I_tp %.3f mA" [dict get $f itail_p_ma]] \
+        vds_tail_p_v "P tail at VBP carrying I_tp"]
+    foreach {name value} [dict get $ev path_terms] {
+        lappend lines [format "  %-13s %s V  (%s)" $name [v4 $value] [dict get $notes $name]]
+    }
+    lappend lines [format "  sum %s V <= VDD %g V: margin %s mV  %s" [v4 [dict get $d path_sum_v]] $vdd \
+        [dict get $marg stack_path] [dict get $status stack_path]]
+    lappend lines [format "stack (b) N on-device gate: VBN + V_S_n = %s + %s = %s V >= vds_tail_n + vsw_n +\
+        Vgs_on_n = %s + %s + %s = %s V: margin %s mV  %s" \
+        [v4 [dict get $f vbn_v]] [v4 [dict get $d vs_n_v]] [v4 [dict get $d gate_n_peak_v]] \
+        [v4 [dict get $f vds_tail_n_v]] [v4 [dict get $f vsw_n_v]] [v4 [dict get $f vgs_on_n_v]] \
+        [v4 [dict get $d gate_n_need_v]] [dict get $marg stack_gate_n] [dict get $status stack_gate_n]]
+    lappend lines [format "  (Vgs_on_n: carrying I at Vds %g V, source at %s V)" [dict get $f vds_on_v] \
+        [v4 [dict get $d csn_tail_v]]]
+    lappend lines [format "stack (c) P on-device gate (at VBP in its lobe): VBP %s V <= VDD - (vds_tail_p +\
+        vsw_p + |Vgs_on_p|) = %g - (%s + %s + %s) = %s V: margin %s mV  %s" \
+        [v4 [dict get $f vbp_v]] $vdd [v4 [dict get $f vds_tail_p_v]] [v4 [dict get $f vsw_p_v]] \
+        [v4 [dict get $f vgs_on_p_v]] [v4 [dict get $d vbp_max_v]] [dict get $marg stack_gate_p] \
+        [dict get $status stack_gate_p]]
+    lappend lines [format "  (|Vgs_on_p|: carrying I at |Vds| %g V, source at %s V; with its gate at VBP\
+        the P on-device carries %.3f mA at |Vds| %g V and %.3f mA at 0.6 V)" [dict get $f vds_on_v] \
+        [v4 [dict get $d csp_tail_v]] [dict get $f ion_p_vbp_ma] [dict get $f vds_on_v] \
+        [dict get $f ion_p_vbp_top_ma]]
+    lappend lines "stack (d) = eq. 9 per half (V_OV <= V_S/2; V_S = vtri_v x Cc/(Cc + Cg), Cg the greater\
+        of quiescent and on; V_OV = |Vgs| - |Vth| at I/2, gate at its DC level)"
     foreach h {n p} H {N P} {
-        lappend lines [format "  %s: Cc %.1f fF, Cg %.1f fF (q %.1f, on %.1f), V_S %s V, V_OV %s V (Vgs_q %s - Vth %s), limit %s V, margin %s mV  %s" \
-            $H [dict get $figs cc_${h}_ff] [dict get $d cg_${h}_ff] [dict get $figs cg_q_${h}_ff] \
-            [dict get $figs cg_on_${h}_ff] [v3 [dict get $d vs_${h}_v]] [v3 [dict get $d vov_${h}_v]] \
-            [v3 [dict get $figs vgs_q_${h}_v]] [v3 [dict get $figs vth_q_${h}_v]] \
-            [v3 [dict get $d vov_max_${h}_v]] \
-            [mv [expr {[dict get $d vov_max_${h}_v] - [dict get $d vov_${h}_v]}]] [dict get $status eq9_$h]]
+        lappend lines [format "  %s: Cc %.1f fF, Cg %.1f fF (q %.1f, on %.1f), V_S %s V; V_OV = %s - %s = %s V\
+            <= %s V: margin %s mV  %s" \
+            $H [dict get $f cc_${h}_ff] [dict get $d cg_${h}_ff] [dict get $f cg_q_${h}_ff] \
+            [dict get $f cg_on_${h}_ff] [v4 [dict get $d vs_${h}_v]] \
+            [v4 [dict get $f vgs_q_${h}_v]] [v4 [dict get $f vth_q_${h}_v]] [v4 [dict get $d vov_${h}_v]] \
+            [v4 [dict get $d vov_max_${h}_v]] [dict get $marg eq9_$h] [dict get $status eq9_$h]]
     }
     lappend lines [format "  paper: V_S %.2f V -> V_OV <= %.2f V" [dict get $paper vs_v] [dict get $paper vov_max_v]]
     lappend lines "eq. 10 (I_BIAS = |Vod|max / R_L)"
     lappend lines [format "  paper: 0.5 V on %g ohm -> %.3g mA" [dict get $inputs rl_ohm] [dict get $d ibias_paper_ma]]
-    lappend lines [format "  spec: vpp >= %g mV -> |Vod|max %.3g V -> tail >= %.4g mA; design tail %g mA  %s" \
-        [dict get $inputs vpp_min_mv] [expr {[dict get $inputs vpp_min_mv] / 2000.0}] \
-        [dict get $d itail_need_ma] [dict get $inputs itail_ma] [dict get $status eq10]]
+    lappend lines [format "  spec: vpp >= %g mV -> |Vod|max %.3g V -> tail >= %.4g mA; tail I at ss -20 C\
+        %.3f mA: margin %s mA  %s" [dict get $inputs vpp_min_mv] [expr {[dict get $inputs vpp_min_mv] / 2000.0}] \
+        [dict get $d itail_need_ma] [dict get $d itail_ma] [dict get $marg eq10] [dict get $status eq10]]
     lappend lines "eq. 12 (E_P = V_MAX^2 T0 / (2 R_L))"
     lappend lines [format "  paper: 330 mV, 380 ps, 100 ohm -> %.3f pJ" [dict get $d ep_paper_pj]]
     lappend lines [format "  ours:  V_MAX = I x R_L %.3f V, T0 = tau + triangle %g ps -> %.3f pJ" \
         [dict get $d irl_v] [dict get $d t0_ps] [dict get $d ep_pj]]
     lappend lines [format "  consumed per pulse (comparison only): paper %.2f pJ (whole circuit over T0);\
         ours %.2f pJ (VDD x tail x T0, shaper tail only)" [dict get $d ec_paper_pj] [dict get $d ec_shaper_pj]]
-    lappend lines "stack (a): VDD -> P tail -> P switch -> P on -> R_L -> N on -> N switch -> N tail -> VSS"
-    foreach {name value} [dict get $ev path_terms] {
-        lappend lines [format "  %-13s %s V" $name [v3 $value]]
-    }
-    lappend lines [format "  sum %s V, VDD %g V, margin %s mV  %s" [v3 [dict get $d path_sum_v]] \
-        [dict get $inputs vdd_v] [mv [dict get $d path_margin_v]] [dict get $status stack_path]]
-    lappend lines "stack (b): each half's gate, Vdsat_t + Vsw + |Vgs_on(I)| <= VDD, and its DC level"
-    lappend lines [format "  N: %s + %s + %s = %s V, margin %s mV  %s" \
-        [v3 [dict get $figs vdsat_tn_v]] [v3 [dict get $figs vsw_n_v]] [v3 [dict get $figs vgs_on_n_v]] \
-        [v3 [dict get $d gate_n_sum_v]] [mv [dict get $d gate_n_margin_v]] [dict get $status stack_gate_n]]
-    lappend lines [format "     on-gate peak vgdc_n %g + V_S %s = %s V: reach margin %s mV %s, rail margin %s mV %s; DC window \[%s, %s\] V" \
-        [dict get $inputs vgdc_n_v] [v3 [dict get $d vs_n_v]] [v3 [dict get $d ongate_n_peak_v]] \
-        [mv [dict get $d reach_n_margin_v]] [dict get $status stack_reach_n] \
-        [mv [dict get $d rail_n_margin_v]] [dict get $status stack_rail_n] \
-        [v3 [dict get $d dc_n_lo_v]] [v3 [dict get $d dc_n_hi_v]]]
-    lappend lines [format "  P: %s + %s + %s = %s V, margin %s mV  %s" \
-        [v3 [dict get $figs vdsat_tp_v]] [v3 [dict get $figs vsw_p_v]] [v3 [dict get $figs vgs_on_p_v]] \
-        [v3 [dict get $d gate_p_sum_v]] [mv [dict get $d gate_p_margin_v]] [dict get $status stack_gate_p]]
-    lappend lines [format "     on-gate at vgdc_p %g V: reach margin %s mV %s; off-gate peak %s V: rail margin %s mV %s; DC window \[%s, %s\] V" \
-        [dict get $inputs vgdc_p_v] [mv [dict get $d reach_p_margin_v]] [dict get $status stack_reach_p] \
-        [v3 [dict get $d offgate_p_peak_v]] [mv [dict get $d rail_p_margin_v]] [dict get $status stack_rail_p] \
-        [v3 [dict get $d dc_p_lo_v]] [v3 [dict get $d dc_p_hi_v]]]
-    lappend lines [format "  quiescent (info, not gated): |Vds| of each pair device %s V; tail + switch room over Vdsat_t + Vsw: N %s mV, P %s mV" \
-        [v3 [dict get $figs vds_q_v]] [mv [dict get $d qroom_n_v]] [mv [dict get $d qroom_p_v]]]
+    lappend lines [format "rest point (info, not gated): pair sources from the pair at I/2 (gate at its DC level,\
+        drain at the rest output level) vs from tail + switch carrying their currents: N %s vs %s V,\
+        P %s vs %s V" [v4 [dict get $d csn_pair_v]] [v4 [dict get $d csn_tail_v]] \
+        [v4 [dict get $d csp_pair_v]] [v4 [dict get $d csp_tail_v]]]
+    set flag [dict get $d tpg_flag]
     lappend lines [format "TPG load (reported, not gated): %g fF + Cc_n||Cg_n + Cc_p||Cg_p = %.1f fF;\
-        %g ps triangle to VDD/2 needs %.3f mA (architecture: %g to %g mA)%s" \
+        %g ps triangle to vtri_v %g V needs %.3f mA (architecture: %g to %g mA)%s" \
         [dict get $inputs tpg_cap_ff] [dict get $d tpg_load_ff] [dict get $inputs ttri_ps] \
-        [dict get $d tpg_i_ma] [dict get $inputs tpg_imin_ma] [dict get $inputs tpg_imax_ma] \
-        [expr {[dict get $d tpg_flag] ? "  FLAG: over [dict get $inputs tpg_imax_ma] mA" : ""}]]
+        [dict get $inputs vtri_v] [dict get $d tpg_i_ma] [dict get $inputs tpg_imin_ma] \
+        [dict get $inputs tpg_imax_ma] [expr {$flag eq {} ? {} : "  FLAG: $flag the range"}]]
     set failed [lsearch -all -inline -index 1 [dict get $ev checks] 0]
     if {[llength $failed]} {
         lappend lines "FAILED ([llength $failed] of [llength [dict get $ev checks]] checks):"
@@ -626,16 +840,30 @@ proc ::diplet::sizing::write_file {file text} {
     file rename -force $tmp $file
 }
 
-# SPICE .param lines of every input; values in the units their names carry
-proc ::diplet::sizing::param_text {inputs generator} {
+# SPICE .param lines of every input, then of the derived figures given (itail_ma for the benches);
+# values in the units their names carry
+proc ::diplet::sizing::param_text {inputs derived generator} {
     variable input_keys
     inputs_check $inputs
     set out "* generated by $generator from sizing/inputs.tcl; do not edit\n"
-    append out "* units are in the names: a bench writes w={w_n_um*1e-6}, I1 a b {itail_ma*1e-3}\n"
+    append out "* units are in the names: a bench writes w={pair_n_wf_um*pair_n_ng*1e-6}, I1 a b {iin_n_ua*1e-6}\n"
     foreach key $input_keys {
         append out ".param $key = [dict get $inputs $key]\n"
     }
+    if {[dict size $derived]} {
+        append out "* derived at ss -20 C (mos_ss, cap_wcs) by an ngspice run of sizing/char.sp\n"
+        dict for {key value} $derived {
+            if {[dict exists $inputs $key]} { error "param_text: $key is both an input and derived" }
+            need_number param_text $key $value
+            append out ".param $key = [format %.6g $value]\n"
+        }
+    }
     return $out
+}
+
+# the derived figures sizing.param carries
+proc ::diplet::sizing::param_derived {ev} {
+    dict create itail_ma [dict get $ev derived itail_ma]
 }
 
 # the dict the Magic generators read: [source build/sizing.tcl] returns it

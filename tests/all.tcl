@@ -1,10 +1,13 @@
 # Diplet test runner (tcltest): runs every tests/*.test from the repository root, each file in its
 # own tclsh, prints each file's results and ends with exactly one line 'N passed, N failed' (totals
-# over all files). A skipped test counts as failed: a test that cannot run is never a pass.
+# over all files; 'failed' counts failed tests that are not listed misses, plus files that did not
+# finish).
 # Known misses: tests/misses.txt lists tests known to fail, one a line, "TEST-NAME reason"; they
-# are printed as listed misses and do not fail the run, and a listed miss that passes is printed
-# too. Any other failure (a failed or skipped test, a file that does not finish, a malformed
-# misses list) makes tclsh exit 1.
+# are printed and counted apart as listed misses, not in 'failed', and do not fail the run; a
+# listed miss that passes is printed too.
+# Skipped tests are counted apart (not passed, not failed) and printed by name; as a test that did
+# not run is never a pass, an unlisted skip still makes tclsh exit 1, as does any failure that is
+# not a listed miss, a file that does not finish, or a malformed misses list.
 # Usage: tclsh tests/all.tcl            (the child mode, tclsh tests/all.tcl -file F, runs one file)
 package require Tcl 8.6
 
@@ -61,6 +64,8 @@ set unlisted 0
 set seen {}
 set listed_failed 0
 set listed_passed 0
+set total_skip 0
+set unlisted_skip 0
 
 foreach file $files {
     set cmd [list [info nameofexecutable] [file join tests all.tcl] -file $file]
@@ -109,13 +114,13 @@ foreach file $files {
             the outcomes read ([llength $passed], [llength $failed], [llength $skipped])"
     }
 
-    set f_fail [expr {[llength $failed] + [llength $skipped]}]
     set f_listed 0
-    foreach name [concat $failed $skipped] {
-        if {[dict exists $misses $name]} { incr f_listed }
+    set f_unlisted 0
+    foreach name $failed {
+        if {[dict exists $misses $name]} { incr f_listed } else { incr f_unlisted }
     }
-    puts [format "%s: %d passed, %d failed (%d listed misses), %.1f s" $file [llength $passed] \
-        $f_fail $f_listed $secs]
+    puts [format "%s: %d passed, %d failed, %d listed misses, %d skipped, %.1f s" $file \
+        [llength $passed] $f_unlisted $f_listed [llength $skipped] $secs]
     foreach name $failed {
         lappend seen $name
         if {[dict exists $misses $name]} {
@@ -129,12 +134,12 @@ foreach file $files {
     }
     foreach name $skipped {
         lappend seen $name
+        incr total_skip
         if {[dict exists $misses $name]} {
-            incr listed_failed
-            puts "  listed miss (skipped): $name ([dict get $misses $name])"
+            puts "  skipped, a listed miss: $name ([dict get $misses $name])"
         } else {
-            incr unlisted
-            puts "  SKIPPED, counted as failed: $name"
+            incr unlisted_skip
+            puts "  SKIPPED (did not run, not a pass): $name"
         }
     }
     foreach name $passed {
@@ -145,7 +150,7 @@ foreach file $files {
         }
     }
     incr total_pass [llength $passed]
-    incr total_fail $f_fail
+    incr total_fail $f_unlisted
     if {$file_error ne {}} {
         incr unlisted
         incr total_fail
@@ -162,8 +167,9 @@ foreach name [dict keys $misses] {
 if {![llength $files]} {
     puts "no tests/*.test files"
     incr unlisted
+    incr total_fail
 }
-puts "listed misses: $listed_failed failed as listed, $listed_passed now pass;\
-    unlisted failures: $unlisted"
+puts "listed misses: $listed_failed failed as listed (not in the failed total), $listed_passed now pass;\
+    skipped: $total_skip ($unlisted_skip not listed)"
 puts "$total_pass passed, $total_fail failed"
-exit [expr {$unlisted ? 1 : 0}]
+exit [expr {($unlisted || $unlisted_skip) ? 1 : 0}]

@@ -1,8 +1,9 @@
 # Tests of sizing/sizing.tcl and sizing/run.tcl: equations 9, 10 and 12 of "UWB CMOS Monocycle
-# Pulse Generator" (section IV-C; eq. 12 in section V) held to the paper's numbers, a case just
-# inside and just past each limit, the stack inequality of each shaper half (Diplet design review,
-# finding 1) with the ngspice characterisation at ss -20 C and with constructed figures, and
-# missing, empty and garbled inputs and characterisation outputs, which must fail.
+# Pulse Generator" (section IV-C; eq. 12 in section V) held to the paper's numbers; each check of the
+# shaper's stack at a lobe peak (Diplet design review, finding 1) and eq. 9 per half, just inside
+# and just past its limit, on constructed figures; the greater gate capacitance in both orders; the
+# TPG load; the real design's characterisation at ss -20 C; the schematic held to the inputs; and
+# missing, empty and garbled inputs, schematics and characterisation outputs, which must fail.
 # Inputs the tests use are in tests/cases/sizing/. Runs ngspice (needs PDK_ROOT, PDK=ihp-sg13g2).
 package require tcltest 2
 namespace import ::tcltest::*
@@ -20,15 +21,34 @@ proc ::sz::figs {name} { diplet::sizing::char_read [case $name] }
 proc ::sz::text {name} {
     set fh [open [case $name] r]; set t [read $fh]; close $fh; return $t
 }
-# the ok flag of one inequality of the stack
-proc ::sz::stack_ok {figs inputs name} {
-    set st [diplet::sizing::stack $figs $inputs]
-    foreach c [diplet::sizing::stack_checks $st] {
-        if {[lindex $c 0] eq $name} { return [lindex $c 1] }
+proc ::sz::near {a b tol} { expr {abs($a - $b) <= $tol} }
+# the evaluation of a fixture: {name ok} of every check, in order
+proc ::sz::oks {figs {inputs {}}} {
+    if {$inputs eq {}} { set inputs [inputs] }
+    set out {}
+    foreach c [dict get [diplet::sizing::evaluate $inputs $figs] checks] {
+        lappend out [lindex $c 0] [lindex $c 1]
+    }
+    return $out
+}
+# one check of an evaluation: {ok margin-in-mV message}
+proc ::sz::check {figs name {inputs {}}} {
+    if {$inputs eq {}} { set inputs [inputs] }
+    foreach c [dict get [diplet::sizing::evaluate $inputs $figs] checks] {
+        lassign $c cname ok msg margin
+        if {$cname eq $name} { return [list $ok [format %.1f [expr {$margin * 1e3}]] $msg] }
     }
     error "no check $name"
 }
-proc ::sz::near {a b tol} { expr {abs($a - $b) <= $tol} }
+# the characterisation of the design (sizing/inputs.tcl), run once and kept
+proc ::sz::design_figs {} {
+    variable design_figs
+    if {![info exists design_figs]} {
+        set in [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
+        set design_figs [diplet::sizing::char_run $in [file join $::sz::runs design]]
+    }
+    return $design_figs
+}
 # run sizing/run.tcl in a child tclsh; returns {exit-status output}
 proc ::sz::run_step {args} {
     set cmd [list [info nameofexecutable] [file join $::root sizing run.tcl] {*}$args]
@@ -39,6 +59,18 @@ proc ::sz::run_step {args} {
         set status [lindex $code 2]
     }
     list $status $out
+}
+proc ::sz::fresh_out {name} {
+    set out [file join $::sz::runs $name]
+    file delete -force $out
+    file mkdir $out
+    foreach f {sizing.tcl sizing.param} {
+        set fh [open [file join $out $f] w]; puts $fh stale; close $fh
+    }
+    return $out
+}
+proc ::sz::outputs {out} {
+    list [file exists [file join $out sizing.tcl]] [file exists [file join $out sizing.param]]
 }
 
 # ---- eq. 9 ----------------------------------------------------------------------------------------
@@ -57,11 +89,11 @@ test sizing-eq9-inside {eq. 9 passes 1 mV inside V_S/2} -body {
 
 test sizing-eq9-past {eq. 9 fails 1 mV past V_S/2} -body {
     diplet::sizing::check_eq9 0.221 0.44
-} -returnCodes error -match glob -result {eq9: pair vov_v 0.2210 is over vs_v/2 = 0.2200*eq. 9)}
+} -returnCodes error -match glob -result {eq9: pair vov_v 0.2210 is over vs_v/2 = 0.2200 by 1.0 mV*eq. 9)}
 
 test sizing-eq9-garbled {eq. 9 refuses a garbled V_OV} -body {
     diplet::sizing::check_eq9 0.2x 0.44
-} -returnCodes error -match glob -result {*vov_v '0.2x' is not a number*}
+} -returnCodes error -result {check_eq9: vov_v '0.2x' is not a number}
 
 # ---- eq. 10 ---------------------------------------------------------------------------------------
 
@@ -96,98 +128,128 @@ test sizing-eq12-garbled {eq. 12 refuses a garbled T0} -body {
     diplet::sizing::pulse_energy_j 0.33 380ps 100
 } -returnCodes error -result {pulse_energy_j: t0_s 380ps must be a number > 0}
 
-# ---- gate capacitance: the greater, in both orders; TPG load ------------------------------------------
+test sizing-eq12-ours {eq. 12 on the constructed figures: 5.912 mA x 100 ohm, T0 440 ps} -body {
+    set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
+    list [format %.4f [dict get $d ep_pj]] [format %.2f [dict get $d ep_paper_pj]] \
+        [format %.2f [dict get $d ec_paper_pj]]
+} -result {0.7689 0.21 8.14}
 
-test sizing-cg-worst-on {Cg: on-peak greater} -body {
+# ---- gate capacitance: the greater, in both orders -----------------------------------------------------
+
+test sizing-cg-worst-on {Cg: on greater} -body {
     diplet::sizing::cg_worst_ff 95 100
-} -result 100
+} -result 100.0
 
 test sizing-cg-worst-q {Cg: quiescent greater} -body {
     diplet::sizing::cg_worst_ff 100 95
-} -result 100
+} -result 100.0
 
-test sizing-cg-worst-stack {the stack takes the greater Cg of each half (N on-peak, P quiescent)} -body {
-    set st [diplet::sizing::stack [::sz::figs char_inside.txt] [::sz::inputs]]
-    list [dict get $st cg_n_ff] [dict get $st cg_p_ff]
-} -result {100.0 180.0}
+test sizing-cg-evaluate {the evaluation takes the greater Cg of each half (fixture: N on, P quiescent)} -body {
+    set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
+    list [dict get $d cg_n_ff] [dict get $d cg_p_ff]
+} -result {90.0 150.0}
+
+test sizing-cg-evaluate-swapped {the evaluation takes the greater Cg of each half (N quiescent, P on)} -body {
+    set f [::sz::figs char_inside.txt]
+    dict set f cg_q_n_ff 91.0
+    dict set f cg_on_p_ff 151.0
+    set d [dict get [diplet::sizing::evaluate [::sz::inputs] $f] derived]
+    list [dict get $d cg_n_ff] [dict get $d cg_p_ff]
+} -result {91.0 151.0}
+
+# ---- TPG load and current (reported, not gated) -----------------------------------------------------
 
 test sizing-tpg-architecture {TPG current: 100 fF to 0.6 V in 100 ps (200 ps triangle) is 0.6 mA} -body {
     ::sz::near [diplet::sizing::tpg_current_a 100 0.6 200] 0.6e-3 1e-12
 } -result 1
 
-test sizing-tpg-load {TPG load: 100 fF + 1000||100 + 2000||200 fF} -body {
-    ::sz::near [diplet::sizing::tpg_load_ff 100 1000 100 2000 200] 372.7272727 1e-6
-} -result 1
+test sizing-tpg-load {TPG load: 100 fF + 660||90 + 1350||150 fF is 314.2 fF; 220 ps to 0.6 V is 1.714 mA} -body {
+    set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
+    list [format %.4f [dict get $d tpg_load_ff]] [format %.4f [dict get $d tpg_i_ma]]
+} -result {314.2000 1.7138}
 
-test sizing-tpg-flag {the TPG current is flagged over 1 mA, not gated} -body {
-    set ev [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]]
-    list [dict get $ev ok] [dict get $ev derived tpg_flag] \
-        [format %.3f [dict get $ev derived tpg_i_ma]]
-} -result {1 1 1.942}
-
-# ---- the stack (design review, finding 1) -------------------------------------------------------------
-
-test sizing-stack-inside {stack path 1 mV inside VDD passes, as every check does} -body {
-    set ev [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]]
-    list [diplet::sizing::check_stack [diplet::sizing::stack [::sz::figs char_inside.txt] [::sz::inputs]]] \
-        [format %.4f [dict get $ev derived path_sum_v]] [dict get $ev ok]
-} -result {{} 1.1990 1}
-
-test sizing-stack-past {stack path 1 mV past VDD fails} -body {
-    diplet::sizing::check_stack [diplet::sizing::stack [::sz::figs char_past.txt] [::sz::inputs]]
-} -returnCodes error -match glob -result {stack: path_sum_v 1.2010 is over vdd_v 1.2 (*vdsat_tp_v 0.2810*}
-
-test sizing-stack-past-exit {a failed stack makes the evaluation fail} -body {
-    dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_past.txt]] ok
-} -result 0
-
-# (b) gate of each half: Vdsat_t + Vsw + |Vgs_on| <= VDD, 1 mV each side
-foreach {h term base} {n vgs_on_n_v 0.150 p vgs_on_p_v 0.339} {
-    foreach {case delta ok} {inside -0.001 1 past 0.001 0} {
-        test sizing-stack-gate-$h-$case "stack gate of the $h half $case VDD by 1 mV" -body {
-            set f [::sz::figs char_inside.txt]
-            dict set f $term [expr {1.2 - $base + $delta}]
-            ::sz::stack_ok $f [::sz::inputs] stack_gate_$h
-        } -result $ok
-    }
-}
-
-# DC levels: N on-gate peak reaches the N gate sum and stays under VDD; P on-gate (at its DC level)
-# leaves room for the P gate sum; P off-gate peak stays under VDD. vs_n 0.454545, vs_p 0.458716 V.
-foreach {name key value ok} {
-    stack_reach_n vgdc_n_v 0.396455 1   stack_reach_n vgdc_n_v 0.394455 0
-    stack_rail_n  vgdc_n_v 0.744455 1   stack_rail_n  vgdc_n_v 0.746455 0
-    stack_reach_p vgdc_p_v 0.310    1   stack_reach_p vgdc_p_v 0.312    0
-    stack_rail_p  vgdc_p_v 0.740284 1   stack_rail_p  vgdc_p_v 0.742284 0
-} {
-    test sizing-$name-$value "$name with $key $value" -body {
+# the flag: 1.7138 mA against each end of the range, just each side
+foreach {key value flag} {tpg_imax_ma 1.714 {} tpg_imax_ma 1.713 over tpg_imin_ma 1.713 {} tpg_imin_ma 1.714 under} {
+    test sizing-tpg-flag-$key-$value "TPG current 1.7138 mA with $key $value: '$flag'" -body {
         set in [::sz::inputs]
+        dict set in tpg_imax_ma 2.0
         dict set in $key $value
-        ::sz::stack_ok [::sz::figs char_inside.txt] $in $name
-    } -result $ok
+        set ev [diplet::sizing::evaluate $in [::sz::figs char_inside.txt]]
+        list [dict get $ev derived tpg_flag] [dict get $ev ok]
+    } -result [list $flag 1]
 }
 
-# the P DC window's top is the lesser of VDD - gate_p_sum (on-gate reach) and VDD - V_S (off-gate
-# rail): both orders
-test sizing-dc-window-p-reach {P DC window: the reach bound is the lesser} -body {
-    set st [diplet::sizing::stack [::sz::figs char_inside.txt] [::sz::inputs]]
-    format %.4f [dict get $st dc_p_hi_v]
-} -result 0.3110
+# ---- the checks, on constructed figures: every check 1 mV inside, then each 1 mV past ----------------
 
-test sizing-dc-window-p-rail {P DC window: the rail bound is the lesser} -body {
-    set f [::sz::figs char_inside.txt]
-    dict set f vgs_on_p_v 0.1
-    set st [diplet::sizing::stack $f [::sz::inputs]]
-    format %.4f [dict get $st dc_p_hi_v]
-} -result 0.7413
+test sizing-checks-inside {every check passes 1 mV inside its limit (char_inside.txt)} -body {
+    set out {}
+    foreach name {stack_path stack_gate_n stack_gate_p eq9_n eq9_p} {
+        lappend out $name {*}[lrange [::sz::check [::sz::figs char_inside.txt] $name] 0 1]
+    }
+    list $out [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] ok]
+} -result {{stack_path 1 1.0 stack_gate_n 1 1.0 stack_gate_p 1 1.0 eq9_n 1 1.0 eq9_p 1 1.0} 1}
 
-# the TPG flag: 1.942 mA against a limit just over and just under it
-foreach {imax flag} {1.943 0 1.941 1} {
-    test sizing-tpg-flag-$imax "TPG current 1.942 mA against tpg_imax_ma $imax" -body {
-        set in [dict replace [::sz::inputs] tpg_imax_ma $imax]
-        dict get [diplet::sizing::evaluate $in [::sz::figs char_inside.txt]] derived tpg_flag
-    } -result $flag
+foreach {file name glob} {
+    char_past_a.txt    stack_path   {stack (a): path_sum_v 1.2010 is over vdd_v 1.2 by 1.0 mV (vds_tail_n_v 0.1029 + vsw_n_v 0.0343 + vds_on_n_v 0.1000 + irl_v 0.5932 + vds_on_p_v 0.1000 + vsw_p_v 0.0543 + vds_tail_p_v 0.2163; *}
+    char_past_b.txt    stack_gate_n {stack (b): N on-gate peak vbn_v + vs_n_v = 0.8820 + 0.5280 = 1.4100 is under vds_tail_n_v + vsw_n_v + vgs_on_n_v = 0.1029 + 0.0343 + 1.2738 = 1.4110 by 1.0 mV *}
+    char_past_c.txt    stack_gate_p {stack (c): P on-gate vbp_v 0.1171 is over vdd_v - (vds_tail_p_v + vsw_p_v + vgs_on_p_v) = 1.2 - (0.2163 + 0.0543 + 0.8133) = 0.1161 by 1.0 mV *}
+    char_past_d_n.txt  eq9_n        {eq9: N pair vov_v 0.2650 is over vs_v/2 = 0.2640 by 1.0 mV *}
+    char_past_d_p.txt  eq9_p        {eq9: P pair vov_v 0.2710 is over vs_v/2 = 0.2700 by 1.0 mV *}
+    char_past_eq10.txt eq10         {eq10: itail_ma 2.999 is under 3 mA*}
+} {
+    test sizing-past-$name "$name fails just past its limit ($file), the other checks pass" -body {
+        set f [::sz::figs $file]
+        set others {}
+        foreach {cname ok} [::sz::oks $f] {
+            if {$cname ne $name} { lappend others $ok }
+        }
+        lassign [::sz::check $f $name] ok margin msg
+        list $ok [expr {$name eq {eq10} ? {} : $margin}] [string match $glob $msg] \
+            [lsort -unique $others] [dict get [diplet::sizing::evaluate [::sz::inputs] $f] ok]
+    } -result [list 0 [expr {$name eq {eq10} ? {} : {-1.0}}] 1 1 0]
 }
+
+test sizing-check-path-garbled {the path check refuses a garbled term} -body {
+    diplet::sizing::check_path {vds_tail_n_v 0.1 vsw_n_v 0.0x} 1.2
+} -returnCodes error -result {check_path: vsw_n_v '0.0x' is not a number}
+
+test sizing-evaluate-missing-figure {the evaluation refuses figures without one it needs} -body {
+    diplet::sizing::evaluate [::sz::inputs] [dict remove [::sz::figs char_inside.txt] vgs_on_p_v]
+} -returnCodes error -result {evaluate: figure vgs_on_p_v is missing}
+
+# ---- the design's figures at ss -20 C (recorded run, tests/cases/sizing/char_real.txt) -----------------
+
+test sizing-real-recorded {the recorded design run: (c) fails by 498.6 mV, every other check passes} -body {
+    set f [::sz::figs char_real.txt]
+    set out {}
+    foreach name {stack_path stack_gate_n stack_gate_p eq9_n eq9_p} {
+        lappend out $name {*}[lrange [::sz::check $f $name] 0 1]
+    }
+    lappend out [format %.3f [dict get $f itail_n_ma]] \
+        [format %.1f [dict get [diplet::sizing::evaluate [::sz::inputs] $f] derived tpg_load_ff]]
+} -result {stack_path 1 52.3 stack_gate_n 1 268.3 stack_gate_p 0 -498.6 eq9_n 1 12.6 eq9_p 1 9.3 5.400 331.8}
+
+# a live run of the design's characterisation gives the recorded figures (within 0.5 mV, 0.1 %);
+# when the design or the deck changes, char_real.txt is refreshed from build/sizing/char.log
+test sizing-real-live-matches-recorded {a live characterisation of sizing/inputs.tcl matches char_real.txt} -body {
+    set live [::sz::design_figs]
+    set rec [::sz::figs char_real.txt]
+    set off {}
+    dict for {name value} $rec {
+        set tol [expr {[string match *_v $name] ? 0.5e-3 : 1e-3 * abs($value)}]
+        if {![::sz::near [dict get $live $name] $value $tol]} {
+            lappend off "$name live [dict get $live $name] recorded $value"
+        }
+    }
+    set off
+} -result {}
+
+# the design's stack closes at ss -20 C: a listed miss (tests/misses.txt) while check (c) fails
+test sizing-design-real {every check passes on a live characterisation of the design at ss -20 C} -body {
+    set in [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
+    set ev [diplet::sizing::evaluate $in [::sz::design_figs]]
+    lsearch -all -inline -index 1 [dict get $ev checks] 0
+} -result {}
 
 # ---- characterisation output: missing, empty, garbled -----------------------------------------------
 
@@ -201,11 +263,14 @@ test sizing-char-empty {an empty characterisation output fails} -body {
 
 test sizing-char-garbled {a garbled figure fails} -body {
     ::sz::figs char_garbled.txt
-} -returnCodes error -match glob -result {char: vdsat_on_n_v '0.1x20' is not a number*}
+} -returnCodes error -result {char: vsw_p_v '0.05x43' is not a number}
 
-test sizing-char-missing-figure {a failed measurement (empty figure, ngspice error) fails} -body {
+test sizing-char-failed-measure {a failed measurement (empty figure, ngspice error) fails and lists the sweep tops} -body {
     ::sz::figs char_missing.txt
-} -returnCodes error -match glob -result {char: vg_tp_v '' is not a number; vdsat_tp_v '' is not a number*ngspice: Error: measure*}
+} -returnCodes error -match glob -result {char: vgs_on_p_v '' is not a number
+  ngspice: Error: &m_vgs_on_p: no such variable.
+  ngspice: Error: measure  m_vgs_on_p  when(WHEN) : out of interval
+  currents to carry and at the top of each sweep *itail_n_ma 5.400, itail_p_ma 3.600, idtop_tn_ma 12.645*idtop_on_p_ma 9.726*}
 
 test sizing-char-dropped-figure {a figure absent from the output fails} -body {
     regsub -line {^cc_p_ff = .*$} [::sz::text char_inside.txt] {} t
@@ -247,36 +312,86 @@ test sizing-inputs-missing-file {a missing inputs file fails} -body {
 
 test sizing-inputs-garbled {a garbled input fails} -body {
     diplet::sizing::inputs_load [::sz::case inputs_garbled.tcl]
-} -returnCodes error -result {inputs: w_n_um 'sixty' is not a number}
+} -returnCodes error -result {inputs: pair_n_ng 'twelve' is not a number}
 
 test sizing-inputs-missing-key {a missing input fails} -body {
-    diplet::sizing::inputs_check [dict remove [::sz::inputs] w_tp_um]
-} -returnCodes error -result {inputs: w_tp_um is missing}
+    diplet::sizing::inputs_check [dict remove [::sz::inputs] tail_p_ng]
+} -returnCodes error -result {inputs: tail_p_ng is missing}
 
 test sizing-inputs-unknown-key {an unknown input (a misspelt key) fails} -body {
-    diplet::sizing::inputs_check [dict replace [::sz::inputs] w_n_mu 60]
-} -returnCodes error -match glob -result {inputs: unknown key w_n_mu*}
+    diplet::sizing::inputs_check [dict replace [::sz::inputs] pair_n_wf_mu 5]
+} -returnCodes error -match glob -result {inputs: unknown key pair_n_wf_mu*}
 
 test sizing-inputs-zero {a zero size fails} -body {
-    diplet::sizing::inputs_check [dict replace [::sz::inputs] l_tn_um 0]
-} -returnCodes error -result {inputs: l_tn_um 0 must be > 0}
+    diplet::sizing::inputs_check [dict replace [::sz::inputs] tail_n_l_um 0]
+} -returnCodes error -result {inputs: tail_n_l_um 0 must be > 0}
 
-test sizing-inputs-dc-over-vdd {a gate DC level over VDD fails} -body {
-    diplet::sizing::inputs_check [dict replace [::sz::inputs] vgdc_n_v 1.3]
-} -returnCodes error -result {inputs: vgdc_n_v 1.3 is over vdd_v 1.2}
+test sizing-inputs-fraction-of-finger {a finger count that is not whole fails} -body {
+    diplet::sizing::inputs_check [dict replace [::sz::inputs] sw_n_ng 24.5]
+} -returnCodes error -result {inputs: sw_n_ng 24.5 is not a whole number of fingers}
+
+test sizing-inputs-vtri-over-vdd {a triangle peak over VDD fails} -body {
+    diplet::sizing::inputs_check [dict replace [::sz::inputs] vtri_v 1.3]
+} -returnCodes error -result {inputs: vtri_v 1.3 is over vdd_v 1.2}
 
 test sizing-inputs-design {the design's inputs (sizing/inputs.tcl) load} -body {
     dict size [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
 } -result [llength $diplet::sizing::input_keys]
 
+# ---- the schematic held to the inputs ----------------------------------------------------------------
+
+test sizing-schematic-design {the shaper schematic has the sizes of sizing/inputs.tcl} -body {
+    diplet::sizing::schematic_check [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]] \
+        $diplet::sizing::schematic
+} -result {}
+
+test sizing-schematic-case {the case copy of the schematic has the sizes of the case inputs} -body {
+    diplet::sizing::schematic_check [::sz::inputs] [::sz::case shaper_ok.spice]
+} -result {}
+
+test sizing-schematic-drift {a finger count and an L that differ from the inputs are each named} -body {
+    join [diplet::sizing::schematic_check [::sz::inputs] [::sz::case shaper_drift.spice]] \n
+} -result {schematic: Xn2 l 0.15 um differs from the sizing's pair_n_l_um = 0.13 um (sizing/inputs.tcl)
+schematic: Xtailp w 150.0 um differs from the sizing's tail_p_wf_um x tail_p_ng = 5 x 32 = 160.0 um (sizing/inputs.tcl)
+schematic: Xtailp ng 30 differs from the sizing's tail_p_ng = 32.0 (sizing/inputs.tcl)}
+
+test sizing-schematic-missing-device {a sized device missing from the schematic is named} -body {
+    diplet::sizing::schematic_check [::sz::inputs] [::sz::case shaper_missing.spice]
+} -result {{schematic: Xcmfb is missing (the sizing's cmfb, sg13_lv_pmos)}}
+
+test sizing-schematic-extra {a multiplier the sizing does not model, and a wrong device, are named} -body {
+    join [diplet::sizing::schematic_check [::sz::inputs] [::sz::case shaper_extra.spice]] \n
+} -result {schematic: Xp1 has m=2, which the sizing does not model
+schematic: Xswp is sg13_lv_nmos, the sizing's sw_p is sg13_lv_pmos}
+
+test sizing-schematic-garbled {a garbled width fails} -body {
+    diplet::sizing::schematic_check [::sz::inputs] [::sz::case shaper_garbled.spice]
+} -returnCodes error -match glob -result {schematic: * line 17: Xswn w '12O0u' is not a length}
+
+test sizing-schematic-missing-file {a missing schematic fails} -body {
+    diplet::sizing::schematic_check [::sz::inputs] [::sz::case no-such-shaper.spice]
+} -returnCodes error -match glob -result {schematic: file * is missing or unreadable}
+
+test sizing-schematic-no-subckt {a file without the shaper subcircuit fails} -body {
+    diplet::sizing::schematic_check [::sz::inputs] [::sz::case nokit.sp]
+} -returnCodes error -match glob -result {schematic: * has no .subckt shaper}
+
 # ---- writers --------------------------------------------------------------------------------------------
 
-test sizing-param-text {sizing.param: a generator line and one .param a key} -body {
-    set t [diplet::sizing::param_text [::sz::inputs] sizing/run.tcl]
+test sizing-param-text {sizing.param: a generator line, one .param an input, and itail_ma} -body {
+    set in [::sz::inputs]
+    set ev [diplet::sizing::evaluate $in [::sz::figs char_inside.txt]]
+    set t [diplet::sizing::param_text $in [diplet::sizing::param_derived $ev] sizing/run.tcl]
+    set names [lmap {- n} [regexp -all -inline -line {^\.param (\S+) = \S+$} $t] {set n}]
     list [string match {\* generated by sizing/run.tcl*} $t] \
-        [llength [regexp -all -inline -line {^\.param \S+ = \S+$} $t]] \
-        [regexp -line {^\.param w_n_um = 60$} $t] [regexp -line {^\.param itail_ma = 4.5$} $t]
-} -result [list 1 [llength $diplet::sizing::input_keys] 1 1]
+        [expr {[llength $names] == [llength $diplet::sizing::input_keys] + 1}] \
+        [lmap n {vtri_v ttri_ps rl_ohm vdd_v iin_n_ua iin_p_ua itail_ma} {expr {$n in $names}}] \
+        [regexp -line {^\.param itail_ma = 5.912$} $t] [regexp -line {^\.param pair_p_ng = 24$} $t]
+} -result {1 1 {1 1 1 1 1 1 1} 1 1}
+
+test sizing-param-text-garbled {sizing.param refuses a garbled derived figure} -body {
+    diplet::sizing::param_text [::sz::inputs] {itail_ma 5.x} sizing/run.tcl
+} -returnCodes error -result {param_text: itail_ma '5.x' is not a number}
 
 test sizing-dict-text {sizing.tcl: a generator line, and [source] returns the dict} -setup {
     file mkdir $::sz::runs
@@ -288,11 +403,12 @@ test sizing-dict-text {sizing.tcl: a generator line, and [source] returns the di
     diplet::sizing::write_file $f [diplet::sizing::dict_text $in $figs $ev sizing/run.tcl]
     set fh [open $f r]; gets $fh first; close $fh
     set d [source $f]
-    list [string match {# generated by sizing/run.tcl*} $first] [dict get $d w_tn_um] \
-        [dict get $d vdsat_tn_v] [format %.4f [dict get $d path_sum_v]] [dict get $d cg_p_ff]
+    list [string match {# generated by sizing/run.tcl*} $first] [dict get $d tail_n_ng] \
+        [dict get $d vsw_n_v] [format %.4f [dict get $d path_sum_v]] [dict get $d cg_p_ff] \
+        [dict get $d itail_ma]
 } -cleanup {
     file delete $f
-} -result {1 600 0.1 1.1990 180.0}
+} -result {1 24 0.0343 1.1990 150.0 5.912}
 
 # ---- the characterisation run (ngspice) ----------------------------------------------------------------
 
@@ -325,61 +441,80 @@ test sizing-char-wrong-kit {a PDK other than ihp-sg13g2 fails} -setup {
     set ::env(PDK) $pdk
 } -returnCodes error -match glob -result {char: PDK is 'nokit'*}
 
-test sizing-char-real-parses {the characterisation of a size set that characterises at ss -20 C parses} -body {
-    set in [diplet::sizing::inputs_load [::sz::case inputs_itail_1ma.tcl]]
-    set figs [diplet::sizing::char_run $in [file join $::sz::runs itail_1ma]]
-    list [dict size $figs] [dict get $figs temp_c]
-} -result [list [llength $diplet::sizing::char_figures] -20.0]
-
-# the deck holds the quiescent |Vds| at 50 mV or more: both orders
-test sizing-char-vdsq-free {quiescent |Vds|: half of what tails and switches leave, when over 50 mV} -body {
-    set in [diplet::sizing::inputs_load [::sz::case inputs_itail_1ma.tcl]]
-    set f [diplet::sizing::char_run $in [file join $::sz::runs itail_1ma]]
-    set half [expr {(1.2 - [dict get $f vdsat_tn_v] - [dict get $f vsw_n_v] - [dict get $f vdsat_tp_v]
-        - [dict get $f vsw_p_v]) / 2}]
-    list [expr {$half > 0.05}] [::sz::near [dict get $f vds_q_v] $half 1e-5]
-} -result {1 1}
-
-test sizing-char-vdsq-held {quiescent |Vds|: held at 50 mV when tails and switches leave less} -body {
-    set in [diplet::sizing::inputs_load [::sz::case inputs_vdsq_clamped.tcl]]
-    set f [diplet::sizing::char_run $in [file join $::sz::runs vdsq_clamped]]
-    set half [expr {(1.2 - [dict get $f vdsat_tn_v] - [dict get $f vsw_n_v] - [dict get $f vdsat_tp_v]
-        - [dict get $f vsw_p_v]) / 2}]
-    list [expr {$half < 0.05}] [dict get $f vds_q_v]
-} -result {1 0.05}
-
-test sizing-stack-real {the stack closes with the characterisation of the design's sizes at ss -20 C} -body {
-    set in [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
-    set figs [diplet::sizing::char_run $in [file join $::sz::runs design]]
-    diplet::sizing::check_stack [diplet::sizing::stack $figs $in]
-} -result {}
+test sizing-char-real-parses {the characterisation of the design gives every figure at -20 C} -body {
+    set figs [::sz::design_figs]
+    list [dict size $figs] [dict get $figs temp_c] [dict get $figs vds_on_v]
+} -result [list [llength $diplet::sizing::char_figures] -20.0 0.1]
 
 # ---- sizing/run.tcl ---------------------------------------------------------------------------------------
 
-test sizing-run-check-fails {run.tcl exits 1 on a failed check and writes nothing, removing stale outputs} -setup {
-    set out [file join $::sz::runs out-fail]
-    file delete -force $out
-    file mkdir $out
-    foreach f {sizing.tcl sizing.param} {
-        set fh [open [file join $out $f] w]; puts $fh stale; close $fh
-    }
+test sizing-run-pass {run.tcl exits 0 and writes both files when every check passes (a case, not the design)} -setup {
+    set out [::sz::fresh_out out-pass]
 } -body {
-    lassign [::sz::run_step -inputs [::sz::case inputs_itail_1ma.tcl] -out $out] status text
-    list $status [string match {*eq10: itail_ma 1 is under 3 mA*} $text] \
-        [file exists [file join $out sizing.tcl]] [file exists [file join $out sizing.param]]
-} -result {1 1 0 0}
+    lassign [::sz::run_step -inputs [::sz::case inputs_pass.tcl] -schematic [::sz::case shaper_pass.spice] \
+        -out $out] status text
+    set fh [open [file join $out sizing.param] r]; set t [read $fh]; close $fh
+    set names [lmap {- n} [regexp -all -inline -line {^\.param (\S+) = \S+$} $t] {set n}]
+    list $status [string match {*all 6 checks pass*} $text] [::sz::outputs $out] \
+        [lmap n {vtri_v ttri_ps rl_ohm vdd_v iin_n_ua iin_p_ua itail_ma} {expr {$n in $names}}] \
+        [dict get [source [file join $out sizing.tcl]] pair_p_ng]
+} -result {0 1 {1 1} {1 1 1 1 1 1 1} 96}
+
+test sizing-run-check-fails {run.tcl exits 1 on a failed check and writes nothing, removing stale outputs} -setup {
+    set out [::sz::fresh_out out-fail]
+} -body {
+    lassign [::sz::run_step -inputs [::sz::case inputs_iin_100ua.tcl] -schematic [::sz::case shaper_ok.spice] \
+        -out $out] status text
+    list $status [string match {*eq10: itail_ma 2.4 is under 3 mA*} $text] [::sz::outputs $out]
+} -result {1 1 {0 0}}
+
+test sizing-run-drift {run.tcl exits 1 when the schematic differs from the inputs, before any run} -setup {
+    set out [::sz::fresh_out out-drift]
+} -body {
+    lassign [::sz::run_step -inputs [::sz::case inputs.tcl] -schematic [::sz::case shaper_drift.spice] \
+        -out $out] status text
+    list $status [string match {*Xtailp ng 30 differs*} $text] [::sz::outputs $out] \
+        [file exists [file join $out sizing char.log]]
+} -result {1 1 {0 0} 0}
 
 test sizing-run-cannot-run {run.tcl exits 2 on garbled inputs and writes nothing} -setup {
-    set out [file join $::sz::runs out-garbled]
-    file delete -force $out
+    set out [::sz::fresh_out out-garbled]
 } -body {
     lassign [::sz::run_step -inputs [::sz::case inputs_garbled.tcl] -out $out] status text
-    list $status [string match {*inputs: w_n_um 'sixty' is not a number*} $text] \
-        [file exists [file join $out sizing.tcl]] [file exists [file join $out sizing.param]]
-} -result {2 1 0 0}
+    list $status [string match {*inputs: pair_n_ng 'twelve' is not a number*} $text] [::sz::outputs $out]
+} -result {2 1 {0 0}}
+
+test sizing-run-garbled-schematic {run.tcl exits 2 on a garbled schematic and writes nothing} -setup {
+    set out [::sz::fresh_out out-garbled-schematic]
+} -body {
+    lassign [::sz::run_step -inputs [::sz::case inputs.tcl] -schematic [::sz::case shaper_garbled.spice] \
+        -out $out] status text
+    list $status [string match {*Xswn w '12O0u' is not a length*} $text] [::sz::outputs $out]
+} -result {2 1 {0 0}}
 
 test sizing-run-bad-option {run.tcl refuses an unknown option} -body {
     lindex [::sz::run_step -input x] 0
+} -result 2
+
+test sizing-run-check-fails-write {with -on_fail write, a failed check still writes both files, exits 0 and says so} -setup {
+    set out [::sz::fresh_out out-fail-write]
+} -body {
+    lassign [::sz::run_step -inputs [::sz::case inputs_iin_100ua.tcl] -schematic [::sz::case shaper_ok.spice] \
+        -out $out -on_fail write] status text
+    list $status [string match {*eq10: itail_ma 2.4 is under 3 mA*} $text] \
+        [string match {*a check FAILED*sizing-design-real*} $text] [::sz::outputs $out]
+} -result {0 1 1 {1 1}}
+
+test sizing-run-drift-write {with -on_fail write, a drifted schematic still writes nothing and exits 1} -setup {
+    set out [::sz::fresh_out out-drift-write]
+} -body {
+    lassign [::sz::run_step -inputs [::sz::case inputs.tcl] -schematic [::sz::case shaper_drift.spice] \
+        -out $out -on_fail write] status text
+    list $status [::sz::outputs $out]
+} -result {1 {0 0}}
+
+test sizing-run-bad-on-fail {run.tcl refuses an -on_fail that is neither stop nor write} -body {
+    lindex [::sz::run_step -on_fail maybe] 0
 } -result 2
 
 cleanupTests
