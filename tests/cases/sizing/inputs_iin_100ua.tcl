@@ -1,59 +1,7 @@
-# Test case for tests/sizing.test (run.tcl exits 1): inputs.tcl with iin_n_ua and iin_p_ua at 100 uA,
-# which give a tail of 2.4 mA, under the 3 mA that eq. 10 needs for 600 mV pp on 100 ohm. The sizes
-# match tests/cases/sizing/shaper_ok.spice. Not the design.
-set inputs [dict create]
-dict set inputs vdd_v        1.2
-dict set inputs rl_ohm       100
-dict set inputs vpp_min_mv   600
-dict set inputs iin_n_ua     100
-dict set inputs iin_p_ua     100
-dict set inputs vtri_v       0.6
-dict set inputs ttri_ps      220
-dict set inputs tau_ps       220
-dict set inputs tpg_cap_ff   100
-dict set inputs tpg_imin_ma  0.3
-dict set inputs tpg_imax_ma  1.0
-dict set inputs pair_n_wf_um     5
-dict set inputs pair_n_l_um      0.13
-dict set inputs pair_n_ng        12
-dict set inputs pair_p_wf_um     5
-dict set inputs pair_p_l_um      0.13
-dict set inputs pair_p_ng        24
-dict set inputs tail_n_wf_um     5
-dict set inputs tail_n_l_um      0.5
-dict set inputs tail_n_ng        24
-dict set inputs tail_p_wf_um     5
-dict set inputs tail_p_l_um      0.5
-dict set inputs tail_p_ng        32
-dict set inputs sw_n_wf_um       5
-dict set inputs sw_n_l_um        0.13
-dict set inputs sw_n_ng          24
-dict set inputs sw_p_wf_um       5
-dict set inputs sw_p_l_um        0.13
-dict set inputs sw_p_ng          48
-dict set inputs cmfb_wf_um       5
-dict set inputs cmfb_l_um        0.13
-dict set inputs cmfb_ng          40
-dict set inputs repn_pair_wf_um  5
-dict set inputs repn_pair_l_um   0.13
-dict set inputs repn_pair_ng     1
-dict set inputs repn_sw_wf_um    5
-dict set inputs repn_sw_l_um     0.13
-dict set inputs repn_sw_ng       1
-dict set inputs repn_tail_wf_um  5
-dict set inputs repn_tail_l_um   0.5
-dict set inputs repn_tail_ng     1
-dict set inputs repp_pair_wf_um  5
-dict set inputs repp_pair_l_um   0.13
-dict set inputs repp_pair_ng     2
-dict set inputs repp_sw_wf_um    5
-dict set inputs repp_sw_l_um     0.13
-dict set inputs repp_sw_ng       2
-dict set inputs repp_tail_wf_um  5
-dict set inputs repp_tail_l_um   0.5
-dict set inputs repp_tail_ng     2
-dict set inputs cc_n_w_um    20
-dict set inputs cc_n_l_um    20
-dict set inputs cc_p_w_um    28
-dict set inputs cc_p_l_um    28
+# Test case for tests/sizing.test (run.tcl exits 1): tests/cases/sizing/inputs.tcl with iin_n_ua and
+# iin_p_ua at 100 uA, which give a tail of 2.4 mA, under the 3 mA that eq. 10 needs for 600 mV pp on
+# 100 ohm. The sizes match tests/cases/sizing/shaper_ok.spice. Not the design.
+set inputs [source [file join [file dirname [info script]] inputs.tcl]]
+dict set inputs iin_n_ua 100
+dict set inputs iin_p_ua 100
 return $inputs
