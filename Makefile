@@ -41,7 +41,8 @@ build/gds/%.gds: tests/cases/prims/%.tcl $(LIB_TCL)
 	@mkdir -p build/gds build/mag build/log
 	$(MAGIC) lib/diplet/build.tcl tests/cases/prims/$*.tcl $* > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 
-build/gds/shaper.gds: cells/shaper/shaper.tcl $(LIB_TCL) build/sizing.tcl
+# the shaper draws from its own device table (cells/shaper/shaper.tcl), not from build/sizing.tcl
+build/gds/shaper.gds: cells/shaper/shaper.tcl $(LIB_TCL)
 	@mkdir -p build/gds build/mag build/log
 	$(MAGIC) lib/diplet/build.tcl cells/shaper/shaper.tcl shaper > build/log/shaper.magic.log 2>&1 || { tail -20 build/log/shaper.magic.log; exit 1; }
 

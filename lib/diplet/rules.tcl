@@ -40,6 +40,8 @@ diplet::rules::define nwell_sp_ptap   NW.f     0.24   "min. NWell space to subst
 # that holds an NWell tie, so NWell around a tie is made NBL.a wide and keeps NBL.e/NBL.f.
 # SG13G2 Layout Rules Rev. 0.4, rule NBL.a: min. nBuLay width
 diplet::rules::define nbl_w_min       NBL.a    1.00   "min. nBuLay width"
+# SG13G2 Layout Rules Rev. 0.4, rule NBL.b: min. nBuLay space or notch (same net)
+diplet::rules::define nbl_space       NBL.b    1.50   "min. nBuLay space (same net)"
 # SG13G2 Layout Rules Rev. 0.4, rule NBL.e: min. nBuLay space to unrelated N+Activ
 diplet::rules::define nbl_sp_ndiff    NBL.e    1.00   "min. nBuLay space to unrelated N+Activ"
 # SG13G2 Layout Rules Rev. 0.4, rule NBL.f: min. nBuLay space to unrelated P+Activ
@@ -72,6 +74,8 @@ diplet::rules::define poly_area_min   Gat.e    0.09   "min. GatPoly area (um2)"
 # ---- pSD (section 5.10); nSD is the complement of pSD and is not drawn ----------------------
 # SG13G2 Layout Rules Rev. 0.4, rule pSD.a: min. pSD width
 diplet::rules::define psd_w_min       pSD.a    0.31   "min. pSD width"
+# SG13G2 Layout Rules Rev. 0.4, rule pSD.b: min. pSD space or notch
+diplet::rules::define psd_space       pSD.b    0.31   "min. pSD space"
 # SG13G2 Layout Rules Rev. 0.4, rule pSD.c: min. pSD enclosure of P+Activ in NWell
 diplet::rules::define psd_enc_nw      pSD.c    0.18   "min. pSD enclosure of P+Activ in NWell"
 # SG13G2 Layout Rules Rev. 0.4, rule pSD.c1: min. pSD enclosure of P+Activ in PWell
@@ -110,6 +114,8 @@ diplet::rules::define m1_area_min     M1.d     0.09   "min. Metal1 area (um2)"
 diplet::rules::define m1_endcap_cont  M1.c1    0.05   "min. Metal1 endcap enclosure of Cont"
 # SG13G2 Layout Rules Rev. 0.4, rule M1.e: min. Metal1 space next to a line wider than 0.3 um
 diplet::rules::define m1_space_wide   M1.e     0.22   "min. Metal1 space to a wide line"
+# SG13G2 Layout Rules Rev. 0.4, rule M1.e: the width above which a Metal1 line is wide
+diplet::rules::define m1_wide         M1.e     0.30   "Metal1 width above which M1.e applies"
 
 # ---- Metal2 to Metal5 (section 5.17) ------------------------------------------------------
 # SG13G2 Layout Rules Rev. 0.4, rule Mn.a: min. Metal(n) width, n = 2..5
@@ -120,6 +126,8 @@ diplet::rules::define mn_space        Mn.b     0.21   "min. Metal2-5 space"
 diplet::rules::define mn_area_min     Mn.d     0.144  "min. Metal2-5 area (um2)"
 # SG13G2 Layout Rules Rev. 0.4, rule Mn.e: min. Metal(n) space next to a line wider than 0.39 um
 diplet::rules::define mn_space_wide   Mn.e     0.24   "min. Metal2-5 space to a wide line"
+# SG13G2 Layout Rules Rev. 0.4, rule Mn.e: the width above which a Metal(n) line is wide
+diplet::rules::define mn_wide         Mn.e     0.39   "Metal2-5 width above which Mn.e applies"
 
 # ---- Via1 (section 5.19) and Via2-4 (section 5.20) --------------------------------------------
 # SG13G2 Layout Rules Rev. 0.4, rule V1.a: min. and max. Via1 width

@@ -1,0 +1,1395 @@
+# shaper: the complementary source-coupled pair with replica-biased tails, as drawn in the shaper
+# schematic (UWB CMOS Monocycle Pulse Generator, sections III and IV-C), placed from Diplet's leaf
+# cells and tilers and routed with metal and vias. Nothing here paints a device.
+#
+#   magic ... lib/diplet/build.tcl cells/shaper/shaper.tcl shaper
+#
+# Floorplan (y up; x = 0 is the axis of symmetry; lobe 1 (C, gn1, gp1, OUTN) on the left, lobe 2
+# on the right, mirrored; 64 x 51 um):
+#   PA  PMOS replica (switch, pair, tail) | tailp | tailp     VDD trunk along the top edge
+#   PB  swp | corridor | swp                                 (its D bars run on over cmfb)
+#   PC  cmfb | p1 | corridor | p2 | cmfb                      rows turned over: sources face up
+#   --  NBL.e / NBL.f gap; small PMOS rows hang from PC at the sides
+#   NA  n1 | corridor | n2
+#   NB  small NMOS rows | swn | corridor | swn | small NMOS rows
+#   NC  NMOS replica | tailn | corridor | tailn | slibp       VSS trunk along the bottom edge
+# The four cap_cmim lie over the rows (MIM is Metal5/TopMetal1; the rows use Metal1 to Metal4), their
+# top plates (the gates) in the middle so that the corridor at x = 0 brings them down to the pairs;
+# the two caps of one input share their bottom plate, and the input lands on it at the block's edge.
+# Each row is one finger leaf in its own tap ring: the ring gives the body, ties the end dummies'
+# gates (R) and keeps LU.a/LU.b. Main rows carry extra Metal2 bars over the diffusion and meet
+# their neighbours through Metal3 lines at several points along the row; small rows reach Metal4
+# buses through Metal3 pins. Where the wires go is data: the plan in shaper_defaults.
+
+namespace eval diplet::cell {
+    # Drawing state: placed rows by instance name, and every wire, via and leaf metal with its net,
+    # which the net check below reads.
+    variable sh_inst [dict create]
+    variable sh_geo {}
+    # the net check sorts shapes into square bins of this side (um) before comparing neighbours
+    variable sh_bin_um 4
+}
+
+# Devices (schematic name, type, finger width, length, fingers, rows, and which schematic nets go
+# on the row's S, D and G) and the floorplan's spacings. Rows of a split device are named _a (left)
+# and _b (right). Fingers are 5 um wherever two devices must match (the schematic's rule).
+proc diplet::cell::shaper_defaults {} {
+    return [dict create \
+        devices {
+            tailn     nmos 5 0.5  24 2  VSS  tn   IBN
+            swn       nmos 5 0.13 24 2  tn   csn  EN
+            n1        nmos 5 0.13 12 1  csn  OUTN gn1
+            n2        nmos 5 0.13 12 1  csn  OUTP gn2
+            repn_pair nmos 5 0.13 1  1  rn1  IBN  IBN
+            repn_sw   nmos 5 0.13 1  1  rn2  rn1  EN
+            repn_tail nmos 5 0.5  1  1  VSS  rn2  IBN
+            sen1      nmos 2 0.13 1  1  VCM  OUTN EN
+            sen2      nmos 2 0.13 1  1  VCM  OUTP EN
+            bp1       nmos 4 0.13 1  1  IBP  gp1  EN
+            bp2       nmos 4 0.13 1  1  IBP  gp2  EN
+            slgp1     nmos 1 0.13 1  1  VSS  gp1  ENB
+            slgp2     nmos 1 0.13 1  1  VSS  gp2  ENB
+            slibn     nmos 1 0.13 1  1  VSS  IBN  ENB
+            slibp     nmos 1 0.13 1  1  VSS  IBP  ENB
+            tailp     pmos 5 0.5  32 2  VDD  tp   IBP
+            swp       pmos 5 0.13 48 2  tp   csp  ENB
+            cmfb      pmos 5 0.13 40 2  VDD  csp  VCM
+            p1        pmos 5 0.13 24 1  csp  OUTN gp1
+            p2        pmos 5 0.13 24 1  csp  OUTP gp2
+            repp_pair pmos 5 0.13 2  1  rp1  IBP  IBP
+            repp_sw   pmos 5 0.13 2  1  rp2  rp1  ENB
+            repp_tail pmos 5 0.5  2  1  VDD  rp2  IBP
+            sep1      pmos 2 0.13 1  1  VCM  OUTN ENB
+            sep2      pmos 2 0.13 1  1  VCM  OUTP ENB
+            bn1       pmos 4 0.13 1  1  IBN  gn1  ENB
+            bn2       pmos 4 0.13 1  1  IBN  gn2  ENB
+            slgn1     pmos 1 0.13 1  1  VDD  gn1  EN
+            slgn2     pmos 1 0.13 1  1  VDD  gn2  EN
+            slop      pmos 1 0.13 1  1  VDD  OUTP EN
+            slon      pmos 1 0.13 1  1  VDD  OUTN EN
+            slcm      pmos 1 0.13 1  1  VDD  VCM  EN
+        } \
+        caps {
+            Ccn1 20 20 gn1 C
+            Ccn2 20 20 gn2 D
+            Ccp1 28 28 gp1 C
+            Ccp2 28 28 gp2 D
+        } \
+        ports {VDD VSS C D OUTP OUTN IBN IBP EN ENB} \
+        probes {tn tp csn csp} \
+        corridor_um   2.1 \
+        side_um       17.14 \
+        ptap_gap_um   0.4 \
+        np_gap_um     1.0 \
+        main_bars_um  {S 0.10 1.05 D 1.29 2.645 S 2.885 3.835 D 4.075 4.90} \
+        main_w_um     1.0 \
+        pin_w_um      0.3 \
+        bus_w_um      0.4 \
+        gate_w_um     0.6 \
+        twin_grow_um  0.5 \
+        trunk_w_um    1.4 \
+        plan {
+            vdd_m4_x_um    {21.4 24.6 27.8}
+            swp_d_reach_um 26.9
+            twin_reach_um  {ENB 29.65 EN 25.0 VCM 31.2 pair 1.25}
+            out_strap_x_um {4.75 9.25}
+            out_strap_y_um {0.76 0.26}
+            island_um      {0.9 0.6 0.95}
+            input_pad_um   {30.0 1.24 4.26}
+            lines_um {
+                tn   1.3 {5.4 8.6}                                  {tailn swn}
+                csn  1.0 {3.8 7.0 10.2}                             {swn n}
+                OUT  1.3 {5.4 8.6}                                  {n p}
+                csp  1.0 {3.8 7.0 10.2 13.4 16.6 19.8 23.0 26.2}    {swp p cmfb}
+                tp   1.0 {5.4 8.6 11.8}                             {tailp swp}
+            }
+            bus_y_um {IBP 9.0 IBN 12.0 gp 16.1 VCM 16.8 ENB 17.9 OUT 19.0}
+            bus_x_um {IBP -22.4 29.95 IBN -22.7 29.1 VCM -31.0 31.0 ENB -28.0 28.0}
+            lobe_bus_x_um {gp%n 15.0 25.8 %OUT 8.6 25.8}
+            segs_um {
+                ENB1 slgp1 -28.15  ENB2 {slgp2 slibn} 31.2  EN1 {slgn1 slcm} {}  EN2 slgn2 {}
+                ENo1 slon {}  ENo2 slop {}  ENBn1 {bn1 sep1} {}  ENBn2 {bn2 sep2} {}
+                repn_sw repn_sw {}  repp_sw repp_sw {}  slibp slibp {}
+            }
+            tracks_um {
+                rn1 2.1 2.7 repn_pair S repn_sw D  rn2 4.6 5.2 repn_sw S repn_tail D
+                rp2 42.55 43.15 repp_sw S repp_tail D  rp1 45.85 46.45 repp_pair S repp_sw D
+            }
+            gn_reach_um 22.15
+            gn_jog_x_um {slgn 13.7 bn 22.0}
+            lobe_pins_um {
+                {IBP 22.4 {m1 bp%n S} {bus IBP}}
+                {gp%n 21.3 {m2 bp%n D} {bus gp}}
+                {IBN 22.7 {m1 bn%n S} {bus IBN}}
+                {ENB 21.6 {seg ENBn%n} {bus ENB}}
+                {VCM 27.0 {m1 sep%n S} {bus VCM}}
+                {%OUT 25.8 {m2 sep%n D} {bus OUT}}
+                {VCM 18.6 {m1 sen%n S} {bus VCM}}
+                {%OUT 17.9 {m2 sen%n D} {bus OUT}}
+                {gp%n 25.8 {m2 slgp%n D} {bus gp}}
+                {%OUT 14.3 {m2 %lo D} {bus OUT}}
+                {ENB 28.0 {seg ENB%n} {bus ENB}}
+                {EN 13.0 {seg EN%n} {seg ENo%n} {twin EN}}
+                {gp%n 15.0 {twin gp%n} {bus gp}}
+                {VCM 31.0 {twin VCM%n} {bus VCM}}
+                {%OUT 8.6 {bus OUT}}
+            }
+            pins_um {
+                {VCM -18.6 {m2 slcm D} {bus VCM}}
+                {EN -24.75 {seg repn_sw} {twin EN}}
+                {IBN -22.0 {m2 repn_pair D} {twin IBN}}
+                {ENB -29.4 {twin ENB} {seg repp_sw}}
+                {IBP -23.9 {m2 repp_pair D} {twin IBP}}
+                {IBN 29.1 {m2 slibn D} {bus IBN}}
+                {IBP 29.95 {m2 slibp D} {bus IBP}}
+                {ENB 31.0 {seg slibp} {seg ENB2}}
+                {IBP -0.5 {twin IBP} {bus IBP}}
+                {IBN 0.5 {twin IBN} {bus IBN}}
+            }
+            enb_x_um 0.5
+        }]
+}
+
+# Refuse a table or a spacing that cannot be drawn legally; return the parameters with the device
+# table parsed into a dict. Pure Tcl: every row goes through the finger leaf's own check.
+proc diplet::cell::shaper_check {params} {
+    set who shaper
+    set um ::diplet::rules::rule
+    set devs [dict create]
+    foreach {name type w l nf rows s d g} [dict get $params devices] {
+        if {$rows ni {1 2}} {
+            return -code error -errorcode {DIPLET PARAM} "$who: $name rows '$rows' is not 1 or 2"
+        }
+        if {$nf % $rows != 0} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: $name nf $nf does not split into $rows equal rows"
+        }
+        foreach net [list $s $d $g] {diplet::util::check_name $who "$name net" $net}
+        set f [diplet::leaf::finger_check [dict create type $type w_um $w l_um $l \
+                   nf [expr {$nf / $rows}] name {}]]
+        dict set devs $name [dict create type $type w_um $w l_um $l nf $nf rows $rows \
+                                 S $s D $d G $g finger $f]
+    }
+    dict set params devs $devs
+    # Rows of two ptap rings keep their pSD apart (pSD.b, Magic draws pSD.c1 around each tie).
+    set need [expr {[$um psd_space] + 2 * [$um psd_enc_pw]}]
+    diplet::util::check_um $who ptap_gap_um [dict get $params ptap_gap_um] $need "pSD.b + 2 x pSD.c1"
+    # An ntap ring's NWell carries nBuLay: a ptap ring keeps NBL.f from it.
+    diplet::util::check_um $who np_gap_um [dict get $params np_gap_um] [$um nbl_sp_pdiff] NBL.f
+    diplet::util::check_um $who pin_w_um [dict get $params pin_w_um] \
+        [expr {[$um vian_size] + 2 * [$um mn_endcap_via]}] "Vn.a + 2 x Mn.c1"
+    foreach key {main_w_um bus_w_um gate_w_um trunk_w_um} {
+        diplet::util::check_um $who $key [dict get $params $key] [$um mn_w_min] Mn.a
+    }
+    diplet::util::check_um $who corridor_um [dict get $params corridor_um] [$um mn_w_min] Mn.a
+    foreach {name w l top bottom} [dict get $params caps] {
+        diplet::leaf::cmim_unit_check [dict create w_um $w l_um $l name {}]
+    }
+    return $params
+}
+
+# ---- geometry helpers (internal units, 5 nm) ------------------------------------------------------
+
+proc diplet::cell::sh_iu {um} {
+    return [diplet::rules::um_to_iu $um]
+}
+
+# A rule in internal units.
+proc diplet::cell::sh_r {name} {
+    return [diplet::rules::iu $name]
+}
+
+proc diplet::cell::sh_norm {r} {
+    lassign $r a b c d
+    return [list [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]]
+}
+
+proc diplet::cell::sh_isect {r s} {
+    lassign $r a b c d
+    lassign $s e f g h
+    set x1 [expr {max($a,$e)}]; set y1 [expr {max($b,$f)}]
+    set x2 [expr {min($c,$g)}]; set y2 [expr {min($d,$h)}]
+    if {$x1 >= $x2 || $y1 >= $y2} {return {}}
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc diplet::cell::sh_grow {r g} {
+    lassign $r a b c d
+    return [list [expr {$a - $g}] [expr {$b - $g}] [expr {$c + $g}] [expr {$d + $g}]]
+}
+
+# Rectangle of a centre line: vertical (x fixed) or horizontal (y fixed), width W.
+proc diplet::cell::sh_vline {x y1 y2 w} {
+    set h [expr {$w / 2}]
+    return [sh_norm [list [expr {$x - $h}] $y1 [expr {$x - $h + $w}] $y2]]
+}
+proc diplet::cell::sh_hline {y x1 x2 w} {
+    set h [expr {$w / 2}]
+    return [sh_norm [list $x1 [expr {$y - $h}] $x2 [expr {$y - $h + $w}]]]
+}
+
+# ---- rows: one finger in one tap ring per row ---------------------------------------------------
+
+# Make the finger and ring cells of every row (Magic). Instance names: the device's name, or
+# NAME_a and NAME_b for a device drawn as two rows.
+proc diplet::cell::sh_rows {params} {
+    variable sh_inst
+    dict for {name dev} [dict get $params devs] {
+        set f [dict get $dev finger]
+        set fd [diplet::leaf::finger type [dict get $f type] w_um [dict get $f w_um] \
+                    l_um [dict get $f l_um] nf [dict get $f nf]]
+        set tap [expr {[dict get $dev type] eq "nmos" ? "ptap" : "ntap"}]
+        set net [expr {$tap eq "ptap" ? "VSS" : "VDD"}]
+        set rd [diplet::tile::ring inner [dict get $fd cell] tap $tap net $net connect R]
+        set geo [diplet::leaf::finger_shapes $f]
+        set insts [expr {[dict get $dev rows] == 2 ? [list ${name}_a ${name}_b] : [list $name]}]
+        foreach inst $insts {
+            lassign [dict get $rd bbox_um] - - bw bh
+            dict set sh_inst $inst [dict create dev $name type [dict get $dev type] tap $tap \
+                ring_net $net S [dict get $dev S] D [dict get $dev D] G [dict get $dev G] \
+                w_um [dict get $f w_um] finger $fd ring $rd geo $geo \
+                wid [sh_iu $bw] hgt [sh_iu $bh] \
+                inner [lmap v [dict get $rd inner_at_um] {sh_iu $v}]]
+        }
+    }
+}
+
+# Place row INST with its bounding box's lower left at (x, y), turned over (v), mirrored (h) or
+# both (vh) (Magic).
+proc diplet::cell::sh_place {inst orient x y} {
+    variable sh_inst
+    set r [dict get $sh_inst $inst]
+    set o [dict get {0 0 v v h h vh 180} $orient]
+    box values ${x}i ${y}i ${x}i ${y}i
+    getcell [dict get $r ring cell] $o
+    select clear
+    dict set sh_inst $inst orient $orient
+    dict set sh_inst $inst x0 $x
+    dict set sh_inst $inst y0 $y
+}
+
+# A rectangle of the ring cell of INST in block coordinates.
+proc diplet::cell::sh_ring2blk {inst rect} {
+    variable sh_inst
+    set r [dict get $sh_inst $inst]
+    lassign $rect a b c d
+    set W [dict get $r wid]; set H [dict get $r hgt]
+    set o [dict get $r orient]
+    if {[string match *h* $o]} {lassign [list [expr {$W - $c}] [expr {$W - $a}]] a c}
+    if {[string match *v* $o]} {lassign [list [expr {$H - $d}] [expr {$H - $b}]] b d}
+    set x0 [dict get $r x0]; set y0 [dict get $r y0]
+    return [list [expr {$x0 + $a}] [expr {$y0 + $b}] [expr {$x0 + $c}] [expr {$y0 + $d}]]
+}
+
+# A rectangle of the finger cell of INST in block coordinates.
+proc diplet::cell::sh_fin2blk {inst rect} {
+    variable sh_inst
+    lassign [dict get $sh_inst $inst inner] ix iy
+    lassign $rect a b c d
+    return [sh_ring2blk $inst [list [expr {$a + $ix}] [expr {$b + $iy}] [expr {$c + $ix}] [expr {$d + $iy}]]]
+}
+
+# The finger's terminal bar T (G S D R) of INST, block coordinates.
+proc diplet::cell::sh_term {inst t} {
+    variable sh_inst
+    foreach l [dict get $sh_inst $inst geo labels] {
+        lassign $l name layer x1 y1 x2 y2
+        if {$name eq $t} {return [sh_fin2blk $inst [list $x1 $y1 $x2 $y2]]}
+    }
+    error "shaper: row $inst has no terminal $t"
+}
+
+# Metal1 straps of the row's S or D columns, left to right in the finger: in finger coordinates
+# (sh_straps_local) or in block coordinates (sh_straps).
+proc diplet::cell::sh_straps_local {inst net} {
+    variable sh_inst
+    set geo [dict get $sh_inst $inst geo]
+    set sw [expr {[sh_r via1_size] + 2 * [sh_r m1_endcap_via1]}]
+    set sbar [lindex [sh_term_local $inst S] 1]
+    set out {}
+    foreach s [dict get $geo shapes] {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer ne "m1" || $x2 - $x1 != $sw || $y2 - $y1 <= $sw} continue
+        set isS [expr {$y1 == $sbar}]
+        if {($net eq "S") == $isS} {lappend out [list $x1 $y1 $x2 $y2]}
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+proc diplet::cell::sh_straps {inst net} {
+    return [lmap s [sh_straps_local $inst $net] {sh_fin2blk $inst $s}]
+}
+
+proc diplet::cell::sh_term_local {inst t} {
+    variable sh_inst
+    foreach l [dict get $sh_inst $inst geo labels] {
+        lassign $l name layer x1 y1 x2 y2
+        if {$name eq $t} {return [list $x1 $y1 $x2 $y2]}
+    }
+}
+
+# ---- metal with nets: leaf metal read in, wires and vias painted, and the net check ---------------
+
+# Record a shape {layer net x1 y1 x2 y2 own}; OWN is 1 for what this script paints.
+proc diplet::cell::sh_note {layer net rect own} {
+    variable sh_geo
+    lappend sh_geo [list $layer $net {*}[sh_norm $rect] $own]
+}
+
+# The metal of row INST (finger bars, straps and its Via1, ring sides, the R join) with the nets
+# that the schematic gives them, so that wires are checked against it.
+proc diplet::cell::sh_read_row {inst} {
+    variable sh_inst
+    set r [dict get $sh_inst $inst]
+    set nets [dict create G [dict get $r G] S [dict get $r S] D [dict get $r D] R [dict get $r ring_net]]
+    set labels [dict create]
+    foreach l [dict get $r geo labels] {
+        lassign $l name layer x1 y1 x2 y2
+        dict set labels $name [list $x1 $y1 $x2 $y2]
+    }
+    set sbar_y1 [lindex [dict get $labels S] 1]
+    foreach s [dict get $r geo shapes] {
+        lassign $s layer x1 y1 x2 y2
+        set rect [list $x1 $y1 $x2 $y2]
+        switch $layer {
+            m1 {
+                set net ""
+                dict for {t lr} $labels {
+                    if {$lr eq $rect} {set net [dict get $nets $t]}
+                }
+                if {$net eq ""} {
+                    set net [expr {$y1 == $sbar_y1 ? [dict get $nets S] : [dict get $nets D]}]
+                }
+                sh_note m1 $net [sh_fin2blk $inst $rect] 0
+            }
+            m2 - via1 {
+                sh_note $layer [dict get $nets D] [sh_fin2blk $inst $rect] 0
+            }
+        }
+    }
+    set rnet [dict get $r ring_net]
+    foreach side [dict get $r ring ring_rects_um] {
+        sh_note m1 $rnet [sh_ring2blk $inst [lmap v $side {sh_iu $v}]] 0
+    }
+    # the ring's strap from its bottom side to R
+    lassign [dict get $r inner] ix iy
+    lassign [dict get $labels R] x1 y1 x2 y2
+    lassign [lindex [dict get $r ring ring_rects_um] 0] - - - sy2
+    sh_note m1 $rnet [sh_ring2blk $inst [list [expr {$x1 + $ix}] [sh_iu $sy2] \
+                                          [expr {$x2 + $ix}] [expr {$y1 + $iy}]]] 0
+}
+
+# Paint a wire of LAYER (m1..m4) on NET now.
+proc diplet::cell::sh_wire {layer net rect} {
+    set rect [sh_norm $rect]
+    lassign $rect x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {error "shaper: empty $layer wire on $net at $rect"}
+    sh_note $layer $net $rect 1
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+# A via area of VTYPE (via1..via4) on NET, painted after every wire (a wire painted later over a
+# via would not keep its cuts); Magic cuts as many vias as fit.
+proc diplet::cell::sh_via {vtype net rect} {
+    variable sh_vias
+    set rect [sh_norm $rect]
+    lassign $rect x1 y1 x2 y2
+    set va [sh_r magic_via_area]
+    if {$x2 - $x1 < $va || $y2 - $y1 < $va} {
+        error "shaper: $vtype on $net at [diplet::util::rect_um $rect] is under one cut ($va)"
+    }
+    lappend sh_vias [list $vtype $net {*}$rect]
+}
+
+# Via area inside the overlap of two rectangles, the endcaps (Mn.c1, Vn.c1) kept all round; empty
+# when the overlap holds no cut.
+proc diplet::cell::sh_via_in {r s} {
+    set o [sh_isect $r $s]
+    if {$o eq ""} {return {}}
+    # the cut lies half the area's excess (5 nm) inside the via area
+    set e [expr {[sh_r mn_endcap_via] - ([sh_r magic_via_area] - [sh_r vian_size]) / 2}]
+    set o [sh_grow $o -$e]
+    lassign $o x1 y1 x2 y2
+    set va [sh_r magic_via_area]
+    if {$x2 - $x1 < $va || $y2 - $y1 < $va} {return {}}
+    return $o
+}
+
+proc diplet::cell::sh_paint_vias {} {
+    variable sh_vias
+    variable sh_geo
+    set below {via1 m1 via2 m2 via3 m3 via4 m4}
+    set above {via1 m2 via2 m3 via3 m4 via4 m5}
+    set leaf [dict create]
+    foreach g $sh_geo {
+        if {[lindex $g 0] in {via1 via2 via3 via4} && ![lindex $g 6]} {
+            dict lappend leaf [lindex $g 0] [lrange $g 2 5]
+        }
+    }
+    foreach v $sh_vias {
+        lassign $v vtype net x1 y1 x2 y2
+        set parts [list [list $x1 $y1 $x2 $y2]]
+        if {[dict exists $leaf $vtype]} {
+            foreach hole [dict get $leaf $vtype] {
+                set parts [concat {*}[lmap p $parts {sh_via_minus $p $hole}]]
+            }
+        }
+        foreach rect $parts {
+            sh_note $vtype $net $rect 1
+            sh_note [dict get $below $vtype] $net $rect 1
+            sh_note [dict get $above $vtype] $net $rect 1
+            lassign $rect a b c d
+            box values ${a}i ${b}i ${c}i ${d}i
+            paint $vtype
+        }
+    }
+}
+
+# Via area P less what lies near a cell's own via HOLE of the same type: Magic cuts each cell's
+# vias apart, so cuts of two cells must keep the via space (V1.b, Vn.b) between them, which the
+# areas keep when they are that far apart (less the 5 nm border each). The parts that remain are
+# the bands below and above the hole across P's width and the pieces beside it, apart from the
+# bands; only those that hold a cut are returned.
+proc diplet::cell::sh_via_minus {p hole} {
+    set k [expr {[sh_r via1_space] - ([sh_r magic_via_area] - [sh_r via1_size]) + 1}]
+    set va [sh_r magic_via_area]
+    lassign $p x1 y1 x2 y2
+    lassign [sh_grow $hole $k] hx1 hy1 hx2 hy2
+    if {$hx2 <= $x1 || $hx1 >= $x2 || $hy2 <= $y1 || $hy1 >= $y2} {return [list $p]}
+    set out {}
+    set cand [list [list $x1 $y1 $x2 $hy1] [list $x1 $hy2 $x2 $y2]]
+    set my1 [expr {max($y1, $hy1 + $k)}]
+    set my2 [expr {min($y2, $hy2 - $k)}]
+    if {$hy1 <= $y1} {set my1 $y1}
+    if {$hy2 >= $y2} {set my2 $y2}
+    lappend cand [list $x1 $my1 $hx1 $my2] [list $hx2 $my1 $x2 $my2]
+    foreach c $cand {
+        lassign $c a b cc d
+        if {$cc - $a >= $va && $d - $b >= $va} {lappend out $c}
+    }
+    return $out
+}
+
+# Spacing between two rectangles (negative when they overlap, 0 when they touch).
+proc diplet::cell::sh_gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    if {$dx < 0 && $dy < 0} {return -1}
+    if {$dx < 0} {return $dy}
+    if {$dy < 0} {return $dx}
+    return [expr {int(ceil(hypot($dx, $dy)))}]
+}
+
+# The net check: shapes of two nets on one metal closer than the kit's spacing (M1.b/M1.e,
+# Mn.b/Mn.e), where at least one is painted here; a via that does not sit on its net's metal on
+# both sides. Returns the list of findings (empty when clean).
+proc diplet::cell::sh_net_check {} {
+    variable sh_geo
+    variable sh_bin_um
+    set mn [list [sh_r mn_space] [sh_r mn_space_wide] [sh_r mn_wide]]
+    set sp [dict create m1 [list [sh_r m1_space] [sh_r m1_space_wide] [sh_r m1_wide]] m2 $mn m3 $mn m4 $mn]
+    set cell [sh_iu $sh_bin_um]
+    set bins [dict create]
+    set i 0
+    foreach s $sh_geo {
+        lassign $s layer net x1 y1 x2 y2 own
+        if {[dict exists $sp $layer]} {
+            set g [lindex [dict get $sp $layer] 1]
+            for {set bx [expr {($x1 - $g) / $cell}]} {$bx <= ($x2 + $g) / $cell} {incr bx} {
+                for {set by [expr {($y1 - $g) / $cell}]} {$by <= ($y2 + $g) / $cell} {incr by} {
+                    dict lappend bins "$layer,$bx,$by" $i
+                }
+            }
+        }
+        incr i
+    }
+    set found {}
+    set seen [dict create]
+    dict for {key idx} $bins {
+        set layer [lindex [split $key ,] 0]
+        lassign [dict get $sp $layer] s1 s2 wlim
+        set n [llength $idx]
+        for {set a 0} {$a < $n} {incr a} {
+            set A [lindex $sh_geo [lindex $idx $a]]
+            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+                set B [lindex $sh_geo [lindex $idx $b]]
+                if {[lindex $A 1] eq [lindex $B 1]} continue
+                if {![lindex $A 6] && ![lindex $B 6]} continue
+                set ra [lrange $A 2 5]; set rb [lrange $B 2 5]
+                set wa [expr {min([lindex $ra 2] - [lindex $ra 0], [lindex $ra 3] - [lindex $ra 1])}]
+                set wb [expr {min([lindex $rb 2] - [lindex $rb 0], [lindex $rb 3] - [lindex $rb 1])}]
+                set need [expr {max($wa, $wb) > $wlim ? $s2 : $s1}]
+                set g [sh_gap $ra $rb]
+                if {$g < $need} {
+                    set k [lsort [list [lindex $idx $a] [lindex $idx $b]]]
+                    if {[dict exists $seen $k]} continue
+                    dict set seen $k 1
+                    lappend found "$layer: [lindex $A 1] [diplet::util::rect_um $ra] and\
+                        [lindex $B 1] [diplet::util::rect_um $rb] are [diplet::util::num [diplet::rules::iu_to_um $g]] apart"
+                }
+            }
+        }
+    }
+    # vias on their own net's metal below and above
+    set below {via1 m1 via2 m2 via3 m3 via4 m4}
+    set above {via1 m2 via2 m3 via3 m4 via4 m5}
+    foreach v $sh_geo {
+        lassign $v vt net x1 y1 x2 y2 own
+        if {![dict exists $below $vt] || !$own} continue
+        set vr [list $x1 $y1 $x2 $y2]
+        foreach layer [list [dict get $below $vt] [dict get $above $vt]] {
+            if {$layer eq "m5"} continue
+            set ok 0
+            foreach s $sh_geo {
+                lassign $s l n a b c d
+                if {$l ne $layer || $n ne $net || [list $a $b $c $d] eq $vr} continue
+                if {$a <= $x1 && $b <= $y1 && $c >= $x2 && $d >= $y2} {set ok 1; break}
+            }
+            if {!$ok} {
+                lappend found "$vt on $net at [diplet::util::rect_um $vr] has no $layer of its net around it"
+            }
+        }
+    }
+    return $found
+}
+
+# ---- floorplan ---------------------------------------------------------------------------------------
+
+# Place rows INSTS side by side from X outward (DIR -1 to the left, 1 to the right) at height Y;
+# GAP between ptap rings, none between ntap rings (their NWells merge). ALIGN top puts the rows'
+# tops at Y instead. Returns the outer x reached.
+proc diplet::cell::sh_row_out {insts x dir y orient gap {align bottom}} {
+    variable sh_inst
+    foreach inst $insts {
+        set w [dict get $sh_inst $inst wid]
+        set h [dict get $sh_inst $inst hgt]
+        set yy [expr {$align eq "top" ? $y - $h : $y}]
+        if {$dir < 0} {
+            set x0 [expr {$x - $w}]
+            set o $orient
+        } else {
+            set x0 $x
+            set o [expr {$orient eq "v" ? "vh" : ($orient eq "0" ? "h" : $orient)}]
+        }
+        sh_place $inst $o $x0 $yy
+        set x [expr {$dir < 0 ? $x0 - $gap : $x0 + $w + $gap}]
+    }
+    return [expr {$dir < 0 ? $x + $gap : $x - $gap}]
+}
+
+# Place every row and the four capacitors; return the bands' heights and the block's half width.
+proc diplet::cell::sh_floorplan {params} {
+    variable sh_inst
+    set cor [sh_iu [dict get $params corridor_um]]
+    set gp  [sh_iu [dict get $params ptap_gap_um]]
+    set gnp [sh_iu [dict get $params np_gap_um]]
+    set hn [dict get $sh_inst tailn_a hgt]
+    set hp [dict get $sh_inst tailp_a hgt]
+    set fp [dict create]
+    # NMOS bands from the bottom edge
+    set yNC 0
+    set yNB [expr {$yNC + $hn + $gp}]
+    set yNA [expr {$yNB + $hn + $gp}]
+    set yPC [expr {$yNA + $hn + $gnp}]
+    set yPB [expr {$yPC + $hp}]
+    set yPA [expr {$yPB + $hp}]
+    set half [expr {$cor + [dict get $sh_inst p1 wid] + [dict get $sh_inst cmfb_a wid]}]
+    foreach {dir side} {-1 1 1 2} {
+        set c [expr {$dir * $cor}]
+        set L [expr {$side == 1 ? "a" : "b"}]
+        set n [expr {$side == 1 ? "1" : "2"}]
+        # NC: the tail, and on the left its replica (tail next to the tail, the pair then the switch)
+        if {$side == 1} {
+            sh_row_out {tailn_a repn_tail repn_pair repn_sw} $c $dir $yNC 0 $gp
+        } else {
+            sh_row_out tailn_b $c $dir $yNC 0 $gp
+        }
+        # NB: the switch; at the sides EN-gated small rows hang from the band's top (their gates
+        # line up with the switch's), ENB-gated ones stand on its bottom
+        sh_row_out swn_$L $c $dir $yNB 0 $gp
+        set x [sh_row_out [list sen$n bp$n] [expr {$dir * [sh_iu [dict get $params side_um]]}] \
+                   $dir [expr {$yNB + $hn}] 0 $gp top]
+        set x [expr {$x + $dir * $gp}]
+        sh_row_out [expr {$side == 1 ? "slgp1" : "slgp2 slibn"}] $x $dir $yNB 0 $gp
+        # NA: the pair device; small PMOS rows hang from PC, NBL.f away from it; the output's
+        # sleep device hangs from the gate's, over the ends of the switch rows
+        set x [sh_row_out n$n $c $dir $yNA 0 $gp]
+        set x [expr {$x + $dir * $gnp}]
+        set xs $x
+        set x [sh_row_out slgn$n $x $dir $yPC v 0 top]
+        set w [dict get $sh_inst slcm wid]
+        if {$side == 1} {
+            set x [sh_row_out slcm $x $dir $yPC v 0 top]
+        } else {
+            set x [expr {$x + $w}]
+        }
+        sh_row_out [list bn$n sep$n] $x $dir $yPC 0 0 top
+        set lo [expr {$side == 1 ? "slon" : "slop"}]
+        sh_row_out $lo $xs $dir [expr {$yPC - [dict get $sh_inst slgn$n hgt]}] 0 0 top
+        # PC, PB: turned over, so that sources face the supply side
+        sh_row_out [list p$n cmfb_$L] $c $dir $yPC v 0
+        sh_row_out swp_$L $c $dir $yPB v 0
+    }
+    # NC right: the rail-side sleep device of IBP at the edge
+    set w [dict get $sh_inst slibp wid]
+    sh_place slibp 0 [expr {$half - $w}] $yNC
+    # PA: the PMOS replica from the left edge, then the tail's two rows
+    set x [expr {-$half}]
+    foreach inst {repp_sw repp_pair repp_tail tailp_a tailp_b} {
+        sh_place $inst v $x $yPA
+        set x [expr {$x + [dict get $sh_inst $inst wid]}]
+    }
+    foreach inst [dict keys $sh_inst] {sh_read_row $inst}
+    dict set fp bands [dict create NC $yNC NB $yNB NA $yNA PC $yPC PB $yPB PA $yPA top [expr {$yPA + $hp}]]
+    dict set fp half $half
+    return $fp
+}
+
+# The four capacitors over the rows, top plates (PLUS) towards x = 0 with TM1.b between the
+# TopMetal1 straps; the NMOS gate's cap at the bottom. The two caps of one input share their
+# bottom plate (Metal5), which is the input itself. Returns {NAME {PLUS rect MINUS rect}} in block
+# coordinates (Metal2 pads).
+proc diplet::cell::sh_caps {params} {
+    set tm [sh_r tm1_space]
+    # Metal5 plates apart by TM1.b between the MIMs' TopMetal1 (MIM.c each side), at least Mn.e.
+    set cgap [expr {max([sh_r mn_space_wide], $tm - 2 * [sh_r m5_enc_mim])}]
+    set out [dict create]
+    set y 0
+    set caps [dict get $params caps]
+    foreach {row} {{Ccn1 Ccn2} {Ccp1 Ccp2}} {
+        set h 0
+        foreach name $row side {-1 1} {
+            set i [lsearch -exact $caps $name]
+            lassign [lrange $caps $i [expr {$i + 4}]] - w l top bottom
+            set cd [diplet::leaf::cmim_unit w_um $w l_um $l]
+            set geo [diplet::leaf::cmim_unit_shapes [dict create w_um $w l_um $l name {}]]
+            lassign [lmap v [dict get $cd bbox_um] {sh_iu $v}] - - bw bh
+            set h [expr {max($h, $bh)}]
+            if {$side < 0} {
+                set x0 [expr {-$tm / 2 - $bw}]
+                set o 0
+            } else {
+                set x0 [expr {$tm / 2}]
+                set o h
+            }
+            box values ${x0}i ${y}i ${x0}i ${y}i
+            getcell [dict get $cd cell] [expr {$o eq "h" ? "h" : "0"}]
+            select clear
+            # terminals and stack metal, mirrored for the right-hand cap
+            set xf [list apply {{x0 y o bw r} {
+                lassign $r a b c d
+                if {$o eq "h"} {lassign [list [expr {$bw - $c}] [expr {$bw - $a}]] a c}
+                list [expr {$x0 + $a}] [expr {$y + $b}] [expr {$x0 + $c}] [expr {$y + $d}]
+            }} $x0 $y $o $bw]
+            set terms [dict create]
+            foreach t {PLUS MINUS} {
+                set r [lmap v [dict get $cd terminals $t rect_um] {sh_iu $v}]
+                dict set terms $t [{*}$xf $r]
+            }
+            set net [dict create PLUS $top MINUS $bottom]
+            foreach s [dict get $geo shapes] {
+                lassign $s layer x1 y1 x2 y2
+                if {$layer ni {m2 m3 m4 via2 via3 via4}} continue
+                set r [{*}$xf [list $x1 $y1 $x2 $y2]]
+                set t [expr {[sh_isect $r [dict get $terms PLUS]] ne "" ? "PLUS" : "MINUS"}]
+                sh_note $layer [dict get $net $t] $r 0
+            }
+            set mim [{*}$xf [lmap v [dict get $cd mim_um] {sh_iu $v}]]
+            dict set out $name [dict create PLUS [dict get $terms PLUS] MINUS [dict get $terms MINUS] \
+                                    mim $mim top $top bottom $bottom]
+        }
+        set y [expr {$y + $h + $cgap}]
+    }
+    # one bottom plate per input: Metal5 across the gap between the NMOS and PMOS gate caps
+    set e [sh_r m5_enc_mim]
+    foreach {lo hi} {Ccn1 Ccp1 Ccn2 Ccp2} {
+        set a [sh_grow [dict get $out $lo mim] $e]
+        set b [sh_grow [dict get $out $hi mim] $e]
+        set x1 [expr {max([lindex $a 0], [lindex $b 0])}]
+        set x2 [expr {min([lindex $a 2], [lindex $b 2])}]
+        sh_wire m5 [dict get $out $lo bottom] [list $x1 [lindex $a 3] $x2 [lindex $b 1]]
+    }
+    return $out
+}
+
+# ---- supplies ------------------------------------------------------------------------------------------
+
+# Rows whose source is their ring's net: each S column's strap goes on down to R (which the ring
+# joins to its side), so that the source meets the ring all along the row. Narrow jumpers, not one
+# slab: a slab would make the S bar wide metal, which the D straps' ends may not near (M1.e).
+# Returns the Via1 areas on the jumpers (S bar to R, clear of R's poly contacts at the ends).
+proc diplet::cell::sh_slab {inst} {
+    set S [sh_term_local $inst S]
+    set R [sh_term_local $inst R]
+    set net [dict get $::diplet::cell::sh_inst $inst S]
+    set va [sh_r magic_via_area]
+    set e [sh_r m1_endcap_via1]
+    set vias {}
+    foreach st [sh_straps_local $inst S] {
+        lassign $st x1 - x2
+        sh_wire m1 $net [sh_fin2blk $inst [list $x1 [lindex $R 1] $x2 [lindex $S 3]]]
+        set cx [expr {($x1 + $x2) / 2}]
+        lappend vias [sh_fin2blk $inst [list [expr {$cx - $va / 2}] [expr {[lindex $R 1] + $e}] \
+                                             [expr {$cx + $va / 2}] [expr {[lindex $S 3] - $e}]]]
+    }
+    return $vias
+}
+
+# Extra Metal2 bars over a main row's diffusion (S and D in turn, PLAN in um from the diffusion's
+# edge on the S side), each on a Via1 per strap of its net. Returns {net rect ...} in block
+# coordinates; the finger's own D bar lies inside a D bar of the plan.
+proc diplet::cell::sh_main_bars {inst plan} {
+    variable sh_inst
+    set r [dict get $sh_inst $inst]
+    set D [sh_term_local $inst D]
+    lassign $D bx1 - bx2
+    foreach s [dict get $r geo shapes] {
+        if {[lindex $s 0] in {ndiff pdiff}} {set dy1 [lindex $s 2]}
+    }
+    set va [sh_r magic_via_area]
+    set e [sh_r m1_endcap_via1]
+    set out {}
+    foreach {t u1 u2} $plan {
+        set net [dict get $r $t]
+        set rect [sh_fin2blk $inst [list $bx1 [expr {$dy1 + [sh_iu $u1]}] $bx2 [expr {$dy1 + [sh_iu $u2]}]]]
+        sh_wire m2 $net $rect
+        lappend out $net $rect
+        lassign $rect - y1 - y2
+        foreach st [sh_straps $inst $t] {
+            lassign $st sx1 - sx2
+            set cx [expr {($sx1 + $sx2) / 2}]
+            sh_via via1 $net [list [expr {$cx - $va / 2}] [expr {$y1 + $e}] [expr {$cx + $va / 2}] [expr {$y2 - $e}]]
+        }
+    }
+    return $out
+}
+
+# A Metal2 twin over a row's G bar with a Via1 on every second column; X1 X2 (block) stretch it.
+# Returns the twin's rectangle.
+proc diplet::cell::sh_twin {inst {x1 {}} {x2 {}} {every 2}} {
+    variable sh_inst
+    set net [dict get $sh_inst $inst G]
+    set g [sh_term $inst G]
+    lassign $g gx1 gy1 gx2 gy2
+    if {$x1 ne ""} {set gx1 [expr {min($gx1, $x1)}]}
+    if {$x2 ne ""} {set gx2 [expr {max($gx2, $x2)}]}
+    set rect [list $gx1 $gy1 $gx2 $gy2]
+    sh_wire m2 $net $rect
+    sh_gate_vias $inst $every
+    return $rect
+}
+
+# Via1 from a row's G bar up to Metal2, between its gate contacts (at the columns), every second one.
+proc diplet::cell::sh_gate_vias {inst {every 2}} {
+    variable sh_inst
+    set net [dict get $sh_inst $inst G]
+    lassign [sh_term $inst G] - gy1 - gy2
+    set va [sh_r magic_via_area]
+    set cols [lsort -integer -index 0 [concat [sh_straps $inst S] [sh_straps $inst D]]]
+    set cols [lrange $cols 1 end-1]
+    set cy [expr {($gy1 + $gy2) / 2}]
+    set k 0
+    foreach st $cols {
+        if {$k % $every == 0} {
+            lassign $st sx1 - sx2
+            set cx [expr {($sx1 + $sx2) / 2}]
+            sh_via via1 $net [list [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] \
+                                   [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]]
+        }
+        incr k
+    }
+}
+
+# A Metal3 line of NET at X (centre, internal units), width W, from every bar in BARS ({net rect
+# ...}) of its net that it crosses: Via2 on each; the line spans them. Y1 Y2 stretch it.
+proc diplet::cell::sh_m3_line {net x w bars {y1 {}} {y2 {}}} {
+    set hits {}
+    foreach {n rect} $bars {
+        if {$n ne $net} continue
+        set v [sh_via_in [sh_vline $x [lindex $rect 1] [lindex $rect 3] $w] $rect]
+        if {$v ne ""} {lappend hits $v}
+    }
+    if {![llength $hits] && $y1 eq ""} {error "shaper: $net line at [diplet::rules::iu_to_um $x] lands on nothing"}
+    set lo [expr {$y1 eq "" ? 1e12 : $y1}]
+    set hi [expr {$y2 eq "" ? -1e12 : $y2}]
+    set e [sh_r mn_endcap_via]
+    foreach v $hits {
+        set lo [expr {min($lo, [lindex $v 1] - $e)}]
+        set hi [expr {max($hi, [lindex $v 3] + $e)}]
+    }
+    set line [sh_vline $x [expr {int($lo)}] [expr {int($hi)}] $w]
+    sh_wire m3 $net $line
+    foreach v $hits {sh_via via2 $net $v}
+    return $line
+}
+
+# M1 bridges between facing sides of rings of one tap type that lie close (abutting ntap rings,
+# ptap rings a gap apart): the rings' nets become one mesh.
+proc diplet::cell::sh_bridges {params} {
+    variable sh_inst
+    variable sh_geo
+    set sides [dict create]
+    dict for {inst r} $sh_inst {
+        set list {}
+        foreach side [dict get $r ring ring_rects_um] {
+            lappend list [sh_ring2blk $inst [lmap v $side {sh_iu $v}]]
+        }
+        dict set sides $inst $list
+    }
+    # the widest gap between facing ring sides: ptap rings' gap, or two ntap rings' NWell margins
+    set far [expr {max([sh_iu [dict get $params ptap_gap_um]], 2 * [diplet::leaf::tap_nwell_enc])}]
+    set min [sh_r m1_w_min]
+    set insts [dict keys $sh_inst]
+    set n [llength $insts]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $insts $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set b [lindex $insts $j]
+            if {[dict get $sh_inst $a tap] ne [dict get $sh_inst $b tap]} continue
+            set net [dict get $sh_inst $a ring_net]
+            foreach sa [dict get $sides $a] {
+                foreach sb [dict get $sides $b] {
+                    lassign $sa ax1 ay1 ax2 ay2
+                    lassign $sb bx1 by1 bx2 by2
+                    # side by side (vertical sides facing across x)
+                    set yo1 [expr {max($ay1, $by1)}]; set yo2 [expr {min($ay2, $by2)}]
+                    set xo1 [expr {max($ax1, $bx1)}]; set xo2 [expr {min($ax2, $bx2)}]
+                    if {$yo2 - $yo1 >= $min && $ay2 - $ay1 > $ax2 - $ax1 && $by2 - $by1 > $bx2 - $bx1} {
+                        set g1 [expr {min($ax2, $bx2)}]; set g2 [expr {max($ax1, $bx1)}]
+                        if {$g2 > $g1 && $g2 - $g1 <= $far} {
+                            sh_wire m1 $net [list $g1 $yo1 $g2 $yo2]
+                        }
+                    }
+                    if {$xo2 - $xo1 >= $min && $ax2 - $ax1 > $ay2 - $ay1 && $bx2 - $bx1 > $by2 - $by1} {
+                        set g1 [expr {min($ay2, $by2)}]; set g2 [expr {max($ay1, $by1)}]
+                        if {$g2 > $g1 && $g2 - $g1 <= $far} {
+                            sh_wire m1 $net [list $xo1 $g1 $xo2 $g2]
+                        }
+                    }
+                }
+            }
+        }
+    }
+}
+
+# ---- main rows: the tail current's path -----------------------------------------------------------
+
+# Supplies, extra bars, gate twins and the Metal3 lines between main rows. Returns what the small
+# rows and the labels need: bars, twins, trunks.
+proc diplet::cell::sh_route_main {params fp} {
+    variable sh_inst
+    set half [dict get $fp half]
+    set mw [sh_iu [dict get $params main_w_um]]
+    set tw [sh_iu [dict get $params trunk_w_um]]
+    set va [sh_r magic_via_area]
+    set e [sh_r mn_endcap_via]
+    set out [dict create]
+    # rows whose source is the rail: slabs (their Via1 areas kept for the trunks)
+    set slab [dict create]
+    dict for {inst r} $sh_inst {
+        if {[dict get $r S] eq [dict get $r ring_net]} {dict set slab $inst [sh_slab $inst]}
+    }
+    # extra bars over the main rows
+    set plan [dict get $params main_bars_um]
+    set bars [dict create]
+    foreach inst {tailn_a tailn_b swn_a swn_b n1 n2 p1 p2 cmfb_a cmfb_b swp_a swp_b tailp_a tailp_b} {
+        dict set bars $inst [sh_main_bars $inst $plan]
+    }
+    # the switch rows are shorter than the band: their D bars run on outward over the common-mode
+    # device, where csp lines come up from it
+    foreach inst {swp_a swp_b} side {-1 1} {
+        set list [dict get $bars $inst]
+        foreach k {1 3} {
+            set r [lindex $list [expr {2 * $k + 1}]]
+            set far [expr {$side * [sh_iu [dict get $params plan swp_d_reach_um]]}]
+            set ext [sh_norm [list [expr {$side < 0 ? $far : [lindex $r 2]}] [lindex $r 1] \
+                                   [expr {$side < 0 ? [lindex $r 0] : $far}] [lindex $r 3]]]
+            sh_wire m2 csp $ext
+            lappend list csp $ext
+        }
+        dict set bars $inst $list
+    }
+    dict set out bars $bars
+    # one net per pair of halves: bars of the left and right rows joined across the corridor (or
+    # the tail rows' gap), on the bars that clear the capacitors' Metal2 pads (bar k of the plan)
+    # (the pair devices' sources too: the differential current runs from one source to the other,
+    # so a long way round would degenerate the pair)
+    foreach {a b ks} {tailn_a tailn_b {0 1 2 3} swn_a swn_b {2 3} swp_a swp_b {0 3} tailp_a tailp_b {0 1 2 3}
+                      n1 n2 {0 2} p1 p2 {0 2}} {
+        foreach k $ks {
+            set ra [lindex [dict get $bars $a] [expr {2 * $k + 1}]]
+            set rb [lindex [dict get $bars $b] [expr {2 * $k + 1}]]
+            set net [lindex [dict get $bars $a] [expr {2 * $k}]]
+            set x1 [expr {min([lindex $ra 2], [lindex $rb 2])}]
+            set x2 [expr {max([lindex $ra 0], [lindex $rb 0])}]
+            sh_wire m2 $net [list $x1 [lindex $ra 1] $x2 [lindex $ra 3]]
+        }
+    }
+    # VSS: Metal2 along the bottom edge over the slabs of the bottom band; over the tails it takes
+    # in their first S bar as well (the tail current leaves there)
+    set s0 [lindex [dict get $slab tailn_a] 0]
+    set vy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
+    set vy2 [expr {[lindex $s0 3] + [sh_r m1_endcap_via1]}]
+    set vss [list [expr {-$half}] $vy1 $half $vy2]
+    sh_wire m2 VSS $vss
+    foreach inst {tailn_a tailn_b repn_tail slibp} {
+        foreach v [dict get $slab $inst] {sh_via via1 VSS $v}
+    }
+    set sb [lindex [dict get $bars tailn_a] 1]
+    set tb [lindex [dict get $bars tailn_b] 1]
+    sh_wire m2 VSS [list [lindex $sb 0] $vy1 [lindex $tb 2] [lindex $sb 3]]
+    dict set out VSS $vss
+    # the small rows at the right of the switch have no ptap ring next to them that reaches VSS:
+    # Metal2 from one row's source jumpers down to the trunk
+    set vs [dict get $slab slgp2]
+    set x1 [tcl::mathfunc::min {*}[lmap v $vs {lindex $v 0}]]
+    set x2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 3}]]
+    set em [sh_r mn_endcap_via]
+    sh_wire m2 VSS [list [expr {$x1 - $em}] [lindex $vss 3] [expr {$x2 + $em}] [expr {$y2 + $em}]]
+    foreach v $vs {sh_via via1 VSS $v}
+    # VDD: Metal2 over the top band's slabs up to a Metal3 trunk along the top edge
+    set s0 [lindex [dict get $slab tailp_a] 0]
+    set top [dict get $fp bands top]
+    set ty1 [expr {$top + [sh_r mn_space_wide]}]
+    set ty2 [expr {$ty1 + $tw}]
+    set wy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
+    sh_wire m2 VDD [list [expr {-$half}] $wy1 $half $ty2]
+    set vdd [list [expr {-$half}] $ty1 $half $ty2]
+    sh_wire m3 VDD $vdd
+    sh_via via2 VDD [sh_grow $vdd -$e]
+    foreach inst {tailp_a tailp_b repp_tail} {
+        foreach v [dict get $slab $inst] {sh_via via1 VDD $v}
+    }
+    foreach inst {tailp_a tailp_b} {
+        set sb [lindex [dict get $bars $inst] 1]
+        sh_wire m2 VDD [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] $wy1]
+    }
+    dict set out VDD $vdd
+    # the common-mode device's source: Metal2 over its slab and first S bar, then Metal4 lines up
+    # to the trunk (Metal3 there carries the tail's nets)
+    foreach inst {cmfb_a cmfb_b} side {-1 1} {
+        set sl [dict get $slab $inst]
+        set sb [lindex [dict get $bars $inst] 1]
+        set m2 [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] [expr {[lindex $sl 0 3] + [sh_r m1_endcap_via1]}]]
+        sh_wire m2 VDD $m2
+        foreach v $sl {sh_via via1 VDD $v}
+        foreach xu [dict get $params plan vdd_m4_x_um] {
+            set x [expr {$side * [sh_iu $xu]}]
+            set pad [sh_vline $x [lindex $m2 1] [lindex $m2 3] $mw]
+            sh_wire m3 VDD $pad
+            sh_via via2 VDD [sh_grow $pad -$e]
+            sh_via via3 VDD [sh_grow $pad -$e]
+            set line [sh_vline $x [lindex $m2 1] $ty2 $mw]
+            sh_wire m4 VDD $line
+            sh_via via3 VDD [sh_grow [sh_isect $line $vdd] -$e]
+        }
+    }
+    # gate twins
+    set tw [dict create]
+    dict set tw IBN [sh_twin tailn_a [lindex [sh_term repn_pair G] 0] [lindex [sh_term tailn_b G] 2]]
+    foreach inst {tailn_b repn_tail repn_pair} {sh_gate_vias $inst}
+    dict set tw IBP [sh_twin tailp_a [lindex [sh_term repp_pair G] 0] [lindex [sh_term tailp_b G] 2]]
+    foreach inst {tailp_b repp_tail repp_pair} {sh_gate_vias $inst}
+    set reach [dict get $params plan twin_reach_um]
+    set R [list apply {{r k} {diplet::rules::um_to_iu [dict get $r $k]}} $reach]
+    dict set tw ENB [sh_twin swp_a [expr {-[{*}$R ENB]}] [{*}$R ENB]]
+    sh_gate_vias swp_b
+    dict set tw EN [sh_twin swn_a [expr {-[{*}$R EN]}] [{*}$R EN]]
+    foreach inst {swn_b sen1 sen2 bp1 bp2} {sh_gate_vias $inst 1}
+    # the pairs' gates: a Via1 on every column, and the twin grown over the ring side (away from
+    # the diffusion) to carry the gate current of the coupled pulse
+    set gw [sh_iu [dict get $params twin_grow_um]]
+    set pr [{*}$R pair]
+    foreach {net inst x1 x2} [list gn1 n1 {} [expr {-$pr}] gn2 n2 $pr {} gp1 p1 {} [expr {-$pr}] gp2 p2 $pr {}] {
+        set t [sh_twin $inst $x1 $x2 1]
+        dict set tw $net $t
+        lassign $t a b c d
+        lassign [sh_term $inst D] - dy1 - dy2
+        if {$b > $dy2} {
+            sh_wire m2 $net [list $a $d $c [expr {$d + $gw}]]
+        } else {
+            sh_wire m2 $net [list $a [expr {$b - $gw}] $c $b]
+        }
+    }
+    dict set tw VCM1 [sh_twin cmfb_a [expr {-[{*}$R VCM]}]]
+    dict set tw VCM2 [sh_twin cmfb_b {} [{*}$R VCM]]
+    dict set out twins $tw
+    # Metal3 lines between main rows, mirrored about x = 0
+    # (the tail's node and the outputs get wider lines: only two fit between the csn lines)
+    set lines [dict get $params plan lines_um]
+    set probes [dict create]
+    foreach side {-1 1} L {a b} n {1 2} {
+        foreach {net lw xs rows} $lines {
+            set nn [expr {$net eq "OUT" ? ($n == 1 ? "OUTN" : "OUTP") : $net}]
+            set b {}
+            foreach row $rows {
+                set inst [expr {$row in {n p} ? "$row$n" : "${row}_$L"}]
+                lappend b {*}[dict get $bars $inst]
+            }
+            foreach xu $xs {
+                set l [sh_m3_line $nn [expr {$side * [sh_iu $xu]}] [sh_iu $lw] $b]
+                if {![dict exists $probes $nn]} {dict set probes $nn $l}
+            }
+        }
+    }
+    dict set out probes $probes
+    # the two output lines of each side joined in the gap between the NMOS and PMOS bands
+    set bands [dict get $fp bands]
+    lassign [dict get $params plan out_strap_y_um] d1 d2
+    lassign [dict get $params plan out_strap_x_um] sx1 sx2
+    set y1 [expr {[dict get $bands PC] - [sh_iu $d1]}]
+    set y2 [expr {[dict get $bands PC] - [sh_iu $d2]}]
+    set i [lsearch -exact $lines OUT]
+    lassign [lrange $lines [expr {$i + 1}] [expr {$i + 2}]] lw xs
+    foreach side {-1 1} net {OUTN OUTP} {
+        set strap [sh_norm [list [expr {$side * [sh_iu $sx1]}] $y1 [expr {$side * [sh_iu $sx2]}] $y2]]
+        sh_wire m2 $net $strap
+        foreach xu $xs {
+            sh_via via2 $net [sh_via_in [sh_vline [expr {$side * [sh_iu $xu]}] 0 [expr {2 * $y2}] [sh_iu $lw]] $strap]
+        }
+    }
+    return $out
+}
+
+# ---- small rows: Metal2 at the rows, Metal3 pins up and down, Metal4 buses across --------------------
+
+# A Metal2 segment over the G bars of rows INSTS (one gate net), stretched to X1 X2 when given;
+# Via1 at every column of each row.
+proc diplet::cell::sh_gseg {insts {x1 {}} {x2 {}}} {
+    variable sh_inst
+    set rects [lmap i $insts {sh_term $i G}]
+    set net [dict get $sh_inst [lindex $insts 0] G]
+    set a [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]]
+    set c [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]]
+    if {$x1 ne ""} {set a [expr {min($a, $x1)}]}
+    if {$x2 ne ""} {set c [expr {max($c, $x2)}]}
+    lassign [lindex $rects 0] - y1 - y2
+    set seg [list $a $y1 $c $y2]
+    sh_wire m2 $net $seg
+    foreach i $insts {sh_gate_vias $i 1}
+    return $seg
+}
+
+# A Metal3 pin of NET at X (internal units) through its stops: {m2 RECT} (Via2 onto Metal2),
+# {m1 RECT} (onto a Metal1 bar: a Metal2 pad of Mn.d away from the diffusion, Via1 and Via2),
+# {m4 Y} (Via3 to the bus at Y). The pin spans its stops.
+proc diplet::cell::sh_pin {net x w stops {dcy {}}} {
+    set va [sh_r magic_via_area]
+    set e [sh_r mn_endcap_via]
+    set lo 1e12; set hi -1e12
+    set vias {}
+    foreach st $stops {
+        lassign $st kind a
+        switch $kind {
+            m2 {
+                set v [sh_via_in [sh_vline $x [lindex $a 1] [lindex $a 3] $w] $a]
+                if {$v eq ""} {error "shaper: $net pin at [diplet::rules::iu_to_um $x] misses its Metal2 [diplet::util::rect_um $a]"}
+                # one cut high is enough on a twin; keep the via square-ish at the pin
+                lappend vias [list via2 $v]
+                set lo [expr {min($lo, [lindex $v 1])}]; set hi [expr {max($hi, [lindex $v 3])}]
+            }
+            m1 {
+                lassign $a bx1 by1 bx2 by2
+                if {$x - $va / 2 < $bx1 || $x + $va / 2 > $bx2} {
+                    error "shaper: $net pin at [diplet::rules::iu_to_um $x] misses its Metal1 bar"
+                }
+                set cy [expr {($by1 + $by2) / 2}]
+                set v [list [expr {$x - $va / 2}] [expr {$cy - $va / 2}] [expr {$x + $va / 2}] [expr {$cy + $va / 2}]]
+                # the pad grows away from the row's diffusion (its D bar at DCY)
+                set need [expr {int(ceil([diplet::rules::area_iu2 mn_area_min] / $w)) + 1}]
+                if {$cy < $dcy} {
+                    set pad [list [expr {$x - $w / 2}] [expr {$by2 - $need}] [expr {$x - $w / 2 + $w}] $by2]
+                } else {
+                    set pad [list [expr {$x - $w / 2}] $by1 [expr {$x - $w / 2 + $w}] [expr {$by1 + $need}]]
+                }
+                sh_wire m2 $net $pad
+                lappend vias [list via1 $v] [list via2 $v]
+                set lo [expr {min($lo, [lindex $v 1])}]; set hi [expr {max($hi, [lindex $v 3])}]
+            }
+            m4 {
+                set v [list [expr {$x - $va / 2}] [expr {$a - $va / 2}] [expr {$x + $va / 2}] [expr {$a + $va / 2}]]
+                lappend vias [list via3 $v]
+                set lo [expr {min($lo, [lindex $v 1])}]; set hi [expr {max($hi, [lindex $v 3])}]
+            }
+        }
+    }
+    set lo [expr {int($lo) - $e}]
+    set hi [expr {int($hi) + $e}]
+    # Mn.d: a pin no longer than its vias grows to the minimum area
+    set need [expr {int(ceil([diplet::rules::area_iu2 mn_area_min] / $w)) + 1}]
+    if {$hi - $lo < $need} {
+        set lo [expr {($lo + $hi - $need) / 2}]
+        set hi [expr {$lo + $need}]
+    }
+    set line [sh_vline $x $lo $hi $w]
+    sh_wire m3 $net $line
+    foreach v $vias {sh_via [lindex $v 0] $net [lindex $v 1]}
+    return $line
+}
+
+# A Metal4 bus of NET at Y from X1 to X2 (internal units), reaching past the end pins' vias.
+proc diplet::cell::sh_bus {net y x1 x2 w} {
+    set h [expr {[sh_r magic_via_area] / 2 + [sh_r mn_endcap_via]}]
+    set line [sh_hline $y [expr {min($x1, $x2) - $h}] [expr {max($x1, $x2) + $h}] $w]
+    sh_wire m4 $net $line
+    return $line
+}
+
+# A Metal2 track at height Y1 Y2 from row A's straps of one net to row B's of the same net (Via1 on
+# every strap of both that the track crosses), passing over the rows between without a via.
+proc diplet::cell::sh_track {net y1 y2 a ta b tb} {
+    set va [sh_r magic_via_area]
+    set e [sh_r mn_endcap_via]
+    set ra [sh_term $a D]; set rb [sh_term $b D]
+    set x1 [expr {min([lindex $ra 0], [lindex $rb 0])}]
+    set x2 [expr {max([lindex $ra 2], [lindex $rb 2])}]
+    set track [list $x1 $y1 $x2 $y2]
+    sh_wire m2 $net $track
+    foreach {inst t} [list $a $ta $b $tb] {
+        foreach st [sh_straps $inst $t] {
+            lassign $st sx1 - sx2
+            set cx [expr {($sx1 + $sx2) / 2}]
+            sh_via via1 $net [list [expr {$cx - $va / 2}] [expr {$y1 + $e}] [expr {$cx + $va / 2}] [expr {$y2 - $e}]]
+        }
+    }
+    return $track
+}
+
+proc diplet::cell::sh_dcy {inst} {
+    lassign [sh_term $inst D] - y1 - y2
+    return [expr {($y1 + $y2) / 2}]
+}
+
+# A pin's stops from the plan's words: {m1 INST T} and {m2 INST T} (a row's terminal), {seg NAME}
+# (a gate segment), {twin NAME}, {bus NAME} (a Metal4 bus's height). Returns {stops dcy}.
+proc diplet::cell::sh_stops {words seg tw bus} {
+    set stops {}
+    set dcy {}
+    foreach w $words {
+        lassign $w kind a b
+        switch $kind {
+            m1   {lappend stops [list m1 [sh_term $a $b]]; set dcy [sh_dcy $a]}
+            m2   {lappend stops [list m2 [sh_term $a $b]]}
+            seg  {lappend stops [list m2 [dict get $seg $a]]}
+            twin {lappend stops [list m2 [dict get $tw $a]]}
+            bus  {lappend stops [list m4 [dict get $bus $a]]}
+            default {error "shaper: pin stop '$w' is no stop"}
+        }
+    }
+    return [list $stops $dcy]
+}
+
+# Every connection of the small rows and the replicas, and the corridor's shared nets, as the
+# plan in shaper_defaults lays them out.
+proc diplet::cell::sh_route_small {params main} {
+    variable sh_inst
+    set plan [dict get $params plan]
+    set pw [sh_iu [dict get $params pin_w_um]]
+    set bw [sh_iu [dict get $params bus_w_um]]
+    set tw [dict get $main twins]
+    set bus [dict create]
+    dict for {k y} [dict get $plan bus_y_um] {dict set bus $k [sh_iu $y]}
+    # gate segments of small rows
+    set seg [dict create]
+    foreach {name insts reach} [dict get $plan segs_um] {
+        if {$reach eq ""} {
+            dict set seg $name [sh_gseg $insts]
+        } elseif {$reach < 0} {
+            dict set seg $name [sh_gseg $insts [sh_iu $reach]]
+        } else {
+            dict set seg $name [sh_gseg $insts {} [sh_iu $reach]]
+        }
+    }
+    # the replicas' inner nodes: Metal2 tracks over the diffusion from strap to strap
+    foreach {net y1 y2 a ta b tb} [dict get $plan tracks_um] {
+        sh_track $net [sh_iu $y1] [sh_iu $y2] $a $ta $b $tb
+    }
+    # the NMOS gates' nodes reach their small PMOS rows along the pair's twin, stretched
+    foreach {n side} {1 -1 2 1} {
+        set t [dict get $tw gn$n]
+        lassign $t tx1 ty1 tx2 ty2
+        set far [expr {$side * [sh_iu [dict get $plan gn_reach_um]]}]
+        sh_wire m2 gn$n [sh_norm [list [expr {$side < 0 ? $far : $tx2}] $ty1 [expr {$side < 0 ? $tx1 : $far}] $ty2]]
+        foreach {row xu} [dict get $plan gn_jog_x_um] {
+            set d [sh_term $row$n D]
+            set x [expr {$side * [sh_iu $xu]}]
+            sh_wire m2 gn$n [list [expr {$x - $pw / 2}] [lindex $d 1] [expr {$x + $pw / 2}] $ty2]
+        }
+    }
+    # pins of one lobe, lobe 1 on the left (x < 0) and mirrored for lobe 2
+    foreach side {-1 1} n {1 2} {
+        set map [list %n $n %OUT [expr {$n == 1 ? "OUTN" : "OUTP"}] %lo [expr {$n == 1 ? "slon" : "slop"}]]
+        foreach pin [dict get $plan lobe_pins_um] {
+            set pin [string map $map $pin]
+            lassign [sh_stops [lrange $pin 2 end] $seg $tw $bus] stops dcy
+            sh_pin [lindex $pin 0] [expr {$side * [sh_iu [lindex $pin 1]]}] $pw $stops $dcy
+        }
+        foreach {net x1 x2} [string map $map [dict get $plan lobe_bus_x_um]] {
+            set b [expr {[string match gp* $net] ? "gp" : ([string match OUT* $net] ? "OUT" : $net)}]
+            sh_bus $net [dict get $bus $b] [expr {$side * [sh_iu $x1]}] [expr {$side * [sh_iu $x2]}] $bw
+        }
+    }
+    # pins of the rows that serve both lobes, and the corridor's IBP and IBN
+    foreach pin [dict get $plan pins_um] {
+        lassign [sh_stops [lrange $pin 2 end] $seg $tw $bus] stops dcy
+        sh_pin [lindex $pin 0] [sh_iu [lindex $pin 1]] $pw $stops $dcy
+    }
+    # ENB down the corridor on Metal4 (Metal3 there carries IBP, IBN and the gates)
+    set x [sh_iu [dict get $plan enb_x_um]]
+    set ty [expr {([lindex [dict get $tw ENB] 1] + [lindex [dict get $tw ENB] 3]) / 2}]
+    sh_pin ENB $x $pw [list [list m2 [dict get $tw ENB]] [list m4 $ty]]
+    set va [sh_r magic_via_area]
+    sh_wire m4 ENB [sh_vline $x [expr {[dict get $bus ENB] - $bw / 2}] \
+                        [expr {$ty + $va / 2 + [sh_r mn_endcap_via]}] $bw]
+    foreach {net x1 x2} [dict get $plan bus_x_um] {
+        sh_bus $net [dict get $bus $net] [sh_iu $x1] [sh_iu $x2] $bw
+    }
+}
+
+# ---- the corridor at x = 0: gates to their capacitors, and the shared nets down to the sides ------
+
+# Metal3 from each top plate's pad to its pair's gate twin; ENB (Metal4) and IBP (Metal3) from the
+# switch's and the tail's twins down to the NMOS level; IBN up from its twin. Returns the lines.
+proc diplet::cell::sh_corridor {params fp main caps} {
+    set bw [sh_iu [dict get $params gate_w_um]]
+    set e [sh_r mn_endcap_via]
+    set va [sh_r magic_via_area]
+    set tw [dict get $main twins]
+    set out [dict create]
+    foreach {cap twin} {Ccn1 gn1 Ccn2 gn2 Ccp1 gp1 Ccp2 gp2} {
+        set pad [dict get $caps $cap PLUS]
+        lassign $pad px1 py1 px2 py2
+        set cx [expr {($px1 + $px2) / 2}]
+        set cy [expr {($py1 + $py2) / 2}]
+        set t [dict get $tw $twin]
+        set ty [expr {([lindex $t 1] + [lindex $t 3]) / 2}]
+        set line [sh_vline $cx [expr {min($cy, $ty) - $va / 2 - $e}] [expr {max($cy, $ty) + $va / 2 + $e}] $bw]
+        sh_wire m3 $twin $line
+        sh_via via2 $twin [sh_via_in $line $t]
+        dict set out $twin $line
+        # the top plate's island has one cut of each via down to Metal2: Metal5, Metal4 and Metal3
+        # grown towards x = 0 (Mn.e from the bottom plate kept by the island's own edge) carry an
+        # array of Via4 and Via3 onto the gate line; Metal4 stays clear of the buses at the sides'
+        # heights (Mn.e), Metal3 of the corridor's Metal3 at x = +-0.5
+        set side [expr {$cx < 0 ? -1 : 1}]
+        lassign [dict get $params plan island_um] hu m4u m3u
+        set h [sh_iu $hu]
+        set inner [expr {$side * [sh_iu $m4u]}]
+        set ext [sh_norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] $inner [expr {$cy + $h}]]]
+        sh_wire m5 $twin $ext
+        sh_wire m4 $twin $ext
+        set m3 [sh_norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] \
+                             [expr {$side * [sh_iu $m3u]}] [expr {$cy + $h}]]]
+        sh_wire m3 $twin $m3
+        sh_via via4 $twin [sh_grow $ext -$e]
+        sh_via via3 $twin [sh_grow $m3 -$e]
+    }
+    return $out
+}
+
+# The inputs C and D: the caps' own tabs reach Metal2 through one cut of each via; a landing at the
+# block's edge beside the PMOS gate's cap (Metal2 to Metal5, arrays of cuts, Metal5 joined to the
+# bottom plate) takes the input current instead, and carries the port label.
+proc diplet::cell::sh_inputs {params caps} {
+    set e [sh_r mn_endcap_via]
+    set out [dict create]
+    foreach cap {Ccp1 Ccp2} side {-1 1} {
+        set net [dict get $caps $cap bottom]
+        set tab [dict get $caps $cap MINUS]
+        set mim [dict get $caps $cap mim]
+        set edge [expr {$side < 0 ? [lindex $tab 0] : [lindex $tab 2]}]
+        set cy [expr {([lindex $tab 1] + [lindex $tab 3]) / 2}]
+        set x1 $edge
+        lassign [dict get $params plan input_pad_um] xu below above
+        set x2 [expr {$side * [sh_iu $xu]}]
+        set pad [sh_norm [list $x1 [expr {$cy - [sh_iu $below]}] $x2 [expr {$cy + [sh_iu $above]}]]]
+        foreach layer {m2 m3 m4 m5} {sh_wire $layer $net $pad}
+        foreach v {via2 via3 via4} {sh_via $v $net [sh_grow $pad -$e]}
+        dict set out $net $pad
+    }
+    return $out
+}
+
+# Label the ports (in the schematic's order) and the probed inner nets on their metal, in this cell.
+proc diplet::cell::sh_labels {params where} {
+    set va [sh_r magic_via_area]
+    set names {m1 metal1 m2 metal2 m3 metal3 m4 metal4}
+    foreach kind {ports probes} {
+        foreach net [dict get $params $kind] {
+            lassign [dict get $where $net] layer rect
+            lassign $rect x1 y1 x2 y2
+            set cx [expr {($x1 + $x2) / 2}]
+            set cy [expr {($y1 + $y2) / 2}]
+            set r [list [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]]
+            sh_wire $layer $net $r
+            lassign $r a b c d
+            box values ${a}i ${b}i ${c}i ${d}i
+            label $net c [dict get $names $layer]
+            if {$kind eq "ports"} {
+                select clear
+                select area label
+                port make
+            }
+            select clear
+        }
+    }
+}
+
+# ---- the cell ------------------------------------------------------------------------------------
+
+proc diplet::cell::shaper_draw {params} {
+    variable sh_inst
+    variable sh_geo
+    variable sh_vias
+    set sh_inst [dict create]
+    set sh_geo {}
+    set sh_vias {}
+    sh_rows $params
+    # the capacitor units are made before the block cell is opened (each opens its own)
+    foreach {name w l top bottom} [dict get $params caps] {diplet::leaf::cmim_unit w_um $w l_um $l}
+    diplet::util::open_cell shaper
+    set fp [sh_floorplan $params]
+    set caps [sh_caps $params]
+    sh_bridges $params
+    set main [sh_route_main $params $fp]
+    sh_corridor $params $fp $main $caps
+    set inp [sh_inputs $params $caps]
+    sh_route_small $params $main
+    set pr [dict get $main probes]
+    set tw [dict get $main twins]
+    sh_labels $params [dict create \
+        VDD [list m3 [dict get $main VDD]] VSS [list m2 [dict get $main VSS]] \
+        C [list m2 [dict get $inp C]] D [list m2 [dict get $inp D]] \
+        OUTP [list m3 [dict get $pr OUTP]] OUTN [list m3 [dict get $pr OUTN]] \
+        IBN [list m2 [dict get $tw IBN]] IBP [list m2 [dict get $tw IBP]] \
+        EN [list m2 [dict get $tw EN]] ENB [list m2 [dict get $tw ENB]] \
+        tn [list m3 [dict get $pr tn]] tp [list m3 [dict get $pr tp]] \
+        csn [list m3 [dict get $pr csn]] csp [list m3 [dict get $pr csp]]]
+    sh_paint_vias
+    # the net check runs on everything painted and read; the kit's DRC and LVS stay the judges
+    set found [sh_net_check]
+    if {[llength $found]} {
+        foreach f $found {puts stderr "shaper: $f"}
+        error "shaper: [llength $found] findings of the net check"
+    }
+    return [dict create fp $fp caps $caps]
+}
+
+proc diplet::cell::shaper {args} {
+    set params [diplet::util::parse_params shaper [shaper_defaults] $args]
+    set params [shaper_check $params]
+    if {[catch {shaper_draw $params} result opts]} {
+        diplet::util::drop_cell shaper
+        return -options $opts $result
+    }
+    return $result
+}
+
+# Inside Magic (the build driver) draw the cell; plain tclsh only loads the procs.
+if {[info commands getcell] ne ""} {
+    diplet::cell::shaper
+}
