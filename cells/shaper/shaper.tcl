@@ -157,6 +157,7 @@ proc diplet::cell::shaper_check {params} {
     set um ::diplet::rules::rule
     set devs [dict create]
     foreach {name type w l nf rows s d g} [dict get $params devices] {
+        set nf [diplet::util::check_count $who "$name nf" $nf 1 " finger"]
         if {$rows ni {1 2}} {
             return -code error -errorcode {DIPLET PARAM} "$who: $name rows '$rows' is not 1 or 2"
         }
