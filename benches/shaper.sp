@@ -1,13 +1,14 @@
 shaper bench: ideal triangle monocycle on C and D, 100 ohm across OUTP/OUTN, EN pulsed
-* One short window (design-review finding 9): EN rises at 1 ns, the triangle on C starts 8 ns later
-* and the one on D follows it; the run stops at 11 ns, before EN would fall. The sleep figures come
-* from the operating point with EN low, which is the state at time zero.
+* One short window (design-review finding 9): EN rises at 1 ns, the triangle on C starts 4 ns later
+* (a wake window of a few ns, as the block's iavg budget allows) and the one on D follows it; the run
+* stops at 6.5 ns, before EN would fall, with a 5 ps max step (22 steps on each 110 ps ramp). The
+* sleep figures come from the operating point with EN low, which is the state at time zero.
 * Parameters vtri_v, ttri_ps, rl_ohm, iin_n_ua, iin_p_ua come from build/sizing.param (included by the
 * configuration); vdd is the corner's supply. The input currents stand in for the local mirrors of
 * the bias network; they follow EN, as those mirrors will, and come from their own source (vbias),
 * so the current figures are the shaper's own VDD current.
 
-.param ten=1n tedge=50p tc=9n
+.param ten=1n tedge=50p tc=5n
 .param ttri={ttri_ps*1e-12}
 .csparam vtri_c = {vtri_v}
 .csparam tc_c = {tc}
@@ -31,38 +32,44 @@ set num_threads = 1
 op
 let isleep_ua = -i(vdd) * 1e6
 echo "isleep_ua = $&isleep_ua"
-tran 1p 11n 0 2p
+tran 1p 6.5n 0 5p
 let vout = v(outp) - v(outn)
 let avout = abs(vout)
-meas tran vmax max vout from=8.5n to=11n
-meas tran vmin min vout from=8.5n to=11n
+meas tran vmax max vout from=4.5n to=6.5n
+meas tran vmin min vout from=4.5n to=6.5n
 let vpk = max(vmax, -vmin)
 let thr = 0.1 * vpk
-meas tran t_first when avout=thr rise=1 from=8.5n to=11n
-meas tran t_last when avout=thr fall=last from=8.5n to=11n
+meas tran t_first when avout=thr rise=1 from=4.5n to=6.5n
+meas tran t_last when avout=thr fall=last from=4.5n to=6.5n
 let t0_ps = (t_last - t_first) * 1e12
 let vpp_mv = (vmax - vmin) * 1e3
 let lobe_ratio = vmax / (-vmin)
 * each lobe peak is taken where the output first reaches 99% of it
 let vpos99 = 0.99 * vmax
 let vneg99 = 0.99 * vmin
-meas tran t_pos when vout=vpos99 rise=1 from=8.5n to=11n
-meas tran t_neg when vout=vneg99 fall=1 from=8.5n to=11n
+meas tran t_pos when vout=vpos99 rise=1 from=4.5n to=6.5n
+meas tran t_neg when vout=vneg99 fall=1 from=4.5n to=6.5n
 meas tran vtn_pos find v(xdut.tn) at=t_pos
 meas tran vtn_neg find v(xdut.tn) at=t_neg
 meas tran vtp_pos find v(xdut.tp) at=t_pos
 meas tran vtp_neg find v(xdut.tp) at=t_neg
-meas tran vop find v(outp) at=8.9n
-meas tran von find v(outn) at=8.9n
-meas tran vddv find v(vdd) at=8.9n
-meas tran iawake avg i(vdd) from=8n to=8.9n
+meas tran vop find v(outp) at=4.9n
+meas tran von find v(outn) at=4.9n
+meas tran vddv find v(vdd) at=4.9n
+meas tran iawake avg i(vdd) from=4.5n to=4.9n
+* how fast the gate levels still move when the pulse comes (the bias has not fully settled)
+meas tran ibn_a find v(ibn) at=3.9n
+meas tran ibn_b find v(ibn) at=4.9n
+meas tran ibp_a find v(ibp) at=3.9n
+meas tran ibp_b find v(ibp) at=4.9n
+let drift_mv_ns = max(abs(ibn_b - ibn_a), abs(ibp_b - ibp_a)) * 1e3
 * wake: EN at 50% to the last time the VDD current lies outside 10% of its value before the pulse
 let ivdd = i(vdd)
-let inwin = (time gt ten_c) * (time lt 8.9e-9)
+let inwin = (time gt ten_c) * (time lt 4.9e-9)
 let outside = (abs(ivdd / iawake - 1) gt 0.1) * inwin
 let t_wake = vecmax(outside * time)
 * the load the triangle source on C presents: charge over the rise, per volt of triangle
-meas tran qc integ i(vc) from=9n to=9.11n
+meas tran qc integ i(vc) from=5n to=5.11n
 let cin_c_ff = -qc / vtri_c * 1e15
 let vpos_mv = vmax * 1e3
 let vneg_mv = vmin * 1e3
@@ -87,6 +94,7 @@ echo "vds_tail_p_mv = $&vdsp_neg"
 echo "iawake_ua = $&iawake_ua"
 echo "wake_ns = $&wake_ns"
 echo "cin_c_ff = $&cin_c_ff"
+echo "bias_drift_mv_per_ns = $&drift_mv_ns"
 rusage totaltime
 .endc
 .end
