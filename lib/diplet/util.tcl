@@ -251,3 +251,22 @@ proc diplet::util::cell_ports {} {
     units {*}$saved
     return $out
 }
+
+# The public proc of a leaf generator GEN in namespace NS, as the kit's generators split it:
+# parameters over GEN_defaults, GEN_check (refuses and writes nothing), then GEN_draw into a new
+# cell, which a failed draw removes again. A repeat call with the same parameters returns the cell
+# already drawn; the same name with other parameters is refused (claim).
+proc diplet::util::generate {gen ns argv} {
+    set params [parse_params $gen [${ns}::${gen}_defaults] $argv]
+    set params [${ns}::${gen}_check $params]
+    set name [dict get $params name]
+    if {[claim $gen $name $params]} {
+        return [recorded $name]
+    }
+    if {[catch {${ns}::${gen}_draw $params} result opts]} {
+        drop_cell $name
+        return -options $opts $result
+    }
+    close_cell $name $params $result
+    return $result
+}

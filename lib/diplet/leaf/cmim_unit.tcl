@@ -141,16 +141,5 @@ proc diplet::leaf::cmim_unit_draw {params} {
 }
 
 proc diplet::leaf::cmim_unit {args} {
-    set params [diplet::util::parse_params cmim_unit [cmim_unit_defaults] $args]
-    set params [cmim_unit_check $params]
-    set name [dict get $params name]
-    if {[diplet::util::claim cmim_unit $name $params]} {
-        return [diplet::util::recorded $name]
-    }
-    if {[catch {cmim_unit_draw $params} result opts]} {
-        diplet::util::drop_cell $name
-        return -options $opts $result
-    }
-    diplet::util::close_cell $name $params $result
-    return $result
+    return [diplet::util::generate cmim_unit diplet::leaf $args]
 }

@@ -196,16 +196,5 @@ proc diplet::leaf::finger_draw {params} {
 }
 
 proc diplet::leaf::finger {args} {
-    set params [diplet::util::parse_params finger [finger_defaults] $args]
-    set params [finger_check $params]
-    set name [dict get $params name]
-    if {[diplet::util::claim finger $name $params]} {
-        return [diplet::util::recorded $name]
-    }
-    if {[catch {finger_draw $params} result opts]} {
-        diplet::util::drop_cell $name
-        return -options $opts $result
-    }
-    diplet::util::close_cell $name $params $result
-    return $result
+    return [diplet::util::generate finger diplet::leaf $args]
 }

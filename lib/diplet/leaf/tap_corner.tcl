@@ -64,16 +64,5 @@ proc diplet::leaf::tap_corner_draw {params} {
 }
 
 proc diplet::leaf::tap_corner {args} {
-    set params [diplet::util::parse_params tap_corner [tap_corner_defaults] $args]
-    set params [tap_corner_check $params]
-    set name [dict get $params name]
-    if {[diplet::util::claim tap_corner $name $params]} {
-        return [diplet::util::recorded $name]
-    }
-    if {[catch {tap_corner_draw $params} result opts]} {
-        diplet::util::drop_cell $name
-        return -options $opts $result
-    }
-    diplet::util::close_cell $name $params $result
-    return $result
+    return [diplet::util::generate tap_corner diplet::leaf $args]
 }

@@ -115,16 +115,5 @@ proc diplet::leaf::tap_edge_draw {params} {
 }
 
 proc diplet::leaf::tap_edge {args} {
-    set params [diplet::util::parse_params tap_edge [tap_edge_defaults] $args]
-    set params [tap_edge_check $params]
-    set name [dict get $params name]
-    if {[diplet::util::claim tap_edge $name $params]} {
-        return [diplet::util::recorded $name]
-    }
-    if {[catch {tap_edge_draw $params} result opts]} {
-        diplet::util::drop_cell $name
-        return -options $opts $result
-    }
-    diplet::util::close_cell $name $params $result
-    return $result
+    return [diplet::util::generate tap_edge diplet::leaf $args]
 }
