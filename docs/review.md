@@ -18,4 +18,9 @@ part is not built yet names the part (issue) that builds it. Figures name the ru
 
 ## CI wall time (finding 9)
 
-To be filled from the clean-clone run of this issue.
+`bash .ci/run` on a clean clone at commit 2d22060, with an empty environment (`env -i`, only PATH
+and PDK_ROOT kept, HOME pointing nowhere) and pinned to two cores (`taskset -c 0,1`): green,
+7 min 14 s by its own clock (tests 180 passed and one listed miss; prims SIGNOFF OPEN, pulsegen
+SIGNOFF OPEN, each open item on signoff/pending). Most of it is the shaper bench at 15 corner
+points on the extracted netlist. Before the bench's window was cut to 6.5 ns at a 5 ps step, the
+same 15 runs took 2272 s on two cores (commit 641d654): a whole run then passed 38 minutes.
