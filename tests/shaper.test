@@ -1,8 +1,6 @@
-# Tests of the shaper's layout generator (cells/shaper/shaper.tcl) that run in plain tclsh: its check
-# refuses a device table or a spacing that cannot be drawn, naming the parameter, its value and the
-# rule, and accepts the design's own table; its net check finds two nets closer than the kit's
-# spacing and a via off its net's metal, in both orders, and passes a clean pair. The drawing itself
-# is judged by signoff (kit DRC, LVS, PEX) in the pulsegen configuration.
+# ==========================================================================================
+# shaper.test  tests of the shaper generator's parameter check
+# ==========================================================================================
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -76,38 +74,5 @@ test shaper-check-cap {a coupling cap under MIM.a is refused by the cap leaf's c
     lset caps 1 1.1
     sh_try diplet::cell::shaper_check [sh_params caps $caps]
 } -result {1 {cmim_unit: w_um 1.1 is under MIM.a minimum 1.14}}
-
-# ---- the net check, on shapes given directly (internal units, 5 nm) ----------------------------
-
-proc sh_geo_check {geo} {
-    set diplet::cell::sh_geo $geo
-    set found [diplet::cell::sh_net_check]
-    set diplet::cell::sh_geo {}
-    return $found
-}
-
-test shaper-net-close-ab {two nets on Metal2 one grid step under Mn.b (0.21) are a finding} -body {
-    llength [sh_geo_check {{m2 A 0 0 100 40 1} {m2 B 141 0 240 40 1}}]
-} -result 1
-
-test shaper-net-close-ba {the same pair in the other order is a finding too} -body {
-    llength [sh_geo_check {{m2 B 141 0 240 40 1} {m2 A 0 0 100 40 1}}]
-} -result 1
-
-test shaper-net-apart {two nets on Metal2 at Mn.b are clean} -body {
-    sh_geo_check {{m2 A 0 0 100 40 1} {m2 B 142 0 240 40 1}}
-} -result {}
-
-test shaper-net-same-net {two shapes of one net closer than Mn.b are clean} -body {
-    sh_geo_check {{m2 A 0 0 100 40 1} {m2 A 110 0 240 40 1}}
-} -result {}
-
-test shaper-net-via-off {a Via2 whose Metal3 belongs to another net is a finding} -body {
-    llength [sh_geo_check {{m2 A 0 0 100 100 1} {m3 B 0 0 100 100 1} {via2 A 30 30 70 70 1}}]
-} -result 1
-
-test shaper-net-via-on {a Via2 on its own net's Metal2 and Metal3 is clean} -body {
-    sh_geo_check {{m2 A 0 0 100 100 1} {m3 A 0 0 100 100 1} {via2 A 30 30 70 70 1}}
-} -result {}
 
 cleanupTests

@@ -1,33 +1,10 @@
-# shaper: the complementary source-coupled pair with replica-biased tails, as drawn in the shaper
-# schematic (UWB CMOS Monocycle Pulse Generator, sections III and IV-C), placed from Diplet's leaf
-# cells and tilers and routed with metal and vias. Nothing here paints a device.
-#
-#   magic ... lib/diplet/build.tcl cells/shaper/shaper.tcl shaper
-#
-# Floorplan (y up; x = 0 is the axis of symmetry; lobe 1 (C, gn1, gp1, OUTN) on the left, lobe 2
-# on the right, mirrored; 64 x 51 um):
-#   PA  PMOS replica (switch, pair, tail) | tailp | tailp     VDD trunk along the top edge
-#   PB  swp | corridor | swp                                 (its D bars run on over cmfb)
-#   PC  cmfb | p1 | corridor | p2 | cmfb                      rows turned over: sources face up
-#   --  NBL.e / NBL.f gap; small PMOS rows hang from PC at the sides
-#   NA  n1 | corridor | n2
-#   NB  small NMOS rows | swn | corridor | swn | small NMOS rows
-#   NC  NMOS replica | tailn | corridor | tailn | slibp       VSS trunk along the bottom edge
-# The four cap_cmim lie over the rows (MIM is Metal5/TopMetal1; the rows use Metal1 to Metal4), their
-# top plates (the gates) in the middle so that the corridor at x = 0 brings them down to the pairs;
-# the two caps of one input share their bottom plate, and the input lands on it at the block's edge.
-# Each row is one finger leaf in its own tap ring: the ring gives the body, ties the end dummies'
-# gates (R) and keeps LU.a/LU.b. Main rows carry extra Metal2 bars over the diffusion and meet
-# their neighbours through Metal3 lines at several points along the row; small rows reach Metal4
-# buses through Metal3 pins. Where the wires go is data: the plan in shaper_defaults.
+# ==========================================================================================
+# shaper.tcl  complementary source-coupled pair with replica-biased tails
+# ==========================================================================================
 
+# placed rows by instance name
 namespace eval diplet::cell {
-    # Drawing state: placed rows by instance name, and every wire, via and leaf metal with its net,
-    # which the net check below reads.
     variable sh_inst [dict create]
-    variable sh_geo {}
-    # the net check sorts shapes into square bins of this side (um) before comparing neighbours
-    variable sh_bin_um 4
 }
 
 # Devices (schematic name, type, finger width, length, fingers, rows, and which schematic nets go
@@ -189,7 +166,7 @@ proc diplet::cell::shaper_check {params} {
     return $params
 }
 
-# ---- geometry helpers (internal units, 5 nm) ------------------------------------------------------
+# ---- units (internal units of 5 nm) ---------------------------------------------------------------
 
 proc diplet::cell::sh_iu {um} {
     return [diplet::rules::um_to_iu $um]
@@ -198,35 +175,6 @@ proc diplet::cell::sh_iu {um} {
 # A rule in internal units.
 proc diplet::cell::sh_r {name} {
     return [diplet::rules::iu $name]
-}
-
-proc diplet::cell::sh_norm {r} {
-    lassign $r a b c d
-    return [list [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]]
-}
-
-proc diplet::cell::sh_isect {r s} {
-    lassign $r a b c d
-    lassign $s e f g h
-    set x1 [expr {max($a,$e)}]; set y1 [expr {max($b,$f)}]
-    set x2 [expr {min($c,$g)}]; set y2 [expr {min($d,$h)}]
-    if {$x1 >= $x2 || $y1 >= $y2} {return {}}
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc diplet::cell::sh_grow {r g} {
-    lassign $r a b c d
-    return [list [expr {$a - $g}] [expr {$b - $g}] [expr {$c + $g}] [expr {$d + $g}]]
-}
-
-# Rectangle of a centre line: vertical (x fixed) or horizontal (y fixed), width W.
-proc diplet::cell::sh_vline {x y1 y2 w} {
-    set h [expr {$w / 2}]
-    return [sh_norm [list [expr {$x - $h}] $y1 [expr {$x - $h + $w}] $y2]]
-}
-proc diplet::cell::sh_hline {y x1 x2 w} {
-    set h [expr {$w / 2}]
-    return [sh_norm [list $x1 [expr {$y - $h}] $x2 [expr {$y - $h + $w}]]]
 }
 
 # ---- rows: one finger in one tap ring per row ---------------------------------------------------
@@ -321,6 +269,11 @@ proc diplet::cell::sh_straps {inst net} {
     return [lmap s [sh_straps_local $inst $net] {sh_fin2blk $inst $s}]
 }
 
+# Centres (x, block coordinates) of the row's S or D straps.
+proc diplet::cell::sh_columns {inst net} {
+    return [lmap s [sh_straps $inst $net] {expr {([lindex $s 0] + [lindex $s 2]) / 2}}]
+}
+
 proc diplet::cell::sh_term_local {inst t} {
     variable sh_inst
     foreach l [dict get $sh_inst $inst geo labels] {
@@ -329,232 +282,15 @@ proc diplet::cell::sh_term_local {inst t} {
     }
 }
 
-# ---- metal with nets: leaf metal read in, wires and vias painted, and the net check ---------------
-
-# Record a shape {layer net x1 y1 x2 y2 own}; OWN is 1 for what this script paints.
-proc diplet::cell::sh_note {layer net rect own} {
-    variable sh_geo
-    lappend sh_geo [list $layer $net {*}[sh_norm $rect] $own]
-}
-
-# The metal of row INST (finger bars, straps and its Via1, ring sides, the R join) with the nets
-# that the schematic gives them, so that wires are checked against it.
-proc diplet::cell::sh_read_row {inst} {
+# Record the Via1 of row INST's finger: new Via1 areas keep the via space from them.
+proc diplet::cell::sh_row_holes {inst} {
     variable sh_inst
-    set r [dict get $sh_inst $inst]
-    set nets [dict create G [dict get $r G] S [dict get $r S] D [dict get $r D] R [dict get $r ring_net]]
-    set labels [dict create]
-    foreach l [dict get $r geo labels] {
-        lassign $l name layer x1 y1 x2 y2
-        dict set labels $name [list $x1 $y1 $x2 $y2]
-    }
-    set sbar_y1 [lindex [dict get $labels S] 1]
-    foreach s [dict get $r geo shapes] {
+    foreach s [dict get $sh_inst $inst geo shapes] {
         lassign $s layer x1 y1 x2 y2
-        set rect [list $x1 $y1 $x2 $y2]
-        switch $layer {
-            m1 {
-                set net ""
-                dict for {t lr} $labels {
-                    if {$lr eq $rect} {set net [dict get $nets $t]}
-                }
-                if {$net eq ""} {
-                    set net [expr {$y1 == $sbar_y1 ? [dict get $nets S] : [dict get $nets D]}]
-                }
-                sh_note m1 $net [sh_fin2blk $inst $rect] 0
-            }
-            m2 - via1 {
-                sh_note $layer [dict get $nets D] [sh_fin2blk $inst $rect] 0
-            }
+        if {$layer eq "via1"} {
+            diplet::route::hole via1 [sh_fin2blk $inst [list $x1 $y1 $x2 $y2]]
         }
     }
-    set rnet [dict get $r ring_net]
-    foreach side [dict get $r ring ring_rects_um] {
-        sh_note m1 $rnet [sh_ring2blk $inst [lmap v $side {sh_iu $v}]] 0
-    }
-    # the ring's strap from its bottom side to R
-    lassign [dict get $r inner] ix iy
-    lassign [dict get $labels R] x1 y1 x2 y2
-    lassign [lindex [dict get $r ring ring_rects_um] 0] - - - sy2
-    sh_note m1 $rnet [sh_ring2blk $inst [list [expr {$x1 + $ix}] [sh_iu $sy2] \
-                                          [expr {$x2 + $ix}] [expr {$y1 + $iy}]]] 0
-}
-
-# Paint a wire of LAYER (m1..m4) on NET now.
-proc diplet::cell::sh_wire {layer net rect} {
-    set rect [sh_norm $rect]
-    lassign $rect x1 y1 x2 y2
-    if {$x2 <= $x1 || $y2 <= $y1} {error "shaper: empty $layer wire on $net at $rect"}
-    sh_note $layer $net $rect 1
-    box values ${x1}i ${y1}i ${x2}i ${y2}i
-    paint $layer
-}
-
-# A via area of VTYPE (via1..via4) on NET, painted after every wire (a wire painted later over a
-# via would not keep its cuts); Magic cuts as many vias as fit.
-proc diplet::cell::sh_via {vtype net rect} {
-    variable sh_vias
-    set rect [sh_norm $rect]
-    lassign $rect x1 y1 x2 y2
-    set va [sh_r magic_via_area]
-    if {$x2 - $x1 < $va || $y2 - $y1 < $va} {
-        error "shaper: $vtype on $net at [diplet::util::rect_um $rect] is under one cut ($va)"
-    }
-    lappend sh_vias [list $vtype $net {*}$rect]
-}
-
-# Via area inside the overlap of two rectangles, the endcaps (Mn.c1, Vn.c1) kept all round; empty
-# when the overlap holds no cut.
-proc diplet::cell::sh_via_in {r s} {
-    set o [sh_isect $r $s]
-    if {$o eq ""} {return {}}
-    # the cut lies half the area's excess (5 nm) inside the via area
-    set e [expr {[sh_r mn_endcap_via] - ([sh_r magic_via_area] - [sh_r vian_size]) / 2}]
-    set o [sh_grow $o -$e]
-    lassign $o x1 y1 x2 y2
-    set va [sh_r magic_via_area]
-    if {$x2 - $x1 < $va || $y2 - $y1 < $va} {return {}}
-    return $o
-}
-
-proc diplet::cell::sh_paint_vias {} {
-    variable sh_vias
-    variable sh_geo
-    set below {via1 m1 via2 m2 via3 m3 via4 m4}
-    set above {via1 m2 via2 m3 via3 m4 via4 m5}
-    set leaf [dict create]
-    foreach g $sh_geo {
-        if {[lindex $g 0] in {via1 via2 via3 via4} && ![lindex $g 6]} {
-            dict lappend leaf [lindex $g 0] [lrange $g 2 5]
-        }
-    }
-    foreach v $sh_vias {
-        lassign $v vtype net x1 y1 x2 y2
-        set parts [list [list $x1 $y1 $x2 $y2]]
-        if {[dict exists $leaf $vtype]} {
-            foreach hole [dict get $leaf $vtype] {
-                set parts [concat {*}[lmap p $parts {sh_via_minus $p $hole}]]
-            }
-        }
-        foreach rect $parts {
-            sh_note $vtype $net $rect 1
-            sh_note [dict get $below $vtype] $net $rect 1
-            sh_note [dict get $above $vtype] $net $rect 1
-            lassign $rect a b c d
-            box values ${a}i ${b}i ${c}i ${d}i
-            paint $vtype
-        }
-    }
-}
-
-# Via area P less what lies near a cell's own via HOLE of the same type: Magic cuts each cell's
-# vias apart, so cuts of two cells must keep the via space (V1.b, Vn.b) between them, which the
-# areas keep when they are that far apart (less the 5 nm border each). The parts that remain are
-# the bands below and above the hole across P's width and the pieces beside it, apart from the
-# bands; only those that hold a cut are returned.
-proc diplet::cell::sh_via_minus {p hole} {
-    set k [expr {[sh_r via1_space] - ([sh_r magic_via_area] - [sh_r via1_size]) + 1}]
-    set va [sh_r magic_via_area]
-    lassign $p x1 y1 x2 y2
-    lassign [sh_grow $hole $k] hx1 hy1 hx2 hy2
-    if {$hx2 <= $x1 || $hx1 >= $x2 || $hy2 <= $y1 || $hy1 >= $y2} {return [list $p]}
-    set out {}
-    set cand [list [list $x1 $y1 $x2 $hy1] [list $x1 $hy2 $x2 $y2]]
-    set my1 [expr {max($y1, $hy1 + $k)}]
-    set my2 [expr {min($y2, $hy2 - $k)}]
-    if {$hy1 <= $y1} {set my1 $y1}
-    if {$hy2 >= $y2} {set my2 $y2}
-    lappend cand [list $x1 $my1 $hx1 $my2] [list $hx2 $my1 $x2 $my2]
-    foreach c $cand {
-        lassign $c a b cc d
-        if {$cc - $a >= $va && $d - $b >= $va} {lappend out $c}
-    }
-    return $out
-}
-
-# Spacing between two rectangles (negative when they overlap, 0 when they touch).
-proc diplet::cell::sh_gap {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-    set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-    if {$dx < 0 && $dy < 0} {return -1}
-    if {$dx < 0} {return $dy}
-    if {$dy < 0} {return $dx}
-    return [expr {int(ceil(hypot($dx, $dy)))}]
-}
-
-# The net check: shapes of two nets on one metal closer than the kit's spacing (M1.b/M1.e,
-# Mn.b/Mn.e), where at least one is painted here; a via that does not sit on its net's metal on
-# both sides. Returns the list of findings (empty when clean).
-proc diplet::cell::sh_net_check {} {
-    variable sh_geo
-    variable sh_bin_um
-    set mn [list [sh_r mn_space] [sh_r mn_space_wide] [sh_r mn_wide]]
-    set sp [dict create m1 [list [sh_r m1_space] [sh_r m1_space_wide] [sh_r m1_wide]] m2 $mn m3 $mn m4 $mn]
-    set cell [sh_iu $sh_bin_um]
-    set bins [dict create]
-    set i 0
-    foreach s $sh_geo {
-        lassign $s layer net x1 y1 x2 y2 own
-        if {[dict exists $sp $layer]} {
-            set g [lindex [dict get $sp $layer] 1]
-            for {set bx [expr {($x1 - $g) / $cell}]} {$bx <= ($x2 + $g) / $cell} {incr bx} {
-                for {set by [expr {($y1 - $g) / $cell}]} {$by <= ($y2 + $g) / $cell} {incr by} {
-                    dict lappend bins "$layer,$bx,$by" $i
-                }
-            }
-        }
-        incr i
-    }
-    set found {}
-    set seen [dict create]
-    dict for {key idx} $bins {
-        set layer [lindex [split $key ,] 0]
-        lassign [dict get $sp $layer] s1 s2 wlim
-        set n [llength $idx]
-        for {set a 0} {$a < $n} {incr a} {
-            set A [lindex $sh_geo [lindex $idx $a]]
-            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
-                set B [lindex $sh_geo [lindex $idx $b]]
-                if {[lindex $A 1] eq [lindex $B 1]} continue
-                if {![lindex $A 6] && ![lindex $B 6]} continue
-                set ra [lrange $A 2 5]; set rb [lrange $B 2 5]
-                set wa [expr {min([lindex $ra 2] - [lindex $ra 0], [lindex $ra 3] - [lindex $ra 1])}]
-                set wb [expr {min([lindex $rb 2] - [lindex $rb 0], [lindex $rb 3] - [lindex $rb 1])}]
-                set need [expr {max($wa, $wb) > $wlim ? $s2 : $s1}]
-                set g [sh_gap $ra $rb]
-                if {$g < $need} {
-                    set k [lsort [list [lindex $idx $a] [lindex $idx $b]]]
-                    if {[dict exists $seen $k]} continue
-                    dict set seen $k 1
-                    lappend found "$layer: [lindex $A 1] [diplet::util::rect_um $ra] and\
-                        [lindex $B 1] [diplet::util::rect_um $rb] are [diplet::util::num [diplet::rules::iu_to_um $g]] apart"
-                }
-            }
-        }
-    }
-    # vias on their own net's metal below and above
-    set below {via1 m1 via2 m2 via3 m3 via4 m4}
-    set above {via1 m2 via2 m3 via3 m4 via4 m5}
-    foreach v $sh_geo {
-        lassign $v vt net x1 y1 x2 y2 own
-        if {![dict exists $below $vt] || !$own} continue
-        set vr [list $x1 $y1 $x2 $y2]
-        foreach layer [list [dict get $below $vt] [dict get $above $vt]] {
-            if {$layer eq "m5"} continue
-            set ok 0
-            foreach s $sh_geo {
-                lassign $s l n a b c d
-                if {$l ne $layer || $n ne $net || [list $a $b $c $d] eq $vr} continue
-                if {$a <= $x1 && $b <= $y1 && $c >= $x2 && $d >= $y2} {set ok 1; break}
-            }
-            if {!$ok} {
-                lappend found "$vt on $net at [diplet::util::rect_um $vr] has no $layer of its net around it"
-            }
-        }
-    }
-    return $found
 }
 
 # ---- floorplan ---------------------------------------------------------------------------------------
@@ -582,6 +318,25 @@ proc diplet::cell::sh_row_out {insts x dir y orient gap {align bottom}} {
 }
 
 # Place every row and the four capacitors; return the bands' heights and the block's half width.
+# The shaper is the complementary source-coupled pair with replica-biased tails of the shaper
+# schematic (UWB CMOS Monocycle Pulse Generator, sections III and IV-C), placed from Diplet's leaf
+# cells and tilers and routed with metal and vias. Nothing here paints a device.
+# Floorplan (y up; x = 0 is the axis of symmetry; lobe 1 (C, gn1, gp1, OUTN) on the left, lobe 2
+# on the right, mirrored; 64 x 51 um):
+#   PA  PMOS replica (switch, pair, tail) | tailp | tailp     VDD trunk along the top edge
+#   PB  swp | corridor | swp                                 (its D bars run on over cmfb)
+#   PC  cmfb | p1 | corridor | p2 | cmfb                      rows turned over: sources face up
+#   --  NBL.e / NBL.f gap; small PMOS rows hang from PC at the sides
+#   NA  n1 | corridor | n2
+#   NB  small NMOS rows | swn | corridor | swn | small NMOS rows
+#   NC  NMOS replica | tailn | corridor | tailn | slibp       VSS trunk along the bottom edge
+# The four cap_cmim lie over the rows (MIM is Metal5/TopMetal1; the rows use Metal1 to Metal4), their
+# top plates (the gates) in the middle so that the corridor at x = 0 brings them down to the pairs;
+# the two caps of one input share their bottom plate, and the input lands on it at the block's edge.
+# Each row is one finger leaf in its own tap ring: the ring gives the body, ties the end dummies'
+# gates (R) and keeps LU.a/LU.b. Main rows carry extra Metal2 bars over the diffusion and meet
+# their neighbours through Metal3 lines at several points along the row; small rows reach Metal4
+# buses through Metal3 pins. Where the wires go is data: the plan in shaper_defaults.
 proc diplet::cell::sh_floorplan {params} {
     variable sh_inst
     set cor [sh_iu [dict get $params corridor_um]]
@@ -643,7 +398,7 @@ proc diplet::cell::sh_floorplan {params} {
         sh_place $inst v $x $yPA
         set x [expr {$x + [dict get $sh_inst $inst wid]}]
     }
-    foreach inst [dict keys $sh_inst] {sh_read_row $inst}
+    foreach inst [dict keys $sh_inst] {sh_row_holes $inst}
     dict set fp bands [dict create NC $yNC NB $yNB NA $yNA PC $yPC PB $yPB PA $yPA top [expr {$yPA + $hp}]]
     dict set fp half $half
     return $fp
@@ -679,7 +434,7 @@ proc diplet::cell::sh_caps {params} {
             box values ${x0}i ${y}i ${x0}i ${y}i
             getcell [dict get $cd cell] [expr {$o eq "h" ? "h" : "0"}]
             select clear
-            # terminals and stack metal, mirrored for the right-hand cap
+            # terminals and vias, mirrored for the right-hand cap
             set xf [list apply {{x0 y o bw r} {
                 lassign $r a b c d
                 if {$o eq "h"} {lassign [list [expr {$bw - $c}] [expr {$bw - $a}]] a c}
@@ -690,13 +445,11 @@ proc diplet::cell::sh_caps {params} {
                 set r [lmap v [dict get $cd terminals $t rect_um] {sh_iu $v}]
                 dict set terms $t [{*}$xf $r]
             }
-            set net [dict create PLUS $top MINUS $bottom]
             foreach s [dict get $geo shapes] {
                 lassign $s layer x1 y1 x2 y2
-                if {$layer ni {m2 m3 m4 via2 via3 via4}} continue
-                set r [{*}$xf [list $x1 $y1 $x2 $y2]]
-                set t [expr {[sh_isect $r [dict get $terms PLUS]] ne "" ? "PLUS" : "MINUS"}]
-                sh_note $layer [dict get $net $t] $r 0
+                if {$layer in {via2 via3 via4}} {
+                    diplet::route::hole $layer [{*}$xf [list $x1 $y1 $x2 $y2]]
+                }
             }
             set mim [{*}$xf [lmap v [dict get $cd mim_um] {sh_iu $v}]]
             dict set out $name [dict create PLUS [dict get $terms PLUS] MINUS [dict get $terms MINUS] \
@@ -707,11 +460,11 @@ proc diplet::cell::sh_caps {params} {
     # one bottom plate per input: Metal5 across the gap between the NMOS and PMOS gate caps
     set e [sh_r m5_enc_mim]
     foreach {lo hi} {Ccn1 Ccp1 Ccn2 Ccp2} {
-        set a [sh_grow [dict get $out $lo mim] $e]
-        set b [sh_grow [dict get $out $hi mim] $e]
+        set a [diplet::route::grow [dict get $out $lo mim] $e]
+        set b [diplet::route::grow [dict get $out $hi mim] $e]
         set x1 [expr {max([lindex $a 0], [lindex $b 0])}]
         set x2 [expr {min([lindex $a 2], [lindex $b 2])}]
-        sh_wire m5 [dict get $out $lo bottom] [list $x1 [lindex $a 3] $x2 [lindex $b 1]]
+        diplet::route::wire m5 [dict get $out $lo bottom] [list $x1 [lindex $a 3] $x2 [lindex $b 1]]
     }
     return $out
 }
@@ -726,15 +479,12 @@ proc diplet::cell::sh_slab {inst} {
     set S [sh_term_local $inst S]
     set R [sh_term_local $inst R]
     set net [dict get $::diplet::cell::sh_inst $inst S]
-    set va [sh_r magic_via_area]
-    set e [sh_r m1_endcap_via1]
     set vias {}
     foreach st [sh_straps_local $inst S] {
         lassign $st x1 - x2
-        sh_wire m1 $net [sh_fin2blk $inst [list $x1 [lindex $R 1] $x2 [lindex $S 3]]]
+        diplet::route::wire m1 $net [sh_fin2blk $inst [list $x1 [lindex $R 1] $x2 [lindex $S 3]]]
         set cx [expr {($x1 + $x2) / 2}]
-        lappend vias [sh_fin2blk $inst [list [expr {$cx - $va / 2}] [expr {[lindex $R 1] + $e}] \
-                                             [expr {$cx + $va / 2}] [expr {[lindex $S 3] - $e}]]]
+        lappend vias [sh_fin2blk $inst [diplet::route::column $cx [lindex $R 1] [lindex $S 3]]]
     }
     return $vias
 }
@@ -750,20 +500,12 @@ proc diplet::cell::sh_main_bars {inst plan} {
     foreach s [dict get $r geo shapes] {
         if {[lindex $s 0] in {ndiff pdiff}} {set dy1 [lindex $s 2]}
     }
-    set va [sh_r magic_via_area]
-    set e [sh_r m1_endcap_via1]
     set out {}
     foreach {t u1 u2} $plan {
         set net [dict get $r $t]
         set rect [sh_fin2blk $inst [list $bx1 [expr {$dy1 + [sh_iu $u1]}] $bx2 [expr {$dy1 + [sh_iu $u2]}]]]
-        sh_wire m2 $net $rect
+        diplet::route::track $net m2 $rect [sh_columns $inst $t]
         lappend out $net $rect
-        lassign $rect - y1 - y2
-        foreach st [sh_straps $inst $t] {
-            lassign $st sx1 - sx2
-            set cx [expr {($sx1 + $sx2) / 2}]
-            sh_via via1 $net [list [expr {$cx - $va / 2}] [expr {$y1 + $e}] [expr {$cx + $va / 2}] [expr {$y2 - $e}]]
-        }
     }
     return $out
 }
@@ -778,7 +520,7 @@ proc diplet::cell::sh_twin {inst {x1 {}} {x2 {}} {every 2}} {
     if {$x1 ne ""} {set gx1 [expr {min($gx1, $x1)}]}
     if {$x2 ne ""} {set gx2 [expr {max($gx2, $x2)}]}
     set rect [list $gx1 $gy1 $gx2 $gy2]
-    sh_wire m2 $net $rect
+    diplet::route::wire m2 $net $rect
     sh_gate_vias $inst $every
     return $rect
 }
@@ -788,50 +530,21 @@ proc diplet::cell::sh_gate_vias {inst {every 2}} {
     variable sh_inst
     set net [dict get $sh_inst $inst G]
     lassign [sh_term $inst G] - gy1 - gy2
-    set va [sh_r magic_via_area]
-    set cols [lsort -integer -index 0 [concat [sh_straps $inst S] [sh_straps $inst D]]]
-    set cols [lrange $cols 1 end-1]
+    set cols [lsort -integer [concat [sh_columns $inst S] [sh_columns $inst D]]]
     set cy [expr {($gy1 + $gy2) / 2}]
     set k 0
-    foreach st $cols {
+    foreach cx [lrange $cols 1 end-1] {
         if {$k % $every == 0} {
-            lassign $st sx1 - sx2
-            set cx [expr {($sx1 + $sx2) / 2}]
-            sh_via via1 $net [list [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] \
-                                   [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]]
+            diplet::route::via via1 $net [diplet::route::cut $cx $cy]
         }
         incr k
     }
-}
-
-# A Metal3 line of NET at X (centre, internal units), width W, from every bar in BARS ({net rect
-# ...}) of its net that it crosses: Via2 on each; the line spans them. Y1 Y2 stretch it.
-proc diplet::cell::sh_m3_line {net x w bars {y1 {}} {y2 {}}} {
-    set hits {}
-    foreach {n rect} $bars {
-        if {$n ne $net} continue
-        set v [sh_via_in [sh_vline $x [lindex $rect 1] [lindex $rect 3] $w] $rect]
-        if {$v ne ""} {lappend hits $v}
-    }
-    if {![llength $hits] && $y1 eq ""} {error "shaper: $net line at [diplet::rules::iu_to_um $x] lands on nothing"}
-    set lo [expr {$y1 eq "" ? 1e12 : $y1}]
-    set hi [expr {$y2 eq "" ? -1e12 : $y2}]
-    set e [sh_r mn_endcap_via]
-    foreach v $hits {
-        set lo [expr {min($lo, [lindex $v 1] - $e)}]
-        set hi [expr {max($hi, [lindex $v 3] + $e)}]
-    }
-    set line [sh_vline $x [expr {int($lo)}] [expr {int($hi)}] $w]
-    sh_wire m3 $net $line
-    foreach v $hits {sh_via via2 $net $v}
-    return $line
 }
 
 # M1 bridges between facing sides of rings of one tap type that lie close (abutting ntap rings,
 # ptap rings a gap apart): the rings' nets become one mesh.
 proc diplet::cell::sh_bridges {params} {
     variable sh_inst
-    variable sh_geo
     set sides [dict create]
     dict for {inst r} $sh_inst {
         set list {}
@@ -861,13 +574,13 @@ proc diplet::cell::sh_bridges {params} {
                     if {$yo2 - $yo1 >= $min && $ay2 - $ay1 > $ax2 - $ax1 && $by2 - $by1 > $bx2 - $bx1} {
                         set g1 [expr {min($ax2, $bx2)}]; set g2 [expr {max($ax1, $bx1)}]
                         if {$g2 > $g1 && $g2 - $g1 <= $far} {
-                            sh_wire m1 $net [list $g1 $yo1 $g2 $yo2]
+                            diplet::route::wire m1 $net [list $g1 $yo1 $g2 $yo2]
                         }
                     }
                     if {$xo2 - $xo1 >= $min && $ax2 - $ax1 > $ay2 - $ay1 && $bx2 - $bx1 > $by2 - $by1} {
                         set g1 [expr {min($ay2, $by2)}]; set g2 [expr {max($ay1, $by1)}]
                         if {$g2 > $g1 && $g2 - $g1 <= $far} {
-                            sh_wire m1 $net [list $xo1 $g1 $xo2 $g2]
+                            diplet::route::wire m1 $net [list $xo1 $g1 $xo2 $g2]
                         }
                     }
                 }
@@ -885,8 +598,6 @@ proc diplet::cell::sh_route_main {params fp} {
     set half [dict get $fp half]
     set mw [sh_iu [dict get $params main_w_um]]
     set tw [sh_iu [dict get $params trunk_w_um]]
-    set va [sh_r magic_via_area]
-    set e [sh_r mn_endcap_via]
     set out [dict create]
     # rows whose source is the rail: slabs (their Via1 areas kept for the trunks)
     set slab [dict create]
@@ -906,9 +617,9 @@ proc diplet::cell::sh_route_main {params fp} {
         foreach k {1 3} {
             set r [lindex $list [expr {2 * $k + 1}]]
             set far [expr {$side * [sh_iu [dict get $params plan swp_d_reach_um]]}]
-            set ext [sh_norm [list [expr {$side < 0 ? $far : [lindex $r 2]}] [lindex $r 1] \
+            set ext [diplet::route::norm [list [expr {$side < 0 ? $far : [lindex $r 2]}] [lindex $r 1] \
                                    [expr {$side < 0 ? [lindex $r 0] : $far}] [lindex $r 3]]]
-            sh_wire m2 csp $ext
+            diplet::route::wire m2 csp $ext
             lappend list csp $ext
         }
         dict set bars $inst $list
@@ -926,7 +637,7 @@ proc diplet::cell::sh_route_main {params fp} {
             set net [lindex [dict get $bars $a] [expr {2 * $k}]]
             set x1 [expr {min([lindex $ra 2], [lindex $rb 2])}]
             set x2 [expr {max([lindex $ra 0], [lindex $rb 0])}]
-            sh_wire m2 $net [list $x1 [lindex $ra 1] $x2 [lindex $ra 3]]
+            diplet::route::wire m2 $net [list $x1 [lindex $ra 1] $x2 [lindex $ra 3]]
         }
     }
     # VSS: Metal2 along the bottom edge over the slabs of the bottom band; over the tails it takes
@@ -935,13 +646,13 @@ proc diplet::cell::sh_route_main {params fp} {
     set vy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
     set vy2 [expr {[lindex $s0 3] + [sh_r m1_endcap_via1]}]
     set vss [list [expr {-$half}] $vy1 $half $vy2]
-    sh_wire m2 VSS $vss
+    diplet::route::wire m2 VSS $vss
     foreach inst {tailn_a tailn_b repn_tail slibp} {
-        foreach v [dict get $slab $inst] {sh_via via1 VSS $v}
+        foreach v [dict get $slab $inst] {diplet::route::via via1 VSS $v}
     }
     set sb [lindex [dict get $bars tailn_a] 1]
     set tb [lindex [dict get $bars tailn_b] 1]
-    sh_wire m2 VSS [list [lindex $sb 0] $vy1 [lindex $tb 2] [lindex $sb 3]]
+    diplet::route::wire m2 VSS [list [lindex $sb 0] $vy1 [lindex $tb 2] [lindex $sb 3]]
     dict set out VSS $vss
     # the small rows at the right of the switch have no ptap ring next to them that reaches VSS:
     # Metal2 from one row's source jumpers down to the trunk
@@ -950,24 +661,23 @@ proc diplet::cell::sh_route_main {params fp} {
     set x2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 2}]]
     set y2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 3}]]
     set em [sh_r mn_endcap_via]
-    sh_wire m2 VSS [list [expr {$x1 - $em}] [lindex $vss 3] [expr {$x2 + $em}] [expr {$y2 + $em}]]
-    foreach v $vs {sh_via via1 VSS $v}
+    diplet::route::wire m2 VSS [list [expr {$x1 - $em}] [lindex $vss 3] [expr {$x2 + $em}] [expr {$y2 + $em}]]
+    foreach v $vs {diplet::route::via via1 VSS $v}
     # VDD: Metal2 over the top band's slabs up to a Metal3 trunk along the top edge
     set s0 [lindex [dict get $slab tailp_a] 0]
     set top [dict get $fp bands top]
     set ty1 [expr {$top + [sh_r mn_space_wide]}]
     set ty2 [expr {$ty1 + $tw}]
     set wy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
-    sh_wire m2 VDD [list [expr {-$half}] $wy1 $half $ty2]
+    diplet::route::wire m2 VDD [list [expr {-$half}] $wy1 $half $ty2]
     set vdd [list [expr {-$half}] $ty1 $half $ty2]
-    sh_wire m3 VDD $vdd
-    sh_via via2 VDD [sh_grow $vdd -$e]
+    diplet::route::stack VDD $vdd m2 m3
     foreach inst {tailp_a tailp_b repp_tail} {
-        foreach v [dict get $slab $inst] {sh_via via1 VDD $v}
+        foreach v [dict get $slab $inst] {diplet::route::via via1 VDD $v}
     }
     foreach inst {tailp_a tailp_b} {
         set sb [lindex [dict get $bars $inst] 1]
-        sh_wire m2 VDD [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] $wy1]
+        diplet::route::wire m2 VDD [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] $wy1]
     }
     dict set out VDD $vdd
     # the common-mode device's source: Metal2 over its slab and first S bar, then Metal4 lines up
@@ -976,17 +686,14 @@ proc diplet::cell::sh_route_main {params fp} {
         set sl [dict get $slab $inst]
         set sb [lindex [dict get $bars $inst] 1]
         set m2 [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] [expr {[lindex $sl 0 3] + [sh_r m1_endcap_via1]}]]
-        sh_wire m2 VDD $m2
-        foreach v $sl {sh_via via1 VDD $v}
+        diplet::route::wire m2 VDD $m2
+        foreach v $sl {diplet::route::via via1 VDD $v}
         foreach xu [dict get $params plan vdd_m4_x_um] {
             set x [expr {$side * [sh_iu $xu]}]
-            set pad [sh_vline $x [lindex $m2 1] [lindex $m2 3] $mw]
-            sh_wire m3 VDD $pad
-            sh_via via2 VDD [sh_grow $pad -$e]
-            sh_via via3 VDD [sh_grow $pad -$e]
-            set line [sh_vline $x [lindex $m2 1] $ty2 $mw]
-            sh_wire m4 VDD $line
-            sh_via via3 VDD [sh_grow [sh_isect $line $vdd] -$e]
+            set pad [diplet::route::vline $x [lindex $m2 1] [lindex $m2 3] $mw]
+            diplet::route::stack VDD $pad m2 m4
+            set line [diplet::route::wire m4 VDD [diplet::route::vline $x [lindex $m2 1] $ty2 $mw]]
+            diplet::route::stack VDD [diplet::route::isect $line $vdd] m3 m4
         }
     }
     # gate twins
@@ -1011,9 +718,9 @@ proc diplet::cell::sh_route_main {params fp} {
         lassign $t a b c d
         lassign [sh_term $inst D] - dy1 - dy2
         if {$b > $dy2} {
-            sh_wire m2 $net [list $a $d $c [expr {$d + $gw}]]
+            diplet::route::wire m2 $net [list $a $d $c [expr {$d + $gw}]]
         } else {
-            sh_wire m2 $net [list $a [expr {$b - $gw}] $c $b]
+            diplet::route::wire m2 $net [list $a [expr {$b - $gw}] $c $b]
         }
     }
     dict set tw VCM1 [sh_twin cmfb_a [expr {-[{*}$R VCM]}]]
@@ -1032,7 +739,7 @@ proc diplet::cell::sh_route_main {params fp} {
                 lappend b {*}[dict get $bars $inst]
             }
             foreach xu $xs {
-                set l [sh_m3_line $nn [expr {$side * [sh_iu $xu]}] [sh_iu $lw] $b]
+                set l [diplet::route::line $nn m3 [expr {$side * [sh_iu $xu]}] [sh_iu $lw] $b]
                 if {![dict exists $probes $nn]} {dict set probes $nn $l}
             }
         }
@@ -1047,10 +754,10 @@ proc diplet::cell::sh_route_main {params fp} {
     set i [lsearch -exact $lines OUT]
     lassign [lrange $lines [expr {$i + 1}] [expr {$i + 2}]] lw xs
     foreach side {-1 1} net {OUTN OUTP} {
-        set strap [sh_norm [list [expr {$side * [sh_iu $sx1]}] $y1 [expr {$side * [sh_iu $sx2]}] $y2]]
-        sh_wire m2 $net $strap
+        set strap [diplet::route::norm [list [expr {$side * [sh_iu $sx1]}] $y1 [expr {$side * [sh_iu $sx2]}] $y2]]
+        diplet::route::wire m2 $net $strap
         foreach xu $xs {
-            sh_via via2 $net [sh_via_in [sh_vline [expr {$side * [sh_iu $xu]}] 0 [expr {2 * $y2}] [sh_iu $lw]] $strap]
+            diplet::route::via via2 $net [diplet::route::via_in [diplet::route::vline [expr {$side * [sh_iu $xu]}] 0 [expr {2 * $y2}] [sh_iu $lw]] $strap]
         }
     }
     return $out
@@ -1070,94 +777,19 @@ proc diplet::cell::sh_gseg {insts {x1 {}} {x2 {}}} {
     if {$x2 ne ""} {set c [expr {max($c, $x2)}]}
     lassign [lindex $rects 0] - y1 - y2
     set seg [list $a $y1 $c $y2]
-    sh_wire m2 $net $seg
+    diplet::route::wire m2 $net $seg
     foreach i $insts {sh_gate_vias $i 1}
     return $seg
-}
-
-# A Metal3 pin of NET at X (internal units) through its stops: {m2 RECT} (Via2 onto Metal2),
-# {m1 RECT} (onto a Metal1 bar: a Metal2 pad of Mn.d away from the diffusion, Via1 and Via2),
-# {m4 Y} (Via3 to the bus at Y). The pin spans its stops.
-proc diplet::cell::sh_pin {net x w stops {dcy {}}} {
-    set va [sh_r magic_via_area]
-    set e [sh_r mn_endcap_via]
-    set lo 1e12; set hi -1e12
-    set vias {}
-    foreach st $stops {
-        lassign $st kind a
-        switch $kind {
-            m2 {
-                set v [sh_via_in [sh_vline $x [lindex $a 1] [lindex $a 3] $w] $a]
-                if {$v eq ""} {error "shaper: $net pin at [diplet::rules::iu_to_um $x] misses its Metal2 [diplet::util::rect_um $a]"}
-                # one cut high is enough on a twin; keep the via square-ish at the pin
-                lappend vias [list via2 $v]
-                set lo [expr {min($lo, [lindex $v 1])}]; set hi [expr {max($hi, [lindex $v 3])}]
-            }
-            m1 {
-                lassign $a bx1 by1 bx2 by2
-                if {$x - $va / 2 < $bx1 || $x + $va / 2 > $bx2} {
-                    error "shaper: $net pin at [diplet::rules::iu_to_um $x] misses its Metal1 bar"
-                }
-                set cy [expr {($by1 + $by2) / 2}]
-                set v [list [expr {$x - $va / 2}] [expr {$cy - $va / 2}] [expr {$x + $va / 2}] [expr {$cy + $va / 2}]]
-                # the pad grows away from the row's diffusion (its D bar at DCY)
-                set need [expr {int(ceil([diplet::rules::area_iu2 mn_area_min] / $w)) + 1}]
-                if {$cy < $dcy} {
-                    set pad [list [expr {$x - $w / 2}] [expr {$by2 - $need}] [expr {$x - $w / 2 + $w}] $by2]
-                } else {
-                    set pad [list [expr {$x - $w / 2}] $by1 [expr {$x - $w / 2 + $w}] [expr {$by1 + $need}]]
-                }
-                sh_wire m2 $net $pad
-                lappend vias [list via1 $v] [list via2 $v]
-                set lo [expr {min($lo, [lindex $v 1])}]; set hi [expr {max($hi, [lindex $v 3])}]
-            }
-            m4 {
-                set v [list [expr {$x - $va / 2}] [expr {$a - $va / 2}] [expr {$x + $va / 2}] [expr {$a + $va / 2}]]
-                lappend vias [list via3 $v]
-                set lo [expr {min($lo, [lindex $v 1])}]; set hi [expr {max($hi, [lindex $v 3])}]
-            }
-        }
-    }
-    set lo [expr {int($lo) - $e}]
-    set hi [expr {int($hi) + $e}]
-    # Mn.d: a pin no longer than its vias grows to the minimum area
-    set need [expr {int(ceil([diplet::rules::area_iu2 mn_area_min] / $w)) + 1}]
-    if {$hi - $lo < $need} {
-        set lo [expr {($lo + $hi - $need) / 2}]
-        set hi [expr {$lo + $need}]
-    }
-    set line [sh_vline $x $lo $hi $w]
-    sh_wire m3 $net $line
-    foreach v $vias {sh_via [lindex $v 0] $net [lindex $v 1]}
-    return $line
-}
-
-# A Metal4 bus of NET at Y from X1 to X2 (internal units), reaching past the end pins' vias.
-proc diplet::cell::sh_bus {net y x1 x2 w} {
-    set h [expr {[sh_r magic_via_area] / 2 + [sh_r mn_endcap_via]}]
-    set line [sh_hline $y [expr {min($x1, $x2) - $h}] [expr {max($x1, $x2) + $h}] $w]
-    sh_wire m4 $net $line
-    return $line
 }
 
 # A Metal2 track at height Y1 Y2 from row A's straps of one net to row B's of the same net (Via1 on
 # every strap of both that the track crosses), passing over the rows between without a via.
 proc diplet::cell::sh_track {net y1 y2 a ta b tb} {
-    set va [sh_r magic_via_area]
-    set e [sh_r mn_endcap_via]
     set ra [sh_term $a D]; set rb [sh_term $b D]
     set x1 [expr {min([lindex $ra 0], [lindex $rb 0])}]
     set x2 [expr {max([lindex $ra 2], [lindex $rb 2])}]
-    set track [list $x1 $y1 $x2 $y2]
-    sh_wire m2 $net $track
-    foreach {inst t} [list $a $ta $b $tb] {
-        foreach st [sh_straps $inst $t] {
-            lassign $st sx1 - sx2
-            set cx [expr {($sx1 + $sx2) / 2}]
-            sh_via via1 $net [list [expr {$cx - $va / 2}] [expr {$y1 + $e}] [expr {$cx + $va / 2}] [expr {$y2 - $e}]]
-        }
-    }
-    return $track
+    return [diplet::route::track $net m2 [list $x1 $y1 $x2 $y2] \
+                [concat [sh_columns $a $ta] [sh_columns $b $tb]]]
 }
 
 proc diplet::cell::sh_dcy {inst} {
@@ -1165,15 +797,15 @@ proc diplet::cell::sh_dcy {inst} {
     return [expr {($y1 + $y2) / 2}]
 }
 
-# A pin's stops from the plan's words: {m1 INST T} and {m2 INST T} (a row's terminal), {seg NAME}
-# (a gate segment), {twin NAME}, {bus NAME} (a Metal4 bus's height). Returns {stops dcy}.
+# A Metal3 pin's stops from the plan's words: {m1 INST T} and {m2 INST T} (a row's terminal),
+# {seg NAME} (a gate segment), {twin NAME}, {bus NAME} (a Metal4 bus's height). A Metal1 stop's
+# pad grows away from the row's D bar.
 proc diplet::cell::sh_stops {words seg tw bus} {
     set stops {}
-    set dcy {}
     foreach w $words {
         lassign $w kind a b
         switch $kind {
-            m1   {lappend stops [list m1 [sh_term $a $b]]; set dcy [sh_dcy $a]}
+            m1   {lappend stops [list m1 [sh_term $a $b] [sh_dcy $a]]}
             m2   {lappend stops [list m2 [sh_term $a $b]]}
             seg  {lappend stops [list m2 [dict get $seg $a]]}
             twin {lappend stops [list m2 [dict get $tw $a]]}
@@ -1181,7 +813,7 @@ proc diplet::cell::sh_stops {words seg tw bus} {
             default {error "shaper: pin stop '$w' is no stop"}
         }
     }
-    return [list $stops $dcy]
+    return $stops
 }
 
 # Every connection of the small rows and the replicas, and the corridor's shared nets, as the
@@ -1214,11 +846,11 @@ proc diplet::cell::sh_route_small {params main} {
         set t [dict get $tw gn$n]
         lassign $t tx1 ty1 tx2 ty2
         set far [expr {$side * [sh_iu [dict get $plan gn_reach_um]]}]
-        sh_wire m2 gn$n [sh_norm [list [expr {$side < 0 ? $far : $tx2}] $ty1 [expr {$side < 0 ? $tx1 : $far}] $ty2]]
+        diplet::route::wire m2 gn$n [diplet::route::norm [list [expr {$side < 0 ? $far : $tx2}] $ty1 [expr {$side < 0 ? $tx1 : $far}] $ty2]]
         foreach {row xu} [dict get $plan gn_jog_x_um] {
             set d [sh_term $row$n D]
             set x [expr {$side * [sh_iu $xu]}]
-            sh_wire m2 gn$n [list [expr {$x - $pw / 2}] [lindex $d 1] [expr {$x + $pw / 2}] $ty2]
+            diplet::route::wire m2 gn$n [list [expr {$x - $pw / 2}] [lindex $d 1] [expr {$x + $pw / 2}] $ty2]
         }
     }
     # pins of one lobe, lobe 1 on the left (x < 0) and mirrored for lobe 2
@@ -1226,28 +858,29 @@ proc diplet::cell::sh_route_small {params main} {
         set map [list %n $n %OUT [expr {$n == 1 ? "OUTN" : "OUTP"}] %lo [expr {$n == 1 ? "slon" : "slop"}]]
         foreach pin [dict get $plan lobe_pins_um] {
             set pin [string map $map $pin]
-            lassign [sh_stops [lrange $pin 2 end] $seg $tw $bus] stops dcy
-            sh_pin [lindex $pin 0] [expr {$side * [sh_iu [lindex $pin 1]]}] $pw $stops $dcy
+            diplet::route::pin [lindex $pin 0] m3 [expr {$side * [sh_iu [lindex $pin 1]]}] $pw \
+                [sh_stops [lrange $pin 2 end] $seg $tw $bus]
         }
         foreach {net x1 x2} [string map $map [dict get $plan lobe_bus_x_um]] {
             set b [expr {[string match gp* $net] ? "gp" : ([string match OUT* $net] ? "OUT" : $net)}]
-            sh_bus $net [dict get $bus $b] [expr {$side * [sh_iu $x1]}] [expr {$side * [sh_iu $x2]}] $bw
+            diplet::route::bus $net m4 [dict get $bus $b] [expr {$side * [sh_iu $x1]}] \
+                [expr {$side * [sh_iu $x2]}] $bw
         }
     }
     # pins of the rows that serve both lobes, and the corridor's IBP and IBN
     foreach pin [dict get $plan pins_um] {
-        lassign [sh_stops [lrange $pin 2 end] $seg $tw $bus] stops dcy
-        sh_pin [lindex $pin 0] [sh_iu [lindex $pin 1]] $pw $stops $dcy
+        diplet::route::pin [lindex $pin 0] m3 [sh_iu [lindex $pin 1]] $pw \
+            [sh_stops [lrange $pin 2 end] $seg $tw $bus]
     }
     # ENB down the corridor on Metal4 (Metal3 there carries IBP, IBN and the gates)
     set x [sh_iu [dict get $plan enb_x_um]]
     set ty [expr {([lindex [dict get $tw ENB] 1] + [lindex [dict get $tw ENB] 3]) / 2}]
-    sh_pin ENB $x $pw [list [list m2 [dict get $tw ENB]] [list m4 $ty]]
+    diplet::route::pin ENB m3 $x $pw [list [list m2 [dict get $tw ENB]] [list m4 $ty]]
     set va [sh_r magic_via_area]
-    sh_wire m4 ENB [sh_vline $x [expr {[dict get $bus ENB] - $bw / 2}] \
+    diplet::route::wire m4 ENB [diplet::route::vline $x [expr {[dict get $bus ENB] - $bw / 2}] \
                         [expr {$ty + $va / 2 + [sh_r mn_endcap_via]}] $bw]
     foreach {net x1 x2} [dict get $plan bus_x_um] {
-        sh_bus $net [dict get $bus $net] [sh_iu $x1] [sh_iu $x2] $bw
+        diplet::route::bus $net m4 [dict get $bus $net] [sh_iu $x1] [sh_iu $x2] $bw
     }
 }
 
@@ -1268,9 +901,9 @@ proc diplet::cell::sh_corridor {params fp main caps} {
         set cy [expr {($py1 + $py2) / 2}]
         set t [dict get $tw $twin]
         set ty [expr {([lindex $t 1] + [lindex $t 3]) / 2}]
-        set line [sh_vline $cx [expr {min($cy, $ty) - $va / 2 - $e}] [expr {max($cy, $ty) + $va / 2 + $e}] $bw]
-        sh_wire m3 $twin $line
-        sh_via via2 $twin [sh_via_in $line $t]
+        set line [diplet::route::vline $cx [expr {min($cy, $ty) - $va / 2 - $e}] [expr {max($cy, $ty) + $va / 2 + $e}] $bw]
+        diplet::route::wire m3 $twin $line
+        diplet::route::via via2 $twin [diplet::route::via_in $line $t]
         dict set out $twin $line
         # the top plate's island has one cut of each via down to Metal2: Metal5, Metal4 and Metal3
         # grown towards x = 0 (Mn.e from the bottom plate kept by the island's own edge) carry an
@@ -1280,14 +913,11 @@ proc diplet::cell::sh_corridor {params fp main caps} {
         lassign [dict get $params plan island_um] hu m4u m3u
         set h [sh_iu $hu]
         set inner [expr {$side * [sh_iu $m4u]}]
-        set ext [sh_norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] $inner [expr {$cy + $h}]]]
-        sh_wire m5 $twin $ext
-        sh_wire m4 $twin $ext
-        set m3 [sh_norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] \
+        set ext [diplet::route::norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] $inner [expr {$cy + $h}]]]
+        diplet::route::stack $twin $ext m4 m5
+        set m3 [diplet::route::norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] \
                              [expr {$side * [sh_iu $m3u]}] [expr {$cy + $h}]]]
-        sh_wire m3 $twin $m3
-        sh_via via4 $twin [sh_grow $ext -$e]
-        sh_via via3 $twin [sh_grow $m3 -$e]
+        diplet::route::stack $twin $m3 m3 m4
     }
     return $out
 }
@@ -1296,7 +926,6 @@ proc diplet::cell::sh_corridor {params fp main caps} {
 # block's edge beside the PMOS gate's cap (Metal2 to Metal5, arrays of cuts, Metal5 joined to the
 # bottom plate) takes the input current instead, and carries the port label.
 proc diplet::cell::sh_inputs {params caps} {
-    set e [sh_r mn_endcap_via]
     set out [dict create]
     foreach cap {Ccp1 Ccp2} side {-1 1} {
         set net [dict get $caps $cap bottom]
@@ -1307,9 +936,8 @@ proc diplet::cell::sh_inputs {params caps} {
         set x1 $edge
         lassign [dict get $params plan input_pad_um] xu below above
         set x2 [expr {$side * [sh_iu $xu]}]
-        set pad [sh_norm [list $x1 [expr {$cy - [sh_iu $below]}] $x2 [expr {$cy + [sh_iu $above]}]]]
-        foreach layer {m2 m3 m4 m5} {sh_wire $layer $net $pad}
-        foreach v {via2 via3 via4} {sh_via $v $net [sh_grow $pad -$e]}
+        set pad [diplet::route::norm [list $x1 [expr {$cy - [sh_iu $below]}] $x2 [expr {$cy + [sh_iu $above]}]]]
+        diplet::route::stack $net $pad m2 m5
         dict set out $net $pad
     }
     return $out
@@ -1317,25 +945,10 @@ proc diplet::cell::sh_inputs {params caps} {
 
 # Label the ports (in the schematic's order) and the probed inner nets on their metal, in this cell.
 proc diplet::cell::sh_labels {params where} {
-    set va [sh_r magic_via_area]
-    set names {m1 metal1 m2 metal2 m3 metal3 m4 metal4}
-    foreach kind {ports probes} {
-        foreach net [dict get $params $kind] {
+    foreach {key kind} {ports port probes probe} {
+        foreach net [dict get $params $key] {
             lassign [dict get $where $net] layer rect
-            lassign $rect x1 y1 x2 y2
-            set cx [expr {($x1 + $x2) / 2}]
-            set cy [expr {($y1 + $y2) / 2}]
-            set r [list [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]]
-            sh_wire $layer $net $r
-            lassign $r a b c d
-            box values ${a}i ${b}i ${c}i ${d}i
-            label $net c [dict get $names $layer]
-            if {$kind eq "ports"} {
-                select clear
-                select area label
-                port make
-            }
-            select clear
+            diplet::route::port_label $net $layer $rect $kind
         }
     }
 }
@@ -1344,11 +957,8 @@ proc diplet::cell::sh_labels {params where} {
 
 proc diplet::cell::shaper_draw {params} {
     variable sh_inst
-    variable sh_geo
-    variable sh_vias
     set sh_inst [dict create]
-    set sh_geo {}
-    set sh_vias {}
+    diplet::route::reset
     sh_rows $params
     # the capacitor units are made before the block cell is opened (each opens its own)
     foreach {name w l top bottom} [dict get $params caps] {diplet::leaf::cmim_unit w_um $w l_um $l}
@@ -1370,13 +980,7 @@ proc diplet::cell::shaper_draw {params} {
         EN [list m2 [dict get $tw EN]] ENB [list m2 [dict get $tw ENB]] \
         tn [list m3 [dict get $pr tn]] tp [list m3 [dict get $pr tp]] \
         csn [list m3 [dict get $pr csn]] csp [list m3 [dict get $pr csp]]]
-    sh_paint_vias
-    # the net check runs on everything painted and read; the kit's DRC and LVS stay the judges
-    set found [sh_net_check]
-    if {[llength $found]} {
-        foreach f $found {puts stderr "shaper: $f"}
-        error "shaper: [llength $found] findings of the net check"
-    }
+    diplet::route::paint_vias
     return [dict create fp $fp caps $caps]
 }
 

@@ -1,16 +1,18 @@
-# Diplet: hand-drawn Magic leaf cells and tilers on IHP SG13G2.
-# `lappend auto_path lib; package require diplet` inside Magic loads every generator.
-# The rules, the parameter checks and the shape procs are plain Tcl, so tclsh can source this
-# file too (tests); only the _draw procs and the public generators need Magic.
+# ==========================================================================================
+# diplet.tcl  package of Diplet's leaf cells, tilers and routing
+# ==========================================================================================
 
 namespace eval diplet {
     variable version 0.1
     variable home [file dirname [file normalize [info script]]]
 }
 
+# Only the _draw procs and the painting helpers call Magic, so plain tclsh can load the
+# package for the tests.
 foreach diplet::part {
     rules.tcl
     util.tcl
+    route.tcl
     leaf/finger.tcl
     leaf/tap_edge.tcl
     leaf/tap_corner.tcl
