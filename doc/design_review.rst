@@ -1,33 +1,217 @@
-Second review of the plan: cases
-================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (second review). Each was checked with the
-shortest simulation that shows it; the cases that held are entered here, each with the row of the
-project's own configuration that keeps it, and its state.
+This table holds every finding of the design review of the architecture and the one case of the
+second review of the plan. Findings 1 to 9 come from the first round, findings 10 to 12 from the
+change review after the first shaper landed, and case 1 from the second review. Each entry gives the
+case that fails, its severity, the fix or the reason for none, the test or run that covers it, and
+its state with its result at commit 71c44d0. Severity is high when a row of the specification cannot
+be met without the fix, medium when a row is at risk or a budget breaks, and low for margin or
+process. An entry whose part is not built names that part. Every figure names the run that made it.
+In the failing cases of findings 1 to 12, figures marked "review run" come from ngspice runs made
+during the review, and the other figures are the review's hand estimates.
 
-Case 1: the triangle generator's current budget leaves out the shaper's gate load
-----------------------------------------------------------------------------------
+1. Findings and cases
+---------------------
 
-The plan budgets the triangle pulse generator (TPG) for its own 100 fF cap_cmim only, but each TPG
-output also drives the shaper: an NMOS and a PMOS gate through their coupling caps. The shaper is
-drawn first, so the TPG and its mirrors would be resized late.
+The entries are listed below in the order of the review.
 
-*Run.* The shaper bench (benches/shaper.sp) drives C with an ideal 0.6 V, 220 ps triangle and
-prints the charge that source delivers over the rise, per volt: shaper.cin_c_ff. On the extracted
-shaper it is 431 to 456 fF over the 15 corner points (``signoff run signoff/pulsegen.toml`` at
-commit 4604c7f, docs/shaper_table.md). The sizing step's small-signal estimate of the same load
-(the two coupling caps in series with their gates, no Miller effect) is 232 fF: the transient
-figure is the one to size with.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 20 20 24
 
-*Held.* With the TPG's own 100 fF the TPG output carries about 0.55 pF, so a 0.6 V rise in 110 ps
-needs about 3 mA, against the architecture's 0.3 to 1 mA. The case holds, and is larger than the
-review's estimate of 370 fF in all.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State and result
+   * - 1
+     - Shaper headroom in 1.2 V. At ss -20 C the pair needs a Vgs of about 0.81 V (NMOS) and
+       0.82 V (PMOS) at 3 mA. Both halves driven straight from C and D would need about 0.97 V of
+       gate swing, so the pair would never reach its knee.
+     - High (swing)
+     - C and D are AC-coupled onto separate NMOS and PMOS DC levels. The tail's switch is also its
+       power-down, so no third device is placed in series.
+     - ``make sizing`` (sizing/run.tcl) checks the stack at a lobe peak at ss, wcs, -20 C from an
+       ngspice characterisation of the shaper's own devices (sizing/char.sp). The checks are
+       (a) current path, (b) NMOS on-gate, (c) PMOS on-gate and (d) eq. 9 per half.
+       tests/sizing.test holds each check 1 mV inside and 1 mV past its limit. The shaper bench
+       prints the tails' \|Vds\| at each lobe peak (shaper.vds_tail_n_mv, shaper.vds_tail_p_mv).
+     - Built in the shaper, with check (c) failing. In ``make sizing``, (a) passes by 52 mV, (b) by
+       268 mV and (d) by 13 mV (NMOS) and 9 mV (PMOS). Check (c) fails by 499 mV, because at its
+       DC gate level the PMOS on-device carries 1.5 mA at 0.1 V, not the 5.4 mA tail current. The
+       test sizing-design-real stays a listed miss (tests/misses.txt). The extracted shaper still
+       reaches 680 to 893 mV at the 15 corner points (``signoff run signoff/pulsegen.toml`` at
+       commit 4604c7f), because the on-devices run at larger \|Vds\| and the current is never all
+       steered. In the same run the tails' \|Vds\| at the lobe peaks at ss -20 C are 110 and
+       119 mV (NMOS) and 220 and 185 mV (PMOS).
+   * - 2
+     - Mirror gates held from the always-on bias. Holding mA mirror gates from an always-on uA diode
+       needs ratios near 1:10^4, so the diode or the mirror's leakage breaks standby. The wake kick
+       through Cgd gives a current error of 20 to 100%.
+     - High (standby)
+     - Two-level bias. Intermediate branches of 1:20 to 1:100 wake with EN together with the local
+       mirrors, and only the reference is always on.
+     - Standby bench at ff 85 C listing each always-on branch, and a printed wake figure (time for
+       the tail to reach 90%).
+     - Open, because the bias network and the local mirrors are not built. The shaper's part is
+       built. Its mirror inputs (IBN, IBP) and every node go to a rail with EN low. Extracted
+       (``signoff run signoff/pulsegen.toml`` at commit 4604c7f), shaper.isleep_ua is at most
+       0.31 uA (ff 85 C) and shaper.wake_ns at most 0.90 ns, while the gate levels still drift 9 to
+       30 mV/ns at the pulse (Shaper, section 4).
+   * - 3
+     - Wake ordering. TPG A starts on the raw Command edge while its current source is still
+       waking, so triangle A comes out slower and smaller than triangle B.
+     - Medium (lobe ratio, T0)
+     - GO is Command delayed by the settle time, and both TPGs and the delay chain start from GO.
+     - The pulse bench prints the spacing and the peaks of both triangles.
+     - Not built (triangle generator, where GO is a bench input, and the whole block).
+   * - 4
+     - The rhigh beta multiplier misses +-25%. A plain DeltaVgs/R multiplier (K = 4, 1.42 uA) spans
+       0.61 to 1.94 times its nominal over the 15 corner points (review run, rhigh at 1020, 1360
+       and 1700 ohm/sq and -2300 ppm/K).
+     - High (iref)
+     - The compensation (series rppd, a weighted Vgs/R branch, or both) is chosen before layout.
+       The 15 points are tabulated on the schematic with a target of +-20%, and the figure is the
+       current distributed to the mirrors.
+     - iref bench at every corner point on the schematic, then on the extracted bias cell. Three
+       attempts are recorded before the row may stay unmet.
+     - Not built (bias network).
+   * - 5
+     - Source of the iref nominal. A nominal typed into the bench drifts from the design and can
+       hide an error of a factor of 2.
+     - Medium (iref_nominal)
+     - The sizing step writes iref_nom into build/sizing.param from an ngspice run of the reference
+       at tt 27 C, and the benches include it.
+     - Row iref_nominal (extracted layout, tt, within 2%), and a sizing test that fails on a
+       missing or garbled run output.
+     - Not built (bias network).
+   * - 6
+     - The fault delay_two_stages can survive. With symmetric triangles a two-stage chain overlaps
+       A and B, so T0 gets shorter and the lobes stay equal. Only the swing drops.
+     - Low (process)
+     - One [[fault]] entry on spec:t0, which becomes a listed miss with the symmetry analysis if it
+       survives, and a second entry on spec:swing. The design is not made asymmetric to catch the
+       fault. The fault no_startup gets one entry for each start-up row.
+     - Both entries in signoff/pulsegen.toml, added with the part they test.
+     - Not built (delay chain and the whole block). signoff/pending lists
+       unbuilt:fault:delay_two_stages and unbuilt:fault:no_startup.
+   * - 7
+     - TPG nodes float in sleep. With the sources off, the cap and the comparator input drift to
+       about VDD/2, and the comparator's inverters draw 10 to 25 uA of shoot-through current.
+     - High (standby)
+     - With EN low every high-impedance node (cap, comparator input, latch) is reset to a rail.
+     - The standby bench prints the comparator input from the operating point and after a 100 us
+       transient at ff 85 C.
+     - Not built (triangle generator). The shaper already parks every node at a rail with EN low
+       (the sleep devices of cells/shaper/shaper.spice).
+   * - 8
+     - T0 budget at slow corners. A 12-stage chain gives 307 ps at tt and 365 ps at ss -20 C, and
+       a 0.3 mA TPG gives 400 ps triangles, so T0 reaches 800 to 900 ps at ss (review run).
+     - High (T0)
+     - The nominal triangle is at most 220 ps (TPG current at least 0.65 mA). The chain's stages
+       are current-starved from the TPG mirror, so tau tracks the triangle.
+     - Sizing check of tau + triangle <= 650 ps at ss, wcs, -20 C, and the pulse bench at all 15
+       corner points.
+     - Not built (triangle generator and delay chain). On the ideal 220 ps monocycle the shaper
+       adds nothing to T0 (shaper.t0_ps 405 to 422 ps extracted at the 15 corner points,
+       ``signoff run signoff/pulsegen.toml`` at commit 4604c7f). Case 1 below shows that the TPG
+       drives about 0.5 pF, not 100 fF.
+   * - 9
+     - CI time. A whole run needs about 350 to 400 ngspice runs, and a naive ``tran 1p 1u`` did
+       not finish in 10 minutes (review run).
+     - Medium (CI budget)
+     - Every bench has a time budget (explicit max step, breakpoints at the edges, one period,
+       coarse between edges). The iref and start-up benches run on the bias cell alone, and the
+       size sweep is small.
+     - A whole ``signoff run`` timed on two cores before the whole block lands. .ci/run prints its
+       own wall time.
+     - Built for what exists, and within budget. The shaper bench runs 6.5 ns at a 5 ps max step,
+       about 1 min a run on the extracted netlist (15 runs in 482 s on two cores, commit 4604c7f).
+       The whole of .ci/run took 7 min 14 s at commit 2d22060 (section 2).
+   * - 10
+     - TPG nodes float outside their ramps. Nothing holds C and D between EN and GO, so the NMOS
+       gates falling through 0.6 pF pull them to -57 to -131 mV. Each triangle then ends 0.1 V
+       above its start and floats. At ss -20 C this gives a lobe ratio of 1.79 and 531 mV, and T0
+       never closes (an offset of 56 mV, 16% of the peak). With the nodes clamped outside their
+       own ramps the same case gives 735 mV, a ratio of 0.72 and a T0 of 404 ps (review run on the
+       shaper schematic with behavioural TPGs).
+     - High (T0)
+     - Each TPG node is clamped to VSS from EN rising until its start edge, and from the end of its
+       discharge until EN falls.
+     - The TPG bench prints V(C) and V(D) at GO and 1 ns after the pulse, at every corner point.
+     - Not built (triangle generator).
+   * - 11
+     - The gate DC level is not settled at GO. Through the replica alone the PMOS gate level
+       settles with a time constant of about 6 ns and is 101 to 158 mV short at GO = EN + 4 ns. The
+       lobe ratio then moves with GO (ff -20 C: 0.90 at 1 ns, 0.82 at 4 ns, 0.77 settled). Waiting
+       15 ns costs 78 to 95 pC, over the 60 pC budget (review runs).
+     - Medium (lobe ratio, iavg budget)
+     - A drive of the gate feed that is on only while waking, or smaller PMOS coupling caps with the
+       pair resized. The held level must be within 10 mV of its settled value at GO.
+     - The shaper bench prints the held level minus the settled level at GO, at every corner point.
+     - Open. Neither fix is in the shaper yet, and the shaper bench does not print a hold error
+       yet. The nearest figure it prints is shaper.bias_drift_mv_per_ns, 9 to 30 mV/ns at the
+       pulse (extracted, ``signoff run signoff/pulsegen.toml`` at commit 4604c7f).
+   * - 12
+     - The comparator's delay sets the triangle. Two inverters (Wp = 2 Wn) cross mid-rail 134 to
+       198 ps after the node passes 0.6 V at 4.4 V/ns, for every size pair tried, with the switch
+       gates driven ideally. At ss -20 C the node peaks at 1.14 to 1.20 V and the triangle lasts
+       588 to 642 ps, so T0 is about 1.2 ns (review run).
+     - High (T0)
+     - The triangle is budgeted as the rise to the trip plus the comparator delay times the slope.
+       The switch and comparator capacitance are counted in the node load, and the comparator
+       senses a node that leads the output (the paper's node A).
+     - The TPG bench prints the peak and the width at all 15 corner points with the real
+       comparator and the shaper attached. The sizing check of tau + triangle takes the triangle
+       from that bench.
+     - Not built (triangle generator).
+   * - Case 1
+     - The TPG's current budget left out the shaper's gate load, so the TPG would charge about
+       0.55 pF with a current sized for 100 fF (section 3).
+     - High (T0)
+     - The TPG's currents are sized for its own cap plus the shaper's measured input load, and
+       every TPG bench runs with the shaper attached.
+     - The shaper bench prints the load on C (shaper.cin_c_ff), held by the stretch row shaper_cin
+       to 183 fF.
+     - Open. The load is 431 to 456 fF at the 15 corner points (``signoff run
+       signoff/pulsegen.toml`` at commit 4604c7f), so shaper_cin is missed at every point. The
+       triangle generator is not built.
 
-*Kept as.* The stretch row ``shaper_cin`` of signoff/pulsegen.toml holds shaper.cin_c_ff to 183 fF,
-what 1 mA can charge to 0.6 V in 110 ps with no cap of the TPG's own; it is not met. The rule is in the
-description of the open row ``unbuilt:block:tpg`` of signoff/pending: the TPG's currents are sized for
-its cap plus the shaper's measured input load, and every TPG bench runs with the shaper attached.
-The sizing code prints the TPG current that the load needs beside the architecture's range.
+2. CI wall time (finding 9)
+---------------------------
 
-*State.* Still open, and listed: the TPG is not built yet (the next issue builds it); the choice
-between a larger TPG current and a smaller coupling network (less swing at the gates) is made there.
+``bash .ci/run`` was run on a clean clone at commit 2d22060 with an empty environment (``env -i``,
+keeping only PATH and PDK_ROOT, with HOME pointing nowhere) and pinned to two cores
+(``taskset -c 0,1``). It passed and took 7 min 14 s by its own clock. The tests gave 180 passed and
+one listed miss, and both configurations (prims and pulsegen) ended SIGNOFF OPEN with each open item
+on signoff/pending. Most of that time is the shaper bench at the 15 corner points on the extracted
+netlist. Before the bench's window was cut to 6.5 ns at a 5 ps step, the same 15 runs took 2272 s on
+two cores (commit 641d654), and a whole run then took more than 38 minutes.
+
+3. Second review, case 1
+------------------------
+
+The triangle pulse generator (TPG) was budgeted for its own 100 fF cap_cmim only. Each TPG output
+also drives the shaper, an NMOS and a PMOS gate through their coupling caps. The shaper was drawn
+first, so the TPG and its mirrors would otherwise have been resized late.
+
+The shaper bench (benches/shaper.sp) drives C with an ideal 0.6 V, 220 ps triangle and prints the
+charge that this source delivers over the rise, per volt (shaper.cin_c_ff). On the extracted shaper
+it is 431 to 456 fF over the 15 corner points (``signoff run signoff/pulsegen.toml`` at commit
+4604c7f, Shaper, section 3). The sizing step's small-signal estimate of the same load is 232 fF (the
+two coupling caps in series with their gates, with no Miller effect). The transient figure is the
+one to size with.
+
+With its own 100 fF the TPG output carries about 0.55 pF, so a 0.6 V rise in 110 ps needs about
+3 mA, against the 0.3 to 1 mA that the plan gave before this case. The case holds, and the load is
+larger than the review's estimate of 370 fF in all.
+
+The stretch row shaper_cin of signoff/pulsegen.toml holds shaper.cin_c_ff to 183 fF, which is what
+1 mA can charge to 0.6 V in 110 ps with no cap of the TPG's own. It is not met. The rule for the TPG
+is in the description of the open row unbuilt:block:tpg of signoff/pending. The sizing code prints
+the TPG current that the load needs beside the range of its inputs.
+
+The case stays open until the TPG is built. The choice between a larger TPG current and a smaller
+coupling network (less swing at the gates) will be made there.
