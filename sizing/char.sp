@@ -1,54 +1,28 @@
-Diplet shaper characterisation at ss -20 C (sizing/char.sp)
-* Runs from the sizing run folder (build/sizing/), which holds the kit's .spiceinit and
-* sizing.param, written by sizing/sizing.tcl from sizing/inputs.tcl. Nothing here is a size: every
-* device takes the schematic's finger width, L and finger count (w = wf x ng, ng), as the kit's PSP
-* model carries a different current in one wide finger than in many narrow ones.
-*
-* What is measured, in order (N half; the P half mirrors it, |V| everywhere):
-* 1. replica: the NMOS replica stack of the shaper schematic (pair-replica diode at IBN, switch
-*    replica with its gate at VDD, tail replica with its gate at IBN) fed with iin_n: its gate level
-*    VBN and its tail's Vds. The PMOS replica likewise with iin_p out of IBP: VBP.
-* 2. tail: the tail (all its fingers) at gate VBN and the replica tail's Vds carries the tail
-*    current at rest, I. vds_tail_n_v is the Vds at which the tail carries I at gate VBN.
-*    PMOS: the fixed tail carries I_tp at rest, the same way; the common-mode device carries the rest
-*    of I (at DC the PMOS half carries the NMOS tail's current), so the P switch carries I_tp and the
-*    P on-device carries I.
-* 3. switch: |Vds| carrying its current with the gate at the rail, its source on the tail's Vds.
-* 4. on-device: |Vgs| carrying I at |Vds| = vds_on_v (a lobe peak lets it into triode down to
-*    0.1 V), its source on tail + switch. The sweep goes to 2 VDD so that the figure exists even
-*    where the gate could never reach it; the sizing checks judge the gate against the rails.
-* 5. common-mode device: |Vgs| carrying I - I_tp at the fixed branch's drop (tail + switch); its
-*    gate is the output common mode at rest, vcm_q_v = VDD - that |Vgs|.
-* 6. quiescent pair device: gate at its DC level (VBN / VBP), drain at vcm_q_v, source where it
-*    carries I/2; V_OV = |Vgs| - |Vth| (Vth from the model's operating point) for eq. 9.
-* 7. gate capacitance of each pair device (AC; drain, source and bulk held) at the quiescent
-*    point and at the on-point of 4; the coupling caps at cap_wcs.
-* idtop_*_ma: each device's current at the top of its sweep, printed so that a device that cannot
-* carry its current says by how much. ion_p_vbp_*: the P on-device with its gate at VBP (its level
-* in a lobe) and its source on the P tail + switch.
-* ngspice goes on after a failed measurement, so the figures after it are not meaningful; the
-* sizing code then rejects the whole run and names the missing figures.
+* char.sp  shaper device characterisation at ss -20 C
+* ==========================================================================================
+* Every device takes the schematic's finger width, L and finger count from sizing.param, because
+* the kit's PSP model carries a different current in one wide finger than in many narrow ones.
+* Each device stands alone with its terminals on ideal sources, and the P half is written in |V|.
+* ngspice goes on after a failed measurement, so the sizing code rejects any run with an error.
 
 .include sizing.param
 .lib cornerMOSlv.lib mos_ss
 .lib cornerCAP.lib cap_wcs
 .temp -20
 
-.csparam vdd_v = {vdd_v}
-.csparam iin_n_a = {iin_n_ua*1e-6}
-.csparam iin_p_a = {iin_p_ua*1e-6}
-* |Vds| of an on-device at a lobe peak
-.csparam vds_on_v = 0.1
-* top of the |Vds| sweeps of tails and switches, and of the on-devices' |Vgs| sweeps
+* supply, on-device |Vds| at a lobe peak, sweep tops, AC frequency
+.csparam vdd_v     = {vdd_v}
+.csparam vds_on_v  = 0.1
 .csparam vds_top_v = 0.6
 .csparam vgs_top_v = {2*vdd_v}
-* frequency of the gate-capacitance measurement (the pulse's band is 3 to 10 GHz; the model is
-* quasi-static, so the figure does not depend on it)
-.csparam fcg_hz = 1e9
+.csparam fcg_hz    = 1e9
+
+* The PMOS pair's gates are fed from VSS while FEED is high and hold that level through the pulse.
+.csparam vgate_p_v = 0
 
 Vvdd vdd 0 dc {vdd_v}
 
-* ---- replicas, as the schematic draws them (EN = VDD, ENB = 0 while awake) -------------------------
+* ---- replicas (EN = VDD, ENB = 0) --------------------------------------------------------
 Iinn vdd ibn dc {iin_n_ua*1e-6}
 Xrepn_pair ibn ibn rn1 0 sg13_lv_nmos w={repn_pair_wf_um*repn_pair_ng*1e-6} l={repn_pair_l_um*1e-6} ng={repn_pair_ng}
 Xrepn_sw rn1 vdd rn2 0 sg13_lv_nmos w={repn_sw_wf_um*repn_sw_ng*1e-6} l={repn_sw_l_um*1e-6} ng={repn_sw_ng}
@@ -58,7 +32,7 @@ Xrepp_pair ibp ibp rp1 vdd sg13_lv_pmos w={repp_pair_wf_um*repp_pair_ng*1e-6} l=
 Xrepp_sw rp1 0 rp2 vdd sg13_lv_pmos w={repp_sw_wf_um*repp_sw_ng*1e-6} l={repp_sw_l_um*1e-6} ng={repp_sw_ng}
 Xrepp_tail rp2 ibp vdd vdd sg13_lv_pmos w={repp_tail_wf_um*repp_tail_ng*1e-6} l={repp_tail_l_um*1e-6} ng={repp_tail_ng}
 
-* ---- N half: each device alone, terminals on ideal sources, bulk at VSS --------------------------
+* ---- N half, bulk at VSS -----------------------------------------------------------------
 Vtn_g tn_g 0 dc 0
 Vtn_d tn_d 0 dc 0
 Xtn tn_d tn_g 0 0 sg13_lv_nmos w={tail_n_wf_um*tail_n_ng*1e-6} l={tail_n_l_um*1e-6} ng={tail_n_ng}
@@ -78,7 +52,8 @@ Vqn_d qn_d 0 dc 0
 Vqn_s qn_s 0 dc 0
 Xqn qn_d qn_g qn_s 0 sg13_lv_nmos w={pair_n_wf_um*pair_n_ng*1e-6} l={pair_n_l_um*1e-6} ng={pair_n_ng}
 
-* ---- P half (sources written s -> g and s -> d so that every sweep is in |V|), bulk at VDD ---------
+* ---- P half, bulk at VDD -----------------------------------------------------------------
+* Sources are written s -> g and s -> d, so that every sweep is in |V|.
 Vtp_s  tp_s 0    dc {vdd_v}
 Vtp_sg tp_s tp_g dc 0
 Vtp_sd tp_s tp_d dc 0
@@ -94,11 +69,11 @@ Vonp_sg onp_s onp_g dc 0 ac 1
 Vonp_sd onp_s onp_d dc 0
 Xonp onp_d onp_g onp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
 
-* the P on-device with its gate at VBP (absolute), source on the P tail + switch
-Vbp_s  bp_s 0    dc {vdd_v}
-Vbp_g  bp_g 0    dc 0
-Vbp_sd bp_s bp_d dc 0
-Xbp bp_d bp_g bp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
+* the P on-device in its lobe: gate, source and drain at absolute levels
+Vlp_s  lp_s 0    dc {vdd_v}
+Vlp_g  lp_g 0    dc 0
+Vlp_sd lp_s lp_d dc 0
+Xlp lp_d lp_g lp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
 
 Vcm_s  cm_s 0    dc {vdd_v}
 Vcm_sg cm_s cm_g dc 0
@@ -110,7 +85,7 @@ Vqp_d qp_d 0 dc 0
 Vqp_s qp_s 0 dc {vdd_v}
 Xqp qp_d qp_g qp_s vdd sg13_lv_pmos w={pair_p_wf_um*pair_p_ng*1e-6} l={pair_p_l_um*1e-6} ng={pair_p_ng}
 
-* ---- coupling caps, one of each half ---------------------------------------------------------
+* ---- coupling caps -----------------------------------------------------------------------
 Vccn ccn 0 dc 0 ac 1
 Xccn ccn 0 cap_cmim w={cc_n_w_um*1e-6} l={cc_n_l_um*1e-6}
 Vccp ccp 0 dc 0 ac 1
@@ -118,9 +93,9 @@ Xccp ccp 0 cap_cmim w={cc_p_w_um*1e-6} l={cc_p_l_um*1e-6}
 
 .control
 set num_threads = 1
-* figures are kept in variables (set), as each analysis makes a new current plot
+* Figures are kept in variables (set), because each analysis makes a new current plot.
 
-* -- 1. replicas
+* -- 1. replica levels
 op
 let x = v(ibn)
 set vbn = "$&x"
@@ -131,7 +106,9 @@ set vbp = "$&x"
 let x = vdd_v - v(rp2)
 set vdsr_p = "$&x"
 
-* -- 2. tails at rest: gate on the replica's, drain on the replica tail's Vds
+* -- 2. tails at rest
+* Each tail sits at its replica's gate and drain levels. The P tail carries the fixed part I_tp
+* of the PMOS half's current, and its |Vds| is then where it carries I_tp.
 alter vtn_g dc = $vbn
 alter vtn_d dc = $vdsr_n
 let x = vdd_v - $vbp
@@ -173,7 +150,8 @@ set idtop_swp = "$&x"
 meas dc m_vsw_p when id=$itp
 set vsw_p = "$&m_vsw_p"
 
-* -- 4. on-devices carry I at |Vds| = vds_on_v, source on tail + switch
+* -- 4. on-devices carrying I at |Vds| = vds_on_v, source on tail and switch
+* The |Vgs| sweep goes to 2 VDD so that the figure exists where no gate could reach it.
 let x = $vds_tail_n + $vsw_n
 alter vonn_s dc = $&x
 alter vonn_ds dc = $&vds_on_v
@@ -193,18 +171,9 @@ let x = id[length(id) - 1] * 1e3
 set idtop_on_p = "$&x"
 meas dc m_vgs_on_p when id=$itn
 set vgs_on_p = "$&m_vgs_on_p"
-* the P on-device with its gate at VBP: current at |Vds| = vds_on_v and at vds_top_v
-alter vbp_s dc = $vcsp
-alter vbp_g dc = $vbp
-dc vbp_sd 0 $&vds_top_v 2m
-let id = -i(vbp_sd)
-let x = id[length(id) - 1] * 1e3
-set ion_p_vbp_top = "$&x"
-meas dc m_ion_p_vbp find id at=$&vds_on_v
-let x = m_ion_p_vbp * 1e3
-set ion_p_vbp = "$&x"
 
-* -- 5. common-mode device: I - I_tp at the fixed branch's drop; its gate is the rest output level
+* -- 5. common-mode device and the rest output level
+* It carries I - I_tp at the fixed branch's drop, and its gate VCM is the output common mode.
 let x = $vds_tail_p + $vsw_p
 alter vcm_sd dc = $&x
 dc vcm_sg 0 $&vdd_v 4m
@@ -217,7 +186,25 @@ set vsg_cmfb = "$&m_vsg_cmfb"
 let x = vdd_v - $vsg_cmfb
 set vcm_q = "$&x"
 
-* -- 6. quiescent pair devices: gate at the DC level, drain at vcm_q, I/2
+* -- 6. P on-device with its gate at its lobe level, source on tail and switch
+alter vlp_s dc = $vcsp
+alter vlp_g dc = $&vgate_p_v
+dc vlp_sd 0 $&vds_top_v 2m
+let id = -i(vlp_sd)
+let x = id[length(id) - 1] * 1e3
+set ion_p_vss_top = "$&x"
+meas dc m_ion_p_vss find id at=$&vds_on_v
+let x = m_ion_p_vss * 1e3
+set ion_p_vss = "$&x"
+* the lobe point: drain at the rest output level
+let x = $vcsp - $vcm_q
+alter vlp_sd dc = $&x
+op
+let x = -i(vlp_sd) * 1e3
+set ion_p_lobe = "$&x"
+
+* -- 7. quiescent pair devices
+* Each carries I/2 with its gate at its DC level and its drain at vcm_q.
 alter vqn_g dc = $vbn
 alter vqn_d dc = $vcm_q
 dc vqn_s 0 $vbn 2m
@@ -225,9 +212,9 @@ let id = -i(vqn_d)
 let half = $itn / 2
 meas dc m_vs_q_n when id=half
 set vs_q_n = "$&m_vs_q_n"
-alter vqp_g dc = $vbp
+alter vqp_g dc = $&vgate_p_v
 alter vqp_d dc = $vcm_q
-dc vqp_s $vbp $&vdd_v 2m
+dc vqp_s $&vgate_p_v $&vdd_v 2m
 let id = i(vqp_d)
 let half = $itn / 2
 meas dc m_vs_q_p when id=half
@@ -243,10 +230,11 @@ let x = abs(@n.xqp.nsg13_lv_pmos[vth])
 set vth_q_p = "$&x"
 let x = $vbn - $vs_q_n
 set vgs_q_n = "$&x"
-let x = $vs_q_p - $vbp
+let x = $vs_q_p - $&vgate_p_v
 set vgs_q_p = "$&x"
 
-* -- 7. gate and coupling capacitance (same operating points as the op above)
+* -- 8. gate and coupling capacitance at the operating points of 7
+* The model is quasi-static, so the figure does not depend on fcg_hz.
 ac lin 1 $&fcg_hz $&fcg_hz
 let x = abs(imag(i(vqn_g))) / (2 * pi * fcg_hz) * 1e15
 set cg_q_n = "$&x"
@@ -261,6 +249,7 @@ set cc_n = "$&x"
 let x = abs(imag(i(vccp))) / (2 * pi * fcg_hz) * 1e15
 set cc_p = "$&x"
 
+* -- figures
 let x = $itn * 1e3
 set itn_ma = "$&x"
 let x = $itp * 1e3
@@ -293,8 +282,9 @@ echo "cg_q_p_ff = $cg_q_p"
 echo "cg_on_p_ff = $cg_on_p"
 echo "cc_n_ff = $cc_n"
 echo "cc_p_ff = $cc_p"
-echo "ion_p_vbp_ma = $ion_p_vbp"
-echo "ion_p_vbp_top_ma = $ion_p_vbp_top"
+echo "ion_p_vss_ma = $ion_p_vss"
+echo "ion_p_vss_top_ma = $ion_p_vss_top"
+echo "ion_p_lobe_ma = $ion_p_lobe"
 echo "idtop_tn_ma = $idtop_tn"
 echo "idtop_swn_ma = $idtop_swn"
 echo "idtop_on_n_ma = $idtop_on_n"

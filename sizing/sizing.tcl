@@ -1,31 +1,21 @@
-# diplet::sizing -- the shaper's sizing, computed from sizing/inputs.tcl:
-#   - equations 9, 10 and 12 of "UWB CMOS Monocycle Pulse Generator" (section IV-C; eq. 12 in
-#     section V), each a proc with its units in its name;
-#   - the 1.2 V stack of the shaper at a lobe peak at ss -20 C (Diplet design review, finding 1),
-#     from an ngspice characterisation of the schematic's devices with their fingers
-#     (sizing/char.sp), never from typed voltages;
-#   - the load each TPG output sees and the charge current it needs (reported, not gated);
-#   - the shaper schematic's device sizes held to sizing/inputs.tcl, so that the two cannot drift.
-# A check proc refuses with a message naming the figure, its value and the rule; it returns
-# nothing on a pass. Writers write nothing unless every check passes (see sizing/run.tcl).
+# ==========================================================================================
+# sizing.tcl  the shaper's sizing equations and stack checks
+# ==========================================================================================
 package require Tcl 8.6
 package provide diplet::sizing 0.2
 
 namespace eval ::diplet::sizing {
     variable dir [file dirname [file normalize [info script]]]
 
-    # the characterisation: tool, its time limit and the corner the deck is written for
-    variable ngspice ngspice
-    variable timeout_s 60
+    # characterisation
+    variable ngspice     ngspice
     variable char_temp_c -20
 
-    # the shaper schematic, the design truth the inputs must match
+    # the design's schematic
     variable schematic [file join [file dirname $dir] cells shaper shaper.spice]
     variable schematic_subckt shaper
 
-    # devices of the schematic that matter to the stack and the load: input-key prefix, kit
-    # device, and the instances that must carry those sizes. MOS devices are given as finger
-    # width, L and finger count; caps as W and L.
+    # sized devices: input-key prefix, kit device, schematic instances
     variable mos_devices {
         pair_n    sg13_lv_nmos {Xn1 Xn2}
         pair_p    sg13_lv_pmos {Xp1 Xp2}
@@ -46,7 +36,7 @@ namespace eval ::diplet::sizing {
         cc_p cap_cmim {XCcp1 XCcp2}
     }
 
-    # every key of sizing/inputs.tcl; all are numbers > 0, the finger counts whole numbers
+    # input keys, every one a number > 0
     variable input_keys {
         vdd_v rl_ohm vpp_min_mv
         iin_n_ua iin_p_ua vtri_v ttri_ps tau_ps tpg_cap_ff tpg_imin_ma tpg_imax_ma
@@ -59,7 +49,7 @@ namespace eval ::diplet::sizing {
     }
     unset key model insts
 
-    # every figure sizing/char.sp echoes; a run must give each exactly once
+    # figures of sizing/char.sp, each given exactly once by a run
     variable char_figures {
         temp_c vds_on_v
         vbn_v vds_rep_tail_n_v itail_n_ma vds_tail_n_v vsw_n_v vgs_on_n_v
@@ -67,17 +57,27 @@ namespace eval ::diplet::sizing {
         vsg_cmfb_v vcm_q_v
         vs_q_n_v vgs_q_n_v vth_q_n_v vs_q_p_v vgs_q_p_v vth_q_p_v
         cg_q_n_ff cg_on_n_ff cg_q_p_ff cg_on_p_ff cc_n_ff cc_p_ff
-        ion_p_vbp_ma ion_p_vbp_top_ma
+        ion_p_vss_ma ion_p_vss_top_ma ion_p_lobe_ma
         idtop_tn_ma idtop_swn_ma idtop_on_n_ma idtop_tp_ma idtop_swp_ma idtop_on_p_ma idtop_cmfb_ma
     }
 
-    # figures of "UWB CMOS Monocycle Pulse Generator" that the equations recompute or that are
-    # printed beside ours as a comparison only
+    # The PMOS pair's gates are fed from VSS and hold that level through the pulse (sizing/char.sp
+    # uses the same level).
+    variable gate_p_v 0.0
+
+    # paper figures, recomputed or printed for comparison
     variable paper [dict create \
         vs_v 0.44 vov_max_v 0.22 \
         vodmax_v 0.5 ibias_a 5e-3 \
         vmax_v 0.33 t0_s 380e-12 rl_ohm 100 ep_j 0.21e-12 \
         ec_j 8.14e-12]
+
+    # The TPG is sized with the shaper bench's input figure (shaper.cin_c_ff, from the charge per
+    # volt over the rise on the schematic at the 15 corner points), not with the small-signal load
+    # computed here. The report prints the current for that node beside the architecture's budget.
+    variable tpg_node [dict create \
+        cin_min_ff 256 cin_max_ff 282 switch_ff 140 \
+        budget_ma 3.8 budget_pf 0.7]
 
     variable cite_9  {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 9}
     variable cite_10 {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 10}
@@ -85,9 +85,9 @@ namespace eval ::diplet::sizing {
     variable cite_r1 {Diplet design review, finding 1}
 }
 
-# ---- small helpers -----------------------------------------------------------------------------
+# ---- small helpers -----------------------------------------------------------------------
 
-# a decimal number: no hex, no nan or inf, nothing trailing
+# a decimal number, without hex, nan, inf or trailing text
 proc ::diplet::sizing::is_number {s} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s]} {
         return 0
@@ -111,7 +111,7 @@ proc ::diplet::sizing::v4 {x} { format %.4f $x }
 proc ::diplet::sizing::mv {x} { format %+.1f [expr {$x * 1e3}] }
 proc ::diplet::sizing::by_mv {x} { format %.1f [expr {$x * 1e3}] }
 
-# ---- inputs -------------------------------------------------------------------------------------
+# ---- inputs ------------------------------------------------------------------------------
 
 proc ::diplet::sizing::inputs_load {file} {
     if {![file readable $file]} {
@@ -157,9 +157,9 @@ proc ::diplet::sizing::inputs_check {inputs} {
     return
 }
 
-# ---- the shaper schematic against the inputs -----------------------------------------------------
+# ---- the shaper schematic against the inputs ---------------------------------------------
 
-# a SPICE length: a number with an optional u suffix (um), or a plain number in metres; in um
+# a SPICE length in um, from a number with an optional u suffix or a plain number in metres
 proc ::diplet::sizing::spice_um {s} {
     if {[regexp -nocase {^(.*)u$} $s -> num] && [is_number $num]} {
         return [expr {double($num)}]
@@ -170,10 +170,9 @@ proc ::diplet::sizing::spice_um {s} {
     return {}
 }
 
-# the instances of the shaper subcircuit that the sizing models, as a dict
-#   lower-case instance name -> {name NAME model MODEL line N params {key value ...}}
-# with lengths in um and ng as given. Lines of other instances are not interpreted. A missing
-# file, a missing subcircuit, an instance given twice or a value that is not a number fails.
+# The modelled instances of the shaper subcircuit come as a dict from the lower-case instance name
+# to {name NAME model MODEL line N params {key value ...}}, with lengths in um and ng as given. A
+# missing file or subcircuit, an instance given twice or a value that is not a number fails.
 proc ::diplet::sizing::schematic_read {file} {
     variable schematic_subckt
     variable mos_devices
@@ -226,7 +225,7 @@ proc ::diplet::sizing::schematic_read {file} {
         if {[dict exists $out $first]} {
             error "schematic: $file line $n: [lindex $words 0] is given twice"
         }
-        # X name nodes... model key=value...: the model is the last word before the first key=value
+        # the model is the last word before the first key=value
         set pos [lsearch -regexp $words {=}]
         if {$pos < 3} {
             error "schematic: $file line $n: [lindex $words 0] has no model and parameters ('$line')"
@@ -262,7 +261,7 @@ proc ::diplet::sizing::schematic_read {file} {
     return $out
 }
 
-# every difference between the schematic and the inputs, one message each; empty when they agree
+# every difference between the schematic and the inputs, one message each
 proc ::diplet::sizing::schematic_check {inputs file} {
     variable mos_devices
     variable cap_devices
@@ -313,10 +312,9 @@ proc ::diplet::sizing::schematic_check {inputs file} {
     return $out
 }
 
-# ---- eq. 9: V_OV <= V_S / 2 ------------------------------------------------------------------------
+# ---- eq. 9: V_OV <= V_S / 2 --------------------------------------------------------------
 
-# V_S: the peak gate swing reaching the pair, the triangle through the capacitive partition of
-# the coupling cap and the pair's gate
+# V_S, the triangle's peak through the partition of coupling cap and gate
 proc ::diplet::sizing::gate_swing_v {vtri_v cc_ff cg_ff} {
     need_positive gate_swing_v vtri_v $vtri_v
     need_positive gate_swing_v cc_ff $cc_ff
@@ -331,7 +329,7 @@ proc ::diplet::sizing::vov_max_v {vs_v} {
 
 proc ::diplet::sizing::check_eq9 {vov_v vs_v {what pair}} {
     variable cite_9
-    # V_OV at or under 0 (weak inversion at the quiescent point) meets the inequality
+    # A V_OV at or under 0 (weak inversion at the quiescent point) meets the inequality.
     need_number check_eq9 vov_v $vov_v
     set max [vov_max_v $vs_v]
     if {$vov_v > $max} {
@@ -341,7 +339,7 @@ proc ::diplet::sizing::check_eq9 {vov_v vs_v {what pair}} {
     return
 }
 
-# ---- eq. 10: I_BIAS = |Vod|max / R_L ------------------------------------------------------------------
+# ---- eq. 10: I_BIAS = |Vod|max / R_L -----------------------------------------------------
 
 proc ::diplet::sizing::ibias_a {vodmax_v rl_ohm} {
     need_positive ibias_a vodmax_v $vodmax_v
@@ -349,7 +347,7 @@ proc ::diplet::sizing::ibias_a {vodmax_v rl_ohm} {
     return [expr {double($vodmax_v) / $rl_ohm}]
 }
 
-# the tail current the specification's swing needs: vpp on R_L is 2 |Vod|max
+# the tail current for the specification's swing, with vpp on R_L equal to 2 |Vod|max
 proc ::diplet::sizing::itail_need_a {vpp_min_mv rl_ohm} {
     need_positive itail_need_a vpp_min_mv $vpp_min_mv
     return [ibias_a [expr {$vpp_min_mv / 2000.0}] $rl_ohm]
@@ -366,7 +364,7 @@ proc ::diplet::sizing::check_eq10 {itail_ma vpp_min_mv rl_ohm} {
     return
 }
 
-# ---- eq. 12: E_P = V_MAX^2 T0 / (2 R_L) ---------------------------------------------------------------
+# ---- eq. 12: E_P = V_MAX^2 T0 / (2 R_L) --------------------------------------------------
 
 proc ::diplet::sizing::pulse_energy_j {vmax_v t0_s rl_ohm} {
     need_positive pulse_energy_j vmax_v $vmax_v
@@ -375,9 +373,9 @@ proc ::diplet::sizing::pulse_energy_j {vmax_v t0_s rl_ohm} {
     return [expr {double($vmax_v) * $vmax_v * $t0_s / (2.0 * $rl_ohm)}]
 }
 
-# ---- gate capacitance and the TPG's load ------------------------------------------------------------
+# ---- gate capacitance and the TPG's load -------------------------------------------------
 
-# a driven gate sees its device from the quiescent point to full on: take the greater
+# A driven gate sees its device from the quiescent point to full on, so the greater is taken.
 proc ::diplet::sizing::cg_worst_ff {cg_q_ff cg_on_ff} {
     need_positive cg_worst_ff cg_q_ff $cg_q_ff
     need_positive cg_worst_ff cg_on_ff $cg_on_ff
@@ -404,14 +402,14 @@ proc ::diplet::sizing::tpg_current_a {load_ff vpeak_v ttri_ps} {
     return [expr {$load_ff * 1e-15 * $vpeak_v / ($ttri_ps * 1e-12 / 2.0)}]
 }
 
-# ---- the stack at a lobe peak (design review, finding 1) ------------------------------------------------
-# At a lobe peak the whole tail current I flows VDD -> P tail (+ switch, beside the common-mode
-# device) -> P on-device -> R_L -> N on-device -> N switch -> N tail -> VSS. The triangles are
-# positive-going ("UWB CMOS Monocycle Pulse Generator", section II-B): with C high the N on-device's
-# gate is at VBN plus V_S_n, while the P on-device's gate stays at VBP and the P off-device's gate
-# rises by V_S_p. Each check below takes its terms as characterised at ss -20 C.
+# ---- the stack at a lobe peak ------------------------------------------------------------
+# At a lobe peak the tail current I flows from VDD through the P tail and switch (beside the
+# common-mode device), a P pair device, R_L, an N pair device, the N switch and the N tail to VSS.
+# The triangles are positive-going, so with C high the N on-device's gate is at VBN + V_S_n, the
+# P on-device's gate stays at its DC level (VSS) and the P off-device's gate rises by V_S_p. Each
+# check takes its terms as characterised at ss -20 C and returns nothing on a pass.
 
-# (a) the current path: both tails, both switches, both on-devices at |Vds| = vds_on_v, I x R_L
+# (a) current path
 proc ::diplet::sizing::path_terms {figs irl_v} {
     set f $figs
     return [list \
@@ -440,7 +438,7 @@ proc ::diplet::sizing::check_path {terms vdd_v} {
     return
 }
 
-# (b) the N on-device's gate at the peak, VBN + V_S_n, reaches tail + switch + Vgs_on_n
+# (b) N on-device gate
 proc ::diplet::sizing::check_gate_n {vbn_v vs_n_v vds_tail_n_v vsw_n_v vgs_on_n_v} {
     variable cite_r1
     foreach name {vbn_v vs_n_v vds_tail_n_v vsw_n_v vgs_on_n_v} {
@@ -456,25 +454,47 @@ proc ::diplet::sizing::check_gate_n {vbn_v vs_n_v vds_tail_n_v vsw_n_v vgs_on_n_
     return
 }
 
-# (c) the P on-device's gate stays at VBP in its lobe: VBP <= VDD - (tail + switch + |Vgs_on_p|)
-proc ::diplet::sizing::check_gate_p {vbp_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p_v} {
+# (c) P on-device current
+# In its lobe the P on-device has its gate at VSS, its source on the P tail and switch and its drain
+# near the rest output level. There it must carry the whole tail current I. On the schematic at
+# ss -20 C with ideal triangles, at the first lobe peak, the output common mode had fallen from
+# 0.64 to 0.39 V while the high output stayed near rest, and the on-device sat at |Vds| 0.36 V,
+# carrying 5.5 mA (3.9 mA into R_L, the rest mostly into the N off-device). The first form
+# (check_gate_p) placed it at |Vds| = vds_on_v, where it cannot carry I with its gate at VSS.
+proc ::diplet::sizing::check_on_p {ion_p_lobe_ma itail_ma} {
     variable cite_r1
-    foreach name {vbp_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p_v} {
-        need_number check_gate_p $name [set $name]
-    }
-    set max [expr {$vdd_v - ($vds_tail_p_v + $vsw_p_v + $vgs_on_p_v)}]
-    if {$vbp_v > $max} {
-        error "stack (c): P on-gate vbp_v [v4 $vbp_v] is over vdd_v - (vds_tail_p_v + vsw_p_v +\
-            vgs_on_p_v) = $vdd_v - ([v4 $vds_tail_p_v] + [v4 $vsw_p_v] + [v4 $vgs_on_p_v]) =\
-            [v4 $max] by [by_mv [expr {$vbp_v - $max}]] mV ($cite_r1)"
+    variable cite_10
+    need_number check_on_p ion_p_lobe_ma $ion_p_lobe_ma
+    need_positive check_on_p itail_ma $itail_ma
+    if {$ion_p_lobe_ma < $itail_ma} {
+        error "stack (c): P on-device ion_p_lobe_ma [format %.3f $ion_p_lobe_ma] is under itail_ma\
+            [format %.3f $itail_ma] by [format %.3f [expr {$itail_ma - $ion_p_lobe_ma}]] mA\
+            (gate at VSS, drain at the rest output level; $cite_r1; $cite_10)"
     }
     return
 }
 
-# ---- the characterisation run (sizing/char.sp) ---------------------------------------------------------
+# (c), first form, reported only
+# The gate level in the lobe leaves room for the |Vgs| at which the P on-device carries I at
+# |Vds| = vds_on_v, from its source on the P tail and switch.
+proc ::diplet::sizing::check_gate_p {vgate_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p_v} {
+    variable cite_r1
+    foreach name {vgate_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p_v} {
+        need_number check_gate_p $name [set $name]
+    }
+    set max [expr {$vdd_v - ($vds_tail_p_v + $vsw_p_v + $vgs_on_p_v)}]
+    if {$vgate_v > $max} {
+        error "stack (c), first form: P on-gate vgate_v [v4 $vgate_v] is over vdd_v - (vds_tail_p_v +\
+            vsw_p_v + vgs_on_p_v) = $vdd_v - ([v4 $vds_tail_p_v] + [v4 $vsw_p_v] + [v4 $vgs_on_p_v]) =\
+            [v4 $max] by [by_mv [expr {$vgate_v - $max}]] mV ($cite_r1)"
+    }
+    return
+}
 
-# figures from ngspice's output: each expected figure exactly once, as a decimal number in range;
-# a missing, empty, garbled, repeated or unexpected figure, or an ngspice error line, fails
+# ---- the characterisation run (sizing/char.sp) -------------------------------------------
+
+# Every expected figure must appear once, as a decimal number in range. A missing, empty, garbled,
+# repeated or unexpected figure, or an ngspice error line, fails.
 proc ::diplet::sizing::char_parse {text} {
     variable char_figures
     variable char_temp_c
@@ -512,7 +532,7 @@ proc ::diplet::sizing::char_parse {text} {
             lappend problems "$name is missing"
         }
     }
-    # ranges that any real run gives; outside them a figure is garbled
+    # ranges of any real run
     dict for {name value} $figs {
         if {$value eq {}} { continue }
         if {[string match *_ff $name] && ($value <= 0 || $value > 1e6)} {
@@ -563,22 +583,19 @@ proc ::diplet::sizing::char_read {file} {
     return [char_parse $text]
 }
 
-# run sizing/char.sp in RUNDIR (kit .spiceinit and sizing.param beside it), one thread, with a
-# time limit; options -deck FILE, -timeout_s N
+# sizing/char.sp (or -deck FILE) run in RUNDIR beside the kit's .spiceinit and sizing.param
 proc ::diplet::sizing::char_run {inputs rundir args} {
     variable dir
     variable ngspice
-    variable timeout_s
-    set opts [dict create -deck [file join $dir char.sp] -timeout_s $timeout_s]
+    set opts [dict create -deck [file join $dir char.sp]]
     foreach {key value} $args {
         if {![dict exists $opts $key]} { error "char_run: unknown option $key" }
         dict set opts $key $value
     }
     set deck [dict get $opts -deck]
-    set limit [dict get $opts -timeout_s]
-    need_positive char_run -timeout_s $limit
     inputs_check $inputs
 
+    # kit, deck and tool
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         error "char: PDK_ROOT is not set (export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2)"
     }
@@ -593,12 +610,11 @@ proc ::diplet::sizing::char_run {inputs rundir args} {
     if {![file readable $deck]} {
         error "char: deck $deck is missing"
     }
-    foreach tool [list $ngspice timeout] {
-        if {[auto_execok $tool] eq {}} {
-            error "char: $tool is not on PATH"
-        }
+    if {[auto_execok $ngspice] eq {}} {
+        error "char: $ngspice is not on PATH"
     }
 
+    # run folder
     file mkdir $rundir
     set log [file join $rundir char.log]
     file delete -force $log
@@ -606,6 +622,7 @@ proc ::diplet::sizing::char_run {inputs rundir args} {
     file copy -force $deck [file join $rundir char.sp]
     write_file [file join $rundir sizing.param] [param_text $inputs {} "sizing/sizing.tcl (char_run)"]
 
+    # one thread
     set here [pwd]
     set had_omp [info exists ::env(OMP_NUM_THREADS)]
     if {$had_omp} { set omp $::env(OMP_NUM_THREADS) }
@@ -613,7 +630,7 @@ proc ::diplet::sizing::char_run {inputs rundir args} {
     cd $rundir
     try {
         set rc 0
-        if {[catch {exec timeout -k 5 $limit $ngspice -b char.sp >& char.log} err opt]} {
+        if {[catch {exec $ngspice -b char.sp >& char.log} err opt]} {
             set code [dict get $opt -errorcode]
             if {[lindex $code 0] eq {CHILDSTATUS}} {
                 set rc [lindex $code 2]
@@ -624,9 +641,6 @@ proc ::diplet::sizing::char_run {inputs rundir args} {
     } finally {
         cd $here
         if {$had_omp} { set ::env(OMP_NUM_THREADS) $omp } else { unset ::env(OMP_NUM_THREADS) }
-    }
-    if {$rc == 124 || $rc == 137} {
-        error "char: ngspice timed out after $limit s (log $log)"
     }
     if {$rc != 0} {
         error "char: ngspice exited with $rc (log $log)[char_log_tail $log]"
@@ -645,13 +659,15 @@ proc ::diplet::sizing::char_log_tail {log} {
     return "\n  [join [lrange $lines end-4 end] "\n  "]"
 }
 
-# ---- evaluation: every equation and check from the inputs and the characterised figures -------------
+# ---- evaluation --------------------------------------------------------------------------
 
-# checks as a list of {name ok message margin}, the margin > 0 inside the limit (in V; eq10 in mA);
-# derived figures as a dict
+# Checks come as a list of {name ok message margin}, the margin > 0 inside the limit (in V, or in
+# mA for stack_on_p and eq10). Derived figures come as a dict.
 proc ::diplet::sizing::evaluate {inputs figs} {
     variable paper
     variable char_figures
+    variable gate_p_v
+    variable tpg_node
     inputs_check $inputs
     foreach name $char_figures {
         if {![dict exists $figs $name]} { error "evaluate: figure $name is missing" }
@@ -662,7 +678,8 @@ proc ::diplet::sizing::evaluate {inputs figs} {
     set rl   [dict get $inputs rl_ohm]
     set vtri [dict get $inputs vtri_v]
 
-    # I: the NMOS tail's current at rest, which the PMOS half also carries at DC
+    # tail current, gate swings and overdrives
+    # The NMOS tail's current at rest is I, and the PMOS half carries the same current at DC.
     set itail_ma [dict get $f itail_n_ma]
     set irl [expr {$itail_ma * 1e-3 * $rl}]
     set cg_n [cg_worst_ff [dict get $f cg_q_n_ff] [dict get $f cg_on_n_ff]]
@@ -672,39 +689,52 @@ proc ::diplet::sizing::evaluate {inputs figs} {
     set vov_n [expr {[dict get $f vgs_q_n_v] - [dict get $f vth_q_n_v]}]
     set vov_p [expr {[dict get $f vgs_q_p_v] - [dict get $f vth_q_p_v]}]
 
+    # stack terms
     set terms [path_terms $f $irl]
     set path 0.0
     foreach {name value} $terms { set path [expr {$path + $value}] }
     set gate_n_peak [expr {[dict get $f vbn_v] + $vs_n}]
     set gate_n_need [expr {[dict get $f vds_tail_n_v] + [dict get $f vsw_n_v] + [dict get $f vgs_on_n_v]}]
-    set vbp_max [expr {$vdd - ([dict get $f vds_tail_p_v] + [dict get $f vsw_p_v] + [dict get $f vgs_on_p_v])}]
+    set csp_tail [expr {$vdd - [dict get $f vds_tail_p_v] - [dict get $f vsw_p_v]}]
+    set need_ma [expr {[itail_need_a [dict get $inputs vpp_min_mv] $rl] * 1e3}]
+    set ion_p [dict get $f ion_p_lobe_ma]
+    set gate_p_max [expr {$csp_tail - [dict get $f vgs_on_p_v]}]
 
-    set need_a [itail_need_a [dict get $inputs vpp_min_mv] $rl]
+    # energy
     set t0_ps [expr {[dict get $inputs tau_ps] + [dict get $inputs ttri_ps]}]
     set ep_j  [pulse_energy_j $irl [expr {$t0_ps * 1e-12}] $rl]
     set ep_paper_j [pulse_energy_j [dict get $paper vmax_v] [dict get $paper t0_s] [dict get $paper rl_ohm]]
     set ec_j  [expr {$vdd * $itail_ma * 1e-3 * $t0_ps * 1e-12}]
+
+    # TPG
     set load  [tpg_load_ff [dict get $inputs tpg_cap_ff] [dict get $f cc_n_ff] $cg_n \
         [dict get $f cc_p_ff] $cg_p]
     set itpg_ma [expr {[tpg_current_a $load $vtri [dict get $inputs ttri_ps]] * 1e3}]
     set tpg_flag [expr {$itpg_ma > [dict get $inputs tpg_imax_ma] ? "over" :
         ($itpg_ma < [dict get $inputs tpg_imin_ma] ? "under" : "")}]
+    set node_ff [expr {[dict get $inputs tpg_cap_ff] + [dict get $tpg_node cin_max_ff] + \
+        [dict get $tpg_node switch_ff]}]
+    set inode_ma [expr {[tpg_current_a $node_ff $vtri [dict get $inputs ttri_ps]] * 1e3}]
 
+    # checks
     set checks {}
     set ok [expr {![catch {check_path $terms $vdd} msg]}]
     lappend checks [list stack_path $ok $msg [expr {$vdd - $path}]]
     set ok [expr {![catch {check_gate_n [dict get $f vbn_v] $vs_n [dict get $f vds_tail_n_v] \
         [dict get $f vsw_n_v] [dict get $f vgs_on_n_v]} msg]}]
     lappend checks [list stack_gate_n $ok $msg [expr {$gate_n_peak - $gate_n_need}]]
-    set ok [expr {![catch {check_gate_p [dict get $f vbp_v] $vdd [dict get $f vds_tail_p_v] \
-        [dict get $f vsw_p_v] [dict get $f vgs_on_p_v]} msg]}]
-    lappend checks [list stack_gate_p $ok $msg [expr {$vbp_max - [dict get $f vbp_v]}]]
+    set ok [expr {![catch {check_on_p $ion_p $itail_ma} msg]}]
+    lappend checks [list stack_on_p $ok $msg [expr {$ion_p - $itail_ma}]]
     foreach h {n p} H {N P} vov [list $vov_n $vov_p] vs [list $vs_n $vs_p] {
         set ok [expr {![catch {check_eq9 $vov $vs "$H pair"} msg]}]
         lappend checks [list eq9_$h $ok $msg [expr {[vov_max_v $vs] - $vov}]]
     }
     set ok [expr {![catch {check_eq10 $itail_ma [dict get $inputs vpp_min_mv] $rl} msg]}]
-    lappend checks [list eq10 $ok $msg [expr {$itail_ma - $need_a * 1e3}]]
+    lappend checks [list eq10 $ok $msg [expr {$itail_ma - $need_ma}]]
+
+    # first form of (c), reported and not gated
+    set gate_p_first_ok [expr {![catch {check_gate_p $gate_p_v $vdd [dict get $f vds_tail_p_v] \
+        [dict get $f vsw_p_v] [dict get $f vgs_on_p_v]}]}]
 
     set derived [dict create \
         itail_ma $itail_ma irl_v $irl \
@@ -712,7 +742,10 @@ proc ::diplet::sizing::evaluate {inputs figs} {
         path_sum_v $path path_margin_v [expr {$vdd - $path}] \
         gate_n_peak_v $gate_n_peak gate_n_need_v $gate_n_need \
         gate_n_margin_v [expr {$gate_n_peak - $gate_n_need}] \
-        vbp_max_v $vbp_max gate_p_margin_v [expr {$vbp_max - [dict get $f vbp_v]}] \
+        vds_lobe_p_v [expr {$csp_tail - [dict get $f vcm_q_v]}] \
+        on_p_margin_ma [expr {$ion_p - $itail_ma}] \
+        gate_p_v $gate_p_v gate_p_max_v $gate_p_max \
+        gate_p_first_margin_v [expr {$gate_p_max - $gate_p_v}] gate_p_first_ok $gate_p_first_ok \
         vov_n_v $vov_n vov_p_v $vov_p \
         vov_max_n_v [vov_max_v $vs_n] vov_max_p_v [vov_max_v $vs_p] \
         eq9_n_margin_v [expr {[vov_max_v $vs_n] - $vov_n}] \
@@ -721,42 +754,47 @@ proc ::diplet::sizing::evaluate {inputs figs} {
         csn_pair_v [dict get $f vs_q_n_v] \
         csn_tail_v [expr {[dict get $f vds_tail_n_v] + [dict get $f vsw_n_v]}] \
         csp_pair_v [dict get $f vs_q_p_v] \
-        csp_tail_v [expr {$vdd - [dict get $f vds_tail_p_v] - [dict get $f vsw_p_v]}] \
-        itail_need_ma [expr {$need_a * 1e3}] \
+        csp_tail_v $csp_tail \
+        itail_need_ma $need_ma \
         ibias_paper_ma [expr {[ibias_a [dict get $paper vodmax_v] $rl] * 1e3}] \
         t0_ps $t0_ps ep_pj [expr {$ep_j * 1e12}] ep_paper_pj [expr {$ep_paper_j * 1e12}] \
         ec_shaper_pj [expr {$ec_j * 1e12}] ec_paper_pj [expr {[dict get $paper ec_j] * 1e12}] \
-        tpg_load_ff $load tpg_i_ma $itpg_ma tpg_flag $tpg_flag]
+        tpg_load_ff $load tpg_i_ma $itpg_ma tpg_flag $tpg_flag \
+        tpg_node_ff $node_ff tpg_node_i_ma $inode_ma]
     return [dict create derived $derived checks $checks path_terms $terms \
         ok [expr {[llength [lsearch -all -index 1 $checks 0]] == 0}]]
 }
 
-# the short report: each equation, each stack term and margin, pass/fail
+# the report: each equation, each stack term and margin, pass or fail
 proc ::diplet::sizing::report {inputs figs ev} {
     variable paper
+    variable tpg_node
     set d [dict get $ev derived]
     set f $figs
     set lines {}
     foreach c [dict get $ev checks] {
         lassign $c name ok msg margin
         dict set status $name [expr {$ok ? "pass" : "FAIL"}]
-        if {$name eq {eq10}} {
+        if {$name in {stack_on_p eq10}} {
             dict set marg $name [format %+.3f $margin]
         } else {
             dict set marg $name [mv $margin]
         }
     }
     set vdd [dict get $inputs vdd_v]
+
+    # bias
     lappend lines "Diplet shaper sizing at ss -20 C (mos_ss, cap_wcs; ngspice run of sizing/char.sp)"
     lappend lines [format "bias: NMOS replica at iin_n %g uA: VBN %s V, replica tail Vds %s V -> tail I %.3f mA\
         (tail at VBN: Vds %s V carrying I)" [dict get $inputs iin_n_ua] [v4 [dict get $f vbn_v]] \
         [v4 [dict get $f vds_rep_tail_n_v]] [dict get $d itail_ma] [v4 [dict get $f vds_tail_n_v]]]
-    lappend lines [format "      PMOS replica at iin_p %g uA: VBP %s V, replica tail |Vds| %s V -> fixed P tail\
-        I_tp %.3f mA (|Vds| %s V carrying it); common-mode device I - I_tp = %.3f mA at |Vgs| %s V\
-        -> rest output level %s V" [dict get $inputs iin_p_ua] [v4 [dict get $f vbp_v]] \
+    lappend lines [format "      PMOS replica at iin_p %g uA: VBP %s V (P tail gate), replica tail |Vds| %s V ->\
+        fixed P tail I_tp %.3f mA (|Vds| %s V carrying it); common-mode device I - I_tp = %.3f mA at\
+        |Vgs| %s V -> rest output level %s V" [dict get $inputs iin_p_ua] [v4 [dict get $f vbp_v]] \
         [v4 [dict get $f vds_rep_tail_p_v]] [dict get $f itail_p_ma] [v4 [dict get $f vds_tail_p_v]] \
         [dict get $d icmfb_ma] [v4 [dict get $f vsg_cmfb_v]] [v4 [dict get $f vcm_q_v]]]
 
+    # (a)
     lappend lines "stack (a) current path at a lobe peak: VDD -> P tail + switch -> P on -> R_L -> N on ->\
         N switch -> N tail -> VSS"
     set notes [dict create \
@@ -772,6 +810,8 @@ proc ::diplet::sizing::report {inputs figs ev} {
     }
     lappend lines [format "  sum %s V <= VDD %g V: margin %s mV  %s" [v4 [dict get $d path_sum_v]] $vdd \
         [dict get $marg stack_path] [dict get $status stack_path]]
+
+    # (b)
     lappend lines [format "stack (b) N on-device gate: VBN + V_S_n = %s + %s = %s V >= vds_tail_n + vsw_n +\
         Vgs_on_n = %s + %s + %s = %s V: margin %s mV  %s" \
         [v4 [dict get $f vbn_v]] [v4 [dict get $d vs_n_v]] [v4 [dict get $d gate_n_peak_v]] \
@@ -779,17 +819,26 @@ proc ::diplet::sizing::report {inputs figs ev} {
         [v4 [dict get $d gate_n_need_v]] [dict get $marg stack_gate_n] [dict get $status stack_gate_n]]
     lappend lines [format "  (Vgs_on_n: carrying I at Vds %g V, source at %s V)" [dict get $f vds_on_v] \
         [v4 [dict get $d csn_tail_v]]]
-    lappend lines [format "stack (c) P on-device gate (at VBP in its lobe): VBP %s V <= VDD - (vds_tail_p +\
-        vsw_p + |Vgs_on_p|) = %g - (%s + %s + %s) = %s V: margin %s mV  %s" \
-        [v4 [dict get $f vbp_v]] $vdd [v4 [dict get $f vds_tail_p_v]] [v4 [dict get $f vsw_p_v]] \
-        [v4 [dict get $f vgs_on_p_v]] [v4 [dict get $d vbp_max_v]] [dict get $marg stack_gate_p] \
-        [dict get $status stack_gate_p]]
-    lappend lines [format "  (|Vgs_on_p|: carrying I at |Vds| %g V, source at %s V; with its gate at VBP\
-        the P on-device carries %.3f mA at |Vds| %g V and %.3f mA at 0.6 V)" [dict get $f vds_on_v] \
-        [v4 [dict get $d csp_tail_v]] [dict get $f ion_p_vbp_ma] [dict get $f vds_on_v] \
-        [dict get $f ion_p_vbp_top_ma]]
+
+    # (c)
+    lappend lines [format "stack (c) P on-device current in its lobe: gate at VSS, source at VDD - (vds_tail_p +\
+        vsw_p) = %s V, drain at the rest output level %s V (|Vds| %s V): %.3f mA >= I %.3f mA:\
+        margin %s mA  %s" \
+        [v4 [dict get $d csp_tail_v]] [v4 [dict get $f vcm_q_v]] [v4 [dict get $d vds_lobe_p_v]] \
+        [dict get $f ion_p_lobe_ma] [dict get $d itail_ma] \
+        [dict get $marg stack_on_p] [dict get $status stack_on_p]]
+    lappend lines [format "  first form (not gated): gate %s V <= VDD - (vds_tail_p + vsw_p + |Vgs_on_p|) =\
+        %g - (%s + %s + %s) = %s V: margin %s mV, %s (|Vgs_on_p|: carrying I %.3f mA at |Vds| %g V;\
+        with its gate at VSS the P on-device carries %.3f mA at |Vds| %g V and %.3f mA at 0.6 V)" \
+        [v4 [dict get $d gate_p_v]] $vdd [v4 [dict get $f vds_tail_p_v]] [v4 [dict get $f vsw_p_v]] \
+        [v4 [dict get $f vgs_on_p_v]] [v4 [dict get $d gate_p_max_v]] \
+        [mv [dict get $d gate_p_first_margin_v]] \
+        [expr {[dict get $d gate_p_first_ok] ? "closes" : "does not close"}] [dict get $d itail_ma] \
+        [dict get $f vds_on_v] [dict get $f ion_p_vss_ma] [dict get $f vds_on_v] [dict get $f ion_p_vss_top_ma]]
+
+    # (d)
     lappend lines "stack (d) = eq. 9 per half (V_OV <= V_S/2; V_S = vtri_v x Cc/(Cc + Cg), Cg the greater\
-        of quiescent and on; V_OV = |Vgs| - |Vth| at I/2, gate at its DC level)"
+        of quiescent and on; V_OV = |Vgs| - |Vth| at I/2, gate at its DC level, N at VBN and P at VSS)"
     foreach h {n p} H {N P} {
         lappend lines [format "  %s: Cc %.1f fF, Cg %.1f fF (q %.1f, on %.1f), V_S %s V; V_OV = %s - %s = %s V\
             <= %s V: margin %s mV  %s" \
@@ -799,6 +848,8 @@ proc ::diplet::sizing::report {inputs figs ev} {
             [v4 [dict get $d vov_max_${h}_v]] [dict get $marg eq9_$h] [dict get $status eq9_$h]]
     }
     lappend lines [format "  paper: V_S %.2f V -> V_OV <= %.2f V" [dict get $paper vs_v] [dict get $paper vov_max_v]]
+
+    # eq. 10 and eq. 12
     lappend lines "eq. 10 (I_BIAS = |Vod|max / R_L)"
     lappend lines [format "  paper: 0.5 V on %g ohm -> %.3g mA" [dict get $inputs rl_ohm] [dict get $d ibias_paper_ma]]
     lappend lines [format "  spec: vpp >= %g mV -> |Vod|max %.3g V -> tail >= %.4g mA; tail I at ss -20 C\
@@ -814,12 +865,27 @@ proc ::diplet::sizing::report {inputs figs ev} {
         drain at the rest output level) vs from tail + switch carrying their currents: N %s vs %s V,\
         P %s vs %s V" [v4 [dict get $d csn_pair_v]] [v4 [dict get $d csn_tail_v]] \
         [v4 [dict get $d csp_pair_v]] [v4 [dict get $d csp_tail_v]]]
+
+    # TPG
     set flag [dict get $d tpg_flag]
-    lappend lines [format "TPG load (reported, not gated): %g fF + Cc_n||Cg_n + Cc_p||Cg_p = %.1f fF;\
-        %g ps triangle to vtri_v %g V needs %.3f mA (architecture: %g to %g mA)%s" \
-        [dict get $inputs tpg_cap_ff] [dict get $d tpg_load_ff] [dict get $inputs ttri_ps] \
-        [dict get $inputs vtri_v] [dict get $d tpg_i_ma] [dict get $inputs tpg_imin_ma] \
-        [dict get $inputs tpg_imax_ma] [expr {$flag eq {} ? {} : "  FLAG: $flag the range"}]]
+    set rise_ps [expr {[dict get $inputs ttri_ps] / 2.0}]
+    lappend lines [format "TPG load, small-signal estimate (reported, not gated): %g fF + Cc_n in series with\
+        Cg_n + Cc_p in series with Cg_p = %.1f fF; a %g V rise in %g ps needs %.3f mA (flag range\
+        tpg_imin_ma to tpg_imax_ma: %g to %g mA)%s" \
+        [dict get $inputs tpg_cap_ff] [dict get $d tpg_load_ff] [dict get $inputs vtri_v] $rise_ps \
+        [dict get $d tpg_i_ma] [dict get $inputs tpg_imin_ma] [dict get $inputs tpg_imax_ma] \
+        [expr {$flag eq {} ? {} : "  FLAG: $flag the range"}]]
+    lappend lines [format "  the TPG is sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over\
+        the rise, %g to %g fF on the schematic at the 15 corner points), not with this estimate" \
+        [dict get $tpg_node cin_min_ff] [dict get $tpg_node cin_max_ff]]
+    lappend lines [format "  comparison, not a check: %g fF + %g fF (shaper.cin_c_ff) + %g fF (switches and\
+        comparator) = %g fF; a %g V rise in %g ps needs %.3f mA (the architecture budgets about %g mA\
+        for a %g pF node)" \
+        [dict get $inputs tpg_cap_ff] [dict get $tpg_node cin_max_ff] [dict get $tpg_node switch_ff] \
+        [dict get $d tpg_node_ff] [dict get $inputs vtri_v] $rise_ps [dict get $d tpg_node_i_ma] \
+        [dict get $tpg_node budget_ma] [dict get $tpg_node budget_pf]]
+
+    # outcome
     set failed [lsearch -all -inline -index 1 [dict get $ev checks] 0]
     if {[llength $failed]} {
         lappend lines "FAILED ([llength $failed] of [llength [dict get $ev checks]] checks):"
@@ -830,7 +896,7 @@ proc ::diplet::sizing::report {inputs figs ev} {
     return [join $lines \n]
 }
 
-# ---- writers ---------------------------------------------------------------------------------------------
+# ---- writers -----------------------------------------------------------------------------
 
 proc ::diplet::sizing::write_file {file text} {
     set tmp $file.tmp[pid]
@@ -840,8 +906,7 @@ proc ::diplet::sizing::write_file {file text} {
     file rename -force $tmp $file
 }
 
-# SPICE .param lines of every input, then of the derived figures given (itail_ma for the benches);
-# values in the units their names carry
+# SPICE .param lines of every input, then of the derived figures given, in the units of their names
 proc ::diplet::sizing::param_text {inputs derived generator} {
     variable input_keys
     inputs_check $inputs
@@ -866,7 +931,7 @@ proc ::diplet::sizing::param_derived {ev} {
     dict create itail_ma [dict get $ev derived itail_ma]
 }
 
-# the dict the Magic generators read: [source build/sizing.tcl] returns it
+# the dict that the Magic generators read with [source build/sizing.tcl]
 proc ::diplet::sizing::dict_text {inputs figs ev generator} {
     variable input_keys
     variable char_figures

@@ -1,10 +1,6 @@
-# Tests of sizing/sizing.tcl and sizing/run.tcl: equations 9, 10 and 12 of "UWB CMOS Monocycle
-# Pulse Generator" (section IV-C; eq. 12 in section V) held to the paper's numbers; each check of the
-# shaper's stack at a lobe peak (Diplet design review, finding 1) and eq. 9 per half, just inside
-# and just past its limit, on constructed figures; the greater gate capacitance in both orders; the
-# TPG load; the real design's characterisation at ss -20 C; the schematic held to the inputs; and
-# missing, empty and garbled inputs, schematics and characterisation outputs, which must fail.
-# Inputs the tests use are in tests/cases/sizing/. Runs ngspice (needs PDK_ROOT, PDK=ihp-sg13g2).
+# ==========================================================================================
+# sizing.test  tests of the sizing equations, stack checks and run
+# ==========================================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -18,11 +14,12 @@ set ::sz::runs  [file join $root build sizing test]
 proc ::sz::case {name} { file join $::sz::cases $name }
 proc ::sz::inputs {} { diplet::sizing::inputs_load [case inputs.tcl] }
 proc ::sz::figs {name} { diplet::sizing::char_read [case $name] }
-proc ::sz::text {name} {
-    set fh [open [case $name] r]; set t [read $fh]; close $fh; return $t
+proc ::sz::text_of {file} {
+    set fh [open $file r]; set t [read $fh]; close $fh; return $t
 }
+proc ::sz::text {name} { text_of [case $name] }
 proc ::sz::near {a b tol} { expr {abs($a - $b) <= $tol} }
-# the evaluation of a fixture: {name ok} of every check, in order
+# {name ok} of every check, in order
 proc ::sz::oks {figs {inputs {}}} {
     if {$inputs eq {}} { set inputs [inputs] }
     set out {}
@@ -31,7 +28,7 @@ proc ::sz::oks {figs {inputs {}}} {
     }
     return $out
 }
-# one check of an evaluation: {ok margin-in-mV message}
+# one check as {ok margin message}, the margin in mV (uA for stack_on_p and eq10)
 proc ::sz::check {figs name {inputs {}}} {
     if {$inputs eq {}} { set inputs [inputs] }
     foreach c [dict get [diplet::sizing::evaluate $inputs $figs] checks] {
@@ -40,16 +37,16 @@ proc ::sz::check {figs name {inputs {}}} {
     }
     error "no check $name"
 }
-# the characterisation of the design (sizing/inputs.tcl), run once and kept
+# the design's characterisation, run once
+proc ::sz::design_inputs {} { diplet::sizing::inputs_load [file join $::root sizing inputs.tcl] }
 proc ::sz::design_figs {} {
     variable design_figs
     if {![info exists design_figs]} {
-        set in [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
-        set design_figs [diplet::sizing::char_run $in [file join $::sz::runs design]]
+        set design_figs [diplet::sizing::char_run [design_inputs] [file join $::sz::runs design]]
     }
     return $design_figs
 }
-# run sizing/run.tcl in a child tclsh; returns {exit-status output}
+# sizing/run.tcl in a child tclsh, as {exit-status output}
 proc ::sz::run_step {args} {
     set cmd [list [info nameofexecutable] [file join $::root sizing run.tcl] {*}$args]
     set status 0
@@ -73,7 +70,7 @@ proc ::sz::outputs {out} {
     list [file exists [file join $out sizing.tcl]] [file exists [file join $out sizing.param]]
 }
 
-# ---- eq. 9 ----------------------------------------------------------------------------------------
+# ---- eq. 9 -------------------------------------------------------------------------------
 
 test sizing-eq9-paper {eq. 9: V_S 440 mV gives V_OV <= 220 mV} -body {
     diplet::sizing::vov_max_v 0.44
@@ -95,7 +92,7 @@ test sizing-eq9-garbled {eq. 9 refuses a garbled V_OV} -body {
     diplet::sizing::check_eq9 0.2x 0.44
 } -returnCodes error -result {check_eq9: vov_v '0.2x' is not a number}
 
-# ---- eq. 10 ---------------------------------------------------------------------------------------
+# ---- eq. 10 ------------------------------------------------------------------------------
 
 test sizing-eq10-paper {eq. 10: 0.5 V on 100 ohm is 5 mA} -body {
     ::sz::near [diplet::sizing::ibias_a 0.5 100] 5e-3 1e-12
@@ -117,7 +114,7 @@ test sizing-eq10-zero-load {eq. 10 refuses R_L = 0} -body {
     diplet::sizing::ibias_a 0.5 0
 } -returnCodes error -result {ibias_a: rl_ohm 0 must be a number > 0}
 
-# ---- eq. 12 ---------------------------------------------------------------------------------------
+# ---- eq. 12 ------------------------------------------------------------------------------
 
 test sizing-eq12-paper {eq. 12: 330 mV, 380 ps, 100 ohm is 0.21 pJ (within 0.01 pJ; a factor of 2 is out)} -body {
     set e [diplet::sizing::pulse_energy_j 0.33 380e-12 100]
@@ -134,7 +131,7 @@ test sizing-eq12-ours {eq. 12 on the constructed figures: 5.912 mA x 100 ohm, T0
         [format %.2f [dict get $d ec_paper_pj]]
 } -result {0.7689 0.21 8.14}
 
-# ---- gate capacitance: the greater, in both orders -----------------------------------------------------
+# ---- gate capacitance, the greater in both orders ----------------------------------------
 
 test sizing-cg-worst-on {Cg: on greater} -body {
     diplet::sizing::cg_worst_ff 95 100
@@ -157,9 +154,9 @@ test sizing-cg-evaluate-swapped {the evaluation takes the greater Cg of each hal
     list [dict get $d cg_n_ff] [dict get $d cg_p_ff]
 } -result {91.0 151.0}
 
-# ---- TPG load and current (reported, not gated) -----------------------------------------------------
+# ---- TPG load and current (reported, not gated) ------------------------------------------
 
-test sizing-tpg-architecture {TPG current: 100 fF to 0.6 V in 100 ps (200 ps triangle) is 0.6 mA} -body {
+test sizing-tpg-current {TPG current: 100 fF to 0.6 V in 100 ps (200 ps triangle) is 0.6 mA} -body {
     ::sz::near [diplet::sizing::tpg_current_a 100 0.6 200] 0.6e-3 1e-12
 } -result 1
 
@@ -168,7 +165,22 @@ test sizing-tpg-load {TPG load: 100 fF + 660||90 + 1350||150 fF is 314.2 fF; 220
     list [format %.4f [dict get $d tpg_load_ff]] [format %.4f [dict get $d tpg_i_ma]]
 } -result {314.2000 1.7138}
 
-# the flag: 1.7138 mA against each end of the range, just each side
+test sizing-tpg-node {TPG node for comparison: 100 + 282 + 140 fF to 0.6 V in 110 ps is 2.847 mA (hand: 522e-15 x 0.6 / 110e-12)} -body {
+    set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
+    list [format %.1f [dict get $d tpg_node_ff]] [format %.4f [dict get $d tpg_node_i_ma]]
+} -result {522.0 2.8473}
+
+test sizing-tpg-report {the TPG lines name the small-signal estimate, shaper.cin_c_ff and the architecture's budget} -body {
+    set in [::sz::inputs]
+    set f [::sz::figs char_inside.txt]
+    set text [diplet::sizing::report $in $f [diplet::sizing::evaluate $in $f]]
+    list [string match {*TPG load, small-signal estimate (reported, not gated)*needs 1.714 mA (flag range tpg_imin_ma to tpg_imax_ma: 0.3 to 1 mA)  FLAG: over the range*} $text] \
+        [string match {*sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over the rise, 256 to 282 fF*} $text] \
+        [string match {*comparison, not a check: 100 fF + 282 fF (shaper.cin_c_ff) + 140 fF (switches and comparator) = 522 fF; a 0.6 V rise in 110 ps needs 2.847 mA (the architecture budgets about 3.8 mA for a 0.7 pF node)*} $text] \
+        [string match {*architecture: 0.3*} $text]
+} -result {1 1 1 0}
+
+# the flag for 1.7138 mA, just each side of each end of the range
 foreach {key value flag} {tpg_imax_ma 1.714 {} tpg_imax_ma 1.713 over tpg_imin_ma 1.713 {} tpg_imin_ma 1.714 under} {
     test sizing-tpg-flag-$key-$value "TPG current 1.7138 mA with $key $value: '$flag'" -body {
         set in [::sz::inputs]
@@ -179,20 +191,20 @@ foreach {key value flag} {tpg_imax_ma 1.714 {} tpg_imax_ma 1.713 over tpg_imin_m
     } -result [list $flag 1]
 }
 
-# ---- the checks, on constructed figures: every check 1 mV inside, then each 1 mV past ----------------
+# ---- the checks on constructed figures, 1 mV or 1 uA inside and past ---------------------
 
-test sizing-checks-inside {every check passes 1 mV inside its limit (char_inside.txt)} -body {
+test sizing-checks-inside {every check passes 1 mV or 1 uA inside its limit (char_inside.txt)} -body {
     set out {}
-    foreach name {stack_path stack_gate_n stack_gate_p eq9_n eq9_p} {
+    foreach name {stack_path stack_gate_n stack_on_p eq9_n eq9_p} {
         lappend out $name {*}[lrange [::sz::check [::sz::figs char_inside.txt] $name] 0 1]
     }
     list $out [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] ok]
-} -result {{stack_path 1 1.0 stack_gate_n 1 1.0 stack_gate_p 1 1.0 eq9_n 1 1.0 eq9_p 1 1.0} 1}
+} -result {{stack_path 1 1.0 stack_gate_n 1 1.0 stack_on_p 1 1.0 eq9_n 1 1.0 eq9_p 1 1.0} 1}
 
 foreach {file name glob} {
     char_past_a.txt    stack_path   {stack (a): path_sum_v 1.2010 is over vdd_v 1.2 by 1.0 mV (vds_tail_n_v 0.1029 + vsw_n_v 0.0343 + vds_on_n_v 0.1000 + irl_v 0.5932 + vds_on_p_v 0.1000 + vsw_p_v 0.0543 + vds_tail_p_v 0.2163; *}
     char_past_b.txt    stack_gate_n {stack (b): N on-gate peak vbn_v + vs_n_v = 0.8820 + 0.5280 = 1.4100 is under vds_tail_n_v + vsw_n_v + vgs_on_n_v = 0.1029 + 0.0343 + 1.2738 = 1.4110 by 1.0 mV *}
-    char_past_c.txt    stack_gate_p {stack (c): P on-gate vbp_v 0.1171 is over vdd_v - (vds_tail_p_v + vsw_p_v + vgs_on_p_v) = 1.2 - (0.2163 + 0.0543 + 0.8133) = 0.1161 by 1.0 mV *}
+    char_past_c.txt    stack_on_p   {stack (c): P on-device ion_p_lobe_ma 5.911 is under itail_ma 5.912 by 0.001 mA (gate at VSS, *}
     char_past_d_n.txt  eq9_n        {eq9: N pair vov_v 0.2650 is over vs_v/2 = 0.2640 by 1.0 mV *}
     char_past_d_p.txt  eq9_p        {eq9: P pair vov_v 0.2710 is over vs_v/2 = 0.2700 by 1.0 mV *}
     char_past_eq10.txt eq10         {eq10: itail_ma 2.999 is under 3 mA*}
@@ -204,9 +216,9 @@ foreach {file name glob} {
             if {$cname ne $name} { lappend others $ok }
         }
         lassign [::sz::check $f $name] ok margin msg
-        list $ok [expr {$name eq {eq10} ? {} : $margin}] [string match $glob $msg] \
+        list $ok $margin [string match $glob $msg] \
             [lsort -unique $others] [dict get [diplet::sizing::evaluate [::sz::inputs] $f] ok]
-    } -result [list 0 [expr {$name eq {eq10} ? {} : {-1.0}}] 1 1 0]
+    } -result {0 -1.0 1 1 0}
 }
 
 test sizing-check-path-garbled {the path check refuses a garbled term} -body {
@@ -217,21 +229,64 @@ test sizing-evaluate-missing-figure {the evaluation refuses figures without one 
     diplet::sizing::evaluate [::sz::inputs] [dict remove [::sz::figs char_inside.txt] vgs_on_p_v]
 } -returnCodes error -result {evaluate: figure vgs_on_p_v is missing}
 
-# ---- the design's figures at ss -20 C (recorded run, tests/cases/sizing/char_real.txt) -----------------
+# ---- check (c) and its first form --------------------------------------------------------
 
-test sizing-real-recorded {the recorded design run: (c) fails by 498.6 mV, every other check passes} -body {
-    set f [::sz::figs char_real.txt]
-    set out {}
-    foreach name {stack_path stack_gate_n stack_gate_p eq9_n eq9_p} {
-        lappend out $name {*}[lrange [::sz::check $f $name] 0 1]
+test sizing-on-p-inside {(c) passes with the P on-device 1 uA over the tail current} -body {
+    diplet::sizing::check_on_p 4.801 4.8
+} -result {}
+
+test sizing-on-p-past {(c) fails with the P on-device 1 uA under the tail current} -body {
+    diplet::sizing::check_on_p 4.799 4.8
+} -returnCodes error -match glob -result {stack (c): P on-device ion_p_lobe_ma 4.799 is under itail_ma 4.800 by 0.001 mA*}
+
+test sizing-on-p-garbled {(c) refuses a garbled current} -body {
+    diplet::sizing::check_on_p 3.0x 3.0
+} -returnCodes error -result {check_on_p: ion_p_lobe_ma '3.0x' is not a number}
+
+test sizing-on-p-missing {(c) refuses figures without the P on-device's lobe current} -body {
+    diplet::sizing::evaluate [::sz::inputs] [dict remove [::sz::figs char_inside.txt] ion_p_lobe_ma]
+} -returnCodes error -result {evaluate: figure ion_p_lobe_ma is missing}
+
+test sizing-gate-p-first-inside {(c), first form, closes 1 mV inside} -body {
+    diplet::sizing::check_gate_p 0.1171 1.2 0.2163 0.0543 0.8113
+} -result {}
+
+test sizing-gate-p-first-past {(c), first form, fails 1 mV past} -body {
+    diplet::sizing::check_gate_p 0.1171 1.2 0.2163 0.0543 0.8133
+} -returnCodes error -match glob -result {stack (c), first form: P on-gate vgate_v 0.1171 is over * = 0.1161 by 1.0 mV *}
+
+test sizing-gate-p-first-garbled {(c), first form, refuses a garbled gate level} -body {
+    diplet::sizing::check_gate_p 0.1x 1.2 0.2163 0.0543 0.8113
+} -returnCodes error -result {check_gate_p: vgate_v '0.1x' is not a number}
+
+# The first design's run lacks the ion_p figures that char_parse requires, so its lines are read here.
+test sizing-gate-p-first-old-design {(c), first form, on the first design (gate at VBP) fails by 498.6 mV} -body {
+    set f [dict create]
+    foreach {- name value} [regexp -all -inline -line {^([a-z][a-z0-9_]*) = (\S+)$} \
+            [::sz::text char_old_design.txt]] {
+        dict set f $name $value
     }
-    lappend out [format %.3f [dict get $f itail_n_ma]] \
-        [format %.1f [dict get [diplet::sizing::evaluate [::sz::inputs] $f] derived tpg_load_ff]]
-} -result {stack_path 1 52.3 stack_gate_n 1 268.3 stack_gate_p 0 -498.6 eq9_n 1 12.6 eq9_p 1 9.3 5.400 331.8}
+    diplet::sizing::check_gate_p [dict get $f vbp_v] 1.2 [dict get $f vds_tail_p_v] [dict get $f vsw_p_v] \
+        [dict get $f vgs_on_p_v]
+} -returnCodes error -match glob -result {stack (c), first form: P on-gate vgate_v 0.1171 is over vdd_v - (vds_tail_p_v + vsw_p_v + vgs_on_p_v) = 1.2 - (0.2163 + 0.0543 + 1.3110) = -0.3815 by 498.6 mV *}
 
-# a live run of the design's characterisation gives the recorded figures (within 0.5 mV, 0.1 %);
-# when the design or the deck changes, char_real.txt is refreshed from build/sizing/char.log
-test sizing-real-live-matches-recorded {a live characterisation of sizing/inputs.tcl matches char_real.txt} -body {
+# ---- the design at ss -20 C --------------------------------------------------------------
+
+test sizing-real-recorded {the recorded design run (char_real.txt): every check passes, the first form of (c) does not close} -body {
+    set f [::sz::figs char_real.txt]
+    set in [::sz::design_inputs]
+    set out {}
+    foreach name {stack_path stack_gate_n stack_on_p eq9_n eq9_p eq10} {
+        lappend out $name {*}[lrange [::sz::check $f $name $in] 0 1]
+    }
+    set d [dict get [diplet::sizing::evaluate $in $f] derived]
+    lappend out [dict get $d gate_p_first_ok] [format %.1f [expr {[dict get $d gate_p_first_margin_v] * 1e3}]] \
+        [format %.3f [dict get $f itail_n_ma]] [format %.4f [dict get $d vds_lobe_p_v]] \
+        [format %.1f [dict get $d tpg_load_ff]]
+} -result {stack_path 1 123.7 stack_gate_n 1 292.9 stack_on_p 1 357.1 eq9_n 1 31.0 eq9_p 1 8.3 eq10 1 1800.0 0 -288.6 4.800 0.3418 331.4}
+
+# When the design or the deck changes, char_real.txt is refreshed from build/sizing/char.log.
+test sizing-real-live-matches-recorded {a live characterisation of sizing/inputs.tcl matches char_real.txt (0.5 mV, 0.1 %)} -body {
     set live [::sz::design_figs]
     set rec [::sz::figs char_real.txt]
     set off {}
@@ -244,14 +299,43 @@ test sizing-real-live-matches-recorded {a live characterisation of sizing/inputs
     set off
 } -result {}
 
-# the design's stack closes at ss -20 C: a listed miss (tests/misses.txt) while check (c) fails
 test sizing-design-real {every check passes on a live characterisation of the design at ss -20 C} -body {
-    set in [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
-    set ev [diplet::sizing::evaluate $in [::sz::design_figs]]
+    set ev [diplet::sizing::evaluate [::sz::design_inputs] [::sz::design_figs]]
     lsearch -all -inline -index 1 [dict get $ev checks] 0
 } -result {}
 
-# ---- characterisation output: missing, empty, garbled -----------------------------------------------
+# The P on-device's lobe current of the characterisation (one device on ideal sources) against the
+# same device in the shaper schematic at its first lobe peak, a second simulation.
+test sizing-real-lobe-second-sim {ion_p_lobe_ma and its |Vds| agree with the schematic at its first lobe peak (ratio 0.8 to 1.25, 30 mV)} -setup {
+    set dir [file join $::sz::runs lobe]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [::sz::case lobe.sp] \
+        $diplet::sizing::schematic $dir
+    diplet::sizing::write_file [file join $dir sizing.param] \
+        [diplet::sizing::param_text [::sz::design_inputs] {} tests/sizing.test]
+} -body {
+    set here [pwd]
+    cd $dir
+    try {
+        exec ngspice -b lobe.sp >& lobe.log
+    } finally {
+        cd $here
+    }
+    set bench [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+_(?:ma|v)) = (\S+)$} [::sz::text_of [file join $dir lobe.log]]] {
+        dict set bench $name $value
+    }
+    set f [::sz::design_figs]
+    set d [dict get [diplet::sizing::evaluate [::sz::design_inputs] $f] derived]
+    set ratio [expr {[dict get $bench ion_bench_ma] / [dict get $f ion_p_lobe_ma]}]
+    list [expr {$ratio > 0.8 && $ratio < 1.25}] \
+        [::sz::near [dict get $bench vsd_bench_v] [dict get $d vds_lobe_p_v] 0.03] \
+        [::sz::near [dict get $bench vsg_bench_v] [dict get $d csp_tail_v] 0.03] \
+        [expr {[dict get $bench gate_lift_v] > 0.3}]
+} -result {1 1 1 1}
+
+# ---- characterisation output: missing, empty, garbled ------------------------------------
 
 test sizing-char-missing-file {a missing characterisation output fails} -body {
     diplet::sizing::char_read [::sz::case no-such-output.txt]
@@ -270,7 +354,7 @@ test sizing-char-failed-measure {a failed measurement (empty figure, ngspice err
 } -returnCodes error -match glob -result {char: vgs_on_p_v '' is not a number
   ngspice: Error: &m_vgs_on_p: no such variable.
   ngspice: Error: measure  m_vgs_on_p  when(WHEN) : out of interval
-  currents to carry and at the top of each sweep *itail_n_ma 5.400, itail_p_ma 3.600, idtop_tn_ma 12.645*idtop_on_p_ma 9.726*}
+  currents to carry and at the top of each sweep *itail_n_ma 4.800, itail_p_ma 3.600, idtop_tn_ma 11.543*idtop_on_p_ma 9.726*}
 
 test sizing-char-dropped-figure {a figure absent from the output fails} -body {
     regsub -line {^cc_p_ff = .*$} [::sz::text char_inside.txt] {} t
@@ -304,7 +388,7 @@ test sizing-char-error-line {an ngspice error line fails a run whose figures all
     diplet::sizing::char_parse "[::sz::text char_inside.txt]Error: no assignment found.\n"
 } -returnCodes error -match glob -result {char: *ngspice: Error: no assignment found.*}
 
-# ---- inputs -------------------------------------------------------------------------------------------
+# ---- inputs ------------------------------------------------------------------------------
 
 test sizing-inputs-missing-file {a missing inputs file fails} -body {
     diplet::sizing::inputs_load [::sz::case no-such-inputs.tcl]
@@ -338,7 +422,7 @@ test sizing-inputs-design {the design's inputs (sizing/inputs.tcl) load} -body {
     dict size [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]]
 } -result [llength $diplet::sizing::input_keys]
 
-# ---- the schematic held to the inputs ----------------------------------------------------------------
+# ---- the schematic held to the inputs ----------------------------------------------------
 
 test sizing-schematic-design {the shaper schematic has the sizes of sizing/inputs.tcl} -body {
     diplet::sizing::schematic_check [diplet::sizing::inputs_load [file join $::root sizing inputs.tcl]] \
@@ -376,7 +460,7 @@ test sizing-schematic-no-subckt {a file without the shaper subcircuit fails} -bo
     diplet::sizing::schematic_check [::sz::inputs] [::sz::case nokit.sp]
 } -returnCodes error -match glob -result {schematic: * has no .subckt shaper}
 
-# ---- writers --------------------------------------------------------------------------------------------
+# ---- writers -----------------------------------------------------------------------------
 
 test sizing-param-text {sizing.param: a generator line, one .param an input, and itail_ma} -body {
     set in [::sz::inputs]
@@ -410,16 +494,11 @@ test sizing-dict-text {sizing.tcl: a generator line, and [source] returns the di
     file delete $f
 } -result {1 24 0.0343 1.1990 150.0 5.912}
 
-# ---- the characterisation run (ngspice) ----------------------------------------------------------------
+# ---- the characterisation run (ngspice) --------------------------------------------------
 
 test sizing-char-nonzero-exit {ngspice exiting non-zero fails} -body {
     diplet::sizing::char_run [::sz::inputs] [file join $::sz::runs nokit] -deck [::sz::case nokit.sp]
 } -returnCodes error -match glob -result {char: ngspice exited with 1*}
-
-test sizing-char-timeout {a run past its time limit fails} -body {
-    diplet::sizing::char_run [::sz::inputs] [file join $::sz::runs slow] -deck [::sz::case slow.sp] \
-        -timeout_s 1
-} -returnCodes error -match glob -result {char: ngspice timed out after 1 s*}
 
 test sizing-char-no-tool {ngspice missing from PATH fails} -setup {
     set path $::env(PATH)
@@ -446,7 +525,7 @@ test sizing-char-real-parses {the characterisation of the design gives every fig
     list [dict size $figs] [dict get $figs temp_c] [dict get $figs vds_on_v]
 } -result [list [llength $diplet::sizing::char_figures] -20.0 0.1]
 
-# ---- sizing/run.tcl ---------------------------------------------------------------------------------------
+# ---- sizing/run.tcl ----------------------------------------------------------------------
 
 test sizing-run-pass {run.tcl exits 0 and writes both files when every check passes (a case, not the design)} -setup {
     set out [::sz::fresh_out out-pass]
