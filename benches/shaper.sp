@@ -1,12 +1,11 @@
 * shaper.sp  shaper testbench on 100 ohm, ideal triangle monocycle
-* ---- timing ------------------------------------------------------------------------------------
-* EN rises at ten; GO follows after the settle delay and releases the gates from their DC feed;
-* the triangle on C starts 100 ps after GO (the TPG's switch delay) and the one on D follows it.
-* The input currents stand in for the local mirrors of the bias network and follow EN, as those
-* mirrors will. Both are drawn from VDD, as the local mirrors will draw them, so the VDD figures
-* hold the bias inputs too.
-* vtri_v, ttri_ps, rl_ohm, iin_n_ua and iin_p_ua come from the sizing step's parameters.
-.param ten=1n tedge=50p tsettle=3.9n tlead=100p
+
+* ---- timing --------------------------------------------------------------------------------------
+* EN rises at ten and GO a settle delay later. The triangle on C starts tlead after GO's edge,
+* which must be later than the feed's turn-off (feed_off_ps), and the one on D follows it.
+* The input currents stand in for the bias network's local mirrors. They follow EN and are drawn
+* from VDD, as those mirrors will be, so the VDD figures include them.
+.param ten=1n tedge=50p tsettle=3.9n tlead=150p
 .param tgo={ten + tsettle}
 .param tc={tgo + tlead}
 .param ttri={ttri_ps*1e-12}
@@ -52,10 +51,10 @@ let gn2_dc = {$awake}.v(xdut.gn2)
 let gp1_dc = {$awake}.v(xdut.gp1)
 let gp2_dc = {$awake}.v(xdut.gp2)
 
-tran 1p 6.5n 0 5p
+tran 1p 6.6n 0 5p
 let vout = v(outp) - v(outn)
 let avout = abs(vout)
-let pend = tend_c + 0.5e-9
+let pend = tend_c + 1e-9
 
 * lobes in time order
 meas tran vmax max vout from=tc_c to=pend
@@ -67,8 +66,15 @@ meas tran t_neg when vout=vneg99 fall=1 from=tc_c to=pend
 let vpk = max(vmax, -vmin)
 let thr = 0.1 * vpk
 meas tran t_first when avout=thr rise=1 from=tc_c to=pend
-meas tran t_last when avout=thr fall=last from=tc_c to=pend
+meas tran t_last when avout=thr cross=last from=tc_c to=pend
+let tres = tend_c + 0.3e-9
+meas tran vres max avout from=tres to=pend
+* an output that stays over 10% of peak runs T0 to the end of the window
+if vres > thr
+  let t_last = pend
+end
 let t0_ps = (t_last - t_first) * 1e12
+let residual_mv = vres * 1e3
 let vpp_mv = (vmax - vmin) * 1e3
 let lobe_ratio = vmax / (-vmin)
 if t_pos < t_neg
@@ -90,6 +96,13 @@ let tpre = tgo_c - 0.4e-9
 meas tran vop find v(outp) at=tpre
 meas tran von find v(outn) at=tpre
 meas tran iawake avg i(vdd) from=tpre to=tgo_c
+
+* feed off: GO at 50% to FEED under 10% and FEEDB over 90% of VDD
+let v10 = 0.1 * vdd_c
+let v90 = 0.9 * vdd_c
+meas tran t_feed when v(xdut.feed)=v10 fall=1 from=tgo_c
+meas tran t_feedb when v(xdut.feedb)=v90 rise=1 from=tgo_c
+let feed_off_ps = (max(t_feed, t_feedb) - tgo_c) * 1e12
 
 * held gate levels at the start of the first triangle against the settled levels
 meas tran gn1_go find v(xdut.gn1) at=tc_c
@@ -148,6 +161,8 @@ echo "vds_tail_p_mv = $&vdsp_neg"
 echo "iawake_ua = $&iawake_ua"
 echo "wake_ns = $&wake_ns"
 echo "hold_error_mv = $&hold_error_mv"
+echo "feed_off_ps = $&feed_off_ps"
+echo "residual_mv = $&residual_mv"
 echo "gate_undershoot_mv = $&gate_undershoot_mv"
 echo "q_pulse_pc = $&q_pulse_pc"
 echo "cin_c_ff = $&cin_c_ff"

@@ -40,7 +40,7 @@ dict set inputs tail_n_l_um      0.5
 dict set inputs tail_n_ng        24
 dict set inputs tail_p_wf_um     5
 dict set inputs tail_p_l_um      0.5
-dict set inputs tail_p_ng        32    ;# the fixed part of the PMOS half's current
+dict set inputs tail_p_ng        24
 
 # switch cascodes and power-down (Xswn gate EN, Xswp gate ENB)
 dict set inputs sw_n_wf_um       5

@@ -73,10 +73,10 @@ namespace eval ::diplet::sizing {
         ec_j 8.14e-12]
 
     # The TPG is sized with the shaper bench's input figure (shaper.cin_c_ff, from the charge per
-    # volt over the rise on the schematic at the 15 corner points), not with the small-signal load
+    # volt over the rise on the extracted layout at the 15 corner points), not with the small-signal load
     # computed here. The report prints the current for that node beside the architecture's budget.
     variable tpg_node [dict create \
-        cin_min_ff 256 cin_max_ff 282 switch_ff 140 \
+        cin_min_ff 325 cin_max_ff 341 switch_ff 140 \
         budget_ma 3.8 budget_pf 0.7]
 
     variable cite_9  {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 9}
@@ -876,7 +876,7 @@ proc ::diplet::sizing::report {inputs figs ev} {
         [dict get $d tpg_i_ma] [dict get $inputs tpg_imin_ma] [dict get $inputs tpg_imax_ma] \
         [expr {$flag eq {} ? {} : "  FLAG: $flag the range"}]]
     lappend lines [format "  the TPG is sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over\
-        the rise, %g to %g fF on the schematic at the 15 corner points), not with this estimate" \
+        the rise, %g to %g fF on the extracted layout at the 15 corner points), not with this estimate" \
         [dict get $tpg_node cin_min_ff] [dict get $tpg_node cin_max_ff]]
     lappend lines [format "  comparison, not a check: %g fF + %g fF (shaper.cin_c_ff) + %g fF (switches and\
         comparator) = %g fF; a %g V rise in %g ps needs %.3f mA (the architecture budgets about %g mA\

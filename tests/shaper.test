@@ -36,10 +36,17 @@ proc sh_devices_with {name line} {
     return $out
 }
 
-test shaper-check-design {the design's own table and spacings are accepted} -body {
+test shaper-check-design {the design's table is accepted: its devices, rows, nets and caps} -body {
     set p [diplet::cell::shaper_check [sh_params]]
-    list [dict size [dict get $p devs]] [dict get $p devs tailn nf] [dict get $p devs tailn rows]
-} -result {32 24 2}
+    set rows 0
+    set nets {}
+    dict for {name dev} [dict get $p devs] {
+        incr rows [dict get $dev rows]
+        foreach t {S D G} {lappend nets [dict get $dev $t]}
+    }
+    list [dict size [dict get $p devs]] $rows [llength [lsort -unique $nets]] \
+        [expr {[llength [dict get $p caps]] / 5}] [dict get $p devs cmfb nf] [dict get $p devs cmfb rows]
+} -result {40 45 25 6 60 2}
 
 test shaper-check-rows {a device in three rows is refused} -body {
     sh_try diplet::cell::shaper_check [sh_params devices [sh_devices_with swn {swn nmos 5 0.13 24 3 tn csn EN}]]
@@ -68,6 +75,22 @@ test shaper-check-ptap-gap-inside {a ptap ring gap at pSD.b + 2 x pSD.c1 is acce
 test shaper-check-np-gap-past {a gap between the NMOS and PMOS bands under NBL.f is refused} -body {
     sh_try diplet::cell::shaper_check [sh_params np_gap_um 0.495]
 } -match glob -result {1 {shaper: np_gap_um 0.495 is under NBL.f*}}
+
+test shaper-check-slgp-gap-past {a gap to the ENB-gated rows one grid step under pSD.b + 2 x pSD.c1 is refused} -body {
+    sh_try diplet::cell::shaper_check [sh_params slgp_gap_um 0.365]
+} -match glob -result {1 {shaper: slgp_gap_um 0.365 is under pSD.b + 2 x pSD.c1*}}
+
+test shaper-check-slgp-gap-reach {a gap to the ENB-gated rows at the bridges' reach is accepted} -body {
+    lindex [sh_try diplet::cell::shaper_check [sh_params slgp_gap_um 0.7]] 0
+} -result 0
+
+test shaper-check-slgp-gap-over {a gap to the ENB-gated rows one grid step past the bridges' reach is refused} -body {
+    sh_try diplet::cell::shaper_check [sh_params slgp_gap_um 0.705]
+} -result {1 {shaper: slgp_gap_um 0.705 is over the ring bridges' reach 0.7 (two ntap rings' NWell margins)}}
+
+test shaper-check-logic-garbled {a garbled position of the feed logic is refused} -body {
+    sh_try diplet::cell::shaper_check [sh_params logic_um 29x]
+} -result {1 {shaper: logic_um '29x' is not a number in um}}
 
 test shaper-check-cap {a coupling cap under MIM.a is refused by the cap leaf's check} -body {
     set caps [dict get [diplet::cell::shaper_defaults] caps]

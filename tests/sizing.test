@@ -165,18 +165,18 @@ test sizing-tpg-load {TPG load: 100 fF + 660||90 + 1350||150 fF is 314.2 fF; 220
     list [format %.4f [dict get $d tpg_load_ff]] [format %.4f [dict get $d tpg_i_ma]]
 } -result {314.2000 1.7138}
 
-test sizing-tpg-node {TPG node for comparison: 100 + 282 + 140 fF to 0.6 V in 110 ps is 2.847 mA (hand: 522e-15 x 0.6 / 110e-12)} -body {
+test sizing-tpg-node {TPG node for comparison: 100 + 341 + 140 fF to 0.6 V in 110 ps is 3.169 mA (hand: 581e-15 x 0.6 / 110e-12)} -body {
     set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
     list [format %.1f [dict get $d tpg_node_ff]] [format %.4f [dict get $d tpg_node_i_ma]]
-} -result {522.0 2.8473}
+} -result {581.0 3.1691}
 
 test sizing-tpg-report {the TPG lines name the small-signal estimate, shaper.cin_c_ff and the architecture's budget} -body {
     set in [::sz::inputs]
     set f [::sz::figs char_inside.txt]
     set text [diplet::sizing::report $in $f [diplet::sizing::evaluate $in $f]]
     list [string match {*TPG load, small-signal estimate (reported, not gated)*needs 1.714 mA (flag range tpg_imin_ma to tpg_imax_ma: 0.3 to 1 mA)  FLAG: over the range*} $text] \
-        [string match {*sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over the rise, 256 to 282 fF*} $text] \
-        [string match {*comparison, not a check: 100 fF + 282 fF (shaper.cin_c_ff) + 140 fF (switches and comparator) = 522 fF; a 0.6 V rise in 110 ps needs 2.847 mA (the architecture budgets about 3.8 mA for a 0.7 pF node)*} $text] \
+        [string match {*sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over the rise, 325 to 341 fF*} $text] \
+        [string match {*comparison, not a check: 100 fF + 341 fF (shaper.cin_c_ff) + 140 fF (switches and comparator) = 581 fF; a 0.6 V rise in 110 ps needs 3.169 mA (the architecture budgets about 3.8 mA for a 0.7 pF node)*} $text] \
         [string match {*architecture: 0.3*} $text]
 } -result {1 1 1 0}
 
@@ -283,7 +283,7 @@ test sizing-real-recorded {the recorded design run (char_real.txt): every check 
     lappend out [dict get $d gate_p_first_ok] [format %.1f [expr {[dict get $d gate_p_first_margin_v] * 1e3}]] \
         [format %.3f [dict get $f itail_n_ma]] [format %.4f [dict get $d vds_lobe_p_v]] \
         [format %.1f [dict get $d tpg_load_ff]]
-} -result {stack_path 1 123.7 stack_gate_n 1 292.9 stack_on_p 1 357.1 eq9_n 1 31.0 eq9_p 1 8.3 eq10 1 1800.0 0 -288.6 4.800 0.3418 331.4}
+} -result {stack_path 1 138.2 stack_gate_n 1 292.9 stack_on_p 1 1068.0 eq9_n 1 28.9 eq9_p 1 14.3 eq10 1 1800.0 0 -271.6 4.800 0.4001 331.4}
 
 # When the design or the deck changes, char_real.txt is refreshed from build/sizing/char.log.
 test sizing-real-live-matches-recorded {a live characterisation of sizing/inputs.tcl matches char_real.txt (0.5 mV, 0.1 %)} -body {

@@ -7,14 +7,11 @@
 
 * ---- NMOS replica: IBN input, NMOS gate level and tail gate --------------------------------
 Xrepn_pair IBN IBN rn1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XDrepn_pair_s rn1 VSS rn1 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
-XDrepn_pair_d IBN VSS IBN VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XDrepn_pair rn1 VSS rn1 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=2
 Xrepn_sw rn1 EN rn2 VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XDrepn_sw_s rn2 VSS rn2 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
-XDrepn_sw_d rn1 VSS rn1 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XDrepn_sw rn2 VSS rn2 VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=2
 Xrepn_tail rn2 IBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XDrepn_tail_s VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=1
-XDrepn_tail_d rn2 VSS rn2 VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+XDrepn_tail VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=2
 
 * ---- NMOS half ----------------------------------------------------------------------------
 * The tail is a triode copy of the replica's tail at the same gate and drain voltage (6x).
@@ -36,8 +33,8 @@ Xrepp_tail rp2 IBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 XDrepp_tail VDD VDD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 m=2
 
 * ---- PMOS half ----------------------------------------------------------------------------
-* The tail (16x the replica) carries a fixed part; the common-mode device carries the rest.
-Xtailp tp IBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=32
+* The tail (12x the replica) carries a fixed part; the common-mode device carries the rest.
+Xtailp tp IBP VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 XDtailp VDD VDD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 m=4
 Xswp csp ENB tp VDD sg13_lv_pmos w=240u l=0.13u ng=48
 XDswp tp VDD tp VDD sg13_lv_pmos w=5u l=0.13u ng=1 m=4
@@ -76,12 +73,18 @@ XCcp2 gp2 D cap_cmim w=28u l=28u
 * ---- gate DC feed, on while FEED is high -----------------------------------------------------
 * NMOS gates from IBN; PMOS gates at VSS, so the PMOS pair is fully on at rest and its current is
 * set by its tail and the common-mode device. From GO the gates hold their level on the caps.
-Xbn1 gn1 FEEDB IBN VDD sg13_lv_pmos w=8u l=0.13u ng=1
-XDbn1_s IBN VDD IBN VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-XDbn1_d gn1 VDD gn1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-Xbn2 gn2 FEEDB IBN VDD sg13_lv_pmos w=8u l=0.13u ng=1
-XDbn2_s IBN VDD IBN VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-XDbn2_d gn2 VDD gn2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+Xbn1 gn1 FEEDB IBN VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XDbn1 IBN VDD IBN VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=2
+Xbn2 gn2 FEEDB IBN VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XDbn2 IBN VDD IBN VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=2
+* Half-size devices with source and drain on the gate, switched the other way, take up the charge
+* that the NMOS gates' pass devices release when they turn off at GO.
+Xcbn1 gn1 FEED gn1 VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XDcbn1_s gn1 VDD gn1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+XDcbn1_d gn1 VDD gn1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+Xcbn2 gn2 FEED gn2 VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XDcbn2_s gn2 VDD gn2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+XDcbn2_d gn2 VDD gn2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 Xbp1 gp1 FEED VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XDbp1_s VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XDbp1_d gp1 VSS gp1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -93,21 +96,18 @@ XDbp2_d gp2 VSS gp2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Xfn1 FEED ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XDfn1_s VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XDfn1_d FEED VSS FEED VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xfn2 FEED GO VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XDfn2_s VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XDfn2_d FEED VSS FEED VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xfn2 FEED GO VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XDfn2 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=2
 Xfp1 f1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XDfp1_s VDD VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XDfp1_d f1 VDD f1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 Xfp2 FEED GO f1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XDfp2_s f1 VDD f1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XDfp2_d FEED VDD FEED VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-Xfin FEEDB FEED VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XDfin_s VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XDfin_d FEEDB VSS FEEDB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xfip FEEDB FEED VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XDfip_s VDD VDD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
-XDfip_d FEEDB VDD FEEDB VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+Xfin FEEDB FEED VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XDfin VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=2
+Xfip FEEDB FEED VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4
+XDfip VDD VDD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 m=2
 
 * ---- sleep: every node at a rail while EN is low --------------------------------------------
 * The NMOS gates park at VDD, above their level, so that at wake their charge lifts IBN at once

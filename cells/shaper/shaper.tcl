@@ -13,49 +13,61 @@ namespace eval diplet::cell {
 proc diplet::cell::shaper_defaults {} {
     return [dict create \
         devices {
-            tailn     nmos 5 0.5  24 2  VSS  tn   IBN
-            swn       nmos 5 0.13 24 2  tn   csn  EN
-            n1        nmos 5 0.13 12 1  csn  OUTN gn1
-            n2        nmos 5 0.13 12 1  csn  OUTP gn2
-            repn_pair nmos 5 0.13 1  1  rn1  IBN  IBN
-            repn_sw   nmos 5 0.13 1  1  rn2  rn1  EN
-            repn_tail nmos 5 0.5  1  1  VSS  rn2  IBN
-            sen1      nmos 2 0.13 1  1  VCM  OUTN EN
-            sen2      nmos 2 0.13 1  1  VCM  OUTP EN
-            bp1       nmos 4 0.13 1  1  IBP  gp1  EN
-            bp2       nmos 4 0.13 1  1  IBP  gp2  EN
-            slgp1     nmos 1 0.13 1  1  VSS  gp1  ENB
-            slgp2     nmos 1 0.13 1  1  VSS  gp2  ENB
-            slibn     nmos 1 0.13 1  1  VSS  IBN  ENB
-            slibp     nmos 1 0.13 1  1  VSS  IBP  ENB
-            tailp     pmos 5 0.5  32 2  VDD  tp   IBP
-            swp       pmos 5 0.13 48 2  tp   csp  ENB
-            cmfb      pmos 5 0.13 40 2  VDD  csp  VCM
-            p1        pmos 5 0.13 24 1  csp  OUTN gp1
-            p2        pmos 5 0.13 24 1  csp  OUTP gp2
-            repp_pair pmos 5 0.13 2  1  rp1  IBP  IBP
-            repp_sw   pmos 5 0.13 2  1  rp2  rp1  ENB
-            repp_tail pmos 5 0.5  2  1  VDD  rp2  IBP
-            sep1      pmos 2 0.13 1  1  VCM  OUTN ENB
-            sep2      pmos 2 0.13 1  1  VCM  OUTP ENB
-            bn1       pmos 4 0.13 1  1  IBN  gn1  ENB
-            bn2       pmos 4 0.13 1  1  IBN  gn2  ENB
-            slgn1     pmos 1 0.13 1  1  VDD  gn1  EN
-            slgn2     pmos 1 0.13 1  1  VDD  gn2  EN
-            slop      pmos 1 0.13 1  1  VDD  OUTP EN
-            slon      pmos 1 0.13 1  1  VDD  OUTN EN
-            slcm      pmos 1 0.13 1  1  VDD  VCM  EN
+            tailn     nmos 5 0.5  24 2  VSS  tn    IBN
+            swn       nmos 5 0.13 24 2  tn   csn   EN
+            n1        nmos 5 0.13 12 1  csn  OUTN  gn1
+            n2        nmos 5 0.13 12 1  csn  OUTP  gn2
+            repn_pair nmos 5 0.13 4  1  rn1  IBN   IBN
+            repn_sw   nmos 5 0.13 4  1  rn2  rn1   EN
+            repn_tail nmos 5 0.5  4  1  VSS  rn2   IBN
+            sen1      nmos 2 0.13 1  1  VCM  OUTN  FEED
+            sen2      nmos 2 0.13 1  1  VCM  OUTP  FEED
+            bp1       nmos 4 0.13 1  1  VSS  gp1   FEED
+            bp2       nmos 4 0.13 1  1  VSS  gp2   FEED
+            slgp1     nmos 1 0.13 1  1  VSS  gp1   ENB
+            slgp2     nmos 1 0.13 1  1  VSS  gp2   ENB
+            slibn     nmos 1 0.13 1  1  VSS  IBN   ENB
+            slibp     nmos 1 0.13 1  1  VSS  IBP   ENB
+            fn1       nmos 2 0.13 1  1  VSS  FEED  ENB
+            fn2       nmos 6 0.13 2  1  VSS  FEED  GO
+            fin       nmos 4 0.13 2  1  VSS  FEEDB FEED
+            tailp     pmos 5 0.5  24 2  VDD  tp    IBP
+            swp       pmos 5 0.13 48 2  tp   csp   ENB
+            cmfb      pmos 5 0.13 60 2  VDD  csp   VCM
+            p1        pmos 5 0.13 24 1  csp  OUTN  gp1
+            p2        pmos 5 0.13 24 1  csp  OUTP  gp2
+            repp_pair pmos 5 0.13 2  1  rp1  IBP   IBP
+            repp_sw   pmos 5 0.13 2  1  rp2  rp1   ENB
+            repp_tail pmos 5 0.5  2  1  VDD  rp2   IBP
+            sep1      pmos 2 0.13 1  1  VCM  OUTN  FEEDB
+            sep2      pmos 2 0.13 1  1  VCM  OUTP  FEEDB
+            bn1       pmos 8 0.13 2  1  IBN  gn1   FEEDB
+            bn2       pmos 8 0.13 2  1  IBN  gn2   FEEDB
+            cbn1      pmos 8 0.13 1  1  gn1  gn1   FEED
+            cbn2      pmos 8 0.13 1  1  gn2  gn2   FEED
+            slgn1     pmos 1 0.13 1  1  VDD  gn1   EN
+            slgn2     pmos 1 0.13 1  1  VDD  gn2   EN
+            slop      pmos 1 0.13 1  1  VDD  OUTP  EN
+            slon      pmos 1 0.13 1  1  VDD  OUTN  EN
+            slcm      pmos 1 0.13 1  1  VDD  VCM   EN
+            fp1       pmos 4 0.13 1  1  VDD  f1    ENB
+            fp2       pmos 4 0.13 1  1  f1   FEED  GO
+            fip       pmos 8 0.13 4  1  VDD  FEEDB FEED
         } \
         caps {
             Ccn1 20 20 gn1 C
             Ccn2 20 20 gn2 D
             Ccp1 28 28 gp1 C
             Ccp2 28 28 gp2 D
+            Ccm1 14 14 VCM OUTN
+            Ccm2 14 14 VCM OUTP
         } \
-        ports {VDD VSS C D OUTP OUTN IBN IBP EN ENB} \
-        probes {tn tp csn csp} \
+        ports {VDD VSS C D OUTP OUTN IBN IBP EN ENB GO} \
+        probes {tn tp csn csp gn1 gn2 gp1 gp2 FEED FEEDB VCM} \
         corridor_um   2.1 \
-        side_um       17.14 \
+        side_um       16.85 \
+        logic_um      29.2 \
+        slgp_gap_um   0.7 \
         ptap_gap_um   0.4 \
         np_gap_um     1.0 \
         main_bars_um  {S 0.10 1.05 D 1.29 2.645 S 2.885 3.835 D 4.075 4.90} \
@@ -66,9 +78,13 @@ proc diplet::cell::shaper_defaults {} {
         twin_grow_um  0.5 \
         trunk_w_um    1.4 \
         plan {
-            vdd_m4_x_um    {21.4 24.6 27.8}
+            cap_rows_um {
+                {{Ccn1 Ccn2 PLUS} {Ccm1 Ccm2 MINUS}}
+                {{Ccp1 Ccp2 PLUS}}
+            }
+            vdd_m4_x_um    {21.4 24.6 27.8 34.5}
             swp_d_reach_um 26.9
-            twin_reach_um  {ENB 29.65 EN 25.0 VCM 31.2 pair 1.25}
+            twin_reach_um  {ENB 29.65 EN 13.3 VCM 31.2 pair 1.25}
             out_strap_x_um {4.75 9.25}
             out_strap_y_um {0.76 0.26}
             island_um      {0.9 0.6 0.95}
@@ -80,55 +96,99 @@ proc diplet::cell::shaper_defaults {} {
                 csp  1.0 {3.8 7.0 10.2 13.4 16.6 19.8 23.0 26.2}    {swp p cmfb}
                 tp   1.0 {5.4 8.6 11.8}                             {tailp swp}
             }
-            bus_y_um {IBP 9.0 IBN 12.0 gp 16.1 VCM 16.8 ENB 17.9 OUT 19.0}
-            bus_x_um {IBP -22.4 29.95 IBN -22.7 29.1 VCM -31.0 31.0 ENB -28.0 28.0}
-            lobe_bus_x_um {gp%n 15.0 25.8 %OUT 8.6 25.8}
+            bus_y_um {
+                IBP 9.0  IBN 12.0  EN 12.7  FEED 13.4  FEEDB 14.1  gp 16.1  VCM 16.8  ENB 17.9
+                OUT 19.0
+            }
+            bus_x_um {
+                IBP   -0.5   17.0
+                IBN   -27.2  29.1
+                EN    -31.2  -13.0
+                FEED  -34.8  38.5
+                FEEDB -35.6  37.4
+                VCM   -41.83 41.83
+                ENB   -28.0  31.2
+            }
+            lobe_bus_x_um {gp%n 15.0 24.6 %OUT 8.6 25.77 EN 13.0 17.7}
             segs_um {
-                ENB1 slgp1 -28.15  ENB2 {slgp2 slibn} 31.2  EN1 {slgn1 slcm} {}  EN2 slgn2 {}
-                ENo1 slon {}  ENo2 slop {}  ENBn1 {bn1 sep1} {}  ENBn2 {bn2 sep2} {}
-                repn_sw repn_sw {}  repp_sw repp_sw {}  slibp slibp {}
+                ENB1    slgp1         -28.15 {}
+                ENB2    {slgp2 slibn} {}     {}
+                EN1     slgn1         {}     {}
+                EN2     slgn2         {}     {}
+                ENo1    slon          {}     {}
+                ENo2    slop          {}     {}
+                ENcm    slcm          {}     {}
+                FEEDBn1 {sep1 bn1}    {}     {}
+                FEEDBn2 {sep2 bn2}    {}     {}
+                FEEDs1  {sen1 bp1}    {}     -16.45
+                FEEDs2  {sen2 bp2}    16.45  {}
+                FEEDc1  cbn1          -16.75 {}
+                FEEDc2  cbn2          {}     16.75
+                repn_sw repn_sw       {}     {}
+                repp_sw repp_sw       {}     {}
+                slibp   slibp         {}     20.15
+                ENBf    fn1           {}     {}
+                ENBp    fp1           {}     {}
+                GOn     fn2           {}     {}
+                GOp     fp2           {}     {}
+                FEEDi   fin           {}     {}
+                FEEDp   fip           {}     {}
             }
             tracks_um {
-                rn1 2.1 2.7 repn_pair S repn_sw D  rn2 4.6 5.2 repn_sw S repn_tail D
-                rp2 42.55 43.15 repp_sw S repp_tail D  rp1 45.85 46.45 repp_pair S repp_sw D
+                rn1 2.1   2.7   repn_pair S repn_sw   D
+                rn2 4.6   5.2   repn_sw   S repn_tail D
+                rp2 42.55 43.15 repp_sw   S repp_tail D
+                rp1 45.85 46.45 repp_pair S repp_sw   D
+                f1  19.6  20.2  fp1       D fp2       S
             }
-            gn_reach_um 22.15
-            gn_jog_x_um {slgn 13.7 bn 22.0}
+            gn_reach_um 26.05
+            gn_jogs_um {slgn D 17.93 cbn S 13.99 bn D 25.9}
             lobe_pins_um {
-                {IBP 22.4 {m1 bp%n S} {bus IBP}}
-                {gp%n 21.3 {m2 bp%n D} {bus gp}}
-                {IBN 22.7 {m1 bn%n S} {bus IBN}}
-                {ENB 21.6 {seg ENBn%n} {bus ENB}}
-                {VCM 27.0 {m1 sep%n S} {bus VCM}}
-                {%OUT 25.8 {m2 sep%n D} {bus OUT}}
-                {VCM 18.6 {m1 sen%n S} {bus VCM}}
-                {%OUT 17.9 {m2 sen%n D} {bus OUT}}
-                {gp%n 25.8 {m2 slgp%n D} {bus gp}}
-                {%OUT 14.3 {m2 %lo D} {bus OUT}}
-                {ENB 28.0 {seg ENB%n} {bus ENB}}
-                {EN 13.0 {seg EN%n} {seg ENo%n} {twin EN}}
-                {gp%n 15.0 {twin gp%n} {bus gp}}
-                {VCM 31.0 {twin VCM%n} {bus VCM}}
-                {%OUT 8.6 {bus OUT}}
+                {IBN   27.2  {m1 bn%n S} {bus IBN}}
+                {FEEDB 26.4  {seg FEEDBn%n} {bus FEEDB}}
+                {VCM   22.8  {m1 sep%n S} {bus VCM}}
+                {%OUT  21.6  {m2 sep%n D} {bus OUT}}
+                {VCM   18.9  {m1 sen%n S} {bus VCM}}
+                {%OUT  18.3  {m2 sen%n D} {m2 %lo D} {bus OUT}}
+                {gp%n  21.0  {m2 bp%n D} {bus gp}}
+                {gp%n  24.6  {m2 slgp%n D} {bus gp}}
+                {ENB   28.0  {seg ENB%n} {bus ENB}}
+                {EN    17.7  {seg EN%n} {seg ENo%n} {bus EN}}
+                {EN    13.0  {twin EN} {bus EN}}
+                {gp%n  15.0  {twin gp%n} {bus gp}}
+                {VCM   29.9  {twin VCM%n} {bus VCM}}
+                {FEED  16.6  {seg FEEDs%n} {seg FEEDc%n} {bus FEED}}
+                {%OUT  25.77 {cap Ccm%n MINUS} {bus OUT}}
+                {VCM   41.83 {cap Ccm%n PLUS} {bus VCM}}
+                {%OUT  8.6   {bus OUT}}
             }
             pins_um {
-                {VCM -18.6 {m2 slcm D} {bus VCM}}
-                {EN -24.75 {seg repn_sw} {twin EN}}
-                {IBN -22.0 {m2 repn_pair D} {twin IBN}}
-                {ENB -29.4 {twin ENB} {seg repp_sw}}
-                {IBP -23.9 {m2 repp_pair D} {twin IBP}}
-                {IBN 29.1 {m2 slibn D} {bus IBN}}
-                {IBP 29.95 {m2 slibp D} {bus IBP}}
-                {ENB 31.0 {seg slibp} {seg ENB2}}
-                {IBP -0.5 {twin IBP} {bus IBP}}
-                {IBN 0.5 {twin IBN} {bus IBN}}
+                {VCM   -30.55 {m2 slcm D} {bus VCM}}
+                {EN    -31.2  {seg repn_sw} {bus EN} {seg ENcm}}
+                {IBN   -24.6  {m2 repn_pair D} {twin IBN}}
+                {ENB   -28.9  {twin ENB} {seg repp_sw}}
+                {IBP   -23.3  {m2 repp_pair D} {twin IBP}}
+                {FEED  -34.8  {seg FEEDp} {bus FEED}}
+                {FEEDB -35.6  {m2 fip D} {bus FEEDB}}
+                {IBN   29.1   {m2 slibn D} {bus IBN}}
+                {IBP   17.0   {m2 slibp D} {bus IBP}}
+                {ENB   20.0   {seg slibp} {bus ENB}}
+                {ENB   31.2   {seg ENBf} {bus ENB} {seg ENBp}}
+                {GO    34.9   {seg GOn} {seg GOp}}
+                {FEED  30.0   {m2 fn1 D} {bus FEED}}
+                {FEED  33.4   {m2 fn2 D} {bus FEED}}
+                {FEED  35.8   {m2 fp2 D} {bus FEED}}
+                {FEED  38.5   {seg FEEDi} {bus FEED}}
+                {FEEDB 37.4   {m2 fin D} {bus FEEDB}}
+                {IBP   -0.5   {twin IBP} {bus IBP}}
+                {IBN   0.5    {twin IBN} {bus IBN}}
             }
             enb_x_um 0.5
         }]
 }
 
-# Refuse a table or a spacing that cannot be drawn legally; return the parameters with the device
-# table parsed into a dict. Pure Tcl: every row goes through the finger leaf's own check.
+# Refuse a table or a spacing that cannot be drawn legally, and return the parameters with the
+# device table parsed into a dict. Every row goes through the finger leaf's own check (pure Tcl).
 proc diplet::cell::shaper_check {params} {
     set who shaper
     set um ::diplet::rules::rule
@@ -152,8 +212,18 @@ proc diplet::cell::shaper_check {params} {
     # Rows of two ptap rings keep their pSD apart (pSD.b, Magic draws pSD.c1 around each tie).
     set need [expr {[$um psd_space] + 2 * [$um psd_enc_pw]}]
     diplet::util::check_um $who ptap_gap_um [dict get $params ptap_gap_um] $need "pSD.b + 2 x pSD.c1"
-    # An ntap ring's NWell carries nBuLay: a ptap ring keeps NBL.f from it.
+    # A ptap ring keeps NBL.f from an ntap ring, whose NWell carries nBuLay.
     diplet::util::check_um $who np_gap_um [dict get $params np_gap_um] [$um nbl_sp_pdiff] NBL.f
+    # The ENB-gated NMOS rows reach VSS only through the Metal1 bridge to their neighbour's ring.
+    set gap [diplet::util::check_um $who slgp_gap_um [dict get $params slgp_gap_um] $need \
+                 "pSD.b + 2 x pSD.c1"]
+    set reach [diplet::rules::iu_to_um [sh_bridge_reach $params]]
+    if {$gap > $reach + 1e-9} {
+        return -code error -errorcode {DIPLET PARAM} \
+            "$who: slgp_gap_um [diplet::util::num $gap] is over the ring bridges' reach\
+             [diplet::util::num $reach] (two ntap rings' NWell margins)"
+    }
+    foreach key {side_um logic_um} {diplet::util::check_um $who $key [dict get $params $key]}
     diplet::util::check_um $who pin_w_um [dict get $params pin_w_um] \
         [expr {[$um vian_size] + 2 * [$um mn_endcap_via]}] "Vn.a + 2 x Mn.c1"
     foreach key {main_w_um bus_w_um gate_w_um trunk_w_um} {
@@ -179,7 +249,7 @@ proc diplet::cell::sh_r {name} {
 
 # ---- rows: one finger in one tap ring per row ---------------------------------------------------
 
-# Make the finger and ring cells of every row (Magic). Instance names: the device's name, or
+# Make the finger and ring cells of every row (Magic). An instance takes the device's name, or
 # NAME_a and NAME_b for a device drawn as two rows.
 proc diplet::cell::sh_rows {params} {
     variable sh_inst
@@ -248,7 +318,7 @@ proc diplet::cell::sh_term {inst t} {
     error "shaper: row $inst has no terminal $t"
 }
 
-# Metal1 straps of the row's S or D columns, left to right in the finger: in finger coordinates
+# Metal1 straps of the row's S or D columns, left to right in the finger, in finger coordinates
 # (sh_straps_local) or in block coordinates (sh_straps).
 proc diplet::cell::sh_straps_local {inst net} {
     variable sh_inst
@@ -282,7 +352,7 @@ proc diplet::cell::sh_term_local {inst t} {
     }
 }
 
-# Record the Via1 of row INST's finger: new Via1 areas keep the via space from them.
+# Record the Via1 of row INST's finger, so that new Via1 areas keep the via space from them.
 proc diplet::cell::sh_row_holes {inst} {
     variable sh_inst
     foreach s [dict get $sh_inst $inst geo shapes] {
@@ -295,8 +365,8 @@ proc diplet::cell::sh_row_holes {inst} {
 
 # ---- floorplan ---------------------------------------------------------------------------------------
 
-# Place rows INSTS side by side from X outward (DIR -1 to the left, 1 to the right) at height Y;
-# GAP between ptap rings, none between ntap rings (their NWells merge). ALIGN top puts the rows'
+# Place rows INSTS side by side from X outward (DIR -1 to the left, 1 to the right) at height Y,
+# GAP apart (ptap rings) or abutting (ntap rings, whose NWells merge). ALIGN top puts the rows'
 # tops at Y instead. Returns the outer x reached.
 proc diplet::cell::sh_row_out {insts x dir y orient gap {align bottom}} {
     variable sh_inst
@@ -317,26 +387,28 @@ proc diplet::cell::sh_row_out {insts x dir y orient gap {align bottom}} {
     return [expr {$dir < 0 ? $x + $gap : $x - $gap}]
 }
 
-# Place every row and the four capacitors; return the bands' heights and the block's half width.
+# Place every row, and return the bands' heights and the rows' half width.
 # The shaper is the complementary source-coupled pair with replica-biased tails of the shaper
 # schematic (UWB CMOS Monocycle Pulse Generator, sections III and IV-C), placed from Diplet's leaf
-# cells and tilers and routed with metal and vias. Nothing here paints a device.
-# Floorplan (y up; x = 0 is the axis of symmetry; lobe 1 (C, gn1, gp1, OUTN) on the left, lobe 2
-# on the right, mirrored; 64 x 51 um):
+# cells and tilers and routed with metal and vias. Nothing here paints a device. The floorplan
+# below has y up and x = 0 as the axis of symmetry. Lobe 1 (C, gn1, gp1, OUTN) is on the left and
+# lobe 2 on the right, mirrored. The block is 85 x 51 um.
 #   PA  PMOS replica (switch, pair, tail) | tailp | tailp     VDD trunk along the top edge
 #   PB  swp | corridor | swp                                 (its D bars run on over cmfb)
-#   PC  cmfb | p1 | corridor | p2 | cmfb                      rows turned over: sources face up
-#   --  NBL.e / NBL.f gap; small PMOS rows hang from PC at the sides
+#   PC  cmfb | p1 | corridor | p2 | cmfb                      rows turned over, sources up
+#   --  NBL.e and NBL.f gap (small PMOS rows hang from PC at the sides)
 #   NA  n1 | corridor | n2
 #   NB  small NMOS rows | swn | corridor | swn | small NMOS rows
-#   NC  NMOS replica | tailn | corridor | tailn | slibp       VSS trunk along the bottom edge
-# The four cap_cmim lie over the rows (MIM is Metal5/TopMetal1; the rows use Metal1 to Metal4), their
-# top plates (the gates) in the middle so that the corridor at x = 0 brings them down to the pairs;
-# the two caps of one input share their bottom plate, and the input lands on it at the block's edge.
-# Each row is one finger leaf in its own tap ring: the ring gives the body, ties the end dummies'
-# gates (R) and keeps LU.a/LU.b. Main rows carry extra Metal2 bars over the diffusion and meet
-# their neighbours through Metal3 lines at several points along the row; small rows reach Metal4
-# buses through Metal3 pins. Where the wires go is data: the plan in shaper_defaults.
+#   NC  NMOS replica | tailn | corridor | tailn | slibp, feed logic   VSS trunk along the bottom
+# The six cap_cmim lie over the rows, because MIM is Metal5 and TopMetal1 and the rows use Metal1
+# to Metal4. The coupling caps' top plates (the gates) are in the middle, so that the corridor at
+# x = 0 brings them down to the pairs. The two caps of one input share their bottom plate, and the
+# input lands on it at the PMOS gate's cap. The common-mode caps sit beside the NMOS gates' caps
+# with their outputs' plates inward.
+# Each row is one finger leaf in its own tap ring, which gives the body, ties the end dummies'
+# gates (R) and keeps LU.a and LU.b. Main rows carry extra Metal2 bars over the diffusion and meet
+# their neighbours through Metal3 lines at several points along the row. Small rows reach Metal4
+# buses through Metal3 pins. Where the wires go is data, in the plan of shaper_defaults.
 proc diplet::cell::sh_floorplan {params} {
     variable sh_inst
     set cor [sh_iu [dict get $params corridor_um]]
@@ -352,62 +424,68 @@ proc diplet::cell::sh_floorplan {params} {
     set yPC [expr {$yNA + $hn + $gnp}]
     set yPB [expr {$yPC + $hp}]
     set yPA [expr {$yPB + $hp}]
-    set half [expr {$cor + [dict get $sh_inst p1 wid] + [dict get $sh_inst cmfb_a wid]}]
     foreach {dir side} {-1 1 1 2} {
         set c [expr {$dir * $cor}]
         set L [expr {$side == 1 ? "a" : "b"}]
         set n [expr {$side == 1 ? "1" : "2"}]
-        # NC: the tail, and on the left its replica (tail next to the tail, the pair then the switch)
+        # NC, the tail with its replica on the left and the feed logic's NMOS rows on the right
         if {$side == 1} {
             sh_row_out {tailn_a repn_tail repn_pair repn_sw} $c $dir $yNC 0 $gp
         } else {
-            sh_row_out tailn_b $c $dir $yNC 0 $gp
+            set x [sh_row_out tailn_b $c $dir $yNC 0 $gp]
+            sh_row_out slibp [expr {$x + $gp}] $dir $yNC 0 $gp
+            sh_row_out {fn1 fn2 fin} [sh_iu [dict get $params logic_um]] $dir $yNC 0 $gp
         }
-        # NB: the switch; at the sides EN-gated small rows hang from the band's top (their gates
-        # line up with the switch's), ENB-gated ones stand on its bottom
+        # NB, the switch with the FEED-gated rows hanging and the ENB-gated ones standing. The
+        # FEED-gated rows hang np_gap_um below the outputs' sleep row (slon or slop).
+        set lo [expr {$side == 1 ? "slon" : "slop"}]
+        set ylo [expr {$yPC - [dict get $sh_inst slgn$n hgt]}]
+        set yfeed [expr {$ylo - [dict get $sh_inst $lo hgt] - $gnp}]
         sh_row_out swn_$L $c $dir $yNB 0 $gp
         set x [sh_row_out [list sen$n bp$n] [expr {$dir * [sh_iu [dict get $params side_um]]}] \
-                   $dir [expr {$yNB + $hn}] 0 $gp top]
-        set x [expr {$x + $dir * $gp}]
+                   $dir $yfeed 0 $gp top]
+        set x [expr {$x + $dir * [sh_iu [dict get $params slgp_gap_um]]}]
         sh_row_out [expr {$side == 1 ? "slgp1" : "slgp2 slibn"}] $x $dir $yNB 0 $gp
-        # NA: the pair device; small PMOS rows hang from PC, NBL.f away from it; the output's
-        # sleep device hangs from the gate's, over the ends of the switch rows
+        # NA, the pair with the small PMOS rows hanging from PC. The tall cbn row goes next to
+        # the pair, where no NMOS row lies below it.
         set x [sh_row_out n$n $c $dir $yNA 0 $gp]
-        set x [expr {$x + $dir * $gnp}]
+        set x [sh_row_out cbn$n [expr {$x + $dir * $gnp}] $dir $yPC 0 0 top]
         set xs $x
         set x [sh_row_out slgn$n $x $dir $yPC v 0 top]
-        set w [dict get $sh_inst slcm wid]
+        set x [sh_row_out [list sep$n bn$n] $x $dir $yPC 0 0 top]
+        # The FEEDB inverter's PMOS row goes on the left beyond slcm, so that the rows stay
+        # within the width of the caps.
         if {$side == 1} {
             set x [sh_row_out slcm $x $dir $yPC v 0 top]
+            sh_row_out fip $x $dir $yPC 0 0 top
         } else {
-            set x [expr {$x + $w}]
+            sh_row_out {fp1 fp2} $x $dir $yPC 0 0 top
         }
-        sh_row_out [list bn$n sep$n] $x $dir $yPC 0 0 top
-        set lo [expr {$side == 1 ? "slon" : "slop"}]
-        sh_row_out $lo $xs $dir [expr {$yPC - [dict get $sh_inst slgn$n hgt]}] 0 0 top
-        # PC, PB: turned over, so that sources face the supply side
+        sh_row_out $lo $xs $dir $ylo 0 0 top
+        # PC and PB, turned over
         sh_row_out [list p$n cmfb_$L] $c $dir $yPC v 0
         sh_row_out swp_$L $c $dir $yPB v 0
     }
-    # NC right: the rail-side sleep device of IBP at the edge
-    set w [dict get $sh_inst slibp wid]
-    sh_place slibp 0 [expr {$half - $w}] $yNC
-    # PA: the PMOS replica from the left edge, then the tail's two rows
-    set x [expr {-$half}]
-    foreach inst {repp_sw repp_pair repp_tail tailp_a tailp_b} {
-        sh_place $inst v $x $yPA
-        set x [expr {$x + [dict get $sh_inst $inst wid]}]
-    }
+    # PA, the tail about x = 0 and the PMOS replica
+    sh_row_out {tailp_a repp_tail repp_pair repp_sw} 0 -1 $yPA v 0
+    sh_row_out tailp_b 0 1 $yPA v 0
     foreach inst [dict keys $sh_inst] {sh_row_holes $inst}
+    # half width of the rows
+    set half 0
+    dict for {inst r} $sh_inst {
+        set x0 [dict get $r x0]
+        set half [expr {max($half, -$x0, $x0 + [dict get $r wid])}]
+    }
     dict set fp bands [dict create NC $yNC NB $yNB NA $yNA PC $yPC PB $yPB PA $yPA top [expr {$yPA + $hp}]]
     dict set fp half $half
     return $fp
 }
 
-# The four capacitors over the rows, top plates (PLUS) towards x = 0 with TM1.b between the
-# TopMetal1 straps; the NMOS gate's cap at the bottom. The two caps of one input share their
-# bottom plate (Metal5), which is the input itself. Returns {NAME {PLUS rect MINUS rect}} in block
-# coordinates (Metal2 pads).
+# The capacitors over the rows, placed in the plan's rows of pairs from x = 0 outward with TM1.b
+# between the TopMetal1 straps. Each pair turns the named plate (PLUS or MINUS) towards x = 0. The
+# two coupling caps of one input share their bottom plate (Metal5), which is the input itself.
+# Returns {NAME {PLUS rect MINUS rect mim rect top NET bottom NET}} in block coordinates, the
+# terminals being Metal2 pads.
 proc diplet::cell::sh_caps {params} {
     set tm [sh_r tm1_space]
     # Metal5 plates apart by TM1.b between the MIMs' TopMetal1 (MIM.c each side), at least Mn.e.
@@ -415,49 +493,50 @@ proc diplet::cell::sh_caps {params} {
     set out [dict create]
     set y 0
     set caps [dict get $params caps]
-    foreach {row} {{Ccn1 Ccn2} {Ccp1 Ccp2}} {
+    foreach row [dict get $params plan cap_rows_um] {
         set h 0
-        foreach name $row side {-1 1} {
-            set i [lsearch -exact $caps $name]
-            lassign [lrange $caps $i [expr {$i + 4}]] - w l top bottom
-            set cd [diplet::leaf::cmim_unit w_um $w l_um $l]
-            set geo [diplet::leaf::cmim_unit_shapes [dict create w_um $w l_um $l name {}]]
-            lassign [lmap v [dict get $cd bbox_um] {sh_iu $v}] - - bw bh
-            set h [expr {max($h, $bh)}]
-            if {$side < 0} {
-                set x0 [expr {-$tm / 2 - $bw}]
-                set o 0
-            } else {
-                set x0 [expr {$tm / 2}]
-                set o h
-            }
-            box values ${x0}i ${y}i ${x0}i ${y}i
-            getcell [dict get $cd cell] [expr {$o eq "h" ? "h" : "0"}]
-            select clear
-            # terminals and vias, mirrored for the right-hand cap
-            set xf [list apply {{x0 y o bw r} {
-                lassign $r a b c d
-                if {$o eq "h"} {lassign [list [expr {$bw - $c}] [expr {$bw - $a}]] a c}
-                list [expr {$x0 + $a}] [expr {$y + $b}] [expr {$x0 + $c}] [expr {$y + $d}]
-            }} $x0 $y $o $bw]
-            set terms [dict create]
-            foreach t {PLUS MINUS} {
-                set r [lmap v [dict get $cd terminals $t rect_um] {sh_iu $v}]
-                dict set terms $t [{*}$xf $r]
-            }
-            foreach s [dict get $geo shapes] {
-                lassign $s layer x1 y1 x2 y2
-                if {$layer in {via2 via3 via4}} {
-                    diplet::route::hole $layer [{*}$xf [list $x1 $y1 $x2 $y2]]
+        set inner [expr {$tm / 2}]
+        foreach pair $row {
+            lassign $pair left right inward
+            foreach name [list $left $right] side {-1 1} {
+                set i [lsearch -exact $caps $name]
+                lassign [lrange $caps $i [expr {$i + 4}]] - w l top bottom
+                set cd [diplet::leaf::cmim_unit w_um $w l_um $l]
+                set geo [diplet::leaf::cmim_unit_shapes [dict create w_um $w l_um $l name {}]]
+                lassign [lmap v [dict get $cd bbox_um] {sh_iu $v}] - - bw bh
+                set h [expr {max($h, $bh)}]
+                # mirror the unit where its PLUS (on its right) would face the wrong way
+                set x0 [expr {$side < 0 ? -$inner - $bw : $inner}]
+                set o [expr {($side < 0) == ($inward eq "PLUS") ? "0" : "h"}]
+                box values ${x0}i ${y}i ${x0}i ${y}i
+                getcell [dict get $cd cell] $o
+                select clear
+                # terminals and vias, mirrored with the unit
+                set xf [list apply {{x0 y o bw r} {
+                    lassign $r a b c d
+                    if {$o eq "h"} {lassign [list [expr {$bw - $c}] [expr {$bw - $a}]] a c}
+                    list [expr {$x0 + $a}] [expr {$y + $b}] [expr {$x0 + $c}] [expr {$y + $d}]
+                }} $x0 $y $o $bw]
+                set terms [dict create]
+                foreach t {PLUS MINUS} {
+                    set r [lmap v [dict get $cd terminals $t rect_um] {sh_iu $v}]
+                    dict set terms $t [{*}$xf $r]
                 }
+                foreach s [dict get $geo shapes] {
+                    lassign $s layer x1 y1 x2 y2
+                    if {$layer in {via2 via3 via4}} {
+                        diplet::route::hole $layer [{*}$xf [list $x1 $y1 $x2 $y2]]
+                    }
+                }
+                set mim [{*}$xf [lmap v [dict get $cd mim_um] {sh_iu $v}]]
+                dict set out $name [dict create PLUS [dict get $terms PLUS] \
+                                        MINUS [dict get $terms MINUS] mim $mim top $top bottom $bottom]
             }
-            set mim [{*}$xf [lmap v [dict get $cd mim_um] {sh_iu $v}]]
-            dict set out $name [dict create PLUS [dict get $terms PLUS] MINUS [dict get $terms MINUS] \
-                                    mim $mim top $top bottom $bottom]
+            set inner [expr {$inner + $bw + $tm}]
         }
         set y [expr {$y + $h + $cgap}]
     }
-    # one bottom plate per input: Metal5 across the gap between the NMOS and PMOS gate caps
+    # one bottom plate per input
     set e [sh_r m5_enc_mim]
     foreach {lo hi} {Ccn1 Ccp1 Ccn2 Ccp2} {
         set a [diplet::route::grow [dict get $out $lo mim] $e]
@@ -471,10 +550,10 @@ proc diplet::cell::sh_caps {params} {
 
 # ---- supplies ------------------------------------------------------------------------------------------
 
-# Rows whose source is their ring's net: each S column's strap goes on down to R (which the ring
-# joins to its side), so that the source meets the ring all along the row. Narrow jumpers, not one
-# slab: a slab would make the S bar wide metal, which the D straps' ends may not near (M1.e).
-# Returns the Via1 areas on the jumpers (S bar to R, clear of R's poly contacts at the ends).
+# In a row whose source is its ring's net, each S column's strap goes on down to R (which the ring
+# joins to its side), so that the source meets the ring all along the row. Narrow jumpers are used
+# rather than one slab, because a slab would make the S bar wide metal, which the D straps' ends
+# may not near (M1.e). Returns the Via1 areas on the jumpers, clear of R's poly contacts.
 proc diplet::cell::sh_slab {inst} {
     set S [sh_term_local $inst S]
     set R [sh_term_local $inst R]
@@ -490,8 +569,8 @@ proc diplet::cell::sh_slab {inst} {
 }
 
 # Extra Metal2 bars over a main row's diffusion (S and D in turn, PLAN in um from the diffusion's
-# edge on the S side), each on a Via1 per strap of its net. Returns {net rect ...} in block
-# coordinates; the finger's own D bar lies inside a D bar of the plan.
+# edge on the S side), each on a Via1 per strap of its net. The finger's own D bar lies inside a
+# D bar of the plan. Returns {net rect ...} in block coordinates.
 proc diplet::cell::sh_main_bars {inst plan} {
     variable sh_inst
     set r [dict get $sh_inst $inst]
@@ -541,8 +620,14 @@ proc diplet::cell::sh_gate_vias {inst {every 2}} {
     }
 }
 
+# The widest gap between facing ring sides that a bridge spans, which is the ptap rings' gap or
+# two ntap rings' NWell margins (internal units, pure Tcl).
+proc diplet::cell::sh_bridge_reach {params} {
+    return [expr {max([sh_iu [dict get $params ptap_gap_um]], 2 * [diplet::leaf::tap_nwell_enc])}]
+}
+
 # M1 bridges between facing sides of rings of one tap type that lie close (abutting ntap rings,
-# ptap rings a gap apart): the rings' nets become one mesh.
+# ptap rings a gap apart), so that the rings' nets become one mesh.
 proc diplet::cell::sh_bridges {params} {
     variable sh_inst
     set sides [dict create]
@@ -553,8 +638,7 @@ proc diplet::cell::sh_bridges {params} {
         }
         dict set sides $inst $list
     }
-    # the widest gap between facing ring sides: ptap rings' gap, or two ntap rings' NWell margins
-    set far [expr {max([sh_iu [dict get $params ptap_gap_um]], 2 * [diplet::leaf::tap_nwell_enc])}]
+    set far [sh_bridge_reach $params]
     set min [sh_r m1_w_min]
     set insts [dict keys $sh_inst]
     set n [llength $insts]
@@ -591,15 +675,15 @@ proc diplet::cell::sh_bridges {params} {
 
 # ---- main rows: the tail current's path -----------------------------------------------------------
 
-# Supplies, extra bars, gate twins and the Metal3 lines between main rows. Returns what the small
-# rows and the labels need: bars, twins, trunks.
+# Supplies, extra bars, gate twins and the Metal3 lines between main rows. Returns the bars,
+# twins and trunks that the small rows and the labels need.
 proc diplet::cell::sh_route_main {params fp} {
     variable sh_inst
     set half [dict get $fp half]
     set mw [sh_iu [dict get $params main_w_um]]
     set tw [sh_iu [dict get $params trunk_w_um]]
     set out [dict create]
-    # rows whose source is the rail: slabs (their Via1 areas kept for the trunks)
+    # source jumpers of the rail-side rows
     set slab [dict create]
     dict for {inst r} $sh_inst {
         if {[dict get $r S] eq [dict get $r ring_net]} {dict set slab $inst [sh_slab $inst]}
@@ -610,8 +694,8 @@ proc diplet::cell::sh_route_main {params fp} {
     foreach inst {tailn_a tailn_b swn_a swn_b n1 n2 p1 p2 cmfb_a cmfb_b swp_a swp_b tailp_a tailp_b} {
         dict set bars $inst [sh_main_bars $inst $plan]
     }
-    # the switch rows are shorter than the band: their D bars run on outward over the common-mode
-    # device, where csp lines come up from it
+    # The switch rows are shorter than the band, so their D bars run on outward over the
+    # common-mode device, where csp lines come up from it.
     foreach inst {swp_a swp_b} side {-1 1} {
         set list [dict get $bars $inst]
         foreach k {1 3} {
@@ -625,10 +709,10 @@ proc diplet::cell::sh_route_main {params fp} {
         dict set bars $inst $list
     }
     dict set out bars $bars
-    # one net per pair of halves: bars of the left and right rows joined across the corridor (or
-    # the tail rows' gap), on the bars that clear the capacitors' Metal2 pads (bar k of the plan)
-    # (the pair devices' sources too: the differential current runs from one source to the other,
-    # so a long way round would degenerate the pair)
+    # The bars of the left and right rows of one net are joined across the corridor on the bars
+    # that clear the capacitors' Metal2 pads (bar k of the plan). The pair devices' sources are
+    # joined too, because the differential current runs from one source to the other and a long
+    # way round would degenerate the pair.
     foreach {a b ks} {tailn_a tailn_b {0 1 2 3} swn_a swn_b {2 3} swp_a swp_b {0 3} tailp_a tailp_b {0 1 2 3}
                       n1 n2 {0 2} p1 p2 {0 2}} {
         foreach k $ks {
@@ -640,30 +724,29 @@ proc diplet::cell::sh_route_main {params fp} {
             diplet::route::wire m2 $net [list $x1 [lindex $ra 1] $x2 [lindex $ra 3]]
         }
     }
-    # VSS: Metal2 along the bottom edge over the slabs of the bottom band; over the tails it takes
-    # in their first S bar as well (the tail current leaves there)
+    # VSS trunk over the bottom band's jumpers and the tails' first S bar
     set s0 [lindex [dict get $slab tailn_a] 0]
     set vy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
     set vy2 [expr {[lindex $s0 3] + [sh_r m1_endcap_via1]}]
     set vss [list [expr {-$half}] $vy1 $half $vy2]
     diplet::route::wire m2 VSS $vss
-    foreach inst {tailn_a tailn_b repn_tail slibp} {
+    foreach inst {tailn_a tailn_b repn_tail slibp fn1 fn2 fin} {
         foreach v [dict get $slab $inst] {diplet::route::via via1 VSS $v}
     }
     set sb [lindex [dict get $bars tailn_a] 1]
     set tb [lindex [dict get $bars tailn_b] 1]
     diplet::route::wire m2 VSS [list [lindex $sb 0] $vy1 [lindex $tb 2] [lindex $sb 3]]
     dict set out VSS $vss
-    # the small rows at the right of the switch have no ptap ring next to them that reaches VSS:
-    # Metal2 from one row's source jumpers down to the trunk
-    set vs [dict get $slab slgp2]
+    # The small rows at the right of the switch have no ptap ring next to them that reaches VSS,
+    # so Metal2 runs from one row's source jumpers down to the trunk.
+    set vs [dict get $slab slibn]
     set x1 [tcl::mathfunc::min {*}[lmap v $vs {lindex $v 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 2}]]
     set y2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 3}]]
     set em [sh_r mn_endcap_via]
     diplet::route::wire m2 VSS [list [expr {$x1 - $em}] [lindex $vss 3] [expr {$x2 + $em}] [expr {$y2 + $em}]]
     foreach v $vs {diplet::route::via via1 VSS $v}
-    # VDD: Metal2 over the top band's slabs up to a Metal3 trunk along the top edge
+    # VDD trunk over the top band's jumpers
     set s0 [lindex [dict get $slab tailp_a] 0]
     set top [dict get $fp bands top]
     set ty1 [expr {$top + [sh_r mn_space_wide]}]
@@ -680,8 +763,8 @@ proc diplet::cell::sh_route_main {params fp} {
         diplet::route::wire m2 VDD [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] $wy1]
     }
     dict set out VDD $vdd
-    # the common-mode device's source: Metal2 over its slab and first S bar, then Metal4 lines up
-    # to the trunk (Metal3 there carries the tail's nets)
+    # Metal4 lines take the common-mode device's source up to the trunk, because Metal3 there
+    # carries the tail's nets.
     foreach inst {cmfb_a cmfb_b} side {-1 1} {
         set sl [dict get $slab $inst]
         set sb [lindex [dict get $bars $inst] 1]
@@ -707,9 +790,9 @@ proc diplet::cell::sh_route_main {params fp} {
     dict set tw ENB [sh_twin swp_a [expr {-[{*}$R ENB]}] [{*}$R ENB]]
     sh_gate_vias swp_b
     dict set tw EN [sh_twin swn_a [expr {-[{*}$R EN]}] [{*}$R EN]]
-    foreach inst {swn_b sen1 sen2 bp1 bp2} {sh_gate_vias $inst 1}
-    # the pairs' gates: a Via1 on every column, and the twin grown over the ring side (away from
-    # the diffusion) to carry the gate current of the coupled pulse
+    sh_gate_vias swn_b 1
+    # The pairs' gates get a Via1 on every column and a twin grown over the ring side (away from
+    # the diffusion) to carry the gate current of the coupled pulse.
     set gw [sh_iu [dict get $params twin_grow_um]]
     set pr [{*}$R pair]
     foreach {net inst x1 x2} [list gn1 n1 {} [expr {-$pr}] gn2 n2 $pr {} gp1 p1 {} [expr {-$pr}] gp2 p2 $pr {}] {
@@ -726,8 +809,8 @@ proc diplet::cell::sh_route_main {params fp} {
     dict set tw VCM1 [sh_twin cmfb_a [expr {-[{*}$R VCM]}]]
     dict set tw VCM2 [sh_twin cmfb_b {} [{*}$R VCM]]
     dict set out twins $tw
-    # Metal3 lines between main rows, mirrored about x = 0
-    # (the tail's node and the outputs get wider lines: only two fit between the csn lines)
+    # Metal3 lines between main rows, mirrored about x = 0. The tail's node and the outputs get
+    # wider lines, because only two fit between the csn lines.
     set lines [dict get $params plan lines_um]
     set probes [dict create]
     foreach side {-1 1} L {a b} n {1 2} {
@@ -765,8 +848,8 @@ proc diplet::cell::sh_route_main {params fp} {
 
 # ---- small rows: Metal2 at the rows, Metal3 pins up and down, Metal4 buses across --------------------
 
-# A Metal2 segment over the G bars of rows INSTS (one gate net), stretched to X1 X2 when given;
-# Via1 at every column of each row.
+# A Metal2 segment over the G bars of rows INSTS (one gate net), stretched to X1 X2 when given,
+# with a Via1 at every column of each row.
 proc diplet::cell::sh_gseg {insts {x1 {}} {x2 {}}} {
     variable sh_inst
     set rects [lmap i $insts {sh_term $i G}]
@@ -797,10 +880,10 @@ proc diplet::cell::sh_dcy {inst} {
     return [expr {($y1 + $y2) / 2}]
 }
 
-# A Metal3 pin's stops from the plan's words: {m1 INST T} and {m2 INST T} (a row's terminal),
-# {seg NAME} (a gate segment), {twin NAME}, {bus NAME} (a Metal4 bus's height). A Metal1 stop's
-# pad grows away from the row's D bar.
-proc diplet::cell::sh_stops {words seg tw bus} {
+# A Metal3 pin's stops from the plan's words, which are {m1 INST T} and {m2 INST T} (a row's
+# terminal), {seg NAME} (a gate segment), {twin NAME}, {bus NAME} (a Metal4 bus's height) and
+# {cap NAME T} (a capacitor's Metal2 pad). A Metal1 stop's pad grows away from the row's D bar.
+proc diplet::cell::sh_stops {words seg tw bus caps} {
     set stops {}
     foreach w $words {
         lassign $w kind a b
@@ -810,6 +893,7 @@ proc diplet::cell::sh_stops {words seg tw bus} {
             seg  {lappend stops [list m2 [dict get $seg $a]]}
             twin {lappend stops [list m2 [dict get $tw $a]]}
             bus  {lappend stops [list m4 [dict get $bus $a]]}
+            cap  {lappend stops [list m2 [dict get $caps $a $b]]}
             default {error "shaper: pin stop '$w' is no stop"}
         }
     }
@@ -817,8 +901,8 @@ proc diplet::cell::sh_stops {words seg tw bus} {
 }
 
 # Every connection of the small rows and the replicas, and the corridor's shared nets, as the
-# plan in shaper_defaults lays them out.
-proc diplet::cell::sh_route_small {params main} {
+# plan in shaper_defaults lays them out. Returns the buses and the pins by net.
+proc diplet::cell::sh_route_small {params main caps} {
     variable sh_inst
     set plan [dict get $params plan]
     set pw [sh_iu [dict get $params pin_w_um]]
@@ -826,31 +910,33 @@ proc diplet::cell::sh_route_small {params main} {
     set tw [dict get $main twins]
     set bus [dict create]
     dict for {k y} [dict get $plan bus_y_um] {dict set bus $k [sh_iu $y]}
-    # gate segments of small rows
+    set pins [dict create]
+    set buses [dict create]
+    # gate segments of small rows, stretched to X1 or X2 where the plan gives them
     set seg [dict create]
-    foreach {name insts reach} [dict get $plan segs_um] {
-        if {$reach eq ""} {
-            dict set seg $name [sh_gseg $insts]
-        } elseif {$reach < 0} {
-            dict set seg $name [sh_gseg $insts [sh_iu $reach]]
-        } else {
-            dict set seg $name [sh_gseg $insts {} [sh_iu $reach]]
-        }
+    foreach {name insts x1 x2} [dict get $plan segs_um] {
+        set x1 [expr {$x1 eq "" ? "" : [sh_iu $x1]}]
+        set x2 [expr {$x2 eq "" ? "" : [sh_iu $x2]}]
+        dict set seg $name [sh_gseg $insts $x1 $x2]
     }
-    # the replicas' inner nodes: Metal2 tracks over the diffusion from strap to strap
+    # inner nodes: Metal2 tracks over the diffusion from strap to strap
     foreach {net y1 y2 a ta b tb} [dict get $plan tracks_um] {
         sh_track $net [sh_iu $y1] [sh_iu $y2] $a $ta $b $tb
     }
-    # the NMOS gates' nodes reach their small PMOS rows along the pair's twin, stretched
+    # the NMOS gates' nodes reach their small PMOS rows along the pair's twin, stretched, with a
+    # Metal2 jog down to each row's bar (a Via1 where the bar is Metal1)
     foreach {n side} {1 -1 2 1} {
         set t [dict get $tw gn$n]
         lassign $t tx1 ty1 tx2 ty2
         set far [expr {$side * [sh_iu [dict get $plan gn_reach_um]]}]
         diplet::route::wire m2 gn$n [diplet::route::norm [list [expr {$side < 0 ? $far : $tx2}] $ty1 [expr {$side < 0 ? $tx1 : $far}] $ty2]]
-        foreach {row xu} [dict get $plan gn_jog_x_um] {
-            set d [sh_term $row$n D]
+        foreach {row t xu} [dict get $plan gn_jogs_um] {
+            lassign [sh_term $row$n $t] - by1 - by2
             set x [expr {$side * [sh_iu $xu]}]
-            diplet::route::wire m2 gn$n [list [expr {$x - $pw / 2}] [lindex $d 1] [expr {$x + $pw / 2}] $ty2]
+            diplet::route::wire m2 gn$n [list [expr {$x - $pw / 2}] $by1 [expr {$x + $pw / 2}] $ty2]
+            if {$t eq "S"} {
+                diplet::route::via via1 gn$n [diplet::route::cut $x [expr {($by1 + $by2) / 2}]]
+            }
         }
     }
     # pins of one lobe, lobe 1 on the left (x < 0) and mirrored for lobe 2
@@ -858,8 +944,10 @@ proc diplet::cell::sh_route_small {params main} {
         set map [list %n $n %OUT [expr {$n == 1 ? "OUTN" : "OUTP"}] %lo [expr {$n == 1 ? "slon" : "slop"}]]
         foreach pin [dict get $plan lobe_pins_um] {
             set pin [string map $map $pin]
-            diplet::route::pin [lindex $pin 0] m3 [expr {$side * [sh_iu [lindex $pin 1]]}] $pw \
-                [sh_stops [lrange $pin 2 end] $seg $tw $bus]
+            set net [lindex $pin 0]
+            set rect [diplet::route::pin $net m3 [expr {$side * [sh_iu [lindex $pin 1]]}] $pw \
+                          [sh_stops [lrange $pin 2 end] $seg $tw $bus $caps]]
+            dict lappend pins $net $rect
         }
         foreach {net x1 x2} [string map $map [dict get $plan lobe_bus_x_um]] {
             set b [expr {[string match gp* $net] ? "gp" : ([string match OUT* $net] ? "OUT" : $net)}]
@@ -867,10 +955,12 @@ proc diplet::cell::sh_route_small {params main} {
                 [expr {$side * [sh_iu $x2]}] $bw
         }
     }
-    # pins of the rows that serve both lobes, and the corridor's IBP and IBN
+    # pins of the rows that serve both lobes or one side only, and the corridor's IBP and IBN
     foreach pin [dict get $plan pins_um] {
-        diplet::route::pin [lindex $pin 0] m3 [sh_iu [lindex $pin 1]] $pw \
-            [sh_stops [lrange $pin 2 end] $seg $tw $bus]
+        set net [lindex $pin 0]
+        set rect [diplet::route::pin $net m3 [sh_iu [lindex $pin 1]] $pw \
+                      [sh_stops [lrange $pin 2 end] $seg $tw $bus $caps]]
+        dict lappend pins $net $rect
     }
     # ENB down the corridor on Metal4 (Metal3 there carries IBP, IBN and the gates)
     set x [sh_iu [dict get $plan enb_x_um]]
@@ -880,14 +970,15 @@ proc diplet::cell::sh_route_small {params main} {
     diplet::route::wire m4 ENB [diplet::route::vline $x [expr {[dict get $bus ENB] - $bw / 2}] \
                         [expr {$ty + $va / 2 + [sh_r mn_endcap_via]}] $bw]
     foreach {net x1 x2} [dict get $plan bus_x_um] {
-        diplet::route::bus $net m4 [dict get $bus $net] [sh_iu $x1] [sh_iu $x2] $bw
+        dict set buses $net [diplet::route::bus $net m4 [dict get $bus $net] [sh_iu $x1] [sh_iu $x2] \
+                                 $bw]
     }
+    return [dict create buses $buses pins $pins]
 }
 
 # ---- the corridor at x = 0: gates to their capacitors, and the shared nets down to the sides ------
 
-# Metal3 from each top plate's pad to its pair's gate twin; ENB (Metal4) and IBP (Metal3) from the
-# switch's and the tail's twins down to the NMOS level; IBN up from its twin. Returns the lines.
+# Metal3 from each top plate's pad to its pair's gate twin. Returns the lines.
 proc diplet::cell::sh_corridor {params fp main caps} {
     set bw [sh_iu [dict get $params gate_w_um]]
     set e [sh_r mn_endcap_via]
@@ -905,10 +996,10 @@ proc diplet::cell::sh_corridor {params fp main caps} {
         diplet::route::wire m3 $twin $line
         diplet::route::via via2 $twin [diplet::route::via_in $line $t]
         dict set out $twin $line
-        # the top plate's island has one cut of each via down to Metal2: Metal5, Metal4 and Metal3
-        # grown towards x = 0 (Mn.e from the bottom plate kept by the island's own edge) carry an
-        # array of Via4 and Via3 onto the gate line; Metal4 stays clear of the buses at the sides'
-        # heights (Mn.e), Metal3 of the corridor's Metal3 at x = +-0.5
+        # The top plate's island has one cut of each via down to Metal2, so Metal5, Metal4 and
+        # Metal3 grown towards x = 0 carry an array of Via4 and Via3 onto the gate line. The
+        # island's own edge keeps Mn.e from the bottom plate. Metal4 stays clear of the buses at
+        # the sides' heights (Mn.e), and Metal3 of the corridor's Metal3 at x = +-0.5.
         set side [expr {$cx < 0 ? -1 : 1}]
         lassign [dict get $params plan island_um] hu m4u m3u
         set h [sh_iu $hu]
@@ -922,9 +1013,9 @@ proc diplet::cell::sh_corridor {params fp main caps} {
     return $out
 }
 
-# The inputs C and D: the caps' own tabs reach Metal2 through one cut of each via; a landing at the
-# block's edge beside the PMOS gate's cap (Metal2 to Metal5, arrays of cuts, Metal5 joined to the
-# bottom plate) takes the input current instead, and carries the port label.
+# The inputs C and D. The caps' own tabs reach Metal2 through one cut of each via, so a landing
+# beside the PMOS gate's cap (Metal2 to Metal5, arrays of cuts, Metal5 joined to the bottom plate)
+# takes the input current instead, and carries the port label.
 proc diplet::cell::sh_inputs {params caps} {
     set out [dict create]
     foreach cap {Ccp1 Ccp2} side {-1 1} {
@@ -969,17 +1060,23 @@ proc diplet::cell::shaper_draw {params} {
     set main [sh_route_main $params $fp]
     sh_corridor $params $fp $main $caps
     set inp [sh_inputs $params $caps]
-    sh_route_small $params $main
+    set small [sh_route_small $params $main $caps]
     set pr [dict get $main probes]
     set tw [dict get $main twins]
+    set buses [dict get $small buses]
     sh_labels $params [dict create \
         VDD [list m3 [dict get $main VDD]] VSS [list m2 [dict get $main VSS]] \
         C [list m2 [dict get $inp C]] D [list m2 [dict get $inp D]] \
         OUTP [list m3 [dict get $pr OUTP]] OUTN [list m3 [dict get $pr OUTN]] \
         IBN [list m2 [dict get $tw IBN]] IBP [list m2 [dict get $tw IBP]] \
         EN [list m2 [dict get $tw EN]] ENB [list m2 [dict get $tw ENB]] \
+        GO [list m3 [lindex [dict get $small pins GO] 0]] \
         tn [list m3 [dict get $pr tn]] tp [list m3 [dict get $pr tp]] \
-        csn [list m3 [dict get $pr csn]] csp [list m3 [dict get $pr csp]]]
+        csn [list m3 [dict get $pr csn]] csp [list m3 [dict get $pr csp]] \
+        gn1 [list m2 [dict get $tw gn1]] gn2 [list m2 [dict get $tw gn2]] \
+        gp1 [list m2 [dict get $tw gp1]] gp2 [list m2 [dict get $tw gp2]] \
+        FEED [list m4 [dict get $buses FEED]] FEEDB [list m4 [dict get $buses FEEDB]] \
+        VCM [list m4 [dict get $buses VCM]]]
     diplet::route::paint_vias
     return [dict create fp $fp caps $caps]
 }
@@ -994,7 +1091,7 @@ proc diplet::cell::shaper {args} {
     return $result
 }
 
-# Inside Magic (the build driver) draw the cell; plain tclsh only loads the procs.
+# Inside Magic (the build driver) the cell is drawn, and plain tclsh only loads the procs.
 if {[info commands getcell] ne ""} {
     diplet::cell::shaper
 }

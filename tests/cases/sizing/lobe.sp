@@ -36,7 +36,8 @@ tran 1p 6.5n 0 5p
 * -- first lobe peak
 let vout = v(outp) - v(outn)
 meas tran vmax max vout from=tc_c to=tend_c
-meas tran t_peak when vout=vmax from=tc_c to=tend_c
+let vnear = 0.999 * vmax
+meas tran t_peak when vout=vnear rise=1 from=tc_c to=tend_c
 
 * -- P on-device (Xp2, drain OUTP) at the peak
 meas tran m_ion find @n.xdut.xp2.nsg13_lv_pmos[ids] at=t_peak
