@@ -1,14 +1,15 @@
 Design review table
 ===================
 
-This table holds every finding of the design review of the architecture and the one case of the
-second review of the plan. Findings 1 to 9 come from the first round, findings 10 to 12 from the
-change review after the first shaper landed, and case 1 from the second review. Each entry gives the
-case that fails, its severity, the fix or the reason for none, the test or run that covers it, and
-its state with its result at commit 71c44d0. Severity is high when a row of the specification cannot
+This table holds every finding of the design review of the architecture, the one case of the
+second review of the plan, and the findings of the shaper's change review. Findings 1 to 9 come from
+the first round, findings 10 to 12 from the change review after the first shaper landed, case 1 from
+the second review, and findings 13 to 17 from the review of the balanced shaper before its layout.
+Each entry gives the case that fails, its severity, the fix or the reason for none, the test or run
+that covers it, and its state with its result at commit 08ae784. Severity is high when a row of the specification cannot
 be met without the fix, medium when a row is at risk or a budget breaks, and low for margin or
 process. An entry whose part is not built names that part. Every figure names the run that made it.
-In the failing cases of findings 1 to 12, figures marked "review run" come from ngspice runs made
+In the failing cases of findings 1 to 17, figures marked "review run" come from ngspice runs made
 during the review, and the other figures are the review's hand estimates.
 
 1. Findings and cases
@@ -35,17 +36,23 @@ The entries are listed below in the order of the review.
        power-down, so no third device is placed in series.
      - ``make sizing`` (sizing/run.tcl) checks the stack at a lobe peak at ss, wcs, -20 C from an
        ngspice characterisation of the shaper's own devices (sizing/char.sp). The checks are
-       (a) current path, (b) NMOS on-gate, (c) PMOS on-gate and (d) eq. 9 per half.
-       tests/sizing.test holds each check 1 mV inside and 1 mV past its limit. The shaper bench
-       prints the tails' \|Vds\| at each lobe peak (shaper.vds_tail_n_mv, shaper.vds_tail_p_mv).
-     - Built in the shaper, with check (c) failing. In ``make sizing``, (a) passes by 52 mV, (b) by
-       268 mV and (d) by 13 mV (NMOS) and 9 mV (PMOS). Check (c) fails by 499 mV, because at its
-       DC gate level the PMOS on-device carries 1.5 mA at 0.1 V, not the 5.4 mA tail current. The
-       test sizing-design-real stays a listed miss (tests/misses.txt). The extracted shaper still
-       reaches 680 to 893 mV at the 15 corner points (``signoff run signoff/pulsegen.toml`` at
-       commit 4604c7f), because the on-devices run at larger \|Vds\| and the current is never all
-       steered. In the same run the tails' \|Vds\| at the lobe peaks at ss -20 C are 110 and
-       119 mV (NMOS) and 220 and 185 mV (PMOS).
+       (a) current path, (b) NMOS on-gate, (c) PMOS on-device current and (d) eq. 9 per half.
+       tests/sizing.test holds each check just inside and just past its limit, and keeps the
+       first form of (c) failing on the first design's figures. The shaper bench prints the tails'
+       \|Vds\| at each lobe peak (shaper.vds_tail_n_mv, shaper.vds_tail_p_mv).
+     - Built, every check passing. Check (c) first asked the PMOS on-device, its gate at its DC
+       level, to carry the whole tail current at \|Vds\| 0.1 V; it failed by 499 mV on the first
+       design and by 272 mV on this one, whose PMOS gates sit at VSS. On the schematic at the first
+       lobe peak (ss -20 C) the on-device sits at \|Vds\| 0.35 V, because the output common mode
+       falls during a lobe while the high output stays near rest, so (c) now asks for the whole tail
+       current with the drain at the rest output level. In ``make sizing`` at commit 08ae784, (a)
+       passes by 138 mV, (b) by 293 mV, (c) by 1.07 mA (5.87 mA against 4.80 mA at \|Vds\|
+       0.40 V) and (d) by 29 mV (NMOS) and 14 mV (PMOS). A second simulation of (c) on the
+       schematic gives 5.64 mA at 0.35 V; its \|Vds\| differs from the deck's by 48 mV, more than
+       the test's 30 mV, and stays a listed miss (sizing-real-lobe-second-sim): the deck's rest
+       model gives the common-mode device more of the PMOS current than the schematic does. The
+       tails' \|Vds\| at the lobe peaks at ss -20 C, extracted, are 119 and 122 mV (NMOS) and 216
+       and 218 mV (PMOS) (``signoff run signoff/pulsegen.toml`` at commit 08ae784).
    * - 2
      - Mirror gates held from the always-on bias. Holding mA mirror gates from an always-on uA diode
        needs ratios near 1:10^4, so the diode or the mirror's leakage breaks standby. The wake kick
@@ -57,9 +64,8 @@ The entries are listed below in the order of the review.
        the tail to reach 90%).
      - Open, because the bias network and the local mirrors are not built. The shaper's part is
        built. Its mirror inputs (IBN, IBP) and every node go to a rail with EN low. Extracted
-       (``signoff run signoff/pulsegen.toml`` at commit 4604c7f), shaper.isleep_ua is at most
-       0.31 uA (ff 85 C) and shaper.wake_ns at most 0.90 ns, while the gate levels still drift 9 to
-       30 mV/ns at the pulse (Shaper, section 4).
+       (``signoff run signoff/pulsegen.toml`` at commit 08ae784), shaper.isleep_ua is at most
+       0.41 uA (ff 85 C) and shaper.wake_ns at most 1.90 ns.
    * - 3
      - Wake ordering. TPG A starts on the raw Command edge while its current source is still
        waking, so triangle A comes out slower and smaller than triangle B.
@@ -114,10 +120,10 @@ The entries are listed below in the order of the review.
        are current-starved from the TPG mirror, so tau tracks the triangle.
      - Sizing check of tau + triangle <= 650 ps at ss, wcs, -20 C, and the pulse bench at all 15
        corner points.
-     - Not built (triangle generator and delay chain). On the ideal 220 ps monocycle the shaper
-       adds nothing to T0 (shaper.t0_ps 405 to 422 ps extracted at the 15 corner points,
-       ``signoff run signoff/pulsegen.toml`` at commit 4604c7f). Case 1 below shows that the TPG
-       drives about 0.5 pF, not 100 fF.
+     - Not built (triangle generator and delay chain). On the ideal 440 ps monocycle the shaper
+       adds at most 25 ps to T0 (shaper.t0_ps 419 to 465 ps extracted at the 15 corner points,
+       ``signoff run signoff/pulsegen.toml`` at commit 08ae784). Case 1 below shows that the TPG
+       drives about 0.58 pF, not 100 fF.
    * - 9
      - CI time. A whole run needs about 350 to 400 ngspice runs, and a naive ``tran 1p 1u`` did
        not finish in 10 minutes (review run).
@@ -127,9 +133,9 @@ The entries are listed below in the order of the review.
        size sweep is small.
      - A whole ``signoff run`` timed on two cores before the whole block lands. .ci/run prints its
        own wall time.
-     - Built for what exists, and within budget. The shaper bench runs 6.5 ns at a 5 ps max step,
-       about 1 min a run on the extracted netlist (15 runs in 482 s on two cores, commit 4604c7f).
-       The whole of .ci/run took 7 min 14 s at commit 2d22060 (section 2).
+     - Built for what exists, and within budget. The shaper bench runs 6.6 ns at a 5 ps max step.
+       A whole ``signoff run signoff/pulsegen.toml`` took 3 min 8 s on eight cores at commit
+       08ae784. The CI wall time is in section 2.
    * - 10
      - TPG nodes float outside their ramps. Nothing holds C and D between EN and GO, so the NMOS
        gates falling through 0.6 pF pull them to -57 to -131 mV. Each triangle then ends 0.1 V
@@ -151,9 +157,12 @@ The entries are listed below in the order of the review.
      - A drive of the gate feed that is on only while waking, or smaller PMOS coupling caps with the
        pair resized. The held level must be within 10 mV of its settled value at GO.
      - The shaper bench prints the held level minus the settled level at GO, at every corner point.
-     - Open. Neither fix is in the shaper yet, and the shaper bench does not print a hold error
-       yet. The nearest figure it prints is shaper.bias_drift_mv_per_ns, 9 to 30 mV/ns at the
-       pulse (extracted, ``signoff run signoff/pulsegen.toml`` at commit 4604c7f).
+     - Fixed. The PMOS gates no longer take their level from the slow PMOS replica: they are tied
+       to VSS while the feed is on. The NMOS replica runs at 800 uA, its pass devices are 16 um
+       with half-size devices that take up their released charge, and the gates are held from
+       GO. The binding row shaper_hold_error (at most 10 mV) is met at every corner point: at most
+       6.78 mV at ss 85 C, extracted (``signoff run signoff/pulsegen.toml`` at commit 08ae784),
+       with GO 3.9 ns after EN.
    * - 12
      - The comparator's delay sets the triangle. Two inverters (Wp = 2 Wn) cross mid-rail 134 to
        198 ps after the node passes 0.6 V at 4.4 V/ns, for every size pair tried, with the switch
@@ -175,9 +184,65 @@ The entries are listed below in the order of the review.
        every TPG bench runs with the shaper attached.
      - The shaper bench prints the load on C (shaper.cin_c_ff), held by the stretch row shaper_cin
        to 183 fF.
-     - Open. The load is 431 to 456 fF at the 15 corner points (``signoff run
-       signoff/pulsegen.toml`` at commit 4604c7f), so shaper_cin is missed at every point. The
-       triangle generator is not built.
+     - Open, and listed (unbuilt:block:tpg). The load on the balanced shaper is 325 to 341 fF at
+       the 15 corner points (``signoff run signoff/pulsegen.toml`` at commit 08ae784), so
+       shaper_cin is missed at every point. The triangle generator is not built.
+   * - 13
+     - The shaper takes about half the iavg budget. A 1 us cycle costs it 30.6 to 31.8 pC (ss -20
+       and ff 85 C), and every ns of settle delay about 5.8 pC more (review run on the schematic).
+       With triangle generators awake from EN the block nears the 60 pC of the row.
+     - Medium (iavg)
+     - No change to the design: the architecture gives the shaper's wake and pulse 33 pC, which
+       the new binding row shaper_q_pulse holds. The settle delay cannot shrink without a faster
+       NMOS feed, because the hold error grows (Shaper, section 5), and the triangle generators'
+       currents flow only during their ramps.
+     - Row shaper_q_pulse (at most 33 pC); the block's iavg row once the pulse bench exists.
+     - Met for the shaper: at most 28.41 pC (ff -20 C, extracted, ``signoff run
+       signoff/pulsegen.toml`` at commit 08ae784). The block's row stays on signoff/pending.
+   * - 14
+     - No margin between the feed's turn-off and the triangle. FEEDB crossed 50% up to 35 ps after
+       the triangle began, so the pass devices were still on in its first part. With the triangle
+       100 ps earlier a differential output of 25 to 61 mV stayed after the pulse, and the
+       bench's T0 read short because its last crossing fell between the lobes (review run).
+     - High (T0, lobe ratio)
+     - The feed logic was sized up. The bench prints feed_off_ps (GO's midpoint to FEED under 10%
+       and FEEDB over 90%) and starts the triangle 125 ps after GO's midpoint. T0 now runs to the
+       end of the window when the output stays over 10% of its peak, and the output left after
+       the pulse is printed (residual_mv). The triangle generators must start after the feed is
+       off (description of unbuilt:block:tpg).
+     - Row shaper_feed_off (at most 125 ps), row shaper_t0 with the corrected measurement.
+     - Fixed: feed_off_ps is at most 97.8 ps (ss 85 C) and residual_mv at most 0.27 mV, extracted
+       (``signoff run signoff/pulsegen.toml`` at commit 08ae784).
+   * - 15
+     - The settle delay conflicts with the latency row. The first peak comes about 4.1 ns after EN,
+       about twice the 2 ns of the stretch row latency, and waking on the high Command level would
+       break standby (review run).
+     - Medium (latency, a stretch row)
+     - None in the shaper now. The hold error sets the settle delay (Shaper, section 5); a faster
+       NMOS feed is the way to a shorter one.
+     - The stretch row latency, once the pulse bench exists.
+     - Open. Not built (the whole block).
+   * - 16
+     - The common-mode loop acted in one direction only. The common-mode device carried only 0.38
+       to 1.18 mA of the 4.7 mA, so with IBN 20% low and IBP 20% high it turned off and the
+       output common mode rose to 845 to 902 mV, over the shaper_vcm row's 850 mV at 10 of the 15
+       points (review run).
+     - Medium (shaper_vcm)
+     - The PMOS tail went from 32 to 24 fingers, so the common-mode device carries more of the
+       PMOS current.
+     - A schematic run of the testbench at the 15 corner points with iin_n_ua 640 and iin_p_ua 270
+       (scratch copy, not a committed configuration), and row shaper_vcm at nominal inputs.
+     - Fixed: in that run the output common mode is 685 to 826 mV, and at nominal inputs 553 to
+       758 mV extracted (``signoff run signoff/pulsegen.toml`` at commit 08ae784).
+   * - 17
+     - The input pins sit where a cascoded mirror has little room. At rest IBP is 68 to 256 mV and
+       IBN 749 to 884 mV; an uncascoded mirror already gives 182 of 225 uA into IBP at ss 85 C
+       (review run). The shaper tolerates it: with IBP near zero the swing is 673 mV at ss 85 C.
+     - Medium (interface)
+     - Deferred to the bias network: its mirrors for these pins must work at these levels, or the
+       replicas' levels move.
+     - The bias network's benches with the shaper attached.
+     - Open, and listed in the description of unbuilt:block:mirrors on signoff/pending.
 
 2. CI wall time (finding 9)
 ---------------------------
@@ -198,20 +263,22 @@ also drives the shaper, an NMOS and a PMOS gate through their coupling caps. The
 first, so the TPG and its mirrors would otherwise have been resized late.
 
 The shaper bench (benches/shaper.sp) drives C with an ideal 0.6 V, 220 ps triangle and prints the
-charge that this source delivers over the rise, per volt (shaper.cin_c_ff). On the extracted shaper
-it is 431 to 456 fF over the 15 corner points (``signoff run signoff/pulsegen.toml`` at commit
-4604c7f, Shaper, section 3). The sizing step's small-signal estimate of the same load is 232 fF (the
+charge that this source delivers over the rise, per volt (shaper.cin_c_ff). On the first extracted
+shaper it was 431 to 456 fF over the 15 corner points (``signoff run signoff/pulsegen.toml`` at
+commit 4604c7f), and on the balanced shaper it is 325 to 341 fF (the same run at commit 08ae784,
+Shaper, section 3). The sizing step's small-signal estimate of the same load is 232 fF (the
 two coupling caps in series with their gates, with no Miller effect). The transient figure is the
 one to size with.
 
-With its own 100 fF the TPG output carries about 0.55 pF, so a 0.6 V rise in 110 ps needs about
-3 mA, against the 0.3 to 1 mA that the plan gave before this case. The case holds, and the load is
-larger than the review's estimate of 370 fF in all.
+With its own 100 fF and about 140 fF of switches and comparator, the TPG output of the balanced
+shaper carries about 0.58 pF, so a 0.6 V rise in 110 ps needs about 3.2 mA, against the 0.3 to 1 mA
+that the plan gave before this case. The case holds, and the load is larger than the review's
+estimate of 370 fF in all.
 
 The stretch row shaper_cin of signoff/pulsegen.toml holds shaper.cin_c_ff to 183 fF, which is what
 1 mA can charge to 0.6 V in 110 ps with no cap of the TPG's own. It is not met. The rule for the TPG
 is in the description of the open row unbuilt:block:tpg of signoff/pending. The sizing code prints
-the TPG current that the load needs beside the range of its inputs.
+the TPG current that the load needs, from its small-signal estimate and from the bench's figure.
 
 The case stays open until the TPG is built. The choice between a larger TPG current and a smaller
 coupling network (less swing at the gates) will be made there.

@@ -2,118 +2,162 @@
 
 ## 1. Circuit
 The shaper is the complementary source-coupled pair of "UWB CMOS Monocycle Pulse Generator"
-(sections III and IV-C), loaded by 100 ohm across OUTP and OUTN. The fix of design-review finding 1
-is built in. C and D reach the NMOS and the PMOS gates through separate cap_cmim onto separate DC
-levels, and the switch in each tail is its power-down. The schematic is cells/shaper/shaper.spice.
+(sections III and IV-C), loaded by 100 ohm across OUTP and OUTN. C and D reach the NMOS and the PMOS
+gates through separate cap_cmim, so that each half needs only the swing of eq. 9, and the switch in
+each tail is its power-down. The schematic is cells/shaper/shaper.spice.
 
 The ports are listed below in the order the layout labels them.
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V supply and ground |
-| C | input | first triangle, coupled to one NMOS and one PMOS gate (drains on OUTN) |
-| D | input | second triangle, coupled to the other NMOS and PMOS gate (drains on OUTP) |
+| C | input | first triangle, coupled to gn1 and gp1 (drains on OUTN) |
+| D | input | second triangle, coupled to gn2 and gp2 (drains on OUTP) |
 | OUTP, OUTN | output | differential output, 100 ohm across them |
-| IBN | input | NMOS bias current, fed into the pin, whose voltage is the NMOS gate DC level |
-| IBP | input | PMOS bias current, drawn out of the pin, whose voltage is the PMOS gate DC level |
+| IBN | input | NMOS bias current into the pin (800 uA); its voltage is the NMOS gate level and the NMOS tail's gate |
+| IBP | input | PMOS bias current out of the pin (225 uA); its voltage is the PMOS tail's gate |
 | EN, ENB | input | enable (asserted high) and its complement |
+| GO | input | asserted after the settle delay; from its rising edge the gate levels are held |
 
-The pairs and the coupling caps have the sizes below.
+The main devices have the sizes below.
 
 | device | size |
 |---|---|
 | NMOS pair | 12 x 5 um, L 0.13 um |
 | PMOS pair | 24 x 5 um, L 0.13 um (Wp/Wn = 2) |
-| NMOS coupling caps | 20 x 20 um cap_cmim |
-| PMOS coupling caps | 28 x 28 um cap_cmim |
+| NMOS tail, switch | 24 x 5 um, L 0.5 um; 24 x 5 um, L 0.13 um |
+| PMOS tail, switch | 24 x 5 um, L 0.5 um; 48 x 5 um, L 0.13 um |
+| common-mode device | 60 x 5 um, L 0.13 um |
+| coupling caps | 20 x 20 um (NMOS gates), 28 x 28 um (PMOS gates) |
+| common-mode sense caps | 14 x 14 um, OUTP and OUTN to VCM |
 
-Each tail is a triode copy (L 0.5 um) of a 1/24 replica of one half at rest. The replica's pair
-device is diode-connected and is the input pin (IBN or IBP). The pin's voltage is therefore both
-the pair's gate DC level and the tail's gate voltage, so the tail carries 24 times the replica's
-current at the replica's Vds. An input of 225 uA gives a tail of 5.2 to 5.8 mA awake (section 3,
-corner table).
+Each tail is a triode copy (L 0.5 um) of a replica at the same gate and drain voltage. The NMOS
+replica (pair, switch and tail devices of 4 x 5 um) is fed with 800 uA at IBN, and its pair device is
+diode-connected, so IBN is the NMOS gates' DC level and the NMOS tail carries six times the replica's
+current. The PMOS replica (2 x 5 um) is fed with 225 uA and biases the PMOS tail only, which carries
+twelve times its current. The rest of the PMOS half's current comes from the common-mode device, whose
+gate VCM senses the output common mode.
 
-The switches in series with the tails (gates on EN and ENB) are the power-down, so no third series
-device is needed.
+The gates' DC feed is on only while FEED is high. A NOR of ENB and GO gives FEED (EN high and GO low)
+and an inverter gives FEEDB. While FEED is high, PMOS pass devices tie the NMOS gates to IBN, NMOS
+pass devices tie the PMOS gates to VSS, and transmission gates tie VCM to both outputs. From GO
+through the pulse every gate holds its level on its coupling cap, and VCM holds its level on the
+sense caps, which carry the output common mode to the common-mode device within each lobe. Half-size
+devices switched the other way take up the charge that the NMOS gates' pass devices release at GO.
 
-The output common mode is held by a loop. A transmission-gate resistor from each output to VCM
-senses it, and VCM drives a PMOS device from VDD to the PMOS pair's sources, beside the fixed two
-thirds of the PMOS tail. At DC the PMOS half must carry the NMOS tail's current, and the loop sets
-the common mode where it does.
+Because the PMOS gates sit at VSS, the PMOS pair is fully on at rest and the triangle on its gate
+turns one device off. The NMOS gates sit at the level where each pair device carries half the tail
+current, and the triangle turns one device further on. Each lobe therefore starts from the same held
+state, so the second lobe no longer rides on what the first left behind.
 
-Each gate is connected to the top plate of its coupling cap. While the shaper is awake, pass
-devices connect the gates to IBN and IBP.
-
-With EN low every node is at a rail. The NMOS gates sit at VDD and IBN at VSS. The PMOS gates and
-IBP sit at VSS, and the outputs and VCM at VDD. At wake the charge of the NMOS gates lifts IBN at
-once, and the replicas pull the levels in.
+With EN low every node is at a rail. The NMOS gates sit at VDD and IBN at VSS, the PMOS gates and IBP
+at VSS, and the outputs and VCM at VDD. At wake the charge of the NMOS gates lifts IBN at once, and
+the replica pulls it back to its level before GO.
 
 ## 2. Layout
-The layout generator is cells/shaper/shaper.tcl. Every device is one finger row with end dummies in
-its own tap ring, with ptap on VSS and ntap on VDD. The long devices are split into two rows
-mirrored about the axis. The four caps lie over the rows, which use Metal1 to Metal4. Their gate
-plates face the middle, where a corridor brings them down to the pairs.
+The layout generator is cells/shaper/shaper.tcl, which places the project's finger and cap leaf cells
+and routes them through the library's routing helpers (lib/diplet/route.tcl). Every device is one
+finger row with end dummies in its own tap ring, with ptap on VSS and ntap on VDD. The long devices
+are split into two rows mirrored about the axis, and the two lobes' nets are mirror images about it.
+The six caps lie over the rows, which use Metal1 to Metal4.
 
-The layout figures below come from `signoff run signoff/pulsegen.toml` at commit 4604c7f.
+The layout figures below come from `signoff run signoff/pulsegen.toml` at commit 08ae784.
 
 | check | result |
 |---|---|
-| size | 64.0 x 50.8 um, 3255 um2 (shaper.area_um2) |
+| size | 84.9 x 50.9 um, 4320 um2 (shaper.area_um2) |
 | kit DRC | pass |
-| LVS | pass (88 devices, 10 ports) |
-| PEX | pass (826.9 fF and 6757 resistors of wiring) |
+| LVS | pass (81 devices after merging, 11 ports) |
+| PEX | pass (967 fF of wiring) |
 
 ## 3. Results
-The figures in this section come from `signoff run signoff/pulsegen.toml` at commit 4604c7f on the
-extracted netlist with "rc" parasitics. The run used two cores and took 8 min, 482 s of which were
-the 15 bench runs. The bench (benches/shaper.sp) drives C and D with an ideal 0.6 V, 220 ps
-triangle monocycle 4 ns after EN rises. The table of all 15 corner points is doc/shaper_table.md,
-which doc/shaper_table.tcl generates from the run logs.
+The figures in this section come from `signoff run signoff/pulsegen.toml` at commit 08ae784 on the
+extracted netlist with "rc" parasitics, on 8 cores in about 3 minutes. The testbench
+(benches/shaper.sp) raises EN at 1 ns and GO 3.9 ns later, and drives C and D with an ideal 0.6 V,
+220 ps triangle monocycle that starts 150 ps after GO's edge. The input currents follow EN and are
+drawn from VDD. The table of all 15 corner points is doc/shaper_table.md, which
+doc/shaper_table.tcl generates from the run logs.
 
 The shaper's own rows are summarised below with their worst value over the 15 corner points.
 
 | row | limit | worst (extracted, 15 points) | where | state |
 |---|---|---|---|---|
-| shaper_swing | vpp >= 700 mV | 679.6 mV (range 679.6 to 893.1) | ss 85 C | stretch, missed at ss 85 C only |
-| shaper_t0 | T0 <= 500 ps | 422.0 ps (405.5 to 422.0) | ss -20 C | binding, met |
-| shaper_lobe_ratio | 0.75 to 1.33 | 0.604 (0.604 to 0.825) | ss -20 C | stretch, missed at 10 points |
-| shaper_isleep | <= 0.5 uA | 0.311 uA | ff 85 C | binding, met |
-| shaper_vcm | 400 to 850 mV | 616 to 780 mV | ss -20 / ff 85 C | binding, met |
-| shaper_wake | <= 6 ns | 0.90 ns | ff -20 C | stretch, met |
-| shaper_cin | <= 183 fF | 455.8 fF (431 to 456) | sf -20 C | stretch, missed everywhere (second review, case 1) |
+| shaper_swing | vpp >= 700 mV | 634.3 mV (634.3 to 895.5) | ss 85 C | stretch, missed at ss -20, 27 and 85 C and fs 85 C |
+| shaper_t0 | T0 <= 500 ps | 465.3 ps (419.0 to 465.3) | ss -20 C | binding, met |
+| shaper_lobe_ratio | 0.75 to 1.33 | 1.003 to 1.009 | ss -20 C | binding, met |
+| shaper_isleep | <= 0.5 uA | 0.409 uA | ff 85 C | binding, met |
+| shaper_vcm | 400 to 850 mV | 553 to 758 mV | ss -20 / ff 85 C | binding, met |
+| shaper_wake | <= 6 ns | 1.90 ns | fs -20 C | binding, met |
+| shaper_hold_error | <= 10 mV | 6.78 mV | ss 85 C | binding, met |
+| shaper_q_pulse | <= 33 pC | 28.41 pC | ff -20 C | binding, met |
+| shaper_feed_off | <= 125 ps | 97.8 ps | ss 85 C | binding, met |
+| shaper_cin | <= 183 fF | 340.6 fF (324.8 to 340.6) | ff -20 C | stretch, missed everywhere (second review, case 1) |
 
-Design-review finding 1 asks for the tails' |Vds| at the lobe peaks. At ss -20 C they are 110 and
-119 mV for the NMOS tail and 220 and 185 mV for the PMOS tail (first and second lobe). The sizing
-step's stack check (c) fails on this design (Design review table, finding 1). At its DC gate level
-the PMOS on-device carries 1.5 mA at |Vds| 0.1 V, not the whole tail current. The output still
-reaches 680 to 893 mV because the on-devices run at larger |Vds| and the current is never all
-steered.
+The two lobes are printed in time order (lobe1_mv, lobe2_mv); the first is the larger by 0.3 to
+0.9%. The gate level 300 ps after the first triangle lies at most 2.6 mV under its settled value
+(gate_undershoot_mv), and the output left 0.3 ns after the drive is under 0.3 mV (residual_mv).
+The tails' |Vds| at the lobe peaks at ss -20 C are 119 and 122 mV (NMOS) and 216 and 218 mV (PMOS).
 
-A standalone ngspice run of the same bench (benches/shaper.sp) on the schematic gave 832.5 mV at
-tt 27 C, against 792.1 mV extracted, so the layout costs 5% of the swing. The commit of the
-standalone run was not recorded.
+The charge figure was checked by hand. At tt 27 C on the schematic, q_pulse_pc is 26.96 pC against
+the awake current times the window, 5.82 mA x 4.415 ns = 25.70 pC (tests/bench.test, which allows
+15% and runs at every `make test`).
 
-## 4. Open points
-The figures below come from the run of section 3 unless another run is named.
+The crossings of process and passive corners that the kit allows were run once, outside CI, with
+`signoff sim` on a scratch configuration at commit 08ae784 (the same extracted netlist).
 
-- The swing at ss 85 C is 680 mV, against the row's 700 mV. The specification's own floor is 600 mV
-  on the whole block. The tail runs at 5.2 mA there, and about two thirds of it is steered. The row
-  stays a stretch row until it is met at every point. The next steps are the tail current from the
-  local mirrors of the bias network, which is not built yet, and the common-mode dynamics below.
-- The lobe ratio is 0.60 to 0.83, and the first lobe is the smaller one. In each lobe the common
-  source of the PMOS pair rises, because one device must carry the whole PMOS current at its DC
-  gate level. The PMOS triode tail then delivers less while the NMOS tail delivers more, and the
-  output common mode falls. The first lobe meets that fall with the PMOS side short of headroom.
-  The block's own lobe_ratio row (0.75 to 1.33) is pending. A faster common-mode loop or a PMOS
-  tail that is a current source are the candidates.
-- The gate levels still move by 9 to 30 mV per ns when the pulse comes (bias_drift_mv_per_ns).
-  Most of it is IBP, which must charge the 1.3 pF PMOS coupling caps through the replica. With the
-  pulse 8 ns after EN and a 2 ps step (the bench at commit 641d654), the extracted shaper gave
-  769 mV at tt 27 C, against 792 mV here. The bench does not print the held level minus the
-  settled level at GO yet (Design review table, finding 11).
-- The load on C is 431 to 456 fF. With its own 100 fF, the triangle generator therefore needs
-  about 3 mA for a 0.6 V rise in 110 ps (Design review table, section 3).
+| corner | vpp mV | T0 ps | lobe ratio | hold error mV | Q pulse pC | load on C fF |
+|---|---|---|---|---|---|---|
+| ss, bcs passives, -20 C | 688.2 | 458.5 | 1.005 | 3.78 | 26.21 | 320.9 |
+| ff, wcs passives, 85 C | 787.8 | 421.1 | 1.012 | 5.72 | 28.31 | 342.0 |
 
-## 5. Not run
-Mismatch was not run, as there is no Monte Carlo run on the shaper alone. Antenna and density rules
-were not run, and no package or pad model was simulated.
+Every binding row holds at both crossings. The swing misses its stretch row at ss with bcs
+passives, and the load on C at ff with wcs passives is 1.3 fF over the highest of the 15 points.
+
+## 4. Balance and swing, the attempts
+The first shaper (commit 71c44d0) gave a lobe ratio of 0.60 to 0.83 on the extracted layout. The
+first lobe in time was the smaller whichever input fired first, because the second lobe rode on what
+the first left behind: the common-mode loop, whose gate fell during the first lobe, pushed extra
+PMOS current into the second. Each change below was run on the schematic at the 15 corner points
+with the ideal drive. Attempts 1 and 2 ran in a scratch copy of the project during this change;
+attempt 3 is the design at commit 08ae784 (`signoff sim signoff/pulsegen.toml shaper --schematic`).
+
+| attempt | change | swing (mV) | lobe ratio | hold error (mV) |
+|---|---|---|---|---|
+| 1 | gates and VCM held from GO (feed and sense switches on FEED), PMOS gates still from the replica | 485 to 609 | 1.03 to 1.08 | 26 to 40 |
+| 2 | attempt 1 plus two 20 x 20 um caps from the outputs to VCM | 674 to 905 | 0.97 to 1.00 | 26 to 40 |
+| 3 | PMOS gates fed from VSS, NMOS replica at 800 uA, common-mode device 300 um, PMOS tail 120 um, 14 x 14 um sense caps, larger pass devices with charge compensation | 723 to 985 | 1.000 to 1.005 | at most 3.6 |
+
+Attempt 1 balanced the lobes but halved the swing, which showed that the common-mode loop had been
+lending the second lobe its swing. Attempt 2 gave that help to both lobes alike. Attempt 3 removed
+the slow PMOS replica from the gates' feed (its 6 ns settling was the hold error) and met every row on
+the schematic. On the extracted layout attempt 3 gives 634 to 896 mV, about 90 mV less at the slow
+corners, so the swing row stays a stretch row with its best figure, 634.3 mV at ss 85 C.
+
+The swing is bounded by the 1.2 V headroom. At ss 85 C the tail carries 4.8 mA, so full steering
+would give 960 mV pp, and the shaper steers about two thirds of it. More tail current lowered the
+output common mode and gave less swing (on the schematic of a step before attempt 3, ss 85 C gave
+677, 652 and 611 mV for NMOS input currents of 400, 450 and 520 uA). A wider
+PMOS pair (32 instead of 24 fingers) gave 28 mV more at ss 85 C on the schematic but added 43 fF to
+the load on C, which the triangle generators must drive. The specification's own floor on the whole
+block is 600 mV, which the shaper exceeds at every corner point.
+
+## 5. Open points
+- The swing row (700 mV) is missed at four slow corner points, as section 4 explains.
+- The load on C is 325 to 341 fF, so with its own 100 fF and about 140 fF of switches and
+  comparator the triangle generator drives about 0.58 pF and needs about 3.2 mA for a 0.6 V rise in
+  110 ps (Design review table, case 1).
+- The settle delay of 3.9 ns is set by the hold error and the swing. With the design of commit
+  08ae784 on the schematic (15 corner points, the testbench's tsettle changed in a scratch copy),
+  1.9 ns gives a hold error of 28.0 mV, 2.4 ns 16.0 mV and 2.9 ns 8.9 mV, with the least swing
+  falling from 723 to 662 mV and the charge per pulse from 27.7 to 16.0 pC. A shorter wake, which
+  the latency row and the iavg budget would favour, needs a faster NMOS feed (Design review table,
+  findings 13 and 15).
+- The triangle generators must start their ramps after the feed has turned off (shaper.feed_off_ps,
+  at most 98 ps after GO's midpoint); the testbench starts them 125 ps after it.
+- The input pins sit at IBN 0.75 to 0.88 V and IBP 0.07 to 0.26 V at rest, where a cascoded mirror
+  has little room (Design review table, finding 17).
+
+## 6. Not run
+Mismatch was not run on the extracted shaper; the change review ran 8 samples on the schematic at
+tt 27 C (lobe ratio 0.985 to 1.011). Antenna and density rules were not run, and no package or pad
+model was simulated. The shaper was not simulated with real triangle generators or bias mirrors.
