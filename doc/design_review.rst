@@ -247,13 +247,15 @@ The entries are listed below in the order of the review.
 2. CI wall time (finding 9)
 ---------------------------
 
-``bash .ci/run`` was run on a clean clone at commit 2d22060 with an empty environment (``env -i``,
+``bash .ci/run`` was run on a clean clone at commit 0ac6cd8 with an empty environment (``env -i``,
 keeping only PATH and PDK_ROOT, with HOME pointing nowhere) and pinned to two cores
-(``taskset -c 0,1``). It passed and took 7 min 14 s by its own clock. The tests gave 180 passed and
+(``taskset -c 0,1``). It passed and took 13 min 1 s by its own clock. The tests gave 252 passed and
 one listed miss, and both configurations (prims and pulsegen) ended SIGNOFF OPEN with each open item
-on signoff/pending. Most of that time is the shaper bench at the 15 corner points on the extracted
-netlist. Before the bench's window was cut to 6.5 ns at a 5 ps step, the same 15 runs took 2272 s on
-two cores (commit 641d654), and a whole run then took more than 38 minutes.
+on signoff/pending. The same clone on eight cores took 3 min 25 s. Most of the time is the shaper
+bench at the 15 corner points on the extracted netlist, which now runs 6.6 ns with the wake, the
+hold and the charge figures. The previous record was 7 min 14 s on two cores at commit 2d22060;
+before the bench's window was cut to 6.5 ns at a 5 ps step, the 15 runs alone took 2272 s on two
+cores (commit 641d654).
 
 3. Second review, case 1
 ------------------------
