@@ -1,4 +1,6 @@
-* shaper.sp  shaper testbench on 100 ohm, ideal triangle monocycle
+* ================================================================================================
+* shaper.sp  shaper testbench on 100 ohm, ideal triangle drive
+* ================================================================================================
 
 * ---- timing --------------------------------------------------------------------------------------
 * EN rises at ten and GO a settle delay later. The triangle on C starts tlead after GO's edge,

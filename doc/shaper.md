@@ -98,9 +98,9 @@ The two lobes are printed in time order (lobe1_mv, lobe2_mv); the first is the l
 (gate_undershoot_mv), and the output left 0.3 ns after the drive is under 0.3 mV (residual_mv).
 The tails' |Vds| at the lobe peaks at ss -20 C are 119 and 122 mV (NMOS) and 216 and 218 mV (PMOS).
 
-The charge figure was checked by hand. At tt 27 C on the schematic, q_pulse_pc is 26.96 pC against
-the awake current times the window, 5.82 mA x 4.415 ns = 25.70 pC (tests/bench.test, which allows
-15% and runs at every `make test`).
+The charge figure has a hand calculation beside it in tests/bench.test, which runs at every
+`make test` and allows 15%. At tt 27 C on the schematic, q_pulse_pc is 26.96 pC against the awake
+current times the window, 5.82 mA x 4.415 ns = 25.70 pC.
 
 The crossings of process and passive corners that the kit allows were run once, outside CI, with
 `signoff sim` on a scratch configuration at commit 08ae784 (the same extracted netlist).
