@@ -1,5 +1,7 @@
-# Diplet: every layout and netlist is built from source into build/.
-# `make` builds; `make test` runs the project's tests, then signoff on each configuration.
+# ==========================================================================================
+# Makefile  every layout and netlist, built from source into build/
+# ==========================================================================================
+
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -12,13 +14,13 @@ PRIMS := $(basename $(notdir $(wildcard tests/cases/prims/*.tcl)))
 PRIM_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(PRIMS)))
 
 # ---- blocks ------------------------------------------------------------------------------
-BLOCKS := shaper
+BLOCKS := shaper tpg
 BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
 LIB_TCL := $(wildcard lib/diplet/*.tcl lib/diplet/leaf/*.tcl lib/diplet/tile/*.tcl)
 
 .PHONY: all sizing gds gds-prims test signoff clean
-all: sizing gds
+all: sizing gds build/extracted/tpg.spice
 
 sizing: build/sizing.tcl build/sizing.param
 
@@ -28,12 +30,23 @@ gds: $(PRIM_GDS) $(BLOCK_GDS)
 gds-prims: $(PRIM_GDS)
 
 # ---- sizing (begin; owned by sizing/) --------------------------------------------------------
-# One run of the sizing step writes both files, or neither when a check fails (sizing/run.tcl:
-# exit 0 pass, 1 a check failed or the shaper schematic differs from sizing/inputs.tcl, 2 could not
-# run). It reads the shaper schematic to hold its device sizes to the inputs.
-SIZING_SRC := $(wildcard sizing/*.tcl) sizing/char.sp cells/shaper/shaper.spice
+# base stage
+# A failed sizing check still writes both files (-on_fail write), because every testbench includes
+# sizing.param. The check then stays open as a failing test.
+SIZING_SRC := $(filter-out sizing/tpg_run.tcl,$(wildcard sizing/*.tcl)) sizing/char.sp \
+	cells/shaper/shaper.spice
 build/sizing.tcl build/sizing.param &: $(SIZING_SRC)
 	$(TCLSH) sizing/run.tcl -out build -on_fail write
+
+# extracted shaper, the TPG stage's load
+build/extracted/shaper.spice: build/gds/shaper.gds cells/shaper/shaper.spice
+	signoff extract signoff/pulsegen.toml shaper
+
+# TPG stage, after the base stage
+TPG_SRC := sizing/sizing.tcl sizing/pkgIndex.tcl sizing/tpg_run.tcl sizing/tpg.sp cells/tpg/tpg.spice
+build/sizing/tpg.txt: $(TPG_SRC) build/extracted/shaper.spice build/sizing.param
+	$(TCLSH) sizing/tpg_run.tcl -out build -on_fail write
+sizing: build/sizing/tpg.txt
 # ---- sizing (end) ----------------------------------------------------------------------------
 
 # one Magic run per cell: the driver sources the library and the cell's own script
@@ -45,6 +58,15 @@ build/gds/%.gds: tests/cases/prims/%.tcl $(LIB_TCL)
 build/gds/shaper.gds: cells/shaper/shaper.tcl $(LIB_TCL)
 	@mkdir -p build/gds build/mag build/log
 	$(MAGIC) lib/diplet/build.tcl cells/shaper/shaper.tcl shaper > build/log/shaper.magic.log 2>&1 || { tail -20 build/log/shaper.magic.log; exit 1; }
+
+# the generator draws from its own device table (cells/tpg/tpg.tcl)
+build/gds/tpg.gds: cells/tpg/tpg.tcl $(LIB_TCL)
+	@mkdir -p build/gds build/mag build/log
+	$(MAGIC) lib/diplet/build.tcl cells/tpg/tpg.tcl tpg > build/log/tpg.magic.log 2>&1 || { tail -20 build/log/tpg.magic.log; exit 1; }
+
+# the generator's extracted netlist, for the slope hand check in tests/bench.test
+build/extracted/tpg.spice: build/gds/tpg.gds cells/tpg/tpg.spice
+	signoff extract signoff/pulsegen.toml tpg
 
 # the README's test command: the project's tests, then signoff on each configuration (both run,
 # and the target fails when either fails)

@@ -1,5 +1,5 @@
 # ==========================================================================================
-# sizing.tcl  the shaper's sizing equations and stack checks
+# sizing.tcl  sizing equations, stack checks and the TPG stage
 # ==========================================================================================
 package require Tcl 8.6
 package provide diplet::sizing 0.2
@@ -39,7 +39,7 @@ namespace eval ::diplet::sizing {
     # input keys, every one a number > 0
     variable input_keys {
         vdd_v rl_ohm vpp_min_mv
-        iin_n_ua iin_p_ua vtri_v ttri_ps tau_ps tpg_cap_ff tpg_imin_ma tpg_imax_ma
+        iin_n_ua iin_p_ua vtri_v ttri_ps tau_ps tpg_cap_ff tpg_ibn_ua tpg_ibp_ua t0_budget_ps
     }
     foreach {key model insts} $mos_devices {
         lappend input_keys ${key}_wf_um ${key}_l_um ${key}_ng
@@ -72,17 +72,23 @@ namespace eval ::diplet::sizing {
         vmax_v 0.33 t0_s 380e-12 rl_ohm 100 ep_j 0.21e-12 \
         ec_j 8.14e-12]
 
-    # The TPG is sized with the shaper bench's input figure (shaper.cin_c_ff, from the charge per
-    # volt over the rise on the extracted layout at the 15 corner points), not with the small-signal load
-    # computed here. The report prints the current for that node beside the architecture's budget.
-    variable tpg_node [dict create \
-        cin_min_ff 325 cin_max_ff 341 switch_ff 140 \
-        budget_ma 3.8 budget_pf 0.7]
+    # TPG stage: the generator's schematic on C of the extracted shaper (sizing/tpg.sp)
+    variable tpg_schematic [file join [file dirname $dir] cells tpg tpg.spice]
+    variable tpg_extracted [file join [file dirname $dir] build extracted shaper.spice]
+    variable tpg_ports {
+        tpg    {VDD VSS OUT GO EN ENB IBN IBP}
+        shaper {VDD VSS C D OUTP OUTN IBN IBP EN ENB GO}
+    }
+    variable tpg_figures {
+        temp_c tpg_peak_v tpg_rise_ps tpg_fall_ps tpg_width_ps
+        tpg_q_rise_pc tpg_dv_rise_v tpg_dt_rise_ps
+    }
 
     variable cite_9  {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 9}
     variable cite_10 {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 10}
     variable cite_12 {UWB CMOS Monocycle Pulse Generator, section V, eq. 12}
     variable cite_r1 {Diplet design review, finding 1}
+    variable cite_t0 {Diplet architecture, section 3}
 }
 
 # ---- small helpers -----------------------------------------------------------------------
@@ -149,10 +155,6 @@ proc ::diplet::sizing::inputs_check {inputs} {
     }
     if {[dict get $inputs vtri_v] > [dict get $inputs vdd_v]} {
         error "inputs: vtri_v [dict get $inputs vtri_v] is over vdd_v [dict get $inputs vdd_v]"
-    }
-    if {[dict get $inputs tpg_imin_ma] > [dict get $inputs tpg_imax_ma]} {
-        error "inputs: tpg_imin_ma [dict get $inputs tpg_imin_ma] is over tpg_imax_ma\
-            [dict get $inputs tpg_imax_ma]"
     }
     return
 }
@@ -373,25 +375,13 @@ proc ::diplet::sizing::pulse_energy_j {vmax_v t0_s rl_ohm} {
     return [expr {double($vmax_v) * $vmax_v * $t0_s / (2.0 * $rl_ohm)}]
 }
 
-# ---- gate capacitance and the TPG's load -------------------------------------------------
+# ---- gate capacitance and the TPG's current ----------------------------------------------
 
 # A driven gate sees its device from the quiescent point to full on, so the greater is taken.
 proc ::diplet::sizing::cg_worst_ff {cg_q_ff cg_on_ff} {
     need_positive cg_worst_ff cg_q_ff $cg_q_ff
     need_positive cg_worst_ff cg_on_ff $cg_on_ff
     return [expr {$cg_q_ff >= $cg_on_ff ? double($cg_q_ff) : double($cg_on_ff)}]
-}
-
-proc ::diplet::sizing::series_ff {a_ff b_ff} {
-    need_positive series_ff a_ff $a_ff
-    need_positive series_ff b_ff $b_ff
-    return [expr {double($a_ff) * $b_ff / ($a_ff + $b_ff)}]
-}
-
-# each TPG output: its own cap plus one NMOS and one PMOS gate through their coupling caps
-proc ::diplet::sizing::tpg_load_ff {tpg_cap_ff cc_n_ff cg_n_ff cc_p_ff cg_p_ff} {
-    need_positive tpg_load_ff tpg_cap_ff $tpg_cap_ff
-    return [expr {$tpg_cap_ff + [series_ff $cc_n_ff $cg_n_ff] + [series_ff $cc_p_ff $cg_p_ff]}]
 }
 
 # I = C dV/dt over the rise, half of the triangle
@@ -491,13 +481,12 @@ proc ::diplet::sizing::check_gate_p {vgate_v vdd_v vds_tail_p_v vsw_p_v vgs_on_p
     return
 }
 
-# ---- the characterisation run (sizing/char.sp) -------------------------------------------
+# ---- figure lines of an ngspice run ------------------------------------------------------
 
-# Every expected figure must appear once, as a decimal number in range. A missing, empty, garbled,
-# repeated or unexpected figure, or an ngspice error line, fails.
-proc ::diplet::sizing::char_parse {text} {
-    variable char_figures
-    variable char_temp_c
+# Every name of NAMES must appear once as 'name = value', a decimal number in the range of its
+# unit, and temp_c must be TEMP_C. Returns {figures problems errors}, where a garbled figure is
+# kept as {} and errors holds ngspice's error lines.
+proc ::diplet::sizing::figures_scan {text names temp_c} {
     set figs [dict create]
     set problems {}
     set errors {}
@@ -512,7 +501,7 @@ proc ::diplet::sizing::char_parse {text} {
         set value [string trim $value]
         # measure results (m_*) are ngspice's own echo of each step
         if {[string match m_* $name]} { continue }
-        if {$name ni $char_figures} {
+        if {$name ni $names} {
             lappend problems "unexpected figure '$name = $value'"
             continue
         }
@@ -527,11 +516,12 @@ proc ::diplet::sizing::char_parse {text} {
         }
         dict set figs $name [expr {double($value)}]
     }
-    foreach name $char_figures {
+    foreach name $names {
         if {![dict exists $figs $name]} {
             lappend problems "$name is missing"
         }
     }
+
     # ranges of any real run
     dict for {name value} $figs {
         if {$value eq {}} { continue }
@@ -541,17 +531,132 @@ proc ::diplet::sizing::char_parse {text} {
             lappend problems "$name $value is outside (0, 5] V"
         } elseif {[string match *_ma $name] && ($value <= 0 || $value > 1e4)} {
             lappend problems "$name $value is outside (0, 1e4] mA"
+        } elseif {[string match *_ps $name] && ($value <= 0 || $value > 1e6)} {
+            lappend problems "$name $value is outside (0, 1e6] ps"
+        } elseif {[string match *_pc $name] && ($value <= 0 || $value > 1e3)} {
+            lappend problems "$name $value is outside (0, 1e3] pC"
         }
     }
     if {[dict exists $figs temp_c] && [dict get $figs temp_c] ne {}
-            && [dict get $figs temp_c] != $char_temp_c} {
-        lappend problems "temp_c [dict get $figs temp_c] is not the deck's $char_temp_c"
+            && [dict get $figs temp_c] != $temp_c} {
+        lappend problems "temp_c [dict get $figs temp_c] is not the deck's $temp_c"
     }
-    if {[llength $errors] || [llength $problems]} {
-        set msg "char: [join $problems {; }]"
-        if {[llength $errors]} {
-            append msg "\n  ngspice: [join [lsort -unique $errors] "\n  ngspice: "]"
+    return [list $figs $problems $errors]
+}
+
+# the message of a failed scan, or {} when the run is clean
+proc ::diplet::sizing::figures_failure {who problems errors} {
+    if {![llength $errors] && ![llength $problems]} { return {} }
+    if {[llength $problems]} {
+        set msg "$who: [join $problems {; }]"
+    } else {
+        set msg "$who: the run has ngspice error lines"
+    }
+    if {[llength $errors]} {
+        append msg "\n  ngspice: [join [lsort -unique $errors] "\n  ngspice: "]"
+    }
+    return $msg
+}
+
+proc ::diplet::sizing::text_read {who file} {
+    if {![file exists $file]} {
+        error "$who: output $file is missing"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    if {[string trim $text] eq {}} {
+        error "$who: output $file is empty"
+    }
+    return $text
+}
+
+# DECK run by ngspice -b in RUNDIR as NAME.sp, beside the kit's .spiceinit, a sizing.param of the
+# inputs and FILES (a dict of the name in RUNDIR to the file copied there). Returns the log's path.
+# WHO opens every message.
+proc ::diplet::sizing::spice_run {who inputs rundir deck name {files {}}} {
+    variable ngspice
+    inputs_check $inputs
+
+    # kit, deck, files and tool
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "$who: PDK_ROOT is not set (export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2)"
+    }
+    if {![info exists ::env(PDK)] || $::env(PDK) ne {ihp-sg13g2}} {
+        set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : {}}]
+        error "$who: PDK is '$pdk'; the sizing runs on ihp-sg13g2 (export PDK=ihp-sg13g2)"
+    }
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        error "$who: kit file $spiceinit is missing"
+    }
+    if {![file readable $deck]} {
+        error "$who: deck $deck is missing"
+    }
+    dict for {target source} $files {
+        if {![file readable $source]} {
+            error "$who: $source is missing (the deck's $target)"
         }
+    }
+    if {[auto_execok $ngspice] eq {}} {
+        error "$who: $ngspice is not on PATH"
+    }
+
+    # run folder
+    file mkdir $rundir
+    set log [file join $rundir $name.log]
+    file delete -force $log
+    file copy -force $spiceinit [file join $rundir .spiceinit]
+    file copy -force $deck [file join $rundir $name.sp]
+    dict for {target source} $files {
+        file copy -force $source [file join $rundir $target]
+    }
+    write_file [file join $rundir sizing.param] [param_text $inputs {} "sizing/sizing.tcl ($who)"]
+
+    # one thread
+    set here [pwd]
+    set had_omp [info exists ::env(OMP_NUM_THREADS)]
+    if {$had_omp} { set omp $::env(OMP_NUM_THREADS) }
+    set ::env(OMP_NUM_THREADS) 1
+    cd $rundir
+    try {
+        set rc 0
+        if {[catch {exec $ngspice -b $name.sp >& $name.log} err opt]} {
+            set code [dict get $opt -errorcode]
+            if {[lindex $code 0] eq {CHILDSTATUS}} {
+                set rc [lindex $code 2]
+            } else {
+                error "$who: ngspice did not run: $err"
+            }
+        }
+    } finally {
+        cd $here
+        if {$had_omp} { set ::env(OMP_NUM_THREADS) $omp } else { unset ::env(OMP_NUM_THREADS) }
+    }
+    if {$rc != 0} {
+        error "$who: ngspice exited with $rc (log $log)[log_tail $log]"
+    }
+    return $log
+}
+
+proc ::diplet::sizing::log_tail {log} {
+    if {![file readable $log]} { return {} }
+    set fh [open $log r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return "\n  [join [lrange $lines end-4 end] "\n  "]"
+}
+
+# ---- the characterisation run (sizing/char.sp) -------------------------------------------
+
+# Every expected figure must appear once, as a decimal number in range. A missing, empty, garbled,
+# repeated or unexpected figure, or an ngspice error line, fails.
+proc ::diplet::sizing::char_parse {text} {
+    variable char_figures
+    variable char_temp_c
+    lassign [figures_scan $text $char_figures $char_temp_c] figs problems errors
+    set msg [figures_failure char $problems $errors]
+    if {$msg ne {}} {
         # what each device carries at the top of its sweep, beside what it must carry, so that a
         # device that cannot carry its current says by how much
         set top {}
@@ -571,92 +676,22 @@ proc ::diplet::sizing::char_parse {text} {
 }
 
 proc ::diplet::sizing::char_read {file} {
-    if {![file exists $file]} {
-        error "char: output $file is missing"
-    }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    if {[string trim $text] eq {}} {
-        error "char: output $file is empty"
-    }
-    return [char_parse $text]
+    char_parse [text_read char $file]
 }
 
-# sizing/char.sp (or -deck FILE) run in RUNDIR beside the kit's .spiceinit and sizing.param
+# sizing/char.sp (or -deck FILE) run in RUNDIR
 proc ::diplet::sizing::char_run {inputs rundir args} {
     variable dir
-    variable ngspice
     set opts [dict create -deck [file join $dir char.sp]]
     foreach {key value} $args {
         if {![dict exists $opts $key]} { error "char_run: unknown option $key" }
         dict set opts $key $value
     }
-    set deck [dict get $opts -deck]
-    inputs_check $inputs
-
-    # kit, deck and tool
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-        error "char: PDK_ROOT is not set (export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2)"
-    }
-    if {![info exists ::env(PDK)] || $::env(PDK) ne {ihp-sg13g2}} {
-        set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : {}}]
-        error "char: PDK is '$pdk'; the sizing runs on ihp-sg13g2 (export PDK=ihp-sg13g2)"
-    }
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $spiceinit]} {
-        error "char: kit file $spiceinit is missing"
-    }
-    if {![file readable $deck]} {
-        error "char: deck $deck is missing"
-    }
-    if {[auto_execok $ngspice] eq {}} {
-        error "char: $ngspice is not on PATH"
-    }
-
-    # run folder
-    file mkdir $rundir
-    set log [file join $rundir char.log]
-    file delete -force $log
-    file copy -force $spiceinit [file join $rundir .spiceinit]
-    file copy -force $deck [file join $rundir char.sp]
-    write_file [file join $rundir sizing.param] [param_text $inputs {} "sizing/sizing.tcl (char_run)"]
-
-    # one thread
-    set here [pwd]
-    set had_omp [info exists ::env(OMP_NUM_THREADS)]
-    if {$had_omp} { set omp $::env(OMP_NUM_THREADS) }
-    set ::env(OMP_NUM_THREADS) 1
-    cd $rundir
-    try {
-        set rc 0
-        if {[catch {exec $ngspice -b char.sp >& char.log} err opt]} {
-            set code [dict get $opt -errorcode]
-            if {[lindex $code 0] eq {CHILDSTATUS}} {
-                set rc [lindex $code 2]
-            } else {
-                error "char: ngspice did not run: $err"
-            }
-        }
-    } finally {
-        cd $here
-        if {$had_omp} { set ::env(OMP_NUM_THREADS) $omp } else { unset ::env(OMP_NUM_THREADS) }
-    }
-    if {$rc != 0} {
-        error "char: ngspice exited with $rc (log $log)[char_log_tail $log]"
-    }
+    set log [spice_run char $inputs $rundir [dict get $opts -deck] char]
     if {[catch {char_read $log} figs]} {
         error "$figs (log $log)"
     }
     return $figs
-}
-
-proc ::diplet::sizing::char_log_tail {log} {
-    if {![file readable $log]} { return {} }
-    set fh [open $log r]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
-    return "\n  [join [lrange $lines end-4 end] "\n  "]"
 }
 
 # ---- evaluation --------------------------------------------------------------------------
@@ -667,7 +702,6 @@ proc ::diplet::sizing::evaluate {inputs figs} {
     variable paper
     variable char_figures
     variable gate_p_v
-    variable tpg_node
     inputs_check $inputs
     foreach name $char_figures {
         if {![dict exists $figs $name]} { error "evaluate: figure $name is missing" }
@@ -705,16 +739,6 @@ proc ::diplet::sizing::evaluate {inputs figs} {
     set ep_j  [pulse_energy_j $irl [expr {$t0_ps * 1e-12}] $rl]
     set ep_paper_j [pulse_energy_j [dict get $paper vmax_v] [dict get $paper t0_s] [dict get $paper rl_ohm]]
     set ec_j  [expr {$vdd * $itail_ma * 1e-3 * $t0_ps * 1e-12}]
-
-    # TPG
-    set load  [tpg_load_ff [dict get $inputs tpg_cap_ff] [dict get $f cc_n_ff] $cg_n \
-        [dict get $f cc_p_ff] $cg_p]
-    set itpg_ma [expr {[tpg_current_a $load $vtri [dict get $inputs ttri_ps]] * 1e3}]
-    set tpg_flag [expr {$itpg_ma > [dict get $inputs tpg_imax_ma] ? "over" :
-        ($itpg_ma < [dict get $inputs tpg_imin_ma] ? "under" : "")}]
-    set node_ff [expr {[dict get $inputs tpg_cap_ff] + [dict get $tpg_node cin_max_ff] + \
-        [dict get $tpg_node switch_ff]}]
-    set inode_ma [expr {[tpg_current_a $node_ff $vtri [dict get $inputs ttri_ps]] * 1e3}]
 
     # checks
     set checks {}
@@ -758,9 +782,7 @@ proc ::diplet::sizing::evaluate {inputs figs} {
         itail_need_ma $need_ma \
         ibias_paper_ma [expr {[ibias_a [dict get $paper vodmax_v] $rl] * 1e3}] \
         t0_ps $t0_ps ep_pj [expr {$ep_j * 1e12}] ep_paper_pj [expr {$ep_paper_j * 1e12}] \
-        ec_shaper_pj [expr {$ec_j * 1e12}] ec_paper_pj [expr {[dict get $paper ec_j] * 1e12}] \
-        tpg_load_ff $load tpg_i_ma $itpg_ma tpg_flag $tpg_flag \
-        tpg_node_ff $node_ff tpg_node_i_ma $inode_ma]
+        ec_shaper_pj [expr {$ec_j * 1e12}] ec_paper_pj [expr {[dict get $paper ec_j] * 1e12}]]
     return [dict create derived $derived checks $checks path_terms $terms \
         ok [expr {[llength [lsearch -all -index 1 $checks 0]] == 0}]]
 }
@@ -768,7 +790,6 @@ proc ::diplet::sizing::evaluate {inputs figs} {
 # the report: each equation, each stack term and margin, pass or fail
 proc ::diplet::sizing::report {inputs figs ev} {
     variable paper
-    variable tpg_node
     set d [dict get $ev derived]
     set f $figs
     set lines {}
@@ -866,26 +887,178 @@ proc ::diplet::sizing::report {inputs figs ev} {
         P %s vs %s V" [v4 [dict get $d csn_pair_v]] [v4 [dict get $d csn_tail_v]] \
         [v4 [dict get $d csp_pair_v]] [v4 [dict get $d csp_tail_v]]]
 
-    # TPG
-    set flag [dict get $d tpg_flag]
-    set rise_ps [expr {[dict get $inputs ttri_ps] / 2.0}]
-    lappend lines [format "TPG load, small-signal estimate (reported, not gated): %g fF + Cc_n in series with\
-        Cg_n + Cc_p in series with Cg_p = %.1f fF; a %g V rise in %g ps needs %.3f mA (flag range\
-        tpg_imin_ma to tpg_imax_ma: %g to %g mA)%s" \
-        [dict get $inputs tpg_cap_ff] [dict get $d tpg_load_ff] [dict get $inputs vtri_v] $rise_ps \
-        [dict get $d tpg_i_ma] [dict get $inputs tpg_imin_ma] [dict get $inputs tpg_imax_ma] \
-        [expr {$flag eq {} ? {} : "  FLAG: $flag the range"}]]
-    lappend lines [format "  the TPG is sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over\
-        the rise, %g to %g fF on the extracted layout at the 15 corner points), not with this estimate" \
-        [dict get $tpg_node cin_min_ff] [dict get $tpg_node cin_max_ff]]
-    lappend lines [format "  comparison, not a check: %g fF + %g fF (shaper.cin_c_ff) + %g fF (switches and\
-        comparator) = %g fF; a %g V rise in %g ps needs %.3f mA (the architecture budgets about %g mA\
-        for a %g pF node)" \
-        [dict get $inputs tpg_cap_ff] [dict get $tpg_node cin_max_ff] [dict get $tpg_node switch_ff] \
-        [dict get $d tpg_node_ff] [dict get $inputs vtri_v] $rise_ps [dict get $d tpg_node_i_ma] \
-        [dict get $tpg_node budget_ma] [dict get $tpg_node budget_pf]]
-
     # outcome
+    set failed [lsearch -all -inline -index 1 [dict get $ev checks] 0]
+    if {[llength $failed]} {
+        lappend lines "FAILED ([llength $failed] of [llength [dict get $ev checks]] checks):"
+        foreach c $failed { lappend lines "  [lindex $c 2]" }
+    } else {
+        lappend lines "all [llength [dict get $ev checks]] checks pass"
+    }
+    return [join $lines \n]
+}
+
+# ---- the TPG stage (sizing/tpg.sp) -------------------------------------------------------
+
+# the ports of .subckt NAME in FILE, in order
+proc ::diplet::sizing::subckt_ports {who file name} {
+    if {![file readable $file]} {
+        error "$who: $file is missing or unreadable"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq {.subckt}
+                && [string tolower [lindex $words 1]] eq [string tolower $name]} {
+            return [lsearch -all -inline -not [lrange $words 2 end] *=*]
+        }
+    }
+    error "$who: $file has no .subckt $name"
+}
+
+# The deck connects both subcircuits by position, so each file must give the ports in that order.
+proc ::diplet::sizing::tpg_ports_check {file name} {
+    variable tpg_ports
+    set want [dict get $tpg_ports $name]
+    set have [subckt_ports tpg $file $name]
+    if {[string toupper $have] ne $want} {
+        error "tpg: $file: .subckt $name has ports {$have}, the deck connects {$want}"
+    }
+    return
+}
+
+proc ::diplet::sizing::tpg_parse {text} {
+    variable tpg_figures
+    variable char_temp_c
+    lassign [figures_scan $text $tpg_figures $char_temp_c] figs problems errors
+    set msg [figures_failure tpg $problems $errors]
+    if {$msg ne {}} { error $msg }
+    return $figs
+}
+
+proc ::diplet::sizing::tpg_read {file} {
+    tpg_parse [text_read tpg $file]
+}
+
+# sizing/tpg.sp (or -deck FILE) run in RUNDIR on the TPG schematic and the extracted shaper
+proc ::diplet::sizing::tpg_run {inputs rundir args} {
+    variable dir
+    variable tpg_schematic
+    variable tpg_extracted
+    set opts [dict create -deck [file join $dir tpg.sp] -schematic $tpg_schematic \
+        -extracted $tpg_extracted]
+    foreach {key value} $args {
+        if {![dict exists $opts $key]} { error "tpg_run: unknown option $key" }
+        dict set opts $key $value
+    }
+    tpg_ports_check [dict get $opts -schematic] tpg
+    tpg_ports_check [dict get $opts -extracted] shaper
+    set files [dict create tpg.spice [dict get $opts -schematic] shaper.spice [dict get $opts -extracted]]
+    set log [spice_run tpg $inputs $rundir [dict get $opts -deck] tpg $files]
+    if {[catch {tpg_read $log} figs]} {
+        error "$figs (log $log)"
+    }
+    return $figs
+}
+
+proc ::diplet::sizing::check_t0 {t0_est_ps t0_budget_ps} {
+    variable cite_t0
+    need_positive check_t0 t0_est_ps $t0_est_ps
+    need_positive check_t0 t0_budget_ps $t0_budget_ps
+    if {$t0_est_ps > $t0_budget_ps} {
+        error "t0: t0_est_ps [format %.1f $t0_est_ps] is over t0_budget_ps $t0_budget_ps by\
+            [format %.1f [expr {$t0_est_ps - $t0_budget_ps}]] ps (tau + triangle at ss, wcs, -20 C;\
+            $cite_t0)"
+    }
+    return
+}
+
+# Derived figures (fF, mA, ps) and one check, in the form that evaluate returns. Until the delay
+# chain is characterised, tau is taken as one triangle (the measured width).
+proc ::diplet::sizing::tpg_evaluate {inputs figs} {
+    variable tpg_figures
+    inputs_check $inputs
+    foreach name $tpg_figures {
+        if {![dict exists $figs $name]} { error "tpg_evaluate: figure $name is missing" }
+        need_number tpg_evaluate $name [dict get $figs $name]
+    }
+    foreach name {tpg_width_ps tpg_q_rise_pc tpg_dv_rise_v tpg_dt_rise_ps} {
+        need_positive tpg_evaluate $name [dict get $figs $name]
+    }
+    set q  [dict get $figs tpg_q_rise_pc]
+    set dv [dict get $figs tpg_dv_rise_v]
+    set dt [dict get $figs tpg_dt_rise_ps]
+    set width [dict get $figs tpg_width_ps]
+
+    set node_ff [expr {$q / $dv * 1e3}]
+    set i_rise_ma [expr {$q / $dt * 1e3}]
+    set i_need_ma [expr {[tpg_current_a $node_ff [dict get $inputs vtri_v] [dict get $inputs ttri_ps]] * 1e3}]
+    set tau_ps $width
+    set t0_est_ps [expr {$tau_ps + $width}]
+    set budget [dict get $inputs t0_budget_ps]
+
+    set ok [expr {![catch {check_t0 $t0_est_ps $budget} msg]}]
+    set checks [list [list t0 $ok $msg [expr {$budget - $t0_est_ps}]]]
+    set derived [dict create node_ff $node_ff i_rise_ma $i_rise_ma i_need_ma $i_need_ma \
+        tau_ps $tau_ps t0_est_ps $t0_est_ps]
+    return [dict create derived $derived checks $checks ok $ok]
+}
+
+# SOURCES names the deck, the TPG schematic and the extracted shaper as the report gives them
+proc ::diplet::sizing::tpg_report {inputs figs ev sources} {
+    variable tpg_figures
+    set d [dict get $ev derived]
+    set lines {}
+    lappend lines "Diplet TPG characterisation at ss -20 C (mos_ss, cap_wcs; ngspice run of\
+        [dict get $sources deck])"
+    lappend lines "the TPG schematic [dict get $sources schematic] drives C of the extracted shaper\
+        [dict get $sources extracted]; a second TPG whose GO stays low holds D"
+    lappend lines [format "bench currents: tpg_ibn_ua %g uA into IBN, tpg_ibp_ua %g uA out of IBP\
+        (shaper: iin_n_ua %g uA, iin_p_ua %g uA)" [dict get $inputs tpg_ibn_ua] \
+        [dict get $inputs tpg_ibp_ua] [dict get $inputs iin_n_ua] [dict get $inputs iin_p_ua]]
+
+    # figures
+    set notes [dict create \
+        temp_c         {} \
+        tpg_peak_v     {peak of C after GO} \
+        tpg_rise_ps    {10% of peak on the rise to the peak} \
+        tpg_fall_ps    {peak to 10% of peak on the fall} \
+        tpg_width_ps   {between the 10%-of-peak crossings} \
+        tpg_q_rise_pc  {charge from the generator's own supply while C goes from 20% to 60% of peak} \
+        tpg_dv_rise_v  {that voltage step} \
+        tpg_dt_rise_ps {its time}]
+    lappend lines "figures of the run"
+    foreach name $tpg_figures {
+        lappend lines [string trimright [format "  %-15s = %-10s %s" $name \
+            [format %.6g [dict get $figs $name]] [dict get $notes $name]]]
+    }
+
+    # derived
+    set notes [dict create \
+        node_ff   "tpg_q_rise_pc / tpg_dv_rise_v" \
+        i_rise_ma "tpg_q_rise_pc / tpg_dt_rise_ps" \
+        i_need_ma [format "node_ff x vtri_v / (ttri_ps / 2) = node_ff x %g V / %g ps, the current\
+            the node needs for the nominal triangle" [dict get $inputs vtri_v] \
+            [expr {[dict get $inputs ttri_ps] / 2.0}]] \
+        tau_ps    "one triangle (the measured width) until the delay chain is characterised" \
+        t0_est_ps "tau_ps + tpg_width_ps"]
+    lappend lines "derived"
+    foreach name {node_ff i_rise_ma i_need_ma tau_ps t0_est_ps} {
+        lappend lines [format "  %-15s = %-10s %s" $name [format %.6g [dict get $d $name]] \
+            [dict get $notes $name]]
+    }
+
+    # check
+    lappend lines "check"
+    foreach c [dict get $ev checks] {
+        lassign $c name ok msg margin
+        lappend lines [format "  %s: t0_est_ps %.1f <= t0_budget_ps %g at ss, wcs, -20 C: margin %+.1f ps  %s" \
+            $name [dict get $d t0_est_ps] [dict get $inputs t0_budget_ps] $margin \
+            [expr {$ok ? "pass" : "FAIL"}]]
+    }
     set failed [lsearch -all -inline -index 1 [dict get $ev checks] 0]
     if {[llength $failed]} {
         lappend lines "FAILED ([llength $failed] of [llength [dict get $ev checks]] checks):"

@@ -1,5 +1,5 @@
 # ==========================================================================================
-# bench.test  hand check of the shaper testbench's charge figure
+# bench.test  hand checks of the shaper and generator testbenches
 # ==========================================================================================
 
 package require tcltest 2
@@ -42,28 +42,32 @@ proc bench_param_s {text name} {
     return [expr {$value * [dict get {n 1e-9 p 1e-12 {} 1.0} $unit]}]
 }
 
-# Run benches/shaper.sp on the shaper schematic at tt 27 C in a folder of its own, as signoff
-# puts a deck together: the kit's corner libraries, the sizing parameters, the cell.
-proc bench_run_tt {dir} {
+# Run benches/BENCH.sp at tt 27 C in a folder of its own, as signoff puts a deck together: the
+# kit's corner libraries, the sizing parameters, the cells' netlists (paths from the root).
+proc bench_run_tt {dir {bench shaper} {cells {cells/shaper/shaper.spice}}} {
     global bench_root
     set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    foreach need [list [file join $pdk .spiceinit] [file join $bench_root build sizing.param]] {
-        if {![file readable $need]} {error "bench: $need is missing"}
+    set need [list [file join $pdk .spiceinit] [file join $bench_root build sizing.param]]
+    foreach cell $cells {lappend need [file join $bench_root $cell]}
+    foreach file $need {
+        if {![file readable $file]} {error "bench: $file is missing"}
     }
     if {[auto_execok ngspice] eq {}} {error "bench: ngspice is not on PATH"}
     file mkdir $dir
     file copy -force [file join $pdk .spiceinit] [file join $dir .spiceinit]
     set models [file join $pdk models]
-    set fh [open [file join $bench_root benches shaper.sp]]
+    set fh [open [file join $bench_root benches $bench.sp]]
     set body [read $fh]
     close $fh
-    set deck "* shaper testbench at tt 27 C for the charge hand check\n"
+    set deck "* $bench testbench at tt 27 C for a hand check\n"
     foreach {lib section} {cornerMOSlv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} {
         append deck ".lib [file join $models $lib] $section\n"
     }
     append deck ".temp 27\n.param vdd=1.2\n"
     append deck ".include [file join $bench_root build sizing.param]\n"
-    append deck ".include [file join $bench_root cells shaper shaper.spice]\n"
+    foreach cell $cells {
+        append deck ".include [file join $bench_root $cell]\n"
+    }
     append deck [join [lrange [split $body \n] 1 end] \n]
     set fh [open [file join $dir run.sp] w]
     puts $fh $deck
@@ -117,6 +121,149 @@ test bench-q-pulse-hand {q_pulse_pc is the awake current times the window within
     puts "  q_pulse_pc [dict get $f q_pulse_pc], iawake_ua [dict get $f iawake_ua] x\
           [format %.3f [expr {$window * 1e9}]] ns = [format %.2f $hand_pc] pC, ratio [format %.3f $ratio]"
     expr {$ratio > 0.85 && $ratio < 1.15}
+} -result 1
+
+# ---- generator: rise slope against I over the node's capacitance ----------------------------
+# The charge current fills OUT and node A together, since A follows OUT through the closed charge
+# switch. The hand sum takes every capacitance of the extracted netlist that ties those two nets
+# to anything else, each at its zero-bias value from the kit's models (so the sum runs high), and
+# adds the shaper's input load measured on its own testbench.
+
+# kit figures: cap_cmim per um2 and per um of edge; MOS junction per um2 and per um of edge, gate
+# oxide per um2 and gate overlap per um of width (PSP parameters cjorbot, cjorsti, toxo, lov)
+array set tpg_kit {
+    mim_area 1.5  mim_edge 0.04
+    n_bot 0.976  n_sti 0.0253  n_cox 15.4  n_ov 0.315
+    p_bot 0.863  p_sti 0.0319  p_cox 17.5  p_ov 0.287
+}
+
+# The shaper's load on C at tt 27 C, extracted (shaper.cin_c_ff, Shaper datasheet, section 3).
+set tpg_shaper_in_ff 332.4
+
+# A SPICE value with an optional scale suffix, in base units.
+proc tpg_value {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnum]?)$} $text -> num unit]} {
+        error "hand: value '$text' is not a number"
+    }
+    if {![string is double -strict $num]} {error "hand: value '$text' is not a number"}
+    set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 meg 1e6 {} 1.0} [string tolower $unit]]
+    return [expr {$num * $scale}]
+}
+
+# Whether an extracted net (NAME or NAME__piece) is one of NETS, without regard to case.
+proc tpg_on {net nets} {
+    regexp {^(.*?)(__.*)?$} $net -> base
+    expr {[string tolower $base] in [string tolower $nets]}
+}
+
+# The hand sum in fF over the nets NETS of the netlist TEXT, as a dict of its parts.
+proc tpg_node_ff {text nets} {
+    global tpg_kit
+    set parts [dict create mim 0.0 wire 0.0 junction 0.0 gate 0.0 overlap 0.0]
+    set seen_mim 0
+    foreach line [split $text \n] {
+        set t [regexp -all -inline {\S+} $line]
+        if {[llength $t] == 0 || [string index [lindex $t 0] 0] in {* .}} {continue}
+        set kind [string toupper [string index [lindex $t 0] 0]]
+        if {$kind eq "C"} {
+            set a [tpg_on [lindex $t 1] $nets]
+            set b [tpg_on [lindex $t 2] $nets]
+            if {$a != $b} {
+                dict set parts wire [expr {[dict get $parts wire] + [tpg_value [lindex $t 3]] * 1e15}]
+            }
+            continue
+        }
+        if {$kind ne "X"} {continue}
+        set params [dict create]
+        foreach word $t {
+            if {[regexp {^(\w+)=(\S+)$} $word -> k v]} {dict set params [string tolower $k] $v}
+        }
+        if {"cap_cmim" in $t} {
+            if {[tpg_on [lindex $t 1] $nets] != [tpg_on [lindex $t 2] $nets]} {
+                set w [expr {[tpg_value [dict get $params w]] * 1e6}]
+                set l [expr {[tpg_value [dict get $params l]] * 1e6}]
+                dict set parts mim [expr {[dict get $parts mim] + $tpg_kit(mim_area) * $w * $l + $tpg_kit(mim_edge) * 2 * ($w + $l)}]
+                incr seen_mim
+            }
+            continue
+        }
+        if {"sg13_lv_nmos" in $t} {set p n} elseif {"sg13_lv_pmos" in $t} {set p p} else {continue}
+        lassign [lrange $t 1 4] d g src
+        foreach key {w l ad pd as ps} {
+            if {![dict exists $params $key]} {error "hand: device [lindex $t 0] has no $key"}
+            set $key [tpg_value [dict get $params $key]]
+        }
+        set on_d [tpg_on $d $nets]
+        set on_s [tpg_on $src $nets]
+        set on_g [tpg_on $g $nets]
+        set w_um [expr {$w * 1e6}]
+        if {$on_d && !$on_s} {
+            dict set parts junction [expr {[dict get $parts junction] + $ad * 1e12 * $tpg_kit(${p}_bot) + $pd * 1e6 * $tpg_kit(${p}_sti)}]
+        }
+        if {$on_s && !$on_d} {
+            dict set parts junction [expr {[dict get $parts junction] + $as * 1e12 * $tpg_kit(${p}_bot) + $ps * 1e6 * $tpg_kit(${p}_sti)}]
+        }
+        if {!$on_g} {
+            set terms [expr {($on_d && !$on_s) + ($on_s && !$on_d)}]
+            dict set parts overlap [expr {[dict get $parts overlap] + $terms * $w_um * $tpg_kit(${p}_ov)}]
+        } elseif {!$on_d && !$on_s} {
+            dict set parts gate [expr {[dict get $parts gate] + $w_um * $l * 1e6 * $tpg_kit(${p}_cox)}]
+        }
+    }
+    if {!$seen_mim} {error "hand: no cap_cmim on [join $nets { or }]"}
+    return $parts
+}
+
+proc tpg_sum {parts} {
+    set sum 0.0
+    dict for {k v} $parts {set sum [expr {$sum + $v}]}
+    return $sum
+}
+
+# a netlist of one of each kind, with a coupling between the two nets that must not count
+set tpg_case {* case
+X1 OUT VSS cap_cmim w=10u l=10u
+C1 OUT__2 VSS 2f
+C2 a__3 OUT__4 5f
+C3 a VDD 1f
+X2 a g1 OUT VSS sg13_lv_nmos w=10u l=0.13u ad=1p pd=2u as=1p ps=2u
+X3 u a VSS VSS sg13_lv_nmos w=2u l=0.5u ad=1p pd=2u as=1p ps=2u
+X4 OUT u nd VSS sg13_lv_nmos w=4u l=0.13u ad=2p pd=4u as=2p ps=4u
+}
+
+test tpg-hand-parts {each kind of capacitance is summed once, the coupling between the nets not} -body {
+    set p [tpg_node_ff $tpg_case {OUT a}]
+    lmap k {mim wire junction gate overlap} {format %.3f [dict get $p $k]}
+} -result [list [format %.3f [expr {150 + 0.04 * 40}]] 3.000 \
+    [format %.3f [expr {2 * 0.976 + 4 * 0.0253}]] [format %.3f [expr {2 * 0.5 * 15.4}]] \
+    [format %.3f [expr {4 * 0.315}]]]
+
+test tpg-hand-no-mim {a netlist without the node's capacitor fails} -body {
+    list [catch {tpg_node_ff "C1 OUT VSS 2f\n" {OUT a}} msg] $msg
+} -result {1 {hand: no cap_cmim on OUT or a}}
+
+test tpg-hand-garbled {a garbled value fails} -body {
+    list [catch {tpg_node_ff "X1 OUT VSS cap_cmim w=1o0u l=10u\n" {OUT a}} msg] $msg
+} -result {1 {hand: value '1o0u' is not a number}}
+
+# At tt 27 C on the extracted netlists the measured slope between 20% and 80% of the peak must lie
+# within 25% of the charge current over the hand sum. Half the current, twice the capacitance or
+# a slope taken over the wrong edge misses by far more.
+set tpg_dir [file join $bench_root build tests tpg_tt]
+test tpg-slope-hand {the rise slope is the charge current over the node's capacitance within 25%} -body {
+    lassign [bench_run_tt $tpg_dir tpg {build/extracted/tpg.spice build/extracted/shaper.spice}] out body
+    set f [bench_figures $out {slope_v_ns i_charge_ma peak_mv}]
+    set fh [open [file join $bench_root build extracted tpg.spice]]
+    set netlist [read $fh]
+    close $fh
+    set parts [tpg_node_ff $netlist {OUT a}]
+    set node_ff [expr {[tpg_sum $parts] + $tpg_shaper_in_ff}]
+    set hand [expr {[dict get $f i_charge_ma] * 1e-3 / ($node_ff * 1e-15) * 1e-9}]
+    set ratio [expr {[dict get $f slope_v_ns] / $hand}]
+    puts "  slope_v_ns [dict get $f slope_v_ns] against i_charge_ma [dict get $f i_charge_ma] /\
+          [format %.1f $node_ff] fF = [format %.3f $hand] V/ns, ratio [format %.3f $ratio]\
+          ([join [lmap {k v} $parts {format "%s %.1f" $k $v}] {, }], shaper input $tpg_shaper_in_ff fF)"
+    expr {$ratio > 0.75 && $ratio < 1.25}
 } -result 1
 
 cleanupTests

@@ -154,43 +154,6 @@ test sizing-cg-evaluate-swapped {the evaluation takes the greater Cg of each hal
     list [dict get $d cg_n_ff] [dict get $d cg_p_ff]
 } -result {91.0 151.0}
 
-# ---- TPG load and current (reported, not gated) ------------------------------------------
-
-test sizing-tpg-current {TPG current: 100 fF to 0.6 V in 100 ps (200 ps triangle) is 0.6 mA} -body {
-    ::sz::near [diplet::sizing::tpg_current_a 100 0.6 200] 0.6e-3 1e-12
-} -result 1
-
-test sizing-tpg-load {TPG load: 100 fF + 660||90 + 1350||150 fF is 314.2 fF; 220 ps to 0.6 V is 1.714 mA} -body {
-    set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
-    list [format %.4f [dict get $d tpg_load_ff]] [format %.4f [dict get $d tpg_i_ma]]
-} -result {314.2000 1.7138}
-
-test sizing-tpg-node {TPG node for comparison: 100 + 341 + 140 fF to 0.6 V in 110 ps is 3.169 mA (hand: 581e-15 x 0.6 / 110e-12)} -body {
-    set d [dict get [diplet::sizing::evaluate [::sz::inputs] [::sz::figs char_inside.txt]] derived]
-    list [format %.1f [dict get $d tpg_node_ff]] [format %.4f [dict get $d tpg_node_i_ma]]
-} -result {581.0 3.1691}
-
-test sizing-tpg-report {the TPG lines name the small-signal estimate, shaper.cin_c_ff and the architecture's budget} -body {
-    set in [::sz::inputs]
-    set f [::sz::figs char_inside.txt]
-    set text [diplet::sizing::report $in $f [diplet::sizing::evaluate $in $f]]
-    list [string match {*TPG load, small-signal estimate (reported, not gated)*needs 1.714 mA (flag range tpg_imin_ma to tpg_imax_ma: 0.3 to 1 mA)  FLAG: over the range*} $text] \
-        [string match {*sized with the shaper bench's shaper.cin_c_ff (transient charge per volt over the rise, 325 to 341 fF*} $text] \
-        [string match {*comparison, not a check: 100 fF + 341 fF (shaper.cin_c_ff) + 140 fF (switches and comparator) = 581 fF; a 0.6 V rise in 110 ps needs 3.169 mA (the architecture budgets about 3.8 mA for a 0.7 pF node)*} $text] \
-        [string match {*architecture: 0.3*} $text]
-} -result {1 1 1 0}
-
-# the flag for 1.7138 mA, just each side of each end of the range
-foreach {key value flag} {tpg_imax_ma 1.714 {} tpg_imax_ma 1.713 over tpg_imin_ma 1.713 {} tpg_imin_ma 1.714 under} {
-    test sizing-tpg-flag-$key-$value "TPG current 1.7138 mA with $key $value: '$flag'" -body {
-        set in [::sz::inputs]
-        dict set in tpg_imax_ma 2.0
-        dict set in $key $value
-        set ev [diplet::sizing::evaluate $in [::sz::figs char_inside.txt]]
-        list [dict get $ev derived tpg_flag] [dict get $ev ok]
-    } -result [list $flag 1]
-}
-
 # ---- the checks on constructed figures, 1 mV or 1 uA inside and past ---------------------
 
 test sizing-checks-inside {every check passes 1 mV or 1 uA inside its limit (char_inside.txt)} -body {
@@ -281,9 +244,8 @@ test sizing-real-recorded {the recorded design run (char_real.txt): every check 
     }
     set d [dict get [diplet::sizing::evaluate $in $f] derived]
     lappend out [dict get $d gate_p_first_ok] [format %.1f [expr {[dict get $d gate_p_first_margin_v] * 1e3}]] \
-        [format %.3f [dict get $f itail_n_ma]] [format %.4f [dict get $d vds_lobe_p_v]] \
-        [format %.1f [dict get $d tpg_load_ff]]
-} -result {stack_path 1 138.2 stack_gate_n 1 292.9 stack_on_p 1 1068.0 eq9_n 1 28.9 eq9_p 1 14.3 eq10 1 1800.0 0 -271.6 4.800 0.4001 331.4}
+        [format %.3f [dict get $f itail_n_ma]] [format %.4f [dict get $d vds_lobe_p_v]]
+} -result {stack_path 1 138.2 stack_gate_n 1 292.9 stack_on_p 1 1068.0 eq9_n 1 28.9 eq9_p 1 14.3 eq10 1 1800.0 0 -271.6 4.800 0.4001}
 
 # When the design or the deck changes, char_real.txt is refreshed from build/sizing/char.log.
 test sizing-real-live-matches-recorded {a live characterisation of sizing/inputs.tcl matches char_real.txt (0.5 mV, 0.1 %)} -body {
@@ -524,6 +486,168 @@ test sizing-char-real-parses {the characterisation of the design gives every fig
     set figs [::sz::design_figs]
     list [dict size $figs] [dict get $figs temp_c] [dict get $figs vds_on_v]
 } -result [list [llength $diplet::sizing::char_figures] -20.0 0.1]
+
+# ---- the TPG stage -----------------------------------------------------------------------
+
+proc ::sz::tpg_figs {} { diplet::sizing::tpg_read [case tpg_real.txt] }
+# sizing/tpg_run.tcl in a child tclsh, as {exit-status output}
+proc ::sz::run_tpg_stage {args} {
+    set cmd [list [info nameofexecutable] [file join $::root sizing tpg_run.tcl] {*}$args]
+    set status 0
+    if {[catch {exec {*}$cmd 2>@1} out opt]} {
+        set code [dict get $opt -errorcode]
+        if {[lindex $code 0] ne {CHILDSTATUS}} { error $out }
+        set status [lindex $code 2]
+    }
+    list $status $out
+}
+
+test sizing-tpg-current {TPG current: 100 fF to 0.6 V in 100 ps (200 ps triangle) is 0.6 mA} -body {
+    ::sz::near [diplet::sizing::tpg_current_a 100 0.6 200] 0.6e-3 1e-12
+} -result 1
+
+test sizing-tpg-parse-real {the recorded run of sizing/tpg.sp (tpg_real.txt, the whole log) gives every figure once} -body {
+    set f [::sz::tpg_figs]
+    list [lsort [dict keys $f]] [dict get $f temp_c]
+} -result [list [lsort $diplet::sizing::tpg_figures] -20.0]
+
+test sizing-tpg-parse-missing {a figure absent from the output fails} -body {
+    regsub -line {^tpg_dt_rise_ps = .*$} [::sz::text tpg_real.txt] {} t
+    diplet::sizing::tpg_parse $t
+} -returnCodes error -result {tpg: tpg_dt_rise_ps is missing}
+
+test sizing-tpg-parse-garbled {a garbled figure fails} -body {
+    regsub -line {^tpg_width_ps = .*$} [::sz::text tpg_real.txt] {tpg_width_ps = 27x3.5} t
+    diplet::sizing::tpg_parse $t
+} -returnCodes error -result {tpg: tpg_width_ps '27x3.5' is not a number}
+
+test sizing-tpg-parse-twice {a figure given twice fails} -body {
+    diplet::sizing::tpg_parse "[::sz::text tpg_real.txt]\ntpg_peak_v = 0.6\n"
+} -returnCodes error -result {tpg: tpg_peak_v given twice}
+
+test sizing-tpg-parse-unexpected {a figure the parser does not know fails} -body {
+    diplet::sizing::tpg_parse "[::sz::text tpg_real.txt]\ntpg_start_ps = 40\n"
+} -returnCodes error -result {tpg: unexpected figure 'tpg_start_ps = 40'}
+
+test sizing-tpg-parse-error-line {an ngspice error line fails a run whose figures all parse} -body {
+    diplet::sizing::tpg_parse "[::sz::text tpg_real.txt]\nError: measure  m_t10f  when(WHEN) : out of interval\n"
+} -returnCodes error -result {tpg: the run has ngspice error lines
+  ngspice: Error: measure  m_t10f  when(WHEN) : out of interval}
+
+test sizing-tpg-parse-negative-charge {a charge drawn with the wrong sign is out of range} -body {
+    regsub -line {^tpg_q_rise_pc = .*$} [::sz::text tpg_real.txt] {tpg_q_rise_pc = -0.16} t
+    diplet::sizing::tpg_parse $t
+} -returnCodes error -result {tpg: tpg_q_rise_pc -0.16 is outside (0, 1e3] pC}
+
+test sizing-tpg-read-missing {a missing output fails} -body {
+    diplet::sizing::tpg_read [::sz::case no-such-tpg.log]
+} -returnCodes error -match glob -result {tpg: output * is missing}
+
+test sizing-tpg-t0-inside {T0: 649.9 ps passes a 650 ps budget} -body {
+    diplet::sizing::check_t0 649.9 650
+} -result {}
+
+test sizing-tpg-t0-past {T0: 650.1 ps fails a 650 ps budget} -body {
+    diplet::sizing::check_t0 650.1 650
+} -returnCodes error -match glob -result {t0: t0_est_ps 650.1 is over t0_budget_ps 650 by 0.1 ps (tau + triangle at ss, wcs, -20 C;*}
+
+test sizing-tpg-t0-garbled {T0: a garbled estimate fails} -body {
+    diplet::sizing::check_t0 6x0 650
+} -returnCodes error -result {check_t0: t0_est_ps 6x0 must be a number > 0}
+
+# A width of 325.05 ps gives 650.1 ps with tau taken as one triangle.
+foreach {width ok} {325.05 0 324.95 1} {
+    test sizing-tpg-evaluate-width-$width "the evaluation gates T0 = 2 x width: $width ps gives ok $ok" -body {
+        set f [::sz::tpg_figs]
+        dict set f tpg_width_ps $width
+        set ev [diplet::sizing::tpg_evaluate [::sz::inputs] $f]
+        list [dict get $ev ok] [format %.1f [dict get $ev derived t0_est_ps]] [lindex [dict get $ev checks] 0 1]
+    } -result [list $ok [format %.1f [expr {2 * $width}]] $ok]
+}
+
+test sizing-tpg-evaluate-missing {the evaluation refuses figures without one it needs} -body {
+    diplet::sizing::tpg_evaluate [::sz::inputs] [dict remove [::sz::tpg_figs] tpg_dv_rise_v]
+} -returnCodes error -result {tpg_evaluate: figure tpg_dv_rise_v is missing}
+
+# By hand from tpg_real.txt: 0.161884 pC / 0.237352 V = 682.04 fF; 0.161884 pC / 49.551 ps =
+# 3.2670 mA; 682.04 fF x 0.6 V / 110 ps = 3.7202 mA; 273.576 + 273.576 = 547.152 ps.
+test sizing-tpg-derived-hand {derived figures of the recorded run against a hand calculation} -body {
+    set ev [diplet::sizing::tpg_evaluate [::sz::inputs] [::sz::tpg_figs]]
+    set d [dict get $ev derived]
+    list [format %.2f [dict get $d node_ff]] [format %.4f [dict get $d i_rise_ma]] \
+        [format %.4f [dict get $d i_need_ma]] [format %.3f [dict get $d tau_ps]] \
+        [format %.3f [dict get $d t0_est_ps]] [dict get $ev ok] [format %.3f [lindex [dict get $ev checks] 0 3]]
+} -result {682.04 3.2670 3.7202 273.576 547.152 1 102.848}
+
+test sizing-tpg-ports {a TPG schematic whose ports differ from the deck's order fails} -body {
+    diplet::sizing::tpg_ports_check [::sz::case tpg_ports.spice] tpg
+} -returnCodes error -match glob -result {tpg: *tpg_ports.spice: .subckt tpg has ports {VDD VSS OUT GO EN ENB IBP IBN}, the deck connects {VDD VSS OUT GO EN ENB IBN IBP}}
+
+test sizing-tpg-ports-design {the TPG schematic has the deck's ports} -body {
+    diplet::sizing::tpg_ports_check $diplet::sizing::tpg_schematic tpg
+} -result {}
+
+test sizing-tpg-ports-no-subckt {a file without the subcircuit fails} -body {
+    diplet::sizing::tpg_ports_check [::sz::case nokit.sp] shaper
+} -returnCodes error -match glob -result {tpg: * has no .subckt shaper}
+
+# The deck's own measurements on a known waveform: its circuit is replaced by an ideal triangle on
+# C (0 to 0.6 V in 120 ps, back to 0 in 200 ps, starting 100 ps after GO) and 2 mA drawn from vdda.
+test sizing-tpg-deck-known-triangle {sizing/tpg.sp measures a known triangle: rise 108 ps, fall 180 ps, width 288 ps, 0.24 V in 48 ps, 0.096 pC} -setup {
+    set dir [file join $::sz::runs tpg-known]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [::sz::text_of [file join $::root sizing tpg.sp]]
+    set n1 [regsub -all -line {^\.include (tpg|shaper)\.spice$} $deck {} deck]
+    set ideal "Vdda vdda 0 {vdd_v}\nIa vdda 0 dc 2m\nVc c 0 pwl(0 0 {tgo+100p} 0 {tgo+220p} 0.6 {tgo+420p} 0)\n"
+    set n2 [regsub {\* ---- supplies and drive.*?\n\.control\n} $deck "$ideal.control\n" deck]
+    diplet::sizing::write_file [file join $dir known.sp] $deck
+} -body {
+    set log [diplet::sizing::spice_run tpg [::sz::inputs] $dir [file join $dir known.sp] tpg]
+    set f [diplet::sizing::tpg_read $log]
+    list $n1 $n2 \
+        [::sz::near [dict get $f tpg_peak_v] 0.6 1e-3] \
+        [::sz::near [dict get $f tpg_rise_ps] 108 1] \
+        [::sz::near [dict get $f tpg_fall_ps] 180 1] \
+        [::sz::near [dict get $f tpg_width_ps] 288 1] \
+        [::sz::near [dict get $f tpg_dv_rise_v] 0.24 1e-3] \
+        [::sz::near [dict get $f tpg_dt_rise_ps] 48 1] \
+        [::sz::near [dict get $f tpg_q_rise_pc] 0.096 0.002]
+} -result {2 1 1 1 1 1 1 1 1}
+
+test sizing-tpg-stage-no-extracted {tpg_run.tcl exits 2 without the extracted shaper, and removes a stale report} -setup {
+    set out [file join $::sz::runs tpg-no-extracted]
+    file delete -force $out
+    file mkdir [file join $out sizing]
+    set fh [open [file join $out sizing tpg.txt] w]; puts $fh stale; close $fh
+} -body {
+    lassign [::sz::run_tpg_stage -extracted [file join $out no-such-shaper.spice] -out $out] status text
+    list $status [string match {*could not run: tpg: *no-such-shaper.spice is missing*} $text] \
+        [file exists [file join $out sizing tpg.txt]]
+} -result {2 1 0}
+
+test sizing-tpg-stage-bad-option {tpg_run.tcl refuses an unknown option} -body {
+    lindex [::sz::run_tpg_stage -extract x] 0
+} -result 2
+
+# The report that make wrote (build/sizing/tpg.txt); it is missing until make has run the stage.
+test sizing-tpg-real-report {the report of make's TPG stage gives every figure, the derived ones agree with them, and the T0 check passes} -body {
+    set text [::sz::text_of [file join $::root build sizing tpg.txt]]
+    set got [dict create]
+    foreach {- name value} [regexp -all -inline -line {^  (\w+)\s+= (\S+)} $text] {
+        dict set got $name $value
+    }
+    set figs [dict filter $got key {*}$diplet::sizing::tpg_figures]
+    set ev [diplet::sizing::tpg_evaluate [::sz::design_inputs] $figs]
+    set off {}
+    dict for {name value} [dict get $ev derived] {
+        if {![dict exists $got $name] || ![::sz::near [dict get $got $name] $value [expr {1e-5 * abs($value)}]]} {
+            lappend off $name
+        }
+    }
+    list [dict size $figs] $off [regexp -line {^  t0: .*  pass$} $text] [string match {*all 1 checks pass*} $text] \
+        [string match {*at ss -20 C (mos_ss, cap_wcs; ngspice run of sizing/tpg.sp)*} $text]
+} -result [list [llength $diplet::sizing::tpg_figures] {} 1 1 1]
 
 # ---- sizing/run.tcl ----------------------------------------------------------------------
 

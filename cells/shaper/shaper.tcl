@@ -2,9 +2,9 @@
 # shaper.tcl  complementary source-coupled pair with replica-biased tails
 # ==========================================================================================
 
-# placed rows by instance name
+# The row helpers of lib/diplet/place.tcl are called by their plain names.
 namespace eval diplet::cell {
-    variable sh_inst [dict create]
+    namespace path ::diplet::place
 }
 
 # Devices (schematic name, type, finger width, length, fingers, rows, and which schematic nets go
@@ -192,23 +192,7 @@ proc diplet::cell::shaper_defaults {} {
 proc diplet::cell::shaper_check {params} {
     set who shaper
     set um ::diplet::rules::rule
-    set devs [dict create]
-    foreach {name type w l nf rows s d g} [dict get $params devices] {
-        set nf [diplet::util::check_count $who "$name nf" $nf 1 " finger"]
-        if {$rows ni {1 2}} {
-            return -code error -errorcode {DIPLET PARAM} "$who: $name rows '$rows' is not 1 or 2"
-        }
-        if {$nf % $rows != 0} {
-            return -code error -errorcode {DIPLET PARAM} \
-                "$who: $name nf $nf does not split into $rows equal rows"
-        }
-        foreach net [list $s $d $g] {diplet::util::check_name $who "$name net" $net}
-        set f [diplet::leaf::finger_check [dict create type $type w_um $w l_um $l \
-                   nf [expr {$nf / $rows}] name {}]]
-        dict set devs $name [dict create type $type w_um $w l_um $l nf $nf rows $rows \
-                                 S $s D $d G $g finger $f]
-    }
-    dict set params devs $devs
+    dict set params devs [devices $who [dict get $params devices]]
     # Rows of two ptap rings keep their pSD apart (pSD.b, Magic draws pSD.c1 around each tie).
     set need [expr {[$um psd_space] + 2 * [$um psd_enc_pw]}]
     diplet::util::check_um $who ptap_gap_um [dict get $params ptap_gap_um] $need "pSD.b + 2 x pSD.c1"
@@ -217,7 +201,7 @@ proc diplet::cell::shaper_check {params} {
     # The ENB-gated NMOS rows reach VSS only through the Metal1 bridge to their neighbour's ring.
     set gap [diplet::util::check_um $who slgp_gap_um [dict get $params slgp_gap_um] $need \
                  "pSD.b + 2 x pSD.c1"]
-    set reach [diplet::rules::iu_to_um [sh_bridge_reach $params]]
+    set reach [diplet::rules::iu_to_um [bridge_reach [dict get $params ptap_gap_um]]]
     if {$gap > $reach + 1e-9} {
         return -code error -errorcode {DIPLET PARAM} \
             "$who: slgp_gap_um [diplet::util::num $gap] is over the ring bridges' reach\
@@ -236,156 +220,7 @@ proc diplet::cell::shaper_check {params} {
     return $params
 }
 
-# ---- units (internal units of 5 nm) ---------------------------------------------------------------
-
-proc diplet::cell::sh_iu {um} {
-    return [diplet::rules::um_to_iu $um]
-}
-
-# A rule in internal units.
-proc diplet::cell::sh_r {name} {
-    return [diplet::rules::iu $name]
-}
-
-# ---- rows: one finger in one tap ring per row ---------------------------------------------------
-
-# Make the finger and ring cells of every row (Magic). An instance takes the device's name, or
-# NAME_a and NAME_b for a device drawn as two rows.
-proc diplet::cell::sh_rows {params} {
-    variable sh_inst
-    dict for {name dev} [dict get $params devs] {
-        set f [dict get $dev finger]
-        set fd [diplet::leaf::finger type [dict get $f type] w_um [dict get $f w_um] \
-                    l_um [dict get $f l_um] nf [dict get $f nf]]
-        set tap [expr {[dict get $dev type] eq "nmos" ? "ptap" : "ntap"}]
-        set net [expr {$tap eq "ptap" ? "VSS" : "VDD"}]
-        set rd [diplet::tile::ring inner [dict get $fd cell] tap $tap net $net connect R]
-        set geo [diplet::leaf::finger_shapes $f]
-        set insts [expr {[dict get $dev rows] == 2 ? [list ${name}_a ${name}_b] : [list $name]}]
-        foreach inst $insts {
-            lassign [dict get $rd bbox_um] - - bw bh
-            dict set sh_inst $inst [dict create dev $name type [dict get $dev type] tap $tap \
-                ring_net $net S [dict get $dev S] D [dict get $dev D] G [dict get $dev G] \
-                w_um [dict get $f w_um] finger $fd ring $rd geo $geo \
-                wid [sh_iu $bw] hgt [sh_iu $bh] \
-                inner [lmap v [dict get $rd inner_at_um] {sh_iu $v}]]
-        }
-    }
-}
-
-# Place row INST with its bounding box's lower left at (x, y), turned over (v), mirrored (h) or
-# both (vh) (Magic).
-proc diplet::cell::sh_place {inst orient x y} {
-    variable sh_inst
-    set r [dict get $sh_inst $inst]
-    set o [dict get {0 0 v v h h vh 180} $orient]
-    box values ${x}i ${y}i ${x}i ${y}i
-    getcell [dict get $r ring cell] $o
-    select clear
-    dict set sh_inst $inst orient $orient
-    dict set sh_inst $inst x0 $x
-    dict set sh_inst $inst y0 $y
-}
-
-# A rectangle of the ring cell of INST in block coordinates.
-proc diplet::cell::sh_ring2blk {inst rect} {
-    variable sh_inst
-    set r [dict get $sh_inst $inst]
-    lassign $rect a b c d
-    set W [dict get $r wid]; set H [dict get $r hgt]
-    set o [dict get $r orient]
-    if {[string match *h* $o]} {lassign [list [expr {$W - $c}] [expr {$W - $a}]] a c}
-    if {[string match *v* $o]} {lassign [list [expr {$H - $d}] [expr {$H - $b}]] b d}
-    set x0 [dict get $r x0]; set y0 [dict get $r y0]
-    return [list [expr {$x0 + $a}] [expr {$y0 + $b}] [expr {$x0 + $c}] [expr {$y0 + $d}]]
-}
-
-# A rectangle of the finger cell of INST in block coordinates.
-proc diplet::cell::sh_fin2blk {inst rect} {
-    variable sh_inst
-    lassign [dict get $sh_inst $inst inner] ix iy
-    lassign $rect a b c d
-    return [sh_ring2blk $inst [list [expr {$a + $ix}] [expr {$b + $iy}] [expr {$c + $ix}] [expr {$d + $iy}]]]
-}
-
-# The finger's terminal bar T (G S D R) of INST, block coordinates.
-proc diplet::cell::sh_term {inst t} {
-    variable sh_inst
-    foreach l [dict get $sh_inst $inst geo labels] {
-        lassign $l name layer x1 y1 x2 y2
-        if {$name eq $t} {return [sh_fin2blk $inst [list $x1 $y1 $x2 $y2]]}
-    }
-    error "shaper: row $inst has no terminal $t"
-}
-
-# Metal1 straps of the row's S or D columns, left to right in the finger, in finger coordinates
-# (sh_straps_local) or in block coordinates (sh_straps).
-proc diplet::cell::sh_straps_local {inst net} {
-    variable sh_inst
-    set geo [dict get $sh_inst $inst geo]
-    set sw [expr {[sh_r via1_size] + 2 * [sh_r m1_endcap_via1]}]
-    set sbar [lindex [sh_term_local $inst S] 1]
-    set out {}
-    foreach s [dict get $geo shapes] {
-        lassign $s layer x1 y1 x2 y2
-        if {$layer ne "m1" || $x2 - $x1 != $sw || $y2 - $y1 <= $sw} continue
-        set isS [expr {$y1 == $sbar}]
-        if {($net eq "S") == $isS} {lappend out [list $x1 $y1 $x2 $y2]}
-    }
-    return [lsort -integer -index 0 $out]
-}
-
-proc diplet::cell::sh_straps {inst net} {
-    return [lmap s [sh_straps_local $inst $net] {sh_fin2blk $inst $s}]
-}
-
-# Centres (x, block coordinates) of the row's S or D straps.
-proc diplet::cell::sh_columns {inst net} {
-    return [lmap s [sh_straps $inst $net] {expr {([lindex $s 0] + [lindex $s 2]) / 2}}]
-}
-
-proc diplet::cell::sh_term_local {inst t} {
-    variable sh_inst
-    foreach l [dict get $sh_inst $inst geo labels] {
-        lassign $l name layer x1 y1 x2 y2
-        if {$name eq $t} {return [list $x1 $y1 $x2 $y2]}
-    }
-}
-
-# Record the Via1 of row INST's finger, so that new Via1 areas keep the via space from them.
-proc diplet::cell::sh_row_holes {inst} {
-    variable sh_inst
-    foreach s [dict get $sh_inst $inst geo shapes] {
-        lassign $s layer x1 y1 x2 y2
-        if {$layer eq "via1"} {
-            diplet::route::hole via1 [sh_fin2blk $inst [list $x1 $y1 $x2 $y2]]
-        }
-    }
-}
-
 # ---- floorplan ---------------------------------------------------------------------------------------
-
-# Place rows INSTS side by side from X outward (DIR -1 to the left, 1 to the right) at height Y,
-# GAP apart (ptap rings) or abutting (ntap rings, whose NWells merge). ALIGN top puts the rows'
-# tops at Y instead. Returns the outer x reached.
-proc diplet::cell::sh_row_out {insts x dir y orient gap {align bottom}} {
-    variable sh_inst
-    foreach inst $insts {
-        set w [dict get $sh_inst $inst wid]
-        set h [dict get $sh_inst $inst hgt]
-        set yy [expr {$align eq "top" ? $y - $h : $y}]
-        if {$dir < 0} {
-            set x0 [expr {$x - $w}]
-            set o $orient
-        } else {
-            set x0 $x
-            set o [expr {$orient eq "v" ? "vh" : ($orient eq "0" ? "h" : $orient)}]
-        }
-        sh_place $inst $o $x0 $yy
-        set x [expr {$dir < 0 ? $x0 - $gap : $x0 + $w + $gap}]
-    }
-    return [expr {$dir < 0 ? $x + $gap : $x - $gap}]
-}
 
 # Place every row, and return the bands' heights and the rows' half width.
 # The shaper is the complementary source-coupled pair with replica-biased tails of the shaper
@@ -410,12 +245,11 @@ proc diplet::cell::sh_row_out {insts x dir y orient gap {align bottom}} {
 # their neighbours through Metal3 lines at several points along the row. Small rows reach Metal4
 # buses through Metal3 pins. Where the wires go is data, in the plan of shaper_defaults.
 proc diplet::cell::sh_floorplan {params} {
-    variable sh_inst
-    set cor [sh_iu [dict get $params corridor_um]]
-    set gp  [sh_iu [dict get $params ptap_gap_um]]
-    set gnp [sh_iu [dict get $params np_gap_um]]
-    set hn [dict get $sh_inst tailn_a hgt]
-    set hp [dict get $sh_inst tailp_a hgt]
+    set cor [to_iu [dict get $params corridor_um]]
+    set gp  [to_iu [dict get $params ptap_gap_um]]
+    set gnp [to_iu [dict get $params np_gap_um]]
+    set hn [row tailn_a hgt]
+    set hp [row tailp_a hgt]
     set fp [dict create]
     # NMOS bands from the bottom edge
     set yNC 0
@@ -430,51 +264,51 @@ proc diplet::cell::sh_floorplan {params} {
         set n [expr {$side == 1 ? "1" : "2"}]
         # NC, the tail with its replica on the left and the feed logic's NMOS rows on the right
         if {$side == 1} {
-            sh_row_out {tailn_a repn_tail repn_pair repn_sw} $c $dir $yNC 0 $gp
+            row_out {tailn_a repn_tail repn_pair repn_sw} $c $dir $yNC 0 $gp
         } else {
-            set x [sh_row_out tailn_b $c $dir $yNC 0 $gp]
-            sh_row_out slibp [expr {$x + $gp}] $dir $yNC 0 $gp
-            sh_row_out {fn1 fn2 fin} [sh_iu [dict get $params logic_um]] $dir $yNC 0 $gp
+            set x [row_out tailn_b $c $dir $yNC 0 $gp]
+            row_out slibp [expr {$x + $gp}] $dir $yNC 0 $gp
+            row_out {fn1 fn2 fin} [to_iu [dict get $params logic_um]] $dir $yNC 0 $gp
         }
         # NB, the switch with the FEED-gated rows hanging and the ENB-gated ones standing. The
         # FEED-gated rows hang np_gap_um below the outputs' sleep row (slon or slop).
         set lo [expr {$side == 1 ? "slon" : "slop"}]
-        set ylo [expr {$yPC - [dict get $sh_inst slgn$n hgt]}]
-        set yfeed [expr {$ylo - [dict get $sh_inst $lo hgt] - $gnp}]
-        sh_row_out swn_$L $c $dir $yNB 0 $gp
-        set x [sh_row_out [list sen$n bp$n] [expr {$dir * [sh_iu [dict get $params side_um]]}] \
+        set ylo [expr {$yPC - [row slgn$n hgt]}]
+        set yfeed [expr {$ylo - [row $lo hgt] - $gnp}]
+        row_out swn_$L $c $dir $yNB 0 $gp
+        set x [row_out [list sen$n bp$n] [expr {$dir * [to_iu [dict get $params side_um]]}] \
                    $dir $yfeed 0 $gp top]
-        set x [expr {$x + $dir * [sh_iu [dict get $params slgp_gap_um]]}]
-        sh_row_out [expr {$side == 1 ? "slgp1" : "slgp2 slibn"}] $x $dir $yNB 0 $gp
+        set x [expr {$x + $dir * [to_iu [dict get $params slgp_gap_um]]}]
+        row_out [expr {$side == 1 ? "slgp1" : "slgp2 slibn"}] $x $dir $yNB 0 $gp
         # NA, the pair with the small PMOS rows hanging from PC. The tall cbn row goes next to
         # the pair, where no NMOS row lies below it.
-        set x [sh_row_out n$n $c $dir $yNA 0 $gp]
-        set x [sh_row_out cbn$n [expr {$x + $dir * $gnp}] $dir $yPC 0 0 top]
+        set x [row_out n$n $c $dir $yNA 0 $gp]
+        set x [row_out cbn$n [expr {$x + $dir * $gnp}] $dir $yPC 0 0 top]
         set xs $x
-        set x [sh_row_out slgn$n $x $dir $yPC v 0 top]
-        set x [sh_row_out [list sep$n bn$n] $x $dir $yPC 0 0 top]
+        set x [row_out slgn$n $x $dir $yPC v 0 top]
+        set x [row_out [list sep$n bn$n] $x $dir $yPC 0 0 top]
         # The FEEDB inverter's PMOS row goes on the left beyond slcm, so that the rows stay
         # within the width of the caps.
         if {$side == 1} {
-            set x [sh_row_out slcm $x $dir $yPC v 0 top]
-            sh_row_out fip $x $dir $yPC 0 0 top
+            set x [row_out slcm $x $dir $yPC v 0 top]
+            row_out fip $x $dir $yPC 0 0 top
         } else {
-            sh_row_out {fp1 fp2} $x $dir $yPC 0 0 top
+            row_out {fp1 fp2} $x $dir $yPC 0 0 top
         }
-        sh_row_out $lo $xs $dir $ylo 0 0 top
+        row_out $lo $xs $dir $ylo 0 0 top
         # PC and PB, turned over
-        sh_row_out [list p$n cmfb_$L] $c $dir $yPC v 0
-        sh_row_out swp_$L $c $dir $yPB v 0
+        row_out [list p$n cmfb_$L] $c $dir $yPC v 0
+        row_out swp_$L $c $dir $yPB v 0
     }
     # PA, the tail about x = 0 and the PMOS replica
-    sh_row_out {tailp_a repp_tail repp_pair repp_sw} 0 -1 $yPA v 0
-    sh_row_out tailp_b 0 1 $yPA v 0
-    foreach inst [dict keys $sh_inst] {sh_row_holes $inst}
+    row_out {tailp_a repp_tail repp_pair repp_sw} 0 -1 $yPA v 0
+    row_out tailp_b 0 1 $yPA v 0
+    foreach inst [row_names] {row_holes $inst}
     # half width of the rows
     set half 0
-    dict for {inst r} $sh_inst {
-        set x0 [dict get $r x0]
-        set half [expr {max($half, -$x0, $x0 + [dict get $r wid])}]
+    foreach inst [row_names] {
+        set x0 [row $inst x0]
+        set half [expr {max($half, -$x0, $x0 + [row $inst wid])}]
     }
     dict set fp bands [dict create NC $yNC NB $yNB NA $yNA PC $yPC PB $yPB PA $yPA top [expr {$yPA + $hp}]]
     dict set fp half $half
@@ -487,9 +321,9 @@ proc diplet::cell::sh_floorplan {params} {
 # Returns {NAME {PLUS rect MINUS rect mim rect top NET bottom NET}} in block coordinates, the
 # terminals being Metal2 pads.
 proc diplet::cell::sh_caps {params} {
-    set tm [sh_r tm1_space]
+    set tm [rule_iu tm1_space]
     # Metal5 plates apart by TM1.b between the MIMs' TopMetal1 (MIM.c each side), at least Mn.e.
-    set cgap [expr {max([sh_r mn_space_wide], $tm - 2 * [sh_r m5_enc_mim])}]
+    set cgap [expr {max([rule_iu mn_space_wide], $tm - 2 * [rule_iu m5_enc_mim])}]
     set out [dict create]
     set y 0
     set caps [dict get $params caps]
@@ -502,42 +336,20 @@ proc diplet::cell::sh_caps {params} {
                 set i [lsearch -exact $caps $name]
                 lassign [lrange $caps $i [expr {$i + 4}]] - w l top bottom
                 set cd [diplet::leaf::cmim_unit w_um $w l_um $l]
-                set geo [diplet::leaf::cmim_unit_shapes [dict create w_um $w l_um $l name {}]]
-                lassign [lmap v [dict get $cd bbox_um] {sh_iu $v}] - - bw bh
+                lassign [lmap v [dict get $cd bbox_um] {to_iu $v}] - - bw bh
                 set h [expr {max($h, $bh)}]
                 # mirror the unit where its PLUS (on its right) would face the wrong way
                 set x0 [expr {$side < 0 ? -$inner - $bw : $inner}]
                 set o [expr {($side < 0) == ($inward eq "PLUS") ? "0" : "h"}]
-                box values ${x0}i ${y}i ${x0}i ${y}i
-                getcell [dict get $cd cell] $o
-                select clear
-                # terminals and vias, mirrored with the unit
-                set xf [list apply {{x0 y o bw r} {
-                    lassign $r a b c d
-                    if {$o eq "h"} {lassign [list [expr {$bw - $c}] [expr {$bw - $a}]] a c}
-                    list [expr {$x0 + $a}] [expr {$y + $b}] [expr {$x0 + $c}] [expr {$y + $d}]
-                }} $x0 $y $o $bw]
-                set terms [dict create]
-                foreach t {PLUS MINUS} {
-                    set r [lmap v [dict get $cd terminals $t rect_um] {sh_iu $v}]
-                    dict set terms $t [{*}$xf $r]
-                }
-                foreach s [dict get $geo shapes] {
-                    lassign $s layer x1 y1 x2 y2
-                    if {$layer in {via2 via3 via4}} {
-                        diplet::route::hole $layer [{*}$xf [list $x1 $y1 $x2 $y2]]
-                    }
-                }
-                set mim [{*}$xf [lmap v [dict get $cd mim_um] {sh_iu $v}]]
-                dict set out $name [dict create PLUS [dict get $terms PLUS] \
-                                        MINUS [dict get $terms MINUS] mim $mim top $top bottom $bottom]
+                set t [cap $cd $x0 $y $o]
+                dict set out $name [dict merge $t [dict create top $top bottom $bottom]]
             }
             set inner [expr {$inner + $bw + $tm}]
         }
         set y [expr {$y + $h + $cgap}]
     }
     # one bottom plate per input
-    set e [sh_r m5_enc_mim]
+    set e [rule_iu m5_enc_mim]
     foreach {lo hi} {Ccn1 Ccp1 Ccn2 Ccp2} {
         set a [diplet::route::grow [dict get $out $lo mim] $e]
         set b [diplet::route::grow [dict get $out $hi mim] $e]
@@ -548,151 +360,25 @@ proc diplet::cell::sh_caps {params} {
     return $out
 }
 
-# ---- supplies ------------------------------------------------------------------------------------------
-
-# In a row whose source is its ring's net, each S column's strap goes on down to R (which the ring
-# joins to its side), so that the source meets the ring all along the row. Narrow jumpers are used
-# rather than one slab, because a slab would make the S bar wide metal, which the D straps' ends
-# may not near (M1.e). Returns the Via1 areas on the jumpers, clear of R's poly contacts.
-proc diplet::cell::sh_slab {inst} {
-    set S [sh_term_local $inst S]
-    set R [sh_term_local $inst R]
-    set net [dict get $::diplet::cell::sh_inst $inst S]
-    set vias {}
-    foreach st [sh_straps_local $inst S] {
-        lassign $st x1 - x2
-        diplet::route::wire m1 $net [sh_fin2blk $inst [list $x1 [lindex $R 1] $x2 [lindex $S 3]]]
-        set cx [expr {($x1 + $x2) / 2}]
-        lappend vias [sh_fin2blk $inst [diplet::route::column $cx [lindex $R 1] [lindex $S 3]]]
-    }
-    return $vias
-}
-
-# Extra Metal2 bars over a main row's diffusion (S and D in turn, PLAN in um from the diffusion's
-# edge on the S side), each on a Via1 per strap of its net. The finger's own D bar lies inside a
-# D bar of the plan. Returns {net rect ...} in block coordinates.
-proc diplet::cell::sh_main_bars {inst plan} {
-    variable sh_inst
-    set r [dict get $sh_inst $inst]
-    set D [sh_term_local $inst D]
-    lassign $D bx1 - bx2
-    foreach s [dict get $r geo shapes] {
-        if {[lindex $s 0] in {ndiff pdiff}} {set dy1 [lindex $s 2]}
-    }
-    set out {}
-    foreach {t u1 u2} $plan {
-        set net [dict get $r $t]
-        set rect [sh_fin2blk $inst [list $bx1 [expr {$dy1 + [sh_iu $u1]}] $bx2 [expr {$dy1 + [sh_iu $u2]}]]]
-        diplet::route::track $net m2 $rect [sh_columns $inst $t]
-        lappend out $net $rect
-    }
-    return $out
-}
-
-# A Metal2 twin over a row's G bar with a Via1 on every second column; X1 X2 (block) stretch it.
-# Returns the twin's rectangle.
-proc diplet::cell::sh_twin {inst {x1 {}} {x2 {}} {every 2}} {
-    variable sh_inst
-    set net [dict get $sh_inst $inst G]
-    set g [sh_term $inst G]
-    lassign $g gx1 gy1 gx2 gy2
-    if {$x1 ne ""} {set gx1 [expr {min($gx1, $x1)}]}
-    if {$x2 ne ""} {set gx2 [expr {max($gx2, $x2)}]}
-    set rect [list $gx1 $gy1 $gx2 $gy2]
-    diplet::route::wire m2 $net $rect
-    sh_gate_vias $inst $every
-    return $rect
-}
-
-# Via1 from a row's G bar up to Metal2, between its gate contacts (at the columns), every second one.
-proc diplet::cell::sh_gate_vias {inst {every 2}} {
-    variable sh_inst
-    set net [dict get $sh_inst $inst G]
-    lassign [sh_term $inst G] - gy1 - gy2
-    set cols [lsort -integer [concat [sh_columns $inst S] [sh_columns $inst D]]]
-    set cy [expr {($gy1 + $gy2) / 2}]
-    set k 0
-    foreach cx [lrange $cols 1 end-1] {
-        if {$k % $every == 0} {
-            diplet::route::via via1 $net [diplet::route::cut $cx $cy]
-        }
-        incr k
-    }
-}
-
-# The widest gap between facing ring sides that a bridge spans, which is the ptap rings' gap or
-# two ntap rings' NWell margins (internal units, pure Tcl).
-proc diplet::cell::sh_bridge_reach {params} {
-    return [expr {max([sh_iu [dict get $params ptap_gap_um]], 2 * [diplet::leaf::tap_nwell_enc])}]
-}
-
-# M1 bridges between facing sides of rings of one tap type that lie close (abutting ntap rings,
-# ptap rings a gap apart), so that the rings' nets become one mesh.
-proc diplet::cell::sh_bridges {params} {
-    variable sh_inst
-    set sides [dict create]
-    dict for {inst r} $sh_inst {
-        set list {}
-        foreach side [dict get $r ring ring_rects_um] {
-            lappend list [sh_ring2blk $inst [lmap v $side {sh_iu $v}]]
-        }
-        dict set sides $inst $list
-    }
-    set far [sh_bridge_reach $params]
-    set min [sh_r m1_w_min]
-    set insts [dict keys $sh_inst]
-    set n [llength $insts]
-    for {set i 0} {$i < $n} {incr i} {
-        set a [lindex $insts $i]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set b [lindex $insts $j]
-            if {[dict get $sh_inst $a tap] ne [dict get $sh_inst $b tap]} continue
-            set net [dict get $sh_inst $a ring_net]
-            foreach sa [dict get $sides $a] {
-                foreach sb [dict get $sides $b] {
-                    lassign $sa ax1 ay1 ax2 ay2
-                    lassign $sb bx1 by1 bx2 by2
-                    # side by side (vertical sides facing across x)
-                    set yo1 [expr {max($ay1, $by1)}]; set yo2 [expr {min($ay2, $by2)}]
-                    set xo1 [expr {max($ax1, $bx1)}]; set xo2 [expr {min($ax2, $bx2)}]
-                    if {$yo2 - $yo1 >= $min && $ay2 - $ay1 > $ax2 - $ax1 && $by2 - $by1 > $bx2 - $bx1} {
-                        set g1 [expr {min($ax2, $bx2)}]; set g2 [expr {max($ax1, $bx1)}]
-                        if {$g2 > $g1 && $g2 - $g1 <= $far} {
-                            diplet::route::wire m1 $net [list $g1 $yo1 $g2 $yo2]
-                        }
-                    }
-                    if {$xo2 - $xo1 >= $min && $ax2 - $ax1 > $ay2 - $ay1 && $bx2 - $bx1 > $by2 - $by1} {
-                        set g1 [expr {min($ay2, $by2)}]; set g2 [expr {max($ay1, $by1)}]
-                        if {$g2 > $g1 && $g2 - $g1 <= $far} {
-                            diplet::route::wire m1 $net [list $xo1 $g1 $xo2 $g2]
-                        }
-                    }
-                }
-            }
-        }
-    }
-}
-
 # ---- main rows: the tail current's path -----------------------------------------------------------
 
 # Supplies, extra bars, gate twins and the Metal3 lines between main rows. Returns the bars,
 # twins and trunks that the small rows and the labels need.
 proc diplet::cell::sh_route_main {params fp} {
-    variable sh_inst
     set half [dict get $fp half]
-    set mw [sh_iu [dict get $params main_w_um]]
-    set tw [sh_iu [dict get $params trunk_w_um]]
+    set mw [to_iu [dict get $params main_w_um]]
+    set tw [to_iu [dict get $params trunk_w_um]]
     set out [dict create]
     # source jumpers of the rail-side rows
     set slab [dict create]
-    dict for {inst r} $sh_inst {
-        if {[dict get $r S] eq [dict get $r ring_net]} {dict set slab $inst [sh_slab $inst]}
+    foreach inst [row_names] {
+        if {[row $inst S] eq [row $inst ring_net]} {dict set slab $inst [slab $inst]}
     }
     # extra bars over the main rows
     set plan [dict get $params main_bars_um]
     set bars [dict create]
     foreach inst {tailn_a tailn_b swn_a swn_b n1 n2 p1 p2 cmfb_a cmfb_b swp_a swp_b tailp_a tailp_b} {
-        dict set bars $inst [sh_main_bars $inst $plan]
+        dict set bars $inst [main_bars $inst $plan]
     }
     # The switch rows are shorter than the band, so their D bars run on outward over the
     # common-mode device, where csp lines come up from it.
@@ -700,7 +386,7 @@ proc diplet::cell::sh_route_main {params fp} {
         set list [dict get $bars $inst]
         foreach k {1 3} {
             set r [lindex $list [expr {2 * $k + 1}]]
-            set far [expr {$side * [sh_iu [dict get $params plan swp_d_reach_um]]}]
+            set far [expr {$side * [to_iu [dict get $params plan swp_d_reach_um]]}]
             set ext [diplet::route::norm [list [expr {$side < 0 ? $far : [lindex $r 2]}] [lindex $r 1] \
                                    [expr {$side < 0 ? [lindex $r 0] : $far}] [lindex $r 3]]]
             diplet::route::wire m2 csp $ext
@@ -726,8 +412,8 @@ proc diplet::cell::sh_route_main {params fp} {
     }
     # VSS trunk over the bottom band's jumpers and the tails' first S bar
     set s0 [lindex [dict get $slab tailn_a] 0]
-    set vy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
-    set vy2 [expr {[lindex $s0 3] + [sh_r m1_endcap_via1]}]
+    set vy1 [expr {[lindex $s0 1] - [rule_iu m1_endcap_via1]}]
+    set vy2 [expr {[lindex $s0 3] + [rule_iu m1_endcap_via1]}]
     set vss [list [expr {-$half}] $vy1 $half $vy2]
     diplet::route::wire m2 VSS $vss
     foreach inst {tailn_a tailn_b repn_tail slibp fn1 fn2 fin} {
@@ -743,15 +429,15 @@ proc diplet::cell::sh_route_main {params fp} {
     set x1 [tcl::mathfunc::min {*}[lmap v $vs {lindex $v 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 2}]]
     set y2 [tcl::mathfunc::max {*}[lmap v $vs {lindex $v 3}]]
-    set em [sh_r mn_endcap_via]
+    set em [rule_iu mn_endcap_via]
     diplet::route::wire m2 VSS [list [expr {$x1 - $em}] [lindex $vss 3] [expr {$x2 + $em}] [expr {$y2 + $em}]]
     foreach v $vs {diplet::route::via via1 VSS $v}
     # VDD trunk over the top band's jumpers
     set s0 [lindex [dict get $slab tailp_a] 0]
     set top [dict get $fp bands top]
-    set ty1 [expr {$top + [sh_r mn_space_wide]}]
+    set ty1 [expr {$top + [rule_iu mn_space_wide]}]
     set ty2 [expr {$ty1 + $tw}]
-    set wy1 [expr {[lindex $s0 1] - [sh_r m1_endcap_via1]}]
+    set wy1 [expr {[lindex $s0 1] - [rule_iu m1_endcap_via1]}]
     diplet::route::wire m2 VDD [list [expr {-$half}] $wy1 $half $ty2]
     set vdd [list [expr {-$half}] $ty1 $half $ty2]
     diplet::route::stack VDD $vdd m2 m3
@@ -768,11 +454,11 @@ proc diplet::cell::sh_route_main {params fp} {
     foreach inst {cmfb_a cmfb_b} side {-1 1} {
         set sl [dict get $slab $inst]
         set sb [lindex [dict get $bars $inst] 1]
-        set m2 [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] [expr {[lindex $sl 0 3] + [sh_r m1_endcap_via1]}]]
+        set m2 [list [lindex $sb 0] [lindex $sb 1] [lindex $sb 2] [expr {[lindex $sl 0 3] + [rule_iu m1_endcap_via1]}]]
         diplet::route::wire m2 VDD $m2
         foreach v $sl {diplet::route::via via1 VDD $v}
         foreach xu [dict get $params plan vdd_m4_x_um] {
-            set x [expr {$side * [sh_iu $xu]}]
+            set x [expr {$side * [to_iu $xu]}]
             set pad [diplet::route::vline $x [lindex $m2 1] [lindex $m2 3] $mw]
             diplet::route::stack VDD $pad m2 m4
             set line [diplet::route::wire m4 VDD [diplet::route::vline $x [lindex $m2 1] $ty2 $mw]]
@@ -781,33 +467,33 @@ proc diplet::cell::sh_route_main {params fp} {
     }
     # gate twins
     set tw [dict create]
-    dict set tw IBN [sh_twin tailn_a [lindex [sh_term repn_pair G] 0] [lindex [sh_term tailn_b G] 2]]
-    foreach inst {tailn_b repn_tail repn_pair} {sh_gate_vias $inst}
-    dict set tw IBP [sh_twin tailp_a [lindex [sh_term repp_pair G] 0] [lindex [sh_term tailp_b G] 2]]
-    foreach inst {tailp_b repp_tail repp_pair} {sh_gate_vias $inst}
+    dict set tw IBN [twin tailn_a [lindex [term repn_pair G] 0] [lindex [term tailn_b G] 2]]
+    foreach inst {tailn_b repn_tail repn_pair} {gate_vias $inst}
+    dict set tw IBP [twin tailp_a [lindex [term repp_pair G] 0] [lindex [term tailp_b G] 2]]
+    foreach inst {tailp_b repp_tail repp_pair} {gate_vias $inst}
     set reach [dict get $params plan twin_reach_um]
     set R [list apply {{r k} {diplet::rules::um_to_iu [dict get $r $k]}} $reach]
-    dict set tw ENB [sh_twin swp_a [expr {-[{*}$R ENB]}] [{*}$R ENB]]
-    sh_gate_vias swp_b
-    dict set tw EN [sh_twin swn_a [expr {-[{*}$R EN]}] [{*}$R EN]]
-    sh_gate_vias swn_b 1
+    dict set tw ENB [twin swp_a [expr {-[{*}$R ENB]}] [{*}$R ENB]]
+    gate_vias swp_b
+    dict set tw EN [twin swn_a [expr {-[{*}$R EN]}] [{*}$R EN]]
+    gate_vias swn_b 1
     # The pairs' gates get a Via1 on every column and a twin grown over the ring side (away from
     # the diffusion) to carry the gate current of the coupled pulse.
-    set gw [sh_iu [dict get $params twin_grow_um]]
+    set gw [to_iu [dict get $params twin_grow_um]]
     set pr [{*}$R pair]
     foreach {net inst x1 x2} [list gn1 n1 {} [expr {-$pr}] gn2 n2 $pr {} gp1 p1 {} [expr {-$pr}] gp2 p2 $pr {}] {
-        set t [sh_twin $inst $x1 $x2 1]
+        set t [twin $inst $x1 $x2 1]
         dict set tw $net $t
         lassign $t a b c d
-        lassign [sh_term $inst D] - dy1 - dy2
+        lassign [term $inst D] - dy1 - dy2
         if {$b > $dy2} {
             diplet::route::wire m2 $net [list $a $d $c [expr {$d + $gw}]]
         } else {
             diplet::route::wire m2 $net [list $a [expr {$b - $gw}] $c $b]
         }
     }
-    dict set tw VCM1 [sh_twin cmfb_a [expr {-[{*}$R VCM]}]]
-    dict set tw VCM2 [sh_twin cmfb_b {} [{*}$R VCM]]
+    dict set tw VCM1 [twin cmfb_a [expr {-[{*}$R VCM]}]]
+    dict set tw VCM2 [twin cmfb_b {} [{*}$R VCM]]
     dict set out twins $tw
     # Metal3 lines between main rows, mirrored about x = 0. The tail's node and the outputs get
     # wider lines, because only two fit between the csn lines.
@@ -822,7 +508,7 @@ proc diplet::cell::sh_route_main {params fp} {
                 lappend b {*}[dict get $bars $inst]
             }
             foreach xu $xs {
-                set l [diplet::route::line $nn m3 [expr {$side * [sh_iu $xu]}] [sh_iu $lw] $b]
+                set l [diplet::route::line $nn m3 [expr {$side * [to_iu $xu]}] [to_iu $lw] $b]
                 if {![dict exists $probes $nn]} {dict set probes $nn $l}
             }
         }
@@ -832,53 +518,21 @@ proc diplet::cell::sh_route_main {params fp} {
     set bands [dict get $fp bands]
     lassign [dict get $params plan out_strap_y_um] d1 d2
     lassign [dict get $params plan out_strap_x_um] sx1 sx2
-    set y1 [expr {[dict get $bands PC] - [sh_iu $d1]}]
-    set y2 [expr {[dict get $bands PC] - [sh_iu $d2]}]
+    set y1 [expr {[dict get $bands PC] - [to_iu $d1]}]
+    set y2 [expr {[dict get $bands PC] - [to_iu $d2]}]
     set i [lsearch -exact $lines OUT]
     lassign [lrange $lines [expr {$i + 1}] [expr {$i + 2}]] lw xs
     foreach side {-1 1} net {OUTN OUTP} {
-        set strap [diplet::route::norm [list [expr {$side * [sh_iu $sx1]}] $y1 [expr {$side * [sh_iu $sx2]}] $y2]]
+        set strap [diplet::route::norm [list [expr {$side * [to_iu $sx1]}] $y1 [expr {$side * [to_iu $sx2]}] $y2]]
         diplet::route::wire m2 $net $strap
         foreach xu $xs {
-            diplet::route::via via2 $net [diplet::route::via_in [diplet::route::vline [expr {$side * [sh_iu $xu]}] 0 [expr {2 * $y2}] [sh_iu $lw]] $strap]
+            diplet::route::via via2 $net [diplet::route::via_in [diplet::route::vline [expr {$side * [to_iu $xu]}] 0 [expr {2 * $y2}] [to_iu $lw]] $strap]
         }
     }
     return $out
 }
 
 # ---- small rows: Metal2 at the rows, Metal3 pins up and down, Metal4 buses across --------------------
-
-# A Metal2 segment over the G bars of rows INSTS (one gate net), stretched to X1 X2 when given,
-# with a Via1 at every column of each row.
-proc diplet::cell::sh_gseg {insts {x1 {}} {x2 {}}} {
-    variable sh_inst
-    set rects [lmap i $insts {sh_term $i G}]
-    set net [dict get $sh_inst [lindex $insts 0] G]
-    set a [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]]
-    set c [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]]
-    if {$x1 ne ""} {set a [expr {min($a, $x1)}]}
-    if {$x2 ne ""} {set c [expr {max($c, $x2)}]}
-    lassign [lindex $rects 0] - y1 - y2
-    set seg [list $a $y1 $c $y2]
-    diplet::route::wire m2 $net $seg
-    foreach i $insts {sh_gate_vias $i 1}
-    return $seg
-}
-
-# A Metal2 track at height Y1 Y2 from row A's straps of one net to row B's of the same net (Via1 on
-# every strap of both that the track crosses), passing over the rows between without a via.
-proc diplet::cell::sh_track {net y1 y2 a ta b tb} {
-    set ra [sh_term $a D]; set rb [sh_term $b D]
-    set x1 [expr {min([lindex $ra 0], [lindex $rb 0])}]
-    set x2 [expr {max([lindex $ra 2], [lindex $rb 2])}]
-    return [diplet::route::track $net m2 [list $x1 $y1 $x2 $y2] \
-                [concat [sh_columns $a $ta] [sh_columns $b $tb]]]
-}
-
-proc diplet::cell::sh_dcy {inst} {
-    lassign [sh_term $inst D] - y1 - y2
-    return [expr {($y1 + $y2) / 2}]
-}
 
 # A Metal3 pin's stops from the plan's words, which are {m1 INST T} and {m2 INST T} (a row's
 # terminal), {seg NAME} (a gate segment), {twin NAME}, {bus NAME} (a Metal4 bus's height) and
@@ -888,8 +542,8 @@ proc diplet::cell::sh_stops {words seg tw bus caps} {
     foreach w $words {
         lassign $w kind a b
         switch $kind {
-            m1   {lappend stops [list m1 [sh_term $a $b] [sh_dcy $a]]}
-            m2   {lappend stops [list m2 [sh_term $a $b]]}
+            m1   {lappend stops [list m1 [term $a $b] [dcy $a]]}
+            m2   {lappend stops [list m2 [term $a $b]]}
             seg  {lappend stops [list m2 [dict get $seg $a]]}
             twin {lappend stops [list m2 [dict get $tw $a]]}
             bus  {lappend stops [list m4 [dict get $bus $a]]}
@@ -903,36 +557,35 @@ proc diplet::cell::sh_stops {words seg tw bus caps} {
 # Every connection of the small rows and the replicas, and the corridor's shared nets, as the
 # plan in shaper_defaults lays them out. Returns the buses and the pins by net.
 proc diplet::cell::sh_route_small {params main caps} {
-    variable sh_inst
     set plan [dict get $params plan]
-    set pw [sh_iu [dict get $params pin_w_um]]
-    set bw [sh_iu [dict get $params bus_w_um]]
+    set pw [to_iu [dict get $params pin_w_um]]
+    set bw [to_iu [dict get $params bus_w_um]]
     set tw [dict get $main twins]
     set bus [dict create]
-    dict for {k y} [dict get $plan bus_y_um] {dict set bus $k [sh_iu $y]}
+    dict for {k y} [dict get $plan bus_y_um] {dict set bus $k [to_iu $y]}
     set pins [dict create]
     set buses [dict create]
     # gate segments of small rows, stretched to X1 or X2 where the plan gives them
     set seg [dict create]
     foreach {name insts x1 x2} [dict get $plan segs_um] {
-        set x1 [expr {$x1 eq "" ? "" : [sh_iu $x1]}]
-        set x2 [expr {$x2 eq "" ? "" : [sh_iu $x2]}]
-        dict set seg $name [sh_gseg $insts $x1 $x2]
+        set x1 [expr {$x1 eq "" ? "" : [to_iu $x1]}]
+        set x2 [expr {$x2 eq "" ? "" : [to_iu $x2]}]
+        dict set seg $name [gseg $insts $x1 $x2]
     }
     # inner nodes: Metal2 tracks over the diffusion from strap to strap
     foreach {net y1 y2 a ta b tb} [dict get $plan tracks_um] {
-        sh_track $net [sh_iu $y1] [sh_iu $y2] $a $ta $b $tb
+        track $net [to_iu $y1] [to_iu $y2] $a $ta $b $tb
     }
     # the NMOS gates' nodes reach their small PMOS rows along the pair's twin, stretched, with a
     # Metal2 jog down to each row's bar (a Via1 where the bar is Metal1)
     foreach {n side} {1 -1 2 1} {
         set t [dict get $tw gn$n]
         lassign $t tx1 ty1 tx2 ty2
-        set far [expr {$side * [sh_iu [dict get $plan gn_reach_um]]}]
+        set far [expr {$side * [to_iu [dict get $plan gn_reach_um]]}]
         diplet::route::wire m2 gn$n [diplet::route::norm [list [expr {$side < 0 ? $far : $tx2}] $ty1 [expr {$side < 0 ? $tx1 : $far}] $ty2]]
         foreach {row t xu} [dict get $plan gn_jogs_um] {
-            lassign [sh_term $row$n $t] - by1 - by2
-            set x [expr {$side * [sh_iu $xu]}]
+            lassign [term $row$n $t] - by1 - by2
+            set x [expr {$side * [to_iu $xu]}]
             diplet::route::wire m2 gn$n [list [expr {$x - $pw / 2}] $by1 [expr {$x + $pw / 2}] $ty2]
             if {$t eq "S"} {
                 diplet::route::via via1 gn$n [diplet::route::cut $x [expr {($by1 + $by2) / 2}]]
@@ -945,32 +598,32 @@ proc diplet::cell::sh_route_small {params main caps} {
         foreach pin [dict get $plan lobe_pins_um] {
             set pin [string map $map $pin]
             set net [lindex $pin 0]
-            set rect [diplet::route::pin $net m3 [expr {$side * [sh_iu [lindex $pin 1]]}] $pw \
+            set rect [diplet::route::pin $net m3 [expr {$side * [to_iu [lindex $pin 1]]}] $pw \
                           [sh_stops [lrange $pin 2 end] $seg $tw $bus $caps]]
             dict lappend pins $net $rect
         }
         foreach {net x1 x2} [string map $map [dict get $plan lobe_bus_x_um]] {
             set b [expr {[string match gp* $net] ? "gp" : ([string match OUT* $net] ? "OUT" : $net)}]
-            diplet::route::bus $net m4 [dict get $bus $b] [expr {$side * [sh_iu $x1]}] \
-                [expr {$side * [sh_iu $x2]}] $bw
+            diplet::route::bus $net m4 [dict get $bus $b] [expr {$side * [to_iu $x1]}] \
+                [expr {$side * [to_iu $x2]}] $bw
         }
     }
     # pins of the rows that serve both lobes or one side only, and the corridor's IBP and IBN
     foreach pin [dict get $plan pins_um] {
         set net [lindex $pin 0]
-        set rect [diplet::route::pin $net m3 [sh_iu [lindex $pin 1]] $pw \
+        set rect [diplet::route::pin $net m3 [to_iu [lindex $pin 1]] $pw \
                       [sh_stops [lrange $pin 2 end] $seg $tw $bus $caps]]
         dict lappend pins $net $rect
     }
     # ENB down the corridor on Metal4 (Metal3 there carries IBP, IBN and the gates)
-    set x [sh_iu [dict get $plan enb_x_um]]
+    set x [to_iu [dict get $plan enb_x_um]]
     set ty [expr {([lindex [dict get $tw ENB] 1] + [lindex [dict get $tw ENB] 3]) / 2}]
     diplet::route::pin ENB m3 $x $pw [list [list m2 [dict get $tw ENB]] [list m4 $ty]]
-    set va [sh_r magic_via_area]
+    set va [rule_iu magic_via_area]
     diplet::route::wire m4 ENB [diplet::route::vline $x [expr {[dict get $bus ENB] - $bw / 2}] \
-                        [expr {$ty + $va / 2 + [sh_r mn_endcap_via]}] $bw]
+                        [expr {$ty + $va / 2 + [rule_iu mn_endcap_via]}] $bw]
     foreach {net x1 x2} [dict get $plan bus_x_um] {
-        dict set buses $net [diplet::route::bus $net m4 [dict get $bus $net] [sh_iu $x1] [sh_iu $x2] \
+        dict set buses $net [diplet::route::bus $net m4 [dict get $bus $net] [to_iu $x1] [to_iu $x2] \
                                  $bw]
     }
     return [dict create buses $buses pins $pins]
@@ -980,9 +633,9 @@ proc diplet::cell::sh_route_small {params main caps} {
 
 # Metal3 from each top plate's pad to its pair's gate twin. Returns the lines.
 proc diplet::cell::sh_corridor {params fp main caps} {
-    set bw [sh_iu [dict get $params gate_w_um]]
-    set e [sh_r mn_endcap_via]
-    set va [sh_r magic_via_area]
+    set bw [to_iu [dict get $params gate_w_um]]
+    set e [rule_iu mn_endcap_via]
+    set va [rule_iu magic_via_area]
     set tw [dict get $main twins]
     set out [dict create]
     foreach {cap twin} {Ccn1 gn1 Ccn2 gn2 Ccp1 gp1 Ccp2 gp2} {
@@ -1002,12 +655,12 @@ proc diplet::cell::sh_corridor {params fp main caps} {
         # the sides' heights (Mn.e), and Metal3 of the corridor's Metal3 at x = +-0.5.
         set side [expr {$cx < 0 ? -1 : 1}]
         lassign [dict get $params plan island_um] hu m4u m3u
-        set h [sh_iu $hu]
-        set inner [expr {$side * [sh_iu $m4u]}]
+        set h [to_iu $hu]
+        set inner [expr {$side * [to_iu $m4u]}]
         set ext [diplet::route::norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] $inner [expr {$cy + $h}]]]
         diplet::route::stack $twin $ext m4 m5
         set m3 [diplet::route::norm [list [expr {$side < 0 ? $px1 : $px2}] [expr {$cy - $h}] \
-                             [expr {$side * [sh_iu $m3u]}] [expr {$cy + $h}]]]
+                             [expr {$side * [to_iu $m3u]}] [expr {$cy + $h}]]]
         diplet::route::stack $twin $m3 m3 m4
     }
     return $out
@@ -1026,37 +679,26 @@ proc diplet::cell::sh_inputs {params caps} {
         set cy [expr {([lindex $tab 1] + [lindex $tab 3]) / 2}]
         set x1 $edge
         lassign [dict get $params plan input_pad_um] xu below above
-        set x2 [expr {$side * [sh_iu $xu]}]
-        set pad [diplet::route::norm [list $x1 [expr {$cy - [sh_iu $below]}] $x2 [expr {$cy + [sh_iu $above]}]]]
+        set x2 [expr {$side * [to_iu $xu]}]
+        set pad [diplet::route::norm [list $x1 [expr {$cy - [to_iu $below]}] $x2 [expr {$cy + [to_iu $above]}]]]
         diplet::route::stack $net $pad m2 m5
         dict set out $net $pad
     }
     return $out
 }
 
-# Label the ports (in the schematic's order) and the probed inner nets on their metal, in this cell.
-proc diplet::cell::sh_labels {params where} {
-    foreach {key kind} {ports port probes probe} {
-        foreach net [dict get $params $key] {
-            lassign [dict get $where $net] layer rect
-            diplet::route::port_label $net $layer $rect $kind
-        }
-    }
-}
-
 # ---- the cell ------------------------------------------------------------------------------------
 
 proc diplet::cell::shaper_draw {params} {
-    variable sh_inst
-    set sh_inst [dict create]
+    diplet::place::reset
     diplet::route::reset
-    sh_rows $params
+    rows [dict get $params devs]
     # the capacitor units are made before the block cell is opened (each opens its own)
     foreach {name w l top bottom} [dict get $params caps] {diplet::leaf::cmim_unit w_um $w l_um $l}
     diplet::util::open_cell shaper
     set fp [sh_floorplan $params]
     set caps [sh_caps $params]
-    sh_bridges $params
+    bridges [bridge_reach [dict get $params ptap_gap_um]]
     set main [sh_route_main $params $fp]
     sh_corridor $params $fp $main $caps
     set inp [sh_inputs $params $caps]
@@ -1064,7 +706,7 @@ proc diplet::cell::shaper_draw {params} {
     set pr [dict get $main probes]
     set tw [dict get $main twins]
     set buses [dict get $small buses]
-    sh_labels $params [dict create \
+    labels [dict get $params ports] [dict get $params probes] [dict create \
         VDD [list m3 [dict get $main VDD]] VSS [list m2 [dict get $main VSS]] \
         C [list m2 [dict get $inp C]] D [list m2 [dict get $inp D]] \
         OUTP [list m3 [dict get $pr OUTP]] OUTN [list m3 [dict get $pr OUTN]] \

@@ -13,6 +13,7 @@ foreach diplet::part {
     rules.tcl
     util.tcl
     route.tcl
+    place.tcl
     leaf/finger.tcl
     leaf/tap_edge.tcl
     leaf/tap_corner.tcl

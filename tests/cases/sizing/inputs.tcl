@@ -1,6 +1,9 @@
-# Test case for tests/sizing.test: a fixed set of inputs with the keys of sizing/inputs.tcl and the
-# design's values as of 2026-12-22 (they match tests/cases/sizing/shaper_ok.spice), so that the tests
-# of equations and checks do not move when the design's sizes are tuned. Not the design.
+# ==========================================================================================
+# inputs.tcl  fixed sizing inputs for the tests
+# ==========================================================================================
+# The keys are those of sizing/inputs.tcl. The device sizes are the design's of 2026-12-22 (they
+# match shaper_ok.spice) and stay fixed, so that the tests of equations and checks do not move when
+# the design is tuned. Not the design.
 set inputs [dict create]
 dict set inputs vdd_v        1.2
 dict set inputs rl_ohm       100
@@ -11,8 +14,9 @@ dict set inputs vtri_v       0.6
 dict set inputs ttri_ps      220
 dict set inputs tau_ps       220
 dict set inputs tpg_cap_ff   100
-dict set inputs tpg_imin_ma  0.3
-dict set inputs tpg_imax_ma  1.0
+dict set inputs tpg_ibn_ua   240
+dict set inputs tpg_ibp_ua   240
+dict set inputs t0_budget_ps 650
 dict set inputs pair_n_wf_um     5
 dict set inputs pair_n_l_um      0.13
 dict set inputs pair_n_ng        12

@@ -1,0 +1,85 @@
+# ==========================================================================================
+# tpg_run.tcl  sizing stage that characterises the TPG
+# ==========================================================================================
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root sizing]
+package require diplet::sizing
+
+set usage "usage: tclsh sizing/tpg_run.tcl ?-inputs FILE? ?-schematic FILE? ?-extracted FILE? ?-out DIR?\
+    ?-on_fail stop|write?"
+set opts [dict create \
+    -inputs    [file join $root sizing inputs.tcl] \
+    -schematic $diplet::sizing::tpg_schematic \
+    -extracted $diplet::sizing::tpg_extracted \
+    -out       [file join $root build] \
+    -on_fail   stop]
+if {[llength $argv] % 2} {
+    puts stderr $usage
+    exit 2
+}
+foreach {key value} $argv {
+    if {![dict exists $opts $key]} {
+        puts stderr "sizing tpg: unknown option $key ($usage)"
+        exit 2
+    }
+    dict set opts $key $value
+}
+if {[dict get $opts -on_fail] ni {stop write}} {
+    puts stderr "sizing tpg: -on_fail '[dict get $opts -on_fail]' is neither stop nor write ($usage)"
+    exit 2
+}
+set out [dict get $opts -out]
+set report_file [file join $out sizing tpg.txt]
+set rundir      [file join $out sizing tpg]
+
+# A report left from an earlier run would let make take a failed run for a passed one.
+proc remove_stale {} {
+    global report_file
+    if {[file exists $report_file]} {
+        file delete $report_file
+        puts stderr "sizing tpg: removed stale $report_file"
+    }
+}
+
+# a path as the report gives it, relative to the repository when inside it
+proc shown {path} {
+    global root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# ---- run ---------------------------------------------------------------------------------
+set t0 [clock milliseconds]
+if {[catch {
+    set inputs [diplet::sizing::inputs_load [dict get $opts -inputs]]
+    set figs [diplet::sizing::tpg_run $inputs $rundir -schematic [dict get $opts -schematic] \
+        -extracted [dict get $opts -extracted]]
+    set ev [diplet::sizing::tpg_evaluate $inputs $figs]
+} err]} {
+    puts stderr "sizing tpg: could not run: $err"
+    remove_stale
+    exit 2
+}
+set sources [dict create deck sizing/tpg.sp schematic [shown [dict get $opts -schematic]] \
+    extracted [shown [dict get $opts -extracted]]]
+set text [diplet::sizing::tpg_report $inputs $figs $ev $sources]
+puts $text
+puts [format "TPG stage took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+
+# ---- outcome -----------------------------------------------------------------------------
+set failed [expr {![dict get $ev ok]}]
+if {$failed && [dict get $opts -on_fail] eq "stop"} {
+    remove_stale
+    puts stderr "sizing tpg: a check failed; $report_file not written"
+    exit 1
+}
+diplet::sizing::write_file $report_file $text\n
+puts "wrote $report_file"
+if {$failed} {
+    puts stderr "sizing tpg: a check FAILED (see the report above); the report was written because of\
+        -on_fail write, and the check stays open as the failing test sizing-tpg-real-report"
+}
+exit 0

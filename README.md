@@ -5,7 +5,8 @@ sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim), and the analog blocks drawn 
 block is the transmitter of a wearable impulse radar: a duty-cycled UWB monocycle pulse generator (two
 triangle generators, an inverter delay chain, a complementary source-coupled shaper on 100 ohm) with its
 always-on bias network. Built so far: the leaf cells (MOS finger row with end dummies, tap edge and
-corner, cap_cmim unit), the tap-ring tiler, the sizing code, and the shaper.
+corner, cap_cmim unit), the tap-ring tiler, the row placement helpers, the sizing code, the shaper and
+the triangle pulse generator.
 
 ## Quick start (fresh machine)
 
@@ -27,17 +28,20 @@ prints the open items of signoff/pending and its own wall time.
 ## Tree
 
     lib/diplet/          Tcl package: rules.tcl (kit rules as named constants), leaf/*.tcl, tile/*.tcl,
-                         route.tcl (wires, via stacks, buses, pins and port labels), build.tcl (the
-                         Magic driver that turns one cell script into .mag and GDS)
+                         route.tcl (wires, via stacks, buses, pins and port labels), place.tcl (device
+                         rows in tap rings), build.tcl (the Magic driver that turns one cell script
+                         into .mag and GDS)
     cells/shaper/        shaper.tcl (layout generator), shaper.spice (schematic, written apart)
-    sizing/              sizing code and its characterisation deck; writes build/sizing.{tcl,param}
-    benches/             ngspice decks (shaper.sp)
+    cells/tpg/           tpg.tcl and tpg.spice, the triangle pulse generator
+    sizing/              sizing code and its ngspice decks: run.tcl writes build/sizing.{tcl,param},
+                         and tpg_run.tcl (the TPG on the extracted shaper) build/sizing/tpg.txt
+    benches/             ngspice decks (shaper.sp, tpg.sp)
     signoff/             pulsegen.toml, prims.toml, the locked limits files, pending (open items)
     tests/               tcltest files and the runner (all.tcl); cases/ holds the project's own inputs
     doc/                 design_review.rst (the one review table: each finding and case, its
                          severity, fix, test or run, and state), one datasheet page a block
-                         (shaper.md), generated tables with their generators (shaper_table.md,
-                         written by shaper_table.tcl)
+                         (shaper.md, tpg.md), generated tables (shaper_table.md, tpg_table.md)
+                         with their generator (bench_table.tcl)
 
 The specification's limits are locked in signoff/*.limits.toml (copies, never edited). signoff/pending
 lists every row, cell and fault of the specification not yet met or built; no release is cut while it

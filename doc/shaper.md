@@ -76,7 +76,7 @@ extracted netlist with "rc" parasitics, on 8 cores in about 3 minutes. The testb
 (benches/shaper.sp) raises EN at 1 ns and GO 3.9 ns later, and drives C and D with an ideal 0.6 V,
 220 ps triangle monocycle that starts 150 ps after GO's edge. The input currents follow EN and are
 drawn from VDD. The table of all 15 corner points is doc/shaper_table.md, which
-doc/shaper_table.tcl generates from the run logs.
+doc/bench_table.tcl generates from the run logs.
 
 The shaper's own rows are summarised below with their worst value over the 15 corner points.
 
