@@ -55,6 +55,10 @@ meas tran t_last when vout=v10 fall=1 from=t_pk to=tend_c
 let t_after = t_last + 1e-9
 meas tran v_go find vout at=tgo_c
 meas tran v_after find vout at=t_after
+meas tran vd_go find v(d) at=tgo_c
+meas tran vd_after find v(d) at=t_after
+meas tran vd_min min v(d) from=tgo_c to=t_after
+meas tran vd_max max v(d) from=tgo_c to=t_after
 
 * rise slope between 20% and 80% of the peak, and the charge current over it (the supply
 * current less the two input currents)
@@ -80,6 +84,9 @@ let width_ps = (t_last - t_first) * 1e12
 let start_ps = (t_first - tgo_c) * 1e12
 let v_go_mv = v_go * 1e3
 let v_after_mv = v_after * 1e3
+let vd_go_mv = vd_go * 1e3
+let vd_after_mv = vd_after * 1e3
+let vd_swing_mv = (vd_max - vd_min) * 1e3
 let go_pct = abs(v_go) / vpk * 100
 let after_pct = abs(v_after) / vpk * 100
 let slope_v_ns = (v80 - v20) / (t_80 - t_20) * 1e-9
@@ -94,6 +101,9 @@ echo "width_ps = $&width_ps"
 echo "start_ps = $&start_ps"
 echo "v_go_mv = $&v_go_mv"
 echo "v_after_mv = $&v_after_mv"
+echo "vd_go_mv = $&vd_go_mv"
+echo "vd_after_mv = $&vd_after_mv"
+echo "vd_swing_mv = $&vd_swing_mv"
 echo "go_pct = $&go_pct"
 echo "after_pct = $&after_pct"
 echo "slope_v_ns = $&slope_v_ns"

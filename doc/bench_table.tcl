@@ -52,6 +52,7 @@ dict set all_columns tpg {
     comparator_ps        "comparator ps"
     v_go_mv              "C at GO mV"
     v_after_mv           "C after mV"
+    vd_swing_mv          "D swing mV"
     q_pulse_pc           "Q pulse pC"
     isleep_ua            "I sleep uA"
     vcmp_op_mv           "A asleep, op mV"

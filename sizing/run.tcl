@@ -18,21 +18,7 @@ package require diplet::sizing
 set usage "usage: tclsh sizing/run.tcl ?-inputs FILE? ?-schematic FILE? ?-out DIR? ?-on_fail stop|write?"
 set opts [dict create -inputs [file join $root sizing inputs.tcl] \
     -schematic $diplet::sizing::schematic -out [file join $root build] -on_fail stop]
-if {[llength $argv] % 2} {
-    puts stderr $usage
-    exit 2
-}
-foreach {key value} $argv {
-    if {![dict exists $opts $key]} {
-        puts stderr "sizing: unknown option $key ($usage)"
-        exit 2
-    }
-    dict set opts $key $value
-}
-if {[dict get $opts -on_fail] ni {stop write}} {
-    puts stderr "sizing: -on_fail '[dict get $opts -on_fail]' is neither stop nor write ($usage)"
-    exit 2
-}
+set opts [diplet::sizing::run_options {sizing} $opts $argv $usage]
 set out [dict get $opts -out]
 set dict_file  [file join $out sizing.tcl]
 set param_file [file join $out sizing.param]

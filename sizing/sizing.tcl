@@ -888,13 +888,7 @@ proc ::diplet::sizing::report {inputs figs ev} {
         [v4 [dict get $d csp_pair_v]] [v4 [dict get $d csp_tail_v]]]
 
     # outcome
-    set failed [lsearch -all -inline -index 1 [dict get $ev checks] 0]
-    if {[llength $failed]} {
-        lappend lines "FAILED ([llength $failed] of [llength [dict get $ev checks]] checks):"
-        foreach c $failed { lappend lines "  [lindex $c 2]" }
-    } else {
-        lappend lines "all [llength [dict get $ev checks]] checks pass"
-    }
+    lappend lines {*}[outcome_lines [dict get $ev checks]]
     return [join $lines \n]
 }
 
@@ -1059,14 +1053,39 @@ proc ::diplet::sizing::tpg_report {inputs figs ev sources} {
             $name [dict get $d t0_est_ps] [dict get $inputs t0_budget_ps] $margin \
             [expr {$ok ? "pass" : "FAIL"}]]
     }
-    set failed [lsearch -all -inline -index 1 [dict get $ev checks] 0]
-    if {[llength $failed]} {
-        lappend lines "FAILED ([llength $failed] of [llength [dict get $ev checks]] checks):"
-        foreach c $failed { lappend lines "  [lindex $c 2]" }
-    } else {
-        lappend lines "all [llength [dict get $ev checks]] checks pass"
-    }
+    lappend lines {*}[outcome_lines [dict get $ev checks]]
     return [join $lines \n]
+}
+
+# the report's last lines: the failed checks with their messages, or how many passed
+proc ::diplet::sizing::outcome_lines {checks} {
+    set failed [lsearch -all -inline -index 1 $checks 0]
+    if {![llength $failed]} {
+        return [list "all [llength $checks] checks pass"]
+    }
+    set lines [list "FAILED ([llength $failed] of [llength $checks] checks):"]
+    foreach c $failed { lappend lines "  [lindex $c 2]" }
+    return $lines
+}
+
+# A run script's options over its defaults OPTS, as a dict; a wrong call exits 2 with WHO's usage.
+proc ::diplet::sizing::run_options {who opts argv usage} {
+    if {[llength $argv] % 2} {
+        puts stderr $usage
+        exit 2
+    }
+    foreach {key value} $argv {
+        if {![dict exists $opts $key]} {
+            puts stderr "$who: unknown option $key ($usage)"
+            exit 2
+        }
+        dict set opts $key $value
+    }
+    if {[dict get $opts -on_fail] ni {stop write}} {
+        puts stderr "$who: -on_fail '[dict get $opts -on_fail]' is neither stop nor write ($usage)"
+        exit 2
+    }
+    return $opts
 }
 
 # ---- writers -----------------------------------------------------------------------------

@@ -13,21 +13,7 @@ set opts [dict create \
     -extracted $diplet::sizing::tpg_extracted \
     -out       [file join $root build] \
     -on_fail   stop]
-if {[llength $argv] % 2} {
-    puts stderr $usage
-    exit 2
-}
-foreach {key value} $argv {
-    if {![dict exists $opts $key]} {
-        puts stderr "sizing tpg: unknown option $key ($usage)"
-        exit 2
-    }
-    dict set opts $key $value
-}
-if {[dict get $opts -on_fail] ni {stop write}} {
-    puts stderr "sizing tpg: -on_fail '[dict get $opts -on_fail]' is neither stop nor write ($usage)"
-    exit 2
-}
+set opts [diplet::sizing::run_options {sizing tpg} $opts $argv $usage]
 set out [dict get $opts -out]
 set report_file [file join $out sizing tpg.txt]
 set rundir      [file join $out sizing tpg]

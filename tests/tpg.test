@@ -43,6 +43,20 @@ proc tpg_plan_with {band groups} {
     return $plan
 }
 
+# The plan with KEY set to VALUE.
+proc tpg_plan_set {key value} {
+    set plan [dict get [diplet::cell::tpg_defaults] plan]
+    dict set plan $key $value
+    return $plan
+}
+
+# The plan with bar plan NAME replaced.
+proc tpg_bars_with {name bars} {
+    set plan [dict get [diplet::cell::tpg_defaults] plan]
+    dict set plan bars_um $name $bars
+    return $plan
+}
+
 # ---- the design ---------------------------------------------------------------------------
 
 test tpg-check-design {the design's table is accepted: its devices, rows, nets and fingers} -body {
@@ -55,17 +69,17 @@ test tpg-check-design {the design's table is accepted: its devices, rows, nets a
     }
     list [dict size [dict get $p devs]] $rows [llength [lsort -unique $nets]] \
         [dict get $p devs po nf] [dict get $p devs no nf] [dict get $p devs chg nf]
-} -result {23 25 17 32 48 12}
+} -result {25 27 18 48 64 12}
 
 # ---- device table -------------------------------------------------------------------------
 
 test tpg-check-rows {a device in three rows is refused} -body {
-    tpg_try diplet::cell::tpg_check [tpg_params devices [tpg_devices_with no {no nmos 5 0.5 48 3 VSS nd IBN}]]
+    tpg_try diplet::cell::tpg_check [tpg_params devices [tpg_devices_with no {no nmos 5 0.5 64 3 VSS nd IBN}]]
 } -result {1 {tpg: no rows '3' is not 1 or 2}}
 
 test tpg-check-split {fingers that do not split into equal rows are refused} -body {
-    tpg_try diplet::cell::tpg_check [tpg_params devices [tpg_devices_with po {po pmos 5 0.5 33 2 VDD ps IBP}]]
-} -result {1 {tpg: po nf 33 does not split into 2 equal rows}}
+    tpg_try diplet::cell::tpg_check [tpg_params devices [tpg_devices_with po {po pmos 5 0.5 49 2 VDD ps IBP}]]
+} -result {1 {tpg: po nf 49 does not split into 2 equal rows}}
 
 test tpg-check-garbled-nf {a garbled finger count is refused, naming the device and the value} -body {
     tpg_try diplet::cell::tpg_check [tpg_params devices [tpg_devices_with ms {ms pmos 5 0.13 1x6 1 ps A RST}]]
@@ -96,6 +110,62 @@ test tpg-check-unplaced {a row that the plan does not place is refused} -body {
 test tpg-check-unknown-row {a plan that places a row of no device is refused} -body {
     tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_plan_with NC {{no_b r2n r1n r3n}}]]
 } -result {1 {tpg: the plan places r3n, which is no row}}
+
+test tpg-check-band-unknown {an offset for a band the plan does not have is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_plan_set band_x_um {PD -1.0}]]
+} -result {1 {tpg: band_x_um names PD, which is no band}}
+
+test tpg-check-band-past {an offset one grid step right of the edge is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_plan_set band_x_um {PC 0.005}]]
+} -result {1 {tpg: band_x_um PC '0.005' is not a grid point at or left of 0 um}}
+
+test tpg-check-band-edge {an offset at the edge is accepted} -body {
+    lindex [tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_plan_set band_x_um {PC 0}]]] 0
+} -result 0
+
+test tpg-check-band-garbled {a garbled offset is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_plan_set band_x_um {PC -1.2x}]]
+} -result {1 {tpg: band_x_um PC '-1.2x' is not a grid point at or left of 0 um}}
+
+# ---- bar plans -----------------------------------------------------------------------------
+
+# The finger's own D bar lies 2.355 to 2.645 um from the diffusion's S edge, so Mn.e (0.24) puts
+# the limits of an S bar at 2.115 below it and 2.885 above it.
+test tpg-check-bar-below-past {an S bar ending one grid step inside Mn.e below the finger's D bar is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_bars_with dis {S 0.10 2.12 D 2.355 4.30}]]
+} -result {1 {tpg: the S bar 0.10 to 2.12 um of bar plan dis comes within Mn.e 0.24 of dis's D bar}}
+
+test tpg-check-bar-below-inside {an S bar ending Mn.e below the finger's D bar is accepted} -body {
+    lindex [tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_bars_with dis {S 0.10 2.115 D 2.355 4.30}]]] 0
+} -result 0
+
+test tpg-check-bar-above-past {an S bar starting one grid step inside Mn.e above the finger's D bar is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_bars_with chg {D 1.75 2.645 S 2.88 4.90}]]
+} -result {1 {tpg: the S bar 2.88 to 4.90 um of bar plan chg comes within Mn.e 0.24 of chg's D bar}}
+
+test tpg-check-bar-above-inside {an S bar starting Mn.e above the finger's D bar is accepted} -body {
+    lindex [tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_bars_with chg {D 1.75 2.645 S 2.885 4.90}]]] 0
+} -result 0
+
+test tpg-check-bar-plan-missing {a row that takes a bar plan bars_um lacks is refused} -body {
+    set plan [dict get [diplet::cell::tpg_defaults] plan]
+    dict set plan bar_rows chg split
+    tpg_try diplet::cell::tpg_check [tpg_params plan $plan]
+} -result {1 {tpg: chg takes bar plan 'split', which is not in bars_um}}
+
+test tpg-check-bar-row-unknown {bars for a row that is not placed are refused} -body {
+    set plan [dict get [diplet::cell::tpg_defaults] plan]
+    dict set plan bar_rows no_c mirror
+    tpg_try diplet::cell::tpg_check [tpg_params plan $plan]
+} -result {1 {tpg: bar_rows names no_c, which is no placed row}}
+
+test tpg-check-bar-garbled {a garbled bar is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_bars_with clo {D 3.70 4.9x}]]
+} -result {1 {tpg: bar plan clo has a bar 'D 3.70 4.9x' that is no bar}}
+
+test tpg-check-bar-reversed {a bar whose ends are reversed is refused} -body {
+    tpg_try diplet::cell::tpg_check [tpg_params plan [tpg_bars_with clo {D 4.90 3.70}]]
+} -result {1 {tpg: bar plan clo has a bar 'D 4.90 3.70' that is no bar}}
 
 # ---- spacings and widths -------------------------------------------------------------------
 

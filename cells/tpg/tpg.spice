@@ -5,16 +5,16 @@
 * device row of the layout ends in a dummy finger each side (XD*), gate on the row's rail.
 .subckt tpg VDD VSS OUT GO EN ENB IBN IBP
 
-* ---- charge current: PMOS mirror from IBP (16x) ---------------------------------------------
+* ---- charge current: PMOS mirror from IBP (24x) ---------------------------------------------
 Xpd IBP IBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 XDpd VDD VDD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 m=2
-Xpo ps IBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=32
+Xpo ps IBP VDD VDD sg13_lv_pmos w=240u l=0.5u ng=48
 XDpo VDD VDD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 m=4
 
-* ---- discharge current: NMOS mirror from IBN (24x) ------------------------------------------
+* ---- discharge current: NMOS mirror from IBN (32x) ------------------------------------------
 Xnd IBN IBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XDnd VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=2
-Xno nd IBN VSS VSS sg13_lv_nmos w=240u l=0.5u ng=48
+Xno nd IBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=64
 XDno VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=4
 
 * ---- switches -----------------------------------------------------------------------------
@@ -26,19 +26,25 @@ Xms A RST ps VDD sg13_lv_pmos w=80u l=0.13u ng=16
 XDms ps VDD ps VDD sg13_lv_pmos w=5u l=0.13u ng=1 m=2
 Xchg A a1 OUT VSS sg13_lv_nmos w=60u l=0.13u ng=12
 XDchg OUT VSS OUT VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=2
-Xdis OUT U nd VSS sg13_lv_nmos w=40u l=0.13u ng=8
+Xdis OUT U nd VSS sg13_lv_nmos w=60u l=0.13u ng=12
 XDdis nd VSS nd VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=2
 
 * ---- comparator: two inverters, Wp = 2 Wn ---------------------------------------------------
-* Once the charge switch closes, node A rises to VDD on the charge current and holds U high
-* (the latch) until RST rises.
+* The first stage is two equal inverters on node A: one drives the charge switch (a1) and one the
+* second stage (a1b), so the charge switch's gate does not slow the path to the discharge switch.
+* Once the charge switch opens, node A rises to VDD on the charge current and holds U high (the
+* latch) until RST rises.
 Xc1n a1 A VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 XDc1n VSS VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=2
 Xc1p a1 A VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
 XDc1p VDD VDD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=2
-Xc2n U a1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
+Xc1bn a1b A VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XDc1bn VSS VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=2
+Xc1bp a1b A VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XDc1bp VDD VDD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=2
+Xc2n U a1b VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 XDc2n VSS VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=2
-Xc2p U a1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+Xc2p U a1b VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
 XDc2p VDD VDD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=2
 
 * ---- node capacitor -----------------------------------------------------------------------

@@ -9,26 +9,30 @@ namespace eval diplet::cell {
 
 # Devices (schematic name, type, finger width, length, fingers, rows, and which schematic nets go
 # on the row's S, D and G) and the floorplan's spacings. Rows of a split device are named _a and _b.
+# A bar plan lists the Metal2 bars over a row's diffusion, in um from its S edge. The fast nets
+# (OUT, A, nd) get few bars with wide gaps, which keeps their coupling low.
 proc diplet::cell::tpg_defaults {} {
     return [dict create \
         devices {
-            po    pmos 5 0.5  32 2  VDD ps  IBP
+            po    pmos 5 0.5  48 2  VDD ps  IBP
             pd    pmos 5 0.5  2  1  VDD IBP IBP
             ms    pmos 5 0.13 16 1  ps  A   RST
             c1p   pmos 6 0.13 4  1  VDD a1  A
-            c2p   pmos 6 0.13 4  1  VDD U   a1
+            c1bp  pmos 6 0.13 4  1  VDD a1b A
+            c2p   pmos 6 0.13 4  1  VDD U   a1b
             g1p   pmos 2 0.13 1  1  VDD g1  GO
             g2p   pmos 4 0.13 1  1  VDD g2  g1
             r1p   pmos 4 0.13 2  1  VDD RST g2
             r2p   pmos 4 0.13 2  1  VDD RST EN
             slibp pmos 1 0.13 1  1  VDD IBP EN
-            no    nmos 5 0.5  48 2  VSS nd  IBN
+            no    nmos 5 0.5  64 2  VSS nd  IBN
             nd    nmos 5 0.5  2  1  VSS IBN IBN
             chg   nmos 5 0.13 12 1  OUT A   a1
-            dis   nmos 5 0.13 8  1  nd  OUT U
+            dis   nmos 5 0.13 12 1  nd  OUT U
             clo   nmos 5 0.13 2  1  VSS OUT RST
             c1n   nmos 3 0.13 4  1  VSS a1  A
-            c2n   nmos 3 0.13 4  1  VSS U   a1
+            c1bn  nmos 3 0.13 4  1  VSS a1b A
+            c2n   nmos 3 0.13 4  1  VSS U   a1b
             rsa   nmos 2 0.13 1  1  VSS A   RST
             g1n   nmos 1 0.13 1  1  VSS g1  GO
             g2n   nmos 2 0.13 1  1  VSS g2  g1
@@ -38,7 +42,7 @@ proc diplet::cell::tpg_defaults {} {
         } \
         cap           {Ct 8.1 8.1 OUT VSS} \
         ports         {VDD VSS OUT GO EN ENB IBN IBP} \
-        probes        {A a1 U RST ps nd} \
+        probes        {A a1 a1b U RST ps nd} \
         ptap_gap_um   0.4 \
         np_gap_um     1.0 \
         line_w_um     1.0 \
@@ -49,69 +53,79 @@ proc diplet::cell::tpg_defaults {} {
             bands {
                 NC {{no_b r2n r1n}}
                 NB {{no_a nd} {slibn g1n}}
-                NA {{dis chg clo c1n rsa c2n g2n}}
-                PC {{ms c1p c2p r2p r1p}}
+                NA {{dis chg clo c1n c1bn rsa c2n g2n}}
+                PC {{ms c1p c1bp c2p r2p r1p}}
                 PB {{po_b pd}}
                 PA {{po_a g2p g1p slibp}}
             }
+            band_x_um {PC -1.28}
             bars_um {
-                main {S 0.10 1.05 D 1.29 2.645 S 2.885 3.835 D 4.075 4.90}
-                dis  {D 0.10 1.05 S 1.29 2.115 D 2.355 3.835 S 4.075 4.90}
-                clo  {D 0.10 1.05 D 2.355 3.835}
+                mirror  {S 0.10 1.05 D 1.75 3.00}
+                chg     {D 1.75 3.00 S 3.70 4.90}
+                dis     {S 0.10 1.20 D 1.90 4.30}
+                clo     {D 3.70 4.90}
+            }
+            bar_rows {
+                po_a mirror  po_b mirror  ms mirror  no_a mirror  no_b mirror
+                chg  chg     dis  dis     clo clo
             }
             lines_um {
-                VDD {-15.5 -12.7 -9.9 -8.5 -4.7 -1.7}          {po_a po_b VDD}
-                ps  {-14.1 -11.3 -6.2 -3.2}                    {po_a po_b ms}
-                A   {-9.8 -8.3}                                {ms chg}
-                A   {-4.7 -1.7}                                {ms}
-                nd  {-5.2 -1.2}                                {dis no_a no_b}
-                nd  {-20.4 -17.4 -14.4 -11.4 -8.4}             {no_a no_b}
-                VSS {-21.9 -18.9 -15.9 -12.9 -9.9 -6.9 -3.2}   {no_a no_b VSS}
+                VDD {-22.6 -20.6 -17.6 -15.1 -11.0 -7.0 -4.0 -1.1}  {po_a po_b VDD}
+                ps  {-19.1 -13.6 -8.5 -5.5 -2.5}                    {po_a po_b ms}
+                A   {-12.1 -10.0}                                   {ms chg}
+                A   {-4.0}                                          {ms}
+                nd  {-5.2 -1.2}                                     {dis no_a no_b}
+                nd  {-26.4 -14.4}                                   {no_a no_b}
+                VSS {-30.3 -24.9 -18.9 -12.9 -6.9 -3.2}             {no_a no_b VSS}
             }
             cap_plus_um {-3.0 0.5}
             r1_track_um {0.3 0.8}
             bus_y_um {
-                IBN 7.72  ENB 10.75  A 21.1  a1 25.1  U 25.8  RST 26.5  EN 27.9
+                IBN 7.72  ENB 10.75  A 20.4  a1 25.1  U 25.8  RST 26.5  a1b 27.2  EN 27.9
                 IBP 43.0  g1 44.0  g2 45.3  GO 46.6
             }
             edge_buses {GO EN ENB IBN IBP}
             pins_um {
-                {IBN -23.1  {g no_b} {bus IBN} {g no_a}}
-                {IBN -28.4  {d nd} {g nd}}
-                {IBN -31.4  {d slibn} {bus IBN}}
-                {ENB -31.4  {g slibn} {bus ENB}}
-                {GO  -32.1  {g g1n} {bus GO}}
-                {g1  -31.3  {d g1n} {bus g1}}
-                {g2  -30.6  {g r1n} {g r1p} {bus g2}}
-                {RST -29.7  {d r1n} {d r1p} {bus RST}}
-                {g1  -34.5  {g g2n} {bus g1}}
-                {g2  -33.7  {d g2n} {bus g2}}
-                {EN  -26.3  {g r2n} {g r2p} {bus EN}}
-                {EN  -29.0  {g slibp} {bus EN}}
-                {IBP -28.45 {d slibp} {bus IBP}}
-                {GO  -24.9  {g g1p} {bus GO}}
-                {g1  -24.9  {d g1p} {bus g1}}
-                {g1  -20.7  {g g2p} {bus g1}}
-                {g2  -20.0  {d g2p} {bus g2}}
-                {IBP -21.5  {d pd} {g pd} {bus IBP}}
-                {IBP -16.6  {g po_a} {bus IBP}}
-                {a1  -11.2  {g chg} {bus a1}}
-                {a1  -21.0  {d c1n} {bus a1}}
-                {A   -22.5  {g c1n} {bus A}}
-                {a1  -14.5  {d c1p} {bus a1}}
-                {A   -15.5  {g c1p} {bus A}}
-                {RST -17.0  {g clo} {bus RST}}
-                {A   -25.15 {d rsa} {bus A}}
-                {RST -25.15 {g rsa} {bus RST}}
-                {a1  -29.15 {g c2n} {bus a1}}
-                {U   -28.6  {d c2n} {bus U}}
-                {a1  -21.55 {g c2p} {bus a1}}
-                {U   -20.0  {d c2p} {bus U}}
-                {U   -4.0   {g dis} {bus U}}
-                {RST -25.0  {d r2p} {bus RST}}
+                {IBN -29.1  {g no_b} {bus IBN} {g no_a}}
+                {IBN -35.44 {d nd} {g nd}}
+                {IBN -38.44 {d slibn} {bus IBN}}
+                {ENB -38.44 {g slibn} {bus ENB}}
+                {GO  -39.14 {g g1n} {bus GO}}
+                {g1  -38.34 {d g1n} {bus g1}}
+                {g2  -37.64 {g r1n} {g r1p} {bus g2}}
+                {RST -36.74 {d r1n} {d r1p} {bus RST}}
+                {g1  -41.38 {g g2n} {bus g1}}
+                {g2  -40.58 {d g2n} {bus g2}}
+                {EN  -33.34 {g r2n} {g r2p} {bus EN}}
+                {EN  -36.04 {g slibp} {bus EN}}
+                {IBP -35.49 {d slibp} {bus IBP}}
+                {GO  -31.94 {g g1p} {bus GO}}
+                {g1  -31.94 {d g1p} {bus g1}}
+                {g1  -27.74 {g g2p} {bus g1}}
+                {g2  -27.04 {d g2p} {bus g2}}
+                {IBP -28.54 {d pd} {g pd} {bus IBP}}
+                {IBP -24.4  {g po_a} {bus IBP}}
+                {a1  -14.5  {g chg} {bus a1}}
+                {a1  -22.5  {d c1n} {bus a1}}
+                {A   -24.0  {g c1n} {bus A}}
+                {a1  -16.0  {d c1p} {bus a1}}
+                {A   -17.5  {g c1p} {bus A}}
+                {a1b -28.0  {d c1bn} {bus a1b}}
+                {A   -29.5  {g c1bn} {bus A}}
+                {a1b -21.0  {d c1bp} {bus a1b}}
+                {A   -22.5  {g c1bp} {bus A}}
+                {RST -19.5  {g clo} {bus RST}}
+                {A   -32.8  {d rsa} {bus A}}
+                {RST -32.8  {g rsa} {bus RST}}
+                {a1b -36.5  {g c2n} {bus a1b}}
+                {U   -37.5  {d c2n} {bus U}}
+                {a1b -27.5  {g c2p} {bus a1b}}
+                {U   -26.0  {d c2p} {bus U}}
+                {U   -1.5   {g dis} {bus U}}
+                {RST -32.0  {d r2p} {bus RST}}
                 {RST -7.0   {g ms} {bus RST}}
             }
-            bus_line_um {A -9.8}
+            bus_line_um {A -10.0}
         }]
 }
 
@@ -143,6 +157,54 @@ proc diplet::cell::tpg_check {params} {
         }
     }
 
+    # band offsets
+    dict for {band xu} [dict get $params plan band_x_um] {
+        if {![dict exists $params plan bands $band]} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: band_x_um names $band, which is no band"
+        }
+        if {![string is double -strict $xu] || $xu > 0 || ![diplet::rules::on_grid $xu]} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: band_x_um $band '$xu' is not a grid point at or left of 0 um"
+        }
+    }
+
+    # Bar plans. An S bar near the finger's own Metal2 D bar would short S to D, so it must
+    # keep Mn.e from it.
+    set gap [diplet::rules::um_to_iu [$um mn_space_wide]]
+    dict for {inst plan} [dict get $params plan bar_rows] {
+        if {$inst ni $placed} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: bar_rows names $inst, which is no placed row"
+        }
+        if {![dict exists $params plan bars_um $plan]} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: $inst takes bar plan '$plan', which is not in bars_um"
+        }
+        set name [expr {[dict exists $devs $inst] ? $inst : [string range $inst 0 end-2]}]
+        set geo [diplet::leaf::finger_shapes [dict get $devs $name finger]]
+        foreach l [dict get $geo labels] {
+            if {[lindex $l 0] eq "D"} {lassign [lrange $l 2 5] - d1 - d2}
+        }
+        foreach shape [dict get $geo shapes] {
+            if {[lindex $shape 0] in {ndiff pdiff}} {set base [lindex $shape 2]}
+        }
+        foreach {t u1 u2} [dict get $params plan bars_um $plan] {
+            if {$t ni {S D} || ![string is double -strict $u1] || ![string is double -strict $u2]
+                    || $u1 >= $u2} {
+                return -code error -errorcode {DIPLET PARAM} \
+                    "$who: bar plan $plan has a bar '$t $u1 $u2' that is no bar"
+            }
+            set y1 [expr {$base + [diplet::rules::um_to_iu $u1]}]
+            set y2 [expr {$base + [diplet::rules::um_to_iu $u2]}]
+            if {$t eq "S" && $y1 < $d2 + $gap && $y2 > $d1 - $gap} {
+                set msg "the S bar $u1 to $u2 um of bar plan $plan comes within Mn.e"
+                return -code error -errorcode {DIPLET PARAM} \
+                    "$who: $msg [$um mn_space_wide] of $inst's D bar"
+            }
+        }
+    }
+
     # spacings
     set need [expr {[$um psd_space] + 2 * [$um psd_enc_pw]}]
     diplet::util::check_um $who ptap_gap_um [dict get $params ptap_gap_um] $need "pSD.b + 2 x pSD.c1"
@@ -168,13 +230,15 @@ proc diplet::cell::tpg_check {params} {
 # rows (NA), then the PMOS rows turned over (PC: start switch and comparator), and the charge
 # mirror's output in two rows with its diode (PB and PA). The current path runs down the right
 # side, so its Metal3 lines stay short, and the logic fills the left side.
-#   PA  slibp g1p g2p | po_a               VDD trunk along the top edge
+#   PA  slibp g1p g2p | po_a                     VDD trunk along the top edge
 #   PB            pd  | po_b
-#   PC  r1p r2p c2p c1p | ms               gates down, facing NA
-#   NA  g2n c2n rsa c1n clo | chg | dis    gates up; OUT runs along chg into clo and dis
+#   PC  r1p r2p c2p c1bp c1p | ms                gates down, facing NA
+#   NA  g2n c2n rsa c1bn c1n clo | chg | dis     gates up; OUT runs along chg into clo and dis
 #   NB  slibn/g1n nd  | no_a
-#   NC  r1n r2n       | no_b               VSS trunk along the bottom edge
-# The capacitor lies over NA and PC, its plates brought down in the gap between them.
+#   NC  r1n r2n       | no_b                     VSS trunk along the bottom edge
+# Band PC starts left of the edge (band_x_um), so that ms lies over chg and the A lines between
+# them stay short. The capacitor lies over NA and PC, its plates brought down in the gap between
+# them.
 proc diplet::cell::tpg_floorplan {params} {
     set gp  [to_iu [dict get $params ptap_gap_um]]
     set gnp [to_iu [dict get $params np_gap_um]]
@@ -196,7 +260,11 @@ proc diplet::cell::tpg_floorplan {params} {
     dict for {band groups} $bands {
         lassign [dict get $how $band] orient align
         set gap [expr {[string index $band 0] eq "N" ? $gp : 0}]
-        set x [row_out [lindex $groups 0] 0 -1 [dict get $y $band] $orient $gap $align]
+        set x0 0
+        if {[dict exists $params plan band_x_um $band]} {
+            set x0 [to_iu [dict get $params plan band_x_um $band]]
+        }
+        set x [row_out [lindex $groups 0] $x0 -1 [dict get $y $band] $orient $gap $align]
         # further groups are columns of small rows stacked from the band's base
         foreach column [lrange $groups 1 end] {
             set x [expr {$x - $gap}]
@@ -243,26 +311,32 @@ proc diplet::cell::tpg_route_main {params fp} {
     # bars over the current path's rows
     set plans [dict get $params plan bars_um]
     set bars [dict create]
-    foreach inst {po_a po_b ms chg no_a no_b} {
-        dict set bars $inst [main_bars $inst [dict get $plans main]]
+    dict for {inst plan} [dict get $params plan bar_rows] {
+        dict set bars $inst [main_bars $inst [dict get $plans $plan]]
     }
-    foreach inst {dis clo} {dict set bars $inst [main_bars $inst [dict get $plans $inst]]}
 
-    # OUT: the S bars of chg meet the D bars of clo and dis at their heights
-    foreach {k jclo jdis} {0 0 0 2 1 2} {
-        set c [lindex [dict get $bars chg] [expr {2 * $k + 1}]]
-        foreach inst {clo dis} j [list $jclo $jdis] {
-            set r [lindex [dict get $bars $inst] [expr {2 * $j + 1}]]
-            set y1 [expr {max([lindex $c 1], [lindex $r 1])}]
-            set y2 [expr {min([lindex $c 3], [lindex $r 3])}]
-            set x1 [expr {min([lindex $c 2], [lindex $r 2])}]
-            set x2 [expr {max([lindex $c 0], [lindex $r 0])}]
-            diplet::route::wire m2 OUT [list $x1 $y1 $x2 $y2]
+    # OUT: chg's OUT bars meet those of clo and dis wherever their heights overlap
+    set wmin [rule_iu mn_w_min]
+    foreach inst {clo dis} {
+        set joins 0
+        foreach {cn c} [dict get $bars chg] {
+            if {$cn ne "OUT"} continue
+            foreach {rn r} [dict get $bars $inst] {
+                if {$rn ne "OUT"} continue
+                set y1 [expr {max([lindex $c 1], [lindex $r 1])}]
+                set y2 [expr {min([lindex $c 3], [lindex $r 3])}]
+                if {$y2 - $y1 < $wmin} continue
+                set x1 [expr {min([lindex $c 2], [lindex $r 2])}]
+                set x2 [expr {max([lindex $c 0], [lindex $r 0])}]
+                diplet::route::wire m2 OUT [list $x1 $y1 $x2 $y2]
+                incr joins
+            }
         }
+        if {!$joins} {error "tpg: no OUT bar of $inst overlaps one of chg by Mn.a"}
     }
     set edge {}
-    foreach j {0 2} {
-        set r [lindex [dict get $bars dis] [expr {2 * $j + 1}]]
+    foreach {rn r} [dict get $bars dis] {
+        if {$rn ne "OUT"} continue
         set edge [diplet::route::wire m2 OUT [list [lindex $r 2] [lindex $r 1] 0 [lindex $r 3]]]
     }
     dict set out OUT $edge
@@ -307,7 +381,7 @@ proc diplet::cell::tpg_route_main {params fp} {
 # ---- capacitor ------------------------------------------------------------------------------
 
 # The capacitor over NA and PC with both plates' pads in the gap between the bands. The top plate
-# meets dis's upper OUT bar through a Metal3 line; the bottom plate's pad steps down on Metal1 to
+# meets dis's uppermost OUT bar through a Metal3 line; the bottom plate's pad steps down on Metal1 to
 # the ring below it. Returns the pads and the Metal3 line.
 proc diplet::cell::tpg_cap {params fp main} {
     lassign [dict get $params cap] name w l top bottom
@@ -344,7 +418,10 @@ proc diplet::cell::tpg_cap {params fp main} {
     diplet::route::via via1 $bottom $v
 
     # top plate down to dis
-    set r [lindex [dict get $main bars dis] 5]
+    set r {}
+    foreach {rn rect} [dict get $main bars dis] {
+        if {$rn eq $top && ($r eq "" || [lindex $rect 3] > [lindex $r 3])} {set r $rect}
+    }
     set lw [to_iu [dict get $params line_w_um]]
     set line [diplet::route::wire m3 $top [diplet::route::vline $xp [lindex $r 1] \
         [expr {$my + $lw / 2}] $lw]]
@@ -497,7 +574,8 @@ proc diplet::cell::tpg_draw {params} {
         A  [list m3 [lindex [dict get $main lines A] 0]] \
         ps [list m3 [lindex [dict get $main lines ps] 0]] \
         nd [list m3 [lindex [dict get $main lines nd] 0]] \
-        a1 [list m2 [dict get $tw chg]] U [list m2 [dict get $tw dis]] RST [list m2 [dict get $tw ms]]]
+        a1 [list m2 [dict get $tw chg]] a1b [list m2 [dict get $tw c2n]] \
+        U [list m2 [dict get $tw dis]] RST [list m2 [dict get $tw ms]]]
     lassign [dict get $main OUT] - y1 x2 y2
     dict set where OUT [list m2 [list [expr {$x2 - 2 * $h}] $y1 $x2 $y2]]
     foreach net [dict get $params plan edge_buses] {
