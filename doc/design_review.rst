@@ -6,9 +6,9 @@ second review of the plan, and the findings of the shaper's change review. Findi
 the first round, findings 10 to 12 from the change review after the first shaper landed, case 1 from
 the second review, and findings 13 to 17 from the review of the balanced shaper before its layout.
 Each entry gives the case that fails, its severity, the fix or the reason for none, the test or run
-that covers it, and its state with its result at commit 08ae784. Severity is high when a row of the specification cannot
-be met without the fix, medium when a row is at risk or a budget breaks, and low for margin or
-process. An entry whose part is not built names that part. Every figure names the run that made it.
+that covers it, and its state with its result and the commit of the run that gave it. Severity is
+high when a row of the specification cannot be met without the fix, medium when a row is at risk
+or a budget breaks, and low for margin or process. An entry whose part is not built names that part. Every figure names the run that made it.
 In the failing cases of findings 1 to 17, figures marked "review run" come from ngspice runs made
 during the review, and the other figures are the review's hand estimates.
 
@@ -110,8 +110,14 @@ The entries are listed below in the order of the review.
      - With EN low every high-impedance node (cap, comparator input, latch) is reset to a rail.
      - The standby bench prints the comparator input from the operating point and after a 100 us
        transient at ff 85 C.
-     - Not built (triangle generator). The shaper already parks every node at a rail with EN low
-       (the sleep devices of cells/shaper/shaper.spice).
+     - Built and met in the triangle generator. With EN low, RST clamps OUT and node A (the
+       comparator's input and latch) to VSS and the mirror gates go to their rails. The generator's
+       testbench (benches/tpg.sp) prints node A from the operating point with EN low and after a
+       100 us transient that follows a pulse, at every corner point (rows tpg_vcmp_op and
+       tpg_vcmp_sleep, at most 60 mV): at most 0.005 mV and 4.3 mV. Its sleep current is at most
+       0.215 uA at ff 85 C (row tpg_isleep, 0.25 uA) (``signoff run signoff/pulsegen.toml`` at
+       commit a90dd0e, extracted). The shaper parks every node at a rail with EN low (the sleep
+       devices of cells/shaper/shaper.spice). The block's standby bench is not built.
    * - 8
      - T0 budget at slow corners. A 12-stage chain gives 307 ps at tt and 365 ps at ss -20 C, and
        a 0.3 mA TPG gives 400 ps triangles, so T0 reaches 800 to 900 ps at ss (review run).
@@ -120,10 +126,14 @@ The entries are listed below in the order of the review.
        are current-starved from the TPG mirror, so tau tracks the triangle.
      - Sizing check of tau + triangle <= 650 ps at ss, wcs, -20 C, and the pulse bench at all 15
        corner points.
-     - Not built (triangle generator and delay chain). On the ideal 440 ps monocycle the shaper
-       adds at most 25 ps to T0 (shaper.t0_ps 419 to 465 ps extracted at the 15 corner points,
-       ``signoff run signoff/pulsegen.toml`` at commit 08ae784). Case 1 below shows that the TPG
-       drives about 0.58 pF, not 100 fF.
+     - Triangle generator built; delay chain not built. The triangle's width (10% crossings) is
+       219.0 to 300.3 ps on the extracted generator and shaper at the 15 corner points, and 274.1 ps
+       at ss, wcs, -20 C (row tpg_width, at most 325 ps, binding; ``signoff run
+       signoff/pulsegen.toml`` at commit a90dd0e). The sizing step's check of tau + triangle takes
+       the triangle from a run of the generator's schematic on the extracted shaper (234.3 ps at
+       ss, wcs, -20 C; tau taken as one triangle until the chain exists: 468.5 ps against 650 ps).
+       On the ideal 440 ps monocycle the shaper adds at most 27 ps to T0 (shaper.t0_ps 419 to 467
+       ps, same run).
    * - 9
      - CI time. A whole run needs about 350 to 400 ngspice runs, and a naive ``tran 1p 1u`` did
        not finish in 10 minutes (review run).
@@ -147,7 +157,13 @@ The entries are listed below in the order of the review.
      - Each TPG node is clamped to VSS from EN rising until its start edge, and from the end of its
        discharge until EN falls.
      - The TPG bench prints V(C) and V(D) at GO and 1 ns after the pulse, at every corner point.
-     - Not built (triangle generator).
+     - Built and met. RST clamps OUT to VSS from EN rising until the ramp starts, and after the
+       discharge the discharge switch and its mirror device hold it at VSS until EN falls. The
+       generator's testbench prints V(C) at GO and 1 ns after the triangle's last 10% crossing,
+       and D's movement while C's triangle runs (D held by a second generator's clamp). At the 15
+       corner points, extracted, \|V(C)\| is at most 0.36 mV at GO and 0.27 mV after the pulse
+       (rows tpg_v_go and tpg_v_after, 2% of the peak), and D moves by 13 to 16 mV
+       (``signoff run signoff/pulsegen.toml`` at commit a90dd0e).
    * - 11
      - The gate DC level is not settled at GO. Through the replica alone the PMOS gate level
        settles with a time constant of about 6 ns and is 101 to 158 mV short at GO = EN + 4 ns. The
@@ -175,7 +191,13 @@ The entries are listed below in the order of the review.
      - The TPG bench prints the peak and the width at all 15 corner points with the real
        comparator and the shaper attached. The sizing check of tau + triangle takes the triangle
        from that bench.
-     - Not built (triangle generator).
+     - Fixed in the triangle generator. The charge switch is an NMOS device driven by the
+       comparator's first stage, and the comparator senses node A above it, which leads the output
+       by the switch's drain-source voltage. The comparator takes 70 to 100 ps, the output is at
+       477 to 508 mV when node A passes VDD/2, and the peak is 566 to 595 mV. The width is 219.0 to
+       300.3 ps at the 15 corner points, extracted (``signoff run signoff/pulsegen.toml`` at
+       commit a90dd0e). The five attempts that led there are in the Triangle pulse generator
+       datasheet, section 5.
    * - Case 1
      - The TPG's current budget left out the shaper's gate load, so the TPG would charge about
        0.55 pF with a current sized for 100 fF (section 3).
@@ -184,9 +206,14 @@ The entries are listed below in the order of the review.
        every TPG bench runs with the shaper attached.
      - The shaper bench prints the load on C (shaper.cin_c_ff), held by the stretch row shaper_cin
        to 183 fF.
-     - Open, and listed (unbuilt:block:tpg). The load on the balanced shaper is 325 to 341 fF at
-       the 15 corner points (``signoff run signoff/pulsegen.toml`` at commit 08ae784), so
-       shaper_cin is missed at every point. The triangle generator is not built.
+     - Fixed in the triangle generator, and the stretch row shaper_cin stays missed. The load on
+       the balanced shaper is 325 to 341 fF at the 15 corner points, so shaper_cin is missed at
+       every point. Every run of the generator carries the extracted shaper on its output. Its
+       node carries about 0.69 pF at tt 27 C (charge current 3.39 mA over the slope 4.93 V/ns,
+       extracted), and the sizing step prints the current that the node needs for the nominal
+       0.6 V rise in 110 ps: 3.81 mA at ss, wcs, -20 C (``signoff run signoff/pulsegen.toml`` and
+       ``make sizing`` at commit a90dd0e). tests/bench.test (tpg-slope-hand) holds the slope to the
+       charge current over a hand sum of the node's capacitance within 25%.
    * - 13
      - The shaper takes about half the iavg budget. A 1 us cycle costs it 30.6 to 31.8 pC (ss -20
        and ff 85 C), and every ns of settle delay about 5.8 pC more (review run on the schematic).

@@ -71,8 +71,11 @@ The layout figures below come from `signoff run signoff/pulsegen.toml` at commit
 | PEX | pass (967 fF of wiring) |
 
 ## 3. Results
-The figures in this section come from `signoff run signoff/pulsegen.toml` at commit 08ae784 on the
-extracted netlist with "rc" parasitics, on 8 cores in about 3 minutes. The testbench
+The figures in this section come from `signoff run signoff/pulsegen.toml` at commit a90dd0e on the
+extracted netlist with "rc" parasitics. The layout is the one of commit 08ae784, now drawn through the
+shared row helpers (lib/diplet/place.tcl), and its GDS is unchanged (KLayout XOR, no difference). The
+extracted netlist numbers its nodes differently, and against the run at commit 08ae784 the voltages
+moved by at most 1.6 mV, T0 by at most 1.3 ps and the lobe ratio by at most 0.004. The testbench
 (benches/shaper.sp) raises EN at 1 ns and GO 3.9 ns later, and drives C and D with an ideal 0.6 V,
 220 ps triangle monocycle that starts 150 ps after GO's edge. The input currents follow EN and are
 drawn from VDD. The table of all 15 corner points is doc/shaper_table.md, which
@@ -82,21 +85,21 @@ The shaper's own rows are summarised below with their worst value over the 15 co
 
 | row | limit | worst (extracted, 15 points) | where | state |
 |---|---|---|---|---|
-| shaper_swing | vpp >= 700 mV | 634.3 mV (634.3 to 895.5) | ss 85 C | stretch, missed at ss -20, 27 and 85 C and fs 85 C |
-| shaper_t0 | T0 <= 500 ps | 465.3 ps (419.0 to 465.3) | ss -20 C | binding, met |
-| shaper_lobe_ratio | 0.75 to 1.33 | 1.003 to 1.009 | ss -20 C | binding, met |
+| shaper_swing | vpp >= 700 mV | 633.0 mV (633.0 to 893.9) | ss 85 C | stretch, missed at ss -20, 27 and 85 C and fs 85 C |
+| shaper_t0 | T0 <= 500 ps | 466.6 ps (419.1 to 466.6) | ss -20 C | binding, met |
+| shaper_lobe_ratio | 0.75 to 1.33 | 1.007 to 1.012 | ss -20 C | binding, met |
 | shaper_isleep | <= 0.5 uA | 0.409 uA | ff 85 C | binding, met |
 | shaper_vcm | 400 to 850 mV | 553 to 758 mV | ss -20 / ff 85 C | binding, met |
 | shaper_wake | <= 6 ns | 1.90 ns | fs -20 C | binding, met |
-| shaper_hold_error | <= 10 mV | 6.78 mV | ss 85 C | binding, met |
+| shaper_hold_error | <= 10 mV | 6.76 mV | ss 85 C | binding, met |
 | shaper_q_pulse | <= 33 pC | 28.41 pC | ff -20 C | binding, met |
-| shaper_feed_off | <= 125 ps | 97.8 ps | ss 85 C | binding, met |
+| shaper_feed_off | <= 125 ps | 98.1 ps | ss 85 C | binding, met |
 | shaper_cin | <= 183 fF | 340.6 fF (324.8 to 340.6) | ff -20 C | stretch, missed everywhere (second review, case 1) |
 
-The two lobes are printed in time order (lobe1_mv, lobe2_mv); the first is the larger by 0.3 to
-0.9%. The gate level 300 ps after the first triangle lies at most 2.6 mV under its settled value
+The two lobes are printed in time order (lobe1_mv, lobe2_mv); the first is the larger by 0.7 to
+1.2%. The gate level 300 ps after the first triangle lies at most 2.6 mV under its settled value
 (gate_undershoot_mv), and the output left 0.3 ns after the drive is under 0.3 mV (residual_mv).
-The tails' |Vds| at the lobe peaks at ss -20 C are 119 and 122 mV (NMOS) and 216 and 218 mV (PMOS).
+The tails' |Vds| at the lobe peaks at ss -20 C are 119 and 122 mV (NMOS) and 216 and 219 mV (PMOS).
 
 The charge figure has a hand calculation beside it in tests/bench.test, which runs at every
 `make test` and allows 15%. At tt 27 C on the schematic, q_pulse_pc is 26.96 pC against the awake
@@ -143,9 +146,9 @@ block is 600 mV, which the shaper exceeds at every corner point.
 
 ## 5. Open points
 - The swing row (700 mV) is missed at four slow corner points, as section 4 explains.
-- The load on C is 325 to 341 fF, so with its own 100 fF and about 140 fF of switches and
-  comparator the triangle generator drives about 0.58 pF and needs about 3.2 mA for a 0.6 V rise in
-  110 ps (Design review table, case 1).
+- The load on C is 325 to 341 fF. The triangle generator drives it (Triangle pulse generator
+  datasheet), and its node carries about 0.69 pF in all (charge current over rise slope at tt
+  27 C, extracted).
 - The settle delay of 3.9 ns is set by the hold error and the swing. With the design of commit
   08ae784 on the schematic (15 corner points, the testbench's tsettle changed in a scratch copy),
   1.9 ns gives a hold error of 28.0 mV, 2.4 ns 16.0 mV and 2.9 ns 8.9 mV, with the least swing
@@ -153,11 +156,14 @@ block is 600 mV, which the shaper exceeds at every corner point.
   the latency row and the iavg budget would favour, needs a faster NMOS feed (Design review table,
   findings 13 and 15).
 - The triangle generators must start their ramps after the feed has turned off (shaper.feed_off_ps,
-  at most 98 ps after GO's midpoint); the testbench starts them 125 ps after it.
+  at most 98 ps after GO's midpoint). The testbench starts them 150 ps after GO's edge, and the
+  triangle generator starts 216 to 334 ps after GO's midpoint (row tpg_start).
 - The input pins sit at IBN 0.75 to 0.88 V and IBP 0.07 to 0.26 V at rest, where a cascoded mirror
   has little room (Design review table, finding 17).
 
 ## 6. Not run
 Mismatch was not run on the extracted shaper; the change review ran 8 samples on the schematic at
 tt 27 C (lobe ratio 0.985 to 1.011). Antenna and density rules were not run, and no package or pad
-model was simulated. The shaper was not simulated with real triangle generators or bias mirrors.
+model was simulated. Its own testbench drives it with ideal triangles; the triangle generator's testbench drives C
+with a real generator (Triangle pulse generator datasheet), and no run has driven both inputs with
+real generators or fed it from bias mirrors.
