@@ -1,16 +1,13 @@
-# Diplet sizing step: hold the shaper schematic's device sizes to the inputs, characterise the
-# devices at ss -20 C, evaluate the stack at a lobe peak and equations 9, 10, 12 and the TPG load,
-# print the report, and write build/sizing.tcl and build/sizing.param only when every check passes
-# (a failed run also removes stale ones, so make cannot reuse them). With -on_fail write, a run whose
-# only failures are sizing checks still writes both files (the benches need the parameters), says so
-# on stderr and exits 0: the failing check then stays visible as the failing test sizing-design-real.
-# A drifted schematic or a run that could not complete never writes anything.
-# Usage (from the repository root, plain tclsh):
-#   tclsh sizing/run.tcl ?-inputs sizing/inputs.tcl? ?-schematic cells/shaper/shaper.spice? ?-out build?
-#                        ?-on_fail stop|write?
-# The run folder is OUT/sizing/ (kit .spiceinit, sizing.param, char.sp, char.log).
-# Exit status: 0 all checks pass; 1 a check fails (the schematic differs from the inputs, or a
-# sizing check); 2 the step could not run (missing or garbled input, schematic or run output).
+# ==========================================================================================
+# run.tcl  sizing step: characterise, check, write the parameters
+# ==========================================================================================
+
+# Exit 0 when every check passes, 1 when a check fails or the shaper schematic differs from the
+# inputs, 2 when the step could not run. Only a passing run writes build/sizing.tcl and
+# build/sizing.param, and a failing one removes stale copies, so that make cannot reuse them. With
+# -on_fail write, a run whose only failures are sizing checks still writes both files, because every
+# testbench includes the parameters; the check then stays open as the failing test
+# sizing-design-real.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root sizing]
 package require diplet::sizing
