@@ -44,7 +44,8 @@ let vcmp_op_mv = abs(v(xa.a)) * 1e3
 echo "isleep_ua = $&isleep_ua"
 echo "vcmp_op_mv = $&vcmp_op_mv"
 
-* the triangle, at a 10 ps max step: against 5 ps it moves the width by 0.5 ps and halves the time
+* the triangle, at a 10 ps max step: against 5 ps it moves the width by 0.5 ps and takes 40% less
+* time (tt 27 C, extracted)
 tran 1p 7n 0 10p
 let vout = v(c)
 meas tran vpk max vout from=tgo_c to=tend_c

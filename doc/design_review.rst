@@ -143,9 +143,10 @@ The entries are listed below in the order of the review.
        size sweep is small.
      - A whole ``signoff run`` timed on two cores before the whole block lands. .ci/run prints its
        own wall time.
-     - Built for what exists, and within budget. The shaper bench runs 6.6 ns at a 5 ps max step.
-       A whole ``signoff run signoff/pulsegen.toml`` took 3 min 8 s on eight cores at commit
-       08ae784. The CI wall time is in section 2.
+     - Built for what exists, and within budget, with little room left. The shaper bench runs
+       6.6 ns at a 5 ps max step. The generator's bench runs 7 ns at a 10 ps max step on both
+       extracted netlists, and then 100 us coarse; it takes about 200 s a corner point on two
+       cores, nearly twice the shaper's. The CI wall time is in section 2.
    * - 10
      - TPG nodes float outside their ramps. Nothing holds C and D between EN and GO, so the NMOS
        gates falling through 0.6 pF pull them to -57 to -131 mV. Each triangle then ends 0.1 V
@@ -273,6 +274,17 @@ The entries are listed below in the order of the review.
 
 2. CI wall time (finding 9)
 ---------------------------
+
+``bash .ci/run`` was run on clean clones with an empty environment (``env -i``, keeping only PATH
+and PDK_ROOT, with HOME pointing nowhere) and pinned to two cores (``taskset``). At commit 5303c5a,
+with the generator's bench at a 5 ps max step, it passed in 59 min 1 s, of which the pulsegen
+spec check took 3149 s. The step went to 10 ps, and at commit 143f0a4 it passed in 45 min 36 s
+(304 tests passed, one listed miss, both configurations SIGNOFF OPEN with each open item on
+signoff/pending). The generator's 15 corner points take about 25 minutes of that on two cores, and
+the delay chain and the whole block will add benches, so the next benches need a smaller budget
+or the CI more cores.
+
+The earlier records follow.
 
 ``bash .ci/run`` was run on a clean clone at commit 0ac6cd8 with an empty environment (``env -i``,
 keeping only PATH and PDK_ROOT, with HOME pointing nowhere) and pinned to two cores

@@ -126,6 +126,12 @@ width is 274.1 ps, so tau + triangle stays within 650 ps for a delay chain of up
 The sleep current at ff 85 C, 0.215 uA, is 14% under its row. The width at ss 85 C, 300.3 ps, is
 8% under its row.
 
+After this run the testbench's first transient went from a 5 ps to a 10 ps max step (commit
+143f0a4), because the two-core CI run took 59 min 1 s with the 5 ps step. In the clean-clone CI run
+at commit 143f0a4 (45 min 36 s on two cores), against the table, the width moved by at most 1.2 ps
+(220.1 to 300.9 ps), the peak by at most 2.6 mV and the other figures by less. Every row is met
+there too.
+
 The rise slope has a hand calculation beside it in tests/bench.test (tpg-slope-hand), which runs
 the testbench at tt 27 C on the extracted netlists at every `make test` and allows 25%. The hand
 sum of the node's capacitance takes the capacitor (kit model), the extracted wiring of OUT and node
