@@ -14,7 +14,7 @@ PRIMS := $(basename $(notdir $(wildcard tests/cases/prims/*.tcl)))
 PRIM_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(PRIMS)))
 
 # ---- blocks ------------------------------------------------------------------------------
-BLOCKS := shaper tpg
+BLOCKS := shaper tpg delay
 BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
 LIB_TCL := $(wildcard lib/diplet/*.tcl lib/diplet/leaf/*.tcl lib/diplet/tile/*.tcl)
@@ -42,8 +42,9 @@ build/sizing.tcl build/sizing.param &: $(SIZING_SRC)
 build/extracted/shaper.spice: build/gds/shaper.gds cells/shaper/shaper.spice
 	signoff extract signoff/pulsegen.toml shaper
 
-# TPG stage, after the base stage
-TPG_SRC := sizing/sizing.tcl sizing/pkgIndex.tcl sizing/tpg_run.tcl sizing/tpg.sp cells/tpg/tpg.spice
+# TPG stage (the generator and the delay chain), after the base stage
+TPG_SRC := sizing/sizing.tcl sizing/pkgIndex.tcl sizing/tpg_run.tcl sizing/tpg.sp cells/tpg/tpg.spice \
+	sizing/delay.sp cells/delay/delay.spice
 build/sizing/tpg.txt: $(TPG_SRC) build/extracted/shaper.spice build/sizing.param
 	$(TCLSH) sizing/tpg_run.tcl -out build -on_fail write
 sizing: build/sizing/tpg.txt
@@ -63,6 +64,11 @@ build/gds/shaper.gds: cells/shaper/shaper.tcl $(LIB_TCL)
 build/gds/tpg.gds: cells/tpg/tpg.tcl $(LIB_TCL)
 	@mkdir -p build/gds build/mag build/log
 	$(MAGIC) lib/diplet/build.tcl cells/tpg/tpg.tcl tpg > build/log/tpg.magic.log 2>&1 || { tail -20 build/log/tpg.magic.log; exit 1; }
+
+# the delay chain draws its stages from its own stage table (cells/delay/delay.tcl)
+build/gds/delay.gds: cells/delay/delay.tcl $(LIB_TCL)
+	@mkdir -p build/gds build/mag build/log
+	$(MAGIC) lib/diplet/build.tcl cells/delay/delay.tcl delay > build/log/delay.magic.log 2>&1 || { tail -20 build/log/delay.magic.log; exit 1; }
 
 # the generator's extracted netlist, for the slope hand check in tests/bench.test
 build/extracted/tpg.spice: build/gds/tpg.gds cells/tpg/tpg.spice

@@ -19,8 +19,9 @@ if {![regexp {^[0-9a-f]{7,40}$} $commit]} {
 set corners {tt ss ff sf fs}
 set temps   {-20 27 85}
 set titles {
-    shaper "Shaper bench (benches/shaper.sp)"
-    tpg    "Triangle pulse generator bench (benches/tpg.sp)"
+    shaper  "Shaper bench (benches/shaper.sp)"
+    tpg     "Triangle pulse generator bench (benches/tpg.sp)"
+    preview "Preview bench (benches/preview.sp)"
 }
 set all_columns {}
 dict set all_columns shaper {
@@ -57,6 +58,20 @@ dict set all_columns tpg {
     isleep_ua            "I sleep uA"
     vcmp_op_mv           "A asleep, op mV"
     vcmp_sleep_mv        "A after 100 us mV"
+}
+dict set all_columns preview {
+    vpp_mv               "vpp mV"
+    t0_ps                "T0 ps"
+    lobe_ratio           "lobe ratio"
+    lobe1_mv             "lobe 1 mV"
+    lobe2_mv             "lobe 2 mV"
+    tau_ps               "tau ps"
+    spacing_ps           "spacing ps"
+    peak_a_mv            "C peak mV"
+    peak_b_mv            "D peak mV"
+    start_ps             "start ps"
+    residual_pct         "residual %"
+    q_pulse_pc           "Q pulse pC"
 }
 if {![dict exists $all_columns $bench]} {
     puts stderr "bench_table: no columns for bench '$bench' (known: [dict keys $all_columns])"

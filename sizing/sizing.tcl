@@ -72,16 +72,22 @@ namespace eval ::diplet::sizing {
         vmax_v 0.33 t0_s 380e-12 rl_ohm 100 ep_j 0.21e-12 \
         ec_j 8.14e-12]
 
-    # TPG stage: the generator's schematic on C of the extracted shaper (sizing/tpg.sp)
-    variable tpg_schematic [file join [file dirname $dir] cells tpg tpg.spice]
-    variable tpg_extracted [file join [file dirname $dir] build extracted shaper.spice]
-    variable tpg_ports {
+    # TPG stage: the generator's schematic on C of the extracted shaper (sizing/tpg.sp), and the
+    # delay chain's schematic driving a second generator's GO (sizing/delay.sp)
+    variable tpg_schematic   [file join [file dirname $dir] cells tpg tpg.spice]
+    variable tpg_extracted   [file join [file dirname $dir] build extracted shaper.spice]
+    variable delay_schematic [file join [file dirname $dir] cells delay delay.spice]
+    variable deck_ports {
         tpg    {VDD VSS OUT GO EN ENB IBN IBP}
         shaper {VDD VSS C D OUTP OUTN IBN IBP EN ENB GO}
+        delay  {VDD VSS IN OUT EN ENB IBN IBP}
     }
     variable tpg_figures {
         temp_c tpg_peak_v tpg_rise_ps tpg_fall_ps tpg_width_ps
         tpg_q_rise_pc tpg_dv_rise_v tpg_dt_rise_ps
+    }
+    variable delay_figures {
+        temp_c delay_tau_ps delay_tau_fall_ps delay_d_peak_v
     }
 
     variable cite_9  {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 9}
@@ -558,6 +564,14 @@ proc ::diplet::sizing::figures_failure {who problems errors} {
     return $msg
 }
 
+# every figure of NAMES in FIGS, each a number
+proc ::diplet::sizing::figures_need {who names figs} {
+    foreach name $names {
+        if {![dict exists $figs $name]} { error "$who: figure $name is missing" }
+        need_number $who $name [dict get $figs $name]
+    }
+}
+
 proc ::diplet::sizing::text_read {who file} {
     if {![file exists $file]} {
         error "$who: output $file is missing"
@@ -639,6 +653,31 @@ proc ::diplet::sizing::spice_run {who inputs rundir deck name {files {}}} {
     return $log
 }
 
+# DECK run as WHO in RUNDIR and its log read by WHO_read. FILES is a dict of the name in RUNDIR to
+# {source subcircuit}, and the ports of each subcircuit named are checked before the run.
+proc ::diplet::sizing::stage_run {who inputs rundir deck files} {
+    set copies [dict create]
+    dict for {target spec} $files {
+        lassign $spec source subckt
+        if {$subckt ne {}} { ports_check $who $source $subckt }
+        dict set copies $target $source
+    }
+    set log [spice_run $who $inputs $rundir $deck $who $copies]
+    if {[catch {${who}_read $log} figs]} {
+        error "$figs (log $log)"
+    }
+    return $figs
+}
+
+# a run proc's OPTIONS over its defaults DEFAULTS, as a dict
+proc ::diplet::sizing::call_options {who defaults options} {
+    foreach {key value} $options {
+        if {![dict exists $defaults $key]} { error "$who: unknown option $key" }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 proc ::diplet::sizing::log_tail {log} {
     if {![file readable $log]} { return {} }
     set fh [open $log r]
@@ -682,16 +721,8 @@ proc ::diplet::sizing::char_read {file} {
 # sizing/char.sp (or -deck FILE) run in RUNDIR
 proc ::diplet::sizing::char_run {inputs rundir args} {
     variable dir
-    set opts [dict create -deck [file join $dir char.sp]]
-    foreach {key value} $args {
-        if {![dict exists $opts $key]} { error "char_run: unknown option $key" }
-        dict set opts $key $value
-    }
-    set log [spice_run char $inputs $rundir [dict get $opts -deck] char]
-    if {[catch {char_read $log} figs]} {
-        error "$figs (log $log)"
-    }
-    return $figs
+    set opts [call_options char_run [dict create -deck [file join $dir char.sp]] $args]
+    stage_run char $inputs $rundir [dict get $opts -deck] {}
 }
 
 # ---- evaluation --------------------------------------------------------------------------
@@ -703,10 +734,7 @@ proc ::diplet::sizing::evaluate {inputs figs} {
     variable char_figures
     variable gate_p_v
     inputs_check $inputs
-    foreach name $char_figures {
-        if {![dict exists $figs $name]} { error "evaluate: figure $name is missing" }
-        need_number evaluate $name [dict get $figs $name]
-    }
+    figures_need evaluate $char_figures $figs
     set f $figs
     set vdd  [dict get $inputs vdd_v]
     set rl   [dict get $inputs rl_ohm]
@@ -892,7 +920,7 @@ proc ::diplet::sizing::report {inputs figs ev} {
     return [join $lines \n]
 }
 
-# ---- the TPG stage (sizing/tpg.sp) -------------------------------------------------------
+# ---- the TPG stage (sizing/tpg.sp and sizing/delay.sp) ----------------------------------
 
 # the ports of .subckt NAME in FILE, in order
 proc ::diplet::sizing::subckt_ports {who file name} {
@@ -913,28 +941,41 @@ proc ::diplet::sizing::subckt_ports {who file name} {
     error "$who: $file has no .subckt $name"
 }
 
-# The deck connects both subcircuits by position, so each file must give the ports in that order.
-proc ::diplet::sizing::tpg_ports_check {file name} {
-    variable tpg_ports
-    set want [dict get $tpg_ports $name]
-    set have [subckt_ports tpg $file $name]
+# The decks connect every subcircuit by position, so each file must give the ports in that order.
+proc ::diplet::sizing::ports_check {who file name} {
+    variable deck_ports
+    set want [dict get $deck_ports $name]
+    set have [subckt_ports $who $file $name]
     if {[string toupper $have] ne $want} {
-        error "tpg: $file: .subckt $name has ports {$have}, the deck connects {$want}"
+        error "$who: $file: .subckt $name has ports {$have}, the deck connects {$want}"
     }
     return
 }
 
-proc ::diplet::sizing::tpg_parse {text} {
-    variable tpg_figures
+proc ::diplet::sizing::stage_parse {who names text} {
     variable char_temp_c
-    lassign [figures_scan $text $tpg_figures $char_temp_c] figs problems errors
-    set msg [figures_failure tpg $problems $errors]
+    lassign [figures_scan $text $names $char_temp_c] figs problems errors
+    set msg [figures_failure $who $problems $errors]
     if {$msg ne {}} { error $msg }
     return $figs
 }
 
+proc ::diplet::sizing::tpg_parse {text} {
+    variable tpg_figures
+    stage_parse tpg $tpg_figures $text
+}
+
+proc ::diplet::sizing::delay_parse {text} {
+    variable delay_figures
+    stage_parse delay $delay_figures $text
+}
+
 proc ::diplet::sizing::tpg_read {file} {
     tpg_parse [text_read tpg $file]
+}
+
+proc ::diplet::sizing::delay_read {file} {
+    delay_parse [text_read delay $file]
 }
 
 # sizing/tpg.sp (or -deck FILE) run in RUNDIR on the TPG schematic and the extracted shaper
@@ -942,20 +983,24 @@ proc ::diplet::sizing::tpg_run {inputs rundir args} {
     variable dir
     variable tpg_schematic
     variable tpg_extracted
-    set opts [dict create -deck [file join $dir tpg.sp] -schematic $tpg_schematic \
-        -extracted $tpg_extracted]
-    foreach {key value} $args {
-        if {![dict exists $opts $key]} { error "tpg_run: unknown option $key" }
-        dict set opts $key $value
-    }
-    tpg_ports_check [dict get $opts -schematic] tpg
-    tpg_ports_check [dict get $opts -extracted] shaper
-    set files [dict create tpg.spice [dict get $opts -schematic] shaper.spice [dict get $opts -extracted]]
-    set log [spice_run tpg $inputs $rundir [dict get $opts -deck] tpg $files]
-    if {[catch {tpg_read $log} figs]} {
-        error "$figs (log $log)"
-    }
-    return $figs
+    set opts [call_options tpg_run [dict create -deck [file join $dir tpg.sp] \
+        -schematic $tpg_schematic -extracted $tpg_extracted] $args]
+    stage_run tpg $inputs $rundir [dict get $opts -deck] [dict create \
+        tpg.spice    [list [dict get $opts -schematic] tpg] \
+        shaper.spice [list [dict get $opts -extracted] shaper]]
+}
+
+# sizing/delay.sp (or -deck FILE) run in RUNDIR on the delay schematic, which drives GO of the
+# TPG schematic
+proc ::diplet::sizing::delay_run {inputs rundir args} {
+    variable dir
+    variable delay_schematic
+    variable tpg_schematic
+    set opts [call_options delay_run [dict create -deck [file join $dir delay.sp] \
+        -schematic $delay_schematic -tpg $tpg_schematic] $args]
+    stage_run delay $inputs $rundir [dict get $opts -deck] [dict create \
+        delay.spice [list [dict get $opts -schematic] delay] \
+        tpg.spice   [list [dict get $opts -tpg] tpg]]
 }
 
 proc ::diplet::sizing::check_t0 {t0_est_ps t0_budget_ps} {
@@ -970,18 +1015,18 @@ proc ::diplet::sizing::check_t0 {t0_est_ps t0_budget_ps} {
     return
 }
 
-# Derived figures (fF, mA, ps) and one check, in the form that evaluate returns. Until the delay
-# chain is characterised, tau is taken as one triangle (the measured width).
-proc ::diplet::sizing::tpg_evaluate {inputs figs} {
+# Derived figures (fF, mA, ps) and one check, in the form that evaluate returns. FIGS are those
+# of the TPG run and DELAY those of the delay run.
+proc ::diplet::sizing::tpg_evaluate {inputs figs delay} {
     variable tpg_figures
+    variable delay_figures
     inputs_check $inputs
-    foreach name $tpg_figures {
-        if {![dict exists $figs $name]} { error "tpg_evaluate: figure $name is missing" }
-        need_number tpg_evaluate $name [dict get $figs $name]
-    }
+    figures_need tpg_evaluate $tpg_figures $figs
+    figures_need tpg_evaluate $delay_figures $delay
     foreach name {tpg_width_ps tpg_q_rise_pc tpg_dv_rise_v tpg_dt_rise_ps} {
         need_positive tpg_evaluate $name [dict get $figs $name]
     }
+    need_positive tpg_evaluate delay_tau_ps [dict get $delay delay_tau_ps]
     set q  [dict get $figs tpg_q_rise_pc]
     set dv [dict get $figs tpg_dv_rise_v]
     set dt [dict get $figs tpg_dt_rise_ps]
@@ -990,7 +1035,7 @@ proc ::diplet::sizing::tpg_evaluate {inputs figs} {
     set node_ff [expr {$q / $dv * 1e3}]
     set i_rise_ma [expr {$q / $dt * 1e3}]
     set i_need_ma [expr {[tpg_current_a $node_ff [dict get $inputs vtri_v] [dict get $inputs ttri_ps]] * 1e3}]
-    set tau_ps $width
+    set tau_ps [dict get $delay delay_tau_ps]
     set t0_est_ps [expr {$tau_ps + $width}]
     set budget [dict get $inputs t0_budget_ps]
 
@@ -1001,15 +1046,31 @@ proc ::diplet::sizing::tpg_evaluate {inputs figs} {
     return [dict create derived $derived checks $checks ok $ok]
 }
 
-# SOURCES names the deck, the TPG schematic and the extracted shaper as the report gives them
-proc ::diplet::sizing::tpg_report {inputs figs ev sources} {
+# one report line a figure of NAMES: name, value and its note from the dict NOTES
+proc ::diplet::sizing::figure_lines {names values notes} {
+    set lines {}
+    foreach name $names {
+        lappend lines [string trimright [format "  %-17s = %-10s %s" $name \
+            [format %.6g [dict get $values $name]] [dict get $notes $name]]]
+    }
+    return $lines
+}
+
+# SOURCES names the decks (deck, delay_deck), the schematics (schematic, delay_schematic) and the
+# extracted shaper as the report gives them. DELAY holds the figures of the delay run.
+proc ::diplet::sizing::tpg_report {inputs figs delay ev sources} {
     variable tpg_figures
+    variable delay_figures
     set d [dict get $ev derived]
     set lines {}
     lappend lines "Diplet TPG characterisation at ss -20 C (mos_ss, cap_wcs; ngspice run of\
         [dict get $sources deck])"
     lappend lines "the TPG schematic [dict get $sources schematic] drives C of the extracted shaper\
         [dict get $sources extracted]; a second TPG whose GO stays low holds D"
+    lappend lines "delay chain at ss -20 C (mos_ss, cap_wcs, res_wcs; ngspice run of\
+        [dict get $sources delay_deck]): the delay schematic [dict get $sources delay_schematic],\
+        IN on GO, drives GO of a second TPG schematic [dict get $sources schematic], whose IBN and\
+        IBP it shares"
     lappend lines [format "bench currents: tpg_ibn_ua %g uA into IBN, tpg_ibp_ua %g uA out of IBP\
         (shaper: iin_n_ua %g uA, iin_p_ua %g uA)" [dict get $inputs tpg_ibn_ua] \
         [dict get $inputs tpg_ibp_ua] [dict get $inputs iin_n_ua] [dict get $inputs iin_p_ua]]
@@ -1024,11 +1085,15 @@ proc ::diplet::sizing::tpg_report {inputs figs ev sources} {
         tpg_q_rise_pc  {charge from the generator's own supply while C goes from 20% to 60% of peak} \
         tpg_dv_rise_v  {that voltage step} \
         tpg_dt_rise_ps {its time}]
-    lappend lines "figures of the run"
-    foreach name $tpg_figures {
-        lappend lines [string trimright [format "  %-15s = %-10s %s" $name \
-            [format %.6g [dict get $figs $name]] [dict get $notes $name]]]
-    }
+    lappend lines "figures of the TPG run"
+    lappend lines {*}[figure_lines $tpg_figures $figs $notes]
+    set notes [dict create \
+        temp_c            {} \
+        delay_tau_ps      {GO at VDD/2 to OUT at VDD/2, rising} \
+        delay_tau_fall_ps {the same on the falling edge (reported only)} \
+        delay_d_peak_v    {peak of the second generator's output after OUT rises}]
+    lappend lines "figures of the delay run"
+    lappend lines {*}[figure_lines $delay_figures $delay $notes]
 
     # derived
     set notes [dict create \
@@ -1037,13 +1102,10 @@ proc ::diplet::sizing::tpg_report {inputs figs ev sources} {
         i_need_ma [format "node_ff x vtri_v / (ttri_ps / 2) = node_ff x %g V / %g ps, the current\
             the node needs for the nominal triangle" [dict get $inputs vtri_v] \
             [expr {[dict get $inputs ttri_ps] / 2.0}]] \
-        tau_ps    "one triangle (the measured width) until the delay chain is characterised" \
+        tau_ps    "delay_tau_ps of the delay run" \
         t0_est_ps "tau_ps + tpg_width_ps"]
     lappend lines "derived"
-    foreach name {node_ff i_rise_ma i_need_ma tau_ps t0_est_ps} {
-        lappend lines [format "  %-15s = %-10s %s" $name [format %.6g [dict get $d $name]] \
-            [dict get $notes $name]]
-    }
+    lappend lines {*}[figure_lines {node_ff i_rise_ma i_need_ma tau_ps t0_est_ps} $d $notes]
 
     # check
     lappend lines "check"

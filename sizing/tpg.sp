@@ -8,6 +8,9 @@
 .lib cornerCAP.lib cap_wcs
 .temp -20
 
+* KLU, as in the project's sign-off configuration: the extracted shaper's matrix is large
+.option klu
+
 * ---- timing ------------------------------------------------------------------------------
 * EN rises at ten and GO a settle delay later, as on the TPG testbench.
 .param ten=1n tedge=50p tsettle=3.9n

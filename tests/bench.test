@@ -43,7 +43,8 @@ proc bench_param_s {text name} {
 }
 
 # Run benches/BENCH.sp at tt 27 C in a folder of its own, as signoff puts a deck together: the
-# kit's corner libraries, the sizing parameters, the cells' netlists (paths from the root).
+# kit's corner libraries, the KLU solver of the project's configuration, the sizing parameters,
+# the cells' netlists (paths from the root).
 proc bench_run_tt {dir {bench shaper} {cells {cells/shaper/shaper.spice}}} {
     global bench_root
     set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
@@ -63,7 +64,7 @@ proc bench_run_tt {dir {bench shaper} {cells {cells/shaper/shaper.spice}}} {
     foreach {lib section} {cornerMOSlv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} {
         append deck ".lib [file join $models $lib] $section\n"
     }
-    append deck ".temp 27\n.param vdd=1.2\n"
+    append deck ".option klu\n.temp 27\n.param vdd=1.2\n"
     append deck ".include [file join $bench_root build sizing.param]\n"
     foreach cell $cells {
         append deck ".include [file join $bench_root $cell]\n"
@@ -265,5 +266,230 @@ test tpg-slope-hand {the rise slope is the charge current over the node's capaci
           ([join [lmap {k v} $parts {format "%s %.1f" $k $v}] {, }], shaper input $tpg_shaper_in_ff fF)"
     expr {$ratio > 0.75 && $ratio < 1.25}
 } -result 1
+
+# ---- delay chain: tau against the stage count times one stage's delay -----------------------
+# The chain runs in sizing/delay.sp with its corner lines set to tt 27 C, so it drives generator
+# B's GO input and shares its mirror gates as in the sizing stage. One stage is stage 2 of the
+# schematic, driven by a copy of itself and loaded by a third copy, on the schematic's own bias
+# devices and a generator's mirror gates. Its delay is the mean of its rising and falling output
+# delays. The chain's first stage sees GO's ideal 50 ps edge and its last drives only the
+# generator's GO input, so both run faster than an inner stage and the ratio sits below 1 (0.789
+# on the schematic at tt 27 C). Twice the stage delay (0.39) or half the stages (1.58) fall well
+# outside the 25% allowed.
+
+set delay_hand_dir [file join $bench_root build tests delay_tt]
+
+# the schematic's lines for each instance of INSTS and for its dummies (XD<name> and XD<name>_*)
+proc delay_lines {text insts} {
+    regsub -all {\n\+} $text { } text
+    set out {}
+    foreach inst $insts {
+        set own [regexp -all -inline -line -nocase "^X${inst}\\s.*$" $text]
+        if {[llength $own] != 1} {
+            error "hand: X$inst is [expr {[llength $own] ? {given twice} : {missing}}] in the schematic"
+        }
+        lappend out {*}$own {*}[regexp -all -inline -line -nocase "^XD${inst}(?:_\\w+)?\\s.*$" $text]
+    }
+    return [join $out \n]
+}
+
+# how many stages the schematic draws (its starving NMOS devices Xsn1, Xsn2, ...)
+proc delay_stages {text} {
+    set n [llength [regexp -all -inline -line -nocase {^Xsn[0-9]+\s} $text]]
+    if {$n == 0} {error "hand: the schematic has no stage"}
+    return $n
+}
+
+# tau over STAGES times the mean of one stage's rising and falling delays
+proc delay_ratio {tau_ps stages rise_ps fall_ps} {
+    expr {$tau_ps / ($stages * ($rise_ps + $fall_ps) / 2.0)}
+}
+
+proc delay_ratio_ok {ratio} {
+    expr {$ratio > 0.75 && $ratio < 1.25}
+}
+
+# DECK run as NAME.sp in DIR beside the kit's .spiceinit and FILES (paths from the root); the log
+proc delay_spice {dir name deck files} {
+    global bench_root
+    if {![info exists ::env(PDK)] || $::env(PDK) ne {ihp-sg13g2}} {
+        error "bench: PDK must be ihp-sg13g2 (export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2)"
+    }
+    set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set need [list [file join $pdk .spiceinit]]
+    foreach lib {cornerMOSlv.lib cornerCAP.lib cornerRES.lib} {
+        lappend need [file join $pdk models $lib]
+    }
+    foreach file $files {lappend need [file join $bench_root $file]}
+    foreach file $need {
+        if {![file readable $file]} {error "bench: $file is missing"}
+    }
+    if {[auto_execok ngspice] eq {}} {error "bench: ngspice is not on PATH"}
+    file mkdir $dir
+    file copy -force [file join $pdk .spiceinit] [file join $dir .spiceinit]
+    foreach file $files {
+        file copy -force [file join $bench_root $file] [file join $dir [file tail $file]]
+    }
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh $deck
+    close $fh
+    set here [pwd]
+    set ::env(OMP_NUM_THREADS) 1
+    cd $dir
+    try {
+        set rc [catch {exec ngspice -b $name.sp 2>@1} out]
+    } finally {
+        cd $here
+    }
+    if {$rc} {error "bench: ngspice failed on $name.sp: [string range $out end-400 end]"}
+    return $out
+}
+
+# the chain in sizing/delay.sp at tt 27 C
+proc delay_chain_deck {} {
+    global bench_root
+    set fh [open [file join $bench_root sizing delay.sp]]
+    set deck [read $fh]
+    close $fh
+    foreach {from to} {
+        {^\* delay\.sp .*$}                  {* delay chain at tt 27 C for a hand check}
+        {^\.lib cornerMOSlv\.lib mos_ss$}    {.lib cornerMOSlv.lib mos_tt}
+        {^\.lib cornerCAP\.lib cap_wcs$}     {.lib cornerCAP.lib cap_typ}
+        {^\.lib cornerRES\.lib res_wcs$}     {.lib cornerRES.lib res_typ}
+        {^\.temp -20$}                       {.temp 27}
+    } {
+        if {[regsub -line $from $deck $to deck] != 1} {
+            error "hand: sizing/delay.sp has no line '$from'"
+        }
+    }
+    return $deck
+}
+
+# stage 2 of TEXT (the schematic) behind a copy of itself and loaded by a third copy
+proc delay_stage_deck {text} {
+    set deck "* one delay stage at tt 27 C for a hand check
+.include sizing.param
+.include tpg.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp 27
+
+.subckt stage VDD VSS s1 s2 NB PB
+[delay_lines $text {sn2 in2 ip2 sp2}]
+.ends stage
+
+.subckt bias VDD VSS EN ENB IBN IBP NB PB
+[delay_lines $text {pn pu qp qd}]
+.ends bias
+"
+    append deck {
+.param ten=1n tedge=50p tsettle=3.9n thigh=2n
+.param tgo={ten + tsettle}
+.csparam vmid_c  = {vdd_v / 2}
+.csparam tgo_c   = {tgo}
+.csparam tfall_c = {tgo + thigh}
+.csparam tstop_c = {tgo + thigh + 1.5n}
+
+Vdd   vdd   0  {vdd_v}
+Vss   vss   0  0
+Ven   en    0  pwl(0 0 {ten} 0 {ten+tedge} {vdd_v})
+Venb  enb   0  pwl(0 {vdd_v} {ten} {vdd_v} {ten+tedge} 0)
+Vgo   go    0  pwl(0 0 {tgo} 0 {tgo+tedge} {vdd_v} {tgo+thigh} {vdd_v} {tgo+thigh+tedge} 0)
+Bibn  vdd   ibn   i = {tpg_ibn_ua*1e-6} * v(en) / {vdd_v}
+Bibp  ibp   0     i = {tpg_ibp_ua*1e-6} * v(en) / {vdd_v}
+
+Xbias vdd vss en enb ibn ibp nb pb bias
+Xgen  vdd vss d vss en enb ibn ibp tpg
+Xdrv  vdd vss go a nb pb stage
+Xdut  vdd vss a b nb pb stage
+Xload vdd vss b c nb pb stage
+
+.control
+set num_threads = 1
+tran 1p 8.4n 0 5p
+meas tran m_af when v(a)=vmid_c fall=1 from=tgo_c to=tfall_c
+meas tran m_br when v(b)=vmid_c rise=1 from=tgo_c to=tfall_c
+meas tran m_ar when v(a)=vmid_c rise=1 from=tfall_c to=tstop_c
+meas tran m_bf when v(b)=vmid_c fall=1 from=tfall_c to=tstop_c
+let rise_ps = (m_br - m_af) * 1e12
+let fall_ps = (m_bf - m_ar) * 1e12
+echo "temp_c = $temp"
+echo "stage_rise_ps = $&rise_ps"
+echo "stage_fall_ps = $&fall_ps"
+.endc
+.end
+}
+    return $deck
+}
+
+# the figures of both runs, run once for the tests below
+proc delay_hand_figures {} {
+    global delay_hand delay_hand_dir bench_root
+    if {[info exists delay_hand]} {return $delay_hand}
+    set fh [open [file join $bench_root cells delay delay.spice]]
+    set text [read $fh]
+    close $fh
+    set files {build/sizing.param cells/delay/delay.spice cells/tpg/tpg.spice}
+    set chain [bench_figures [delay_spice $delay_hand_dir chain [delay_chain_deck] $files] \
+        {temp_c delay_tau_ps delay_tau_fall_ps}]
+    set stage [bench_figures [delay_spice $delay_hand_dir stage [delay_stage_deck $text] $files] \
+        {temp_c stage_rise_ps stage_fall_ps}]
+    foreach f [list $chain $stage] {
+        if {[dict get $f temp_c] != 27} {error "bench: a hand-check run is at [dict get $f temp_c] C"}
+    }
+    set delay_hand [dict merge $chain $stage [dict create stages [delay_stages $text]]]
+    return $delay_hand
+}
+
+set delay_case {* case
+Xsn2 vn2 NB VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2
+XDsn2 VSS VSS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 m=2
+Xsn20 vn20 NB VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2
+Xin2 s2 s1 vn2 VSS sg13_lv_nmos w=2u
++ l=0.13u ng=2
+XDin2_s vn2 VSS vn2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+}
+
+test delay-hand-lines {a device's line, its continuation and its dummies are taken, a longer name not} -body {
+    delay_lines $delay_case {sn2 in2}
+} -result {Xsn2 vn2 NB VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2
+XDsn2 VSS VSS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 m=2
+Xin2 s2 s1 vn2 VSS sg13_lv_nmos w=2u  l=0.13u ng=2
+XDin2_s vn2 VSS vn2 VSS sg13_lv_nmos w=1u l=0.13u ng=1}
+
+test delay-hand-lines-missing {a stage device missing from the schematic fails} -body {
+    list [catch {delay_lines $delay_case {sp2}} msg] $msg
+} -result {1 {hand: Xsp2 is missing in the schematic}}
+
+test delay-hand-lines-twice {a stage device given twice fails} -body {
+    list [catch {delay_lines "$delay_case\nXsn2 a b c d sg13_lv_nmos w=1u l=1u\n" {sn2}} msg] $msg
+} -result {1 {hand: Xsn2 is given twice in the schematic}}
+
+test delay-hand-stages {the stage count is that of the starving NMOS devices} -body {
+    list [delay_stages $delay_case] [catch {delay_stages "* empty\n"} msg] $msg
+} -result {2 1 {hand: the schematic has no stage}}
+
+test delay-hand-ratio-limits {against 4 x (90 + 110) / 2 = 400 ps, 301 and 499 ps pass, 299 and 501 ps fail} -body {
+    lmap tau {299 301 499 501} {delay_ratio_ok [delay_ratio $tau 4 90 110]}
+} -result {0 1 1 0}
+
+test delay-tau-hand {tau of the chain is the stage count times one stage's delay within 25% at tt 27 C} -body {
+    set f [delay_hand_figures]
+    set stage_ps [expr {([dict get $f stage_rise_ps] + [dict get $f stage_fall_ps]) / 2.0}]
+    set ratio [delay_ratio [dict get $f delay_tau_ps] [dict get $f stages] \
+        [dict get $f stage_rise_ps] [dict get $f stage_fall_ps]]
+    puts "  delay_tau_ps [dict get $f delay_tau_ps] (falling [dict get $f delay_tau_fall_ps]) against\
+          [dict get $f stages] x [format %.1f $stage_ps] ps (stage rise [dict get $f stage_rise_ps],\
+          fall [dict get $f stage_fall_ps]) = [format %.1f [expr {[dict get $f stages] * $stage_ps}]] ps,\
+          ratio [format %.3f $ratio]"
+    delay_ratio_ok $ratio
+} -result 1
+
+test delay-tau-hand-doubled {the same comparison with the stage delay doubled fails} -body {
+    set f [delay_hand_figures]
+    delay_ratio_ok [delay_ratio [dict get $f delay_tau_ps] [dict get $f stages] \
+        [expr {2 * [dict get $f stage_rise_ps]}] [expr {2 * [dict get $f stage_fall_ps]}]]
+} -result 0
 
 cleanupTests

@@ -490,6 +490,15 @@ test sizing-char-real-parses {the characterisation of the design gives every fig
 # ---- the TPG stage -----------------------------------------------------------------------
 
 proc ::sz::tpg_figs {} { diplet::sizing::tpg_read [case tpg_real.txt] }
+proc ::sz::delay_figs {} { diplet::sizing::delay_read [case delay_real.txt] }
+# the recorded TPG figures with WIDTH and the recorded delay figures with TAU, evaluated
+proc ::sz::tpg_eval {width tau} {
+    set f [tpg_figs]
+    set d [delay_figs]
+    if {$width ne {}} { dict set f tpg_width_ps $width }
+    if {$tau ne {}} { dict set d delay_tau_ps $tau }
+    diplet::sizing::tpg_evaluate [inputs] $f $d
+}
 # sizing/tpg_run.tcl in a child tclsh, as {exit-status output}
 proc ::sz::run_tpg_stage {args} {
     set cmd [list [info nameofexecutable] [file join $::root sizing tpg_run.tcl] {*}$args]
@@ -555,41 +564,142 @@ test sizing-tpg-t0-garbled {T0: a garbled estimate fails} -body {
     diplet::sizing::check_t0 6x0 650
 } -returnCodes error -result {check_t0: t0_est_ps 6x0 must be a number > 0}
 
-# A width of 325.05 ps gives 650.1 ps with tau taken as one triangle.
-foreach {width ok} {325.05 0 324.95 1} {
-    test sizing-tpg-evaluate-width-$width "the evaluation gates T0 = 2 x width: $width ps gives ok $ok" -body {
-        set f [::sz::tpg_figs]
-        dict set f tpg_width_ps $width
-        set ev [diplet::sizing::tpg_evaluate [::sz::inputs] $f]
+# With the recorded width of 234.26 ps, a tau of 415.84 ps gives 650.1 ps and 415.64 ps 649.9 ps.
+foreach {tau ok} {415.84 0 415.64 1} {
+    test sizing-tpg-evaluate-tau-$tau "the evaluation gates T0 = tau + width: tau $tau ps gives ok $ok" -body {
+        set ev [::sz::tpg_eval {} $tau]
         list [dict get $ev ok] [format %.1f [dict get $ev derived t0_est_ps]] [lindex [dict get $ev checks] 0 1]
-    } -result [list $ok [format %.1f [expr {2 * $width}]] $ok]
+    } -result [list $ok [format %.1f [expr {$tau + 234.26}]] $ok]
 }
 
+test sizing-tpg-evaluate-swapped {tau and width swapped (300 and 250 ps, then 250 and 300 ps) give the same T0} -body {
+    set a [::sz::tpg_eval 250 300]
+    set b [::sz::tpg_eval 300 250]
+    lmap ev [list $a $b] {
+        format "%.1f %.1f" [dict get $ev derived tau_ps] [dict get $ev derived t0_est_ps]
+    }
+} -result {{300.0 550.0} {250.0 550.0}}
+
 test sizing-tpg-evaluate-missing {the evaluation refuses figures without one it needs} -body {
-    diplet::sizing::tpg_evaluate [::sz::inputs] [dict remove [::sz::tpg_figs] tpg_dv_rise_v]
+    diplet::sizing::tpg_evaluate [::sz::inputs] [dict remove [::sz::tpg_figs] tpg_dv_rise_v] [::sz::delay_figs]
 } -returnCodes error -result {tpg_evaluate: figure tpg_dv_rise_v is missing}
 
-# By hand from tpg_real.txt: 0.161884 pC / 0.237352 V = 682.04 fF; 0.161884 pC / 49.551 ps =
-# 3.2670 mA; 682.04 fF x 0.6 V / 110 ps = 3.7202 mA; 273.576 + 273.576 = 547.152 ps.
-test sizing-tpg-derived-hand {derived figures of the recorded run against a hand calculation} -body {
-    set ev [diplet::sizing::tpg_evaluate [::sz::inputs] [::sz::tpg_figs]]
+test sizing-tpg-evaluate-missing-tau {the evaluation refuses delay figures without tau} -body {
+    diplet::sizing::tpg_evaluate [::sz::inputs] [::sz::tpg_figs] [dict remove [::sz::delay_figs] delay_tau_ps]
+} -returnCodes error -result {tpg_evaluate: figure delay_tau_ps is missing}
+
+test sizing-tpg-evaluate-garbled-tau {the evaluation refuses a garbled tau} -body {
+    ::sz::tpg_eval {} 3x0
+} -returnCodes error -result {tpg_evaluate: delay_tau_ps '3x0' is not a number}
+
+# By hand from tpg_real.txt and delay_real.txt: 0.165662 pC / 0.237351 V = 697.96 fF;
+# 0.165662 pC / 46.649 ps = 3.5512 mA; 697.96 fF x 0.6 V / 110 ps = 3.8071 mA;
+# tau 194.674 ps + width 234.26 ps = 428.934 ps, 221.066 ps under 650 ps.
+test sizing-tpg-derived-hand {derived figures of the recorded runs against a hand calculation} -body {
+    set ev [::sz::tpg_eval {} {}]
     set d [dict get $ev derived]
     list [format %.2f [dict get $d node_ff]] [format %.4f [dict get $d i_rise_ma]] \
         [format %.4f [dict get $d i_need_ma]] [format %.3f [dict get $d tau_ps]] \
         [format %.3f [dict get $d t0_est_ps]] [dict get $ev ok] [format %.3f [lindex [dict get $ev checks] 0 3]]
-} -result {682.04 3.2670 3.7202 273.576 547.152 1 102.848}
+} -result {697.96 3.5512 3.8071 194.674 428.934 1 221.066}
 
 test sizing-tpg-ports {a TPG schematic whose ports differ from the deck's order fails} -body {
-    diplet::sizing::tpg_ports_check [::sz::case tpg_ports.spice] tpg
+    diplet::sizing::ports_check tpg [::sz::case tpg_ports.spice] tpg
 } -returnCodes error -match glob -result {tpg: *tpg_ports.spice: .subckt tpg has ports {VDD VSS OUT GO EN ENB IBP IBN}, the deck connects {VDD VSS OUT GO EN ENB IBN IBP}}
 
 test sizing-tpg-ports-design {the TPG schematic has the deck's ports} -body {
-    diplet::sizing::tpg_ports_check $diplet::sizing::tpg_schematic tpg
+    diplet::sizing::ports_check tpg $diplet::sizing::tpg_schematic tpg
 } -result {}
 
 test sizing-tpg-ports-no-subckt {a file without the subcircuit fails} -body {
-    diplet::sizing::tpg_ports_check [::sz::case nokit.sp] shaper
+    diplet::sizing::ports_check tpg [::sz::case nokit.sp] shaper
 } -returnCodes error -match glob -result {tpg: * has no .subckt shaper}
+
+# ---- the delay chain ----------------------------------------------------------------------
+
+test sizing-delay-parse-real {the recorded run of sizing/delay.sp (delay_real.txt, the whole log) gives every figure once} -body {
+    set f [::sz::delay_figs]
+    list [lsort [dict keys $f]] [dict get $f temp_c] [dict get $f delay_tau_ps]
+} -result [list [lsort $diplet::sizing::delay_figures] -20.0 194.674]
+
+test sizing-delay-parse-missing {a figure absent from the output fails} -body {
+    regsub -line {^delay_tau_ps = .*$} [::sz::text delay_real.txt] {} t
+    diplet::sizing::delay_parse $t
+} -returnCodes error -result {delay: delay_tau_ps is missing}
+
+test sizing-delay-parse-garbled {a garbled figure fails} -body {
+    regsub -line {^delay_tau_ps = .*$} [::sz::text delay_real.txt] {delay_tau_ps = 32o.688} t
+    diplet::sizing::delay_parse $t
+} -returnCodes error -result {delay: delay_tau_ps '32o.688' is not a number}
+
+test sizing-delay-parse-twice {a figure given twice fails} -body {
+    diplet::sizing::delay_parse "[::sz::text delay_real.txt]\ndelay_tau_ps = 300\n"
+} -returnCodes error -result {delay: delay_tau_ps given twice}
+
+test sizing-delay-parse-unexpected {a figure the parser does not know fails} -body {
+    diplet::sizing::delay_parse "[::sz::text delay_real.txt]\ndelay_skew_ps = 40\n"
+} -returnCodes error -result {delay: unexpected figure 'delay_skew_ps = 40'}
+
+test sizing-delay-parse-error-line {an ngspice error line fails a run whose figures all parse} -body {
+    diplet::sizing::delay_parse "[::sz::text delay_real.txt]\nError: measure  m_tor  when(WHEN) : out of interval\n"
+} -returnCodes error -result {delay: the run has ngspice error lines
+  ngspice: Error: measure  m_tor  when(WHEN) : out of interval}
+
+test sizing-delay-parse-negative {a tau with the wrong sign (OUT before GO) is out of range} -body {
+    regsub -line {^delay_tau_ps = .*$} [::sz::text delay_real.txt] {delay_tau_ps = -20.5} t
+    diplet::sizing::delay_parse $t
+} -returnCodes error -result {delay: delay_tau_ps -20.5 is outside (0, 1e6] ps}
+
+test sizing-delay-read-missing {a missing output fails} -body {
+    diplet::sizing::delay_read [::sz::case no-such-delay.log]
+} -returnCodes error -match glob -result {delay: output * is missing}
+
+test sizing-delay-ports-design {the delay schematic has the deck's ports} -body {
+    diplet::sizing::ports_check delay $diplet::sizing::delay_schematic delay
+} -result {}
+
+test sizing-delay-run-ports {a delay schematic whose ports differ from the deck's order fails before any run} -body {
+    diplet::sizing::delay_run [::sz::inputs] [file join $::sz::runs delay-ports] \
+        -schematic [::sz::case delay_ports.spice]
+} -returnCodes error -match glob -result {delay: *delay_ports.spice: .subckt delay has ports {VDD VSS OUT IN EN ENB IBN IBP}, the deck connects {VDD VSS IN OUT EN ENB IBN IBP}}
+
+test sizing-delay-run-tpg-ports {a generator schematic whose ports differ from the deck's order fails before any run} -body {
+    diplet::sizing::delay_run [::sz::inputs] [file join $::sz::runs delay-tpg-ports] \
+        -tpg [::sz::case tpg_ports.spice]
+} -returnCodes error -match glob -result {delay: *tpg_ports.spice: .subckt tpg has ports {VDD VSS OUT GO EN ENB IBP IBN}, the deck connects {VDD VSS OUT GO EN ENB IBN IBP}}
+
+test sizing-delay-run-missing {a missing delay schematic fails before any run} -body {
+    diplet::sizing::delay_run [::sz::inputs] [file join $::sz::runs delay-missing] \
+        -schematic [::sz::case no-such-delay.spice]
+} -returnCodes error -match glob -result {delay: *no-such-delay.spice is missing or unreadable}
+
+test sizing-delay-run-no-subckt {a file without the delay subcircuit fails} -body {
+    diplet::sizing::delay_run [::sz::inputs] [file join $::sz::runs delay-no-subckt] \
+        -schematic $diplet::sizing::tpg_schematic
+} -returnCodes error -match glob -result {delay: *tpg.spice has no .subckt delay}
+
+# The deck's own measurements on known edges: the chain and generator B are replaced by ideal
+# sources, OUT at VDD/2 325 ps after GO on the rise and 225 ps after it on the fall, D peaking at
+# 0.6 V. Resistors take the bench currents, which would otherwise flow into open nodes.
+test sizing-delay-deck-known-edges {sizing/delay.sp measures known edges: tau 325 ps rising, 225 ps falling, D 0.6 V} -setup {
+    set dir [file join $::sz::runs delay-known]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [::sz::text_of [file join $::root sizing delay.sp]]
+    set n1 [regsub -all -line {^\.include (delay|tpg)\.spice$} $deck {} deck]
+    set ideal "Vgob gob 0 pwl(0 0 {tgo+325p} 0 {tgo+375p} {vdd_v} {tgo+thigh+225p} {vdd_v} {tgo+thigh+275p} 0)\n"
+    append ideal "Vd d 0 pwl(0 0 {tgo+400p} 0 {tgo+500p} 0.6 {tgo+600p} 0)\n"
+    append ideal "Ribn ibn 0 1k\nRibp ibp 0 1k\n"
+    set n2 [regsub {\* ---- chain and generator B.*?\n\.control\n} $deck "$ideal.control\n" deck]
+    diplet::sizing::write_file [file join $dir known.sp] $deck
+} -body {
+    set log [diplet::sizing::spice_run delay [::sz::inputs] $dir [file join $dir known.sp] delay]
+    set f [diplet::sizing::delay_read $log]
+    list $n1 $n2 \
+        [::sz::near [dict get $f delay_tau_ps] 325 0.5] \
+        [::sz::near [dict get $f delay_tau_fall_ps] 225 0.5] \
+        [::sz::near [dict get $f delay_d_peak_v] 0.6 1e-3]
+} -result {2 1 1 1 1}
 
 # The deck's own measurements on a known waveform: its circuit is replaced by an ideal triangle on
 # C (0 to 0.6 V in 120 ps, back to 0 in 200 ps, starting 100 ps after GO) and 2 mA drawn from vdda.
@@ -626,28 +736,43 @@ test sizing-tpg-stage-no-extracted {tpg_run.tcl exits 2 without the extracted sh
         [file exists [file join $out sizing tpg.txt]]
 } -result {2 1 0}
 
+test sizing-tpg-stage-no-delay {tpg_run.tcl exits 2 without the delay schematic, and removes a stale report} -setup {
+    set out [file join $::sz::runs tpg-no-delay]
+    file delete -force $out
+    file mkdir [file join $out sizing]
+    set fh [open [file join $out sizing tpg.txt] w]; puts $fh stale; close $fh
+} -body {
+    lassign [::sz::run_tpg_stage -delay [file join $out no-such-delay.spice] -out $out] status text
+    list $status [string match {*could not run: delay: *no-such-delay.spice is missing*} $text] \
+        [file exists [file join $out sizing tpg.txt]]
+} -result {2 1 0}
+
 test sizing-tpg-stage-bad-option {tpg_run.tcl refuses an unknown option} -body {
     lindex [::sz::run_tpg_stage -extract x] 0
 } -result 2
 
 # The report that make wrote (build/sizing/tpg.txt); it is missing until make has run the stage.
-test sizing-tpg-real-report {the report of make's TPG stage gives every figure, the derived ones agree with them, and the T0 check passes} -body {
+test sizing-tpg-real-report {the report of make's TPG stage gives every figure of both runs, the derived ones agree with them, and the T0 check passes} -body {
     set text [::sz::text_of [file join $::root build sizing tpg.txt]]
     set got [dict create]
     foreach {- name value} [regexp -all -inline -line {^  (\w+)\s+= (\S+)} $text] {
         dict set got $name $value
     }
-    set figs [dict filter $got key {*}$diplet::sizing::tpg_figures]
-    set ev [diplet::sizing::tpg_evaluate [::sz::design_inputs] $figs]
+    set figs  [dict filter $got key {*}$diplet::sizing::tpg_figures]
+    set delay [dict filter $got key {*}$diplet::sizing::delay_figures]
+    set ev [diplet::sizing::tpg_evaluate [::sz::design_inputs] $figs $delay]
     set off {}
     dict for {name value} [dict get $ev derived] {
         if {![dict exists $got $name] || ![::sz::near [dict get $got $name] $value [expr {1e-5 * abs($value)}]]} {
             lappend off $name
         }
     }
-    list [dict size $figs] $off [regexp -line {^  t0: .*  pass$} $text] [string match {*all 1 checks pass*} $text] \
-        [string match {*at ss -20 C (mos_ss, cap_wcs; ngspice run of sizing/tpg.sp)*} $text]
-} -result [list [llength $diplet::sizing::tpg_figures] {} 1 1 1]
+    list [dict size $figs] [dict size $delay] $off [regexp -line {^  t0: .*  pass$} $text] \
+        [string match {*all 1 checks pass*} $text] \
+        [string match {*at ss -20 C (mos_ss, cap_wcs; ngspice run of sizing/tpg.sp)*} $text] \
+        [string match {*(mos_ss, cap_wcs, res_wcs; ngspice run of sizing/delay.sp): the delay schematic cells/delay/delay.spice,*} $text] \
+        [regexp -line {^  tau_ps += \S+ +delay_tau_ps of the delay run$} $text]
+} -result [list [llength $diplet::sizing::tpg_figures] [llength $diplet::sizing::delay_figures] {} 1 1 1 1 1]
 
 # ---- sizing/run.tcl ----------------------------------------------------------------------
 

@@ -5,8 +5,8 @@ sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim), and the analog blocks drawn 
 block is the transmitter of a wearable impulse radar: a duty-cycled UWB monocycle pulse generator (two
 triangle generators, an inverter delay chain, a complementary source-coupled shaper on 100 ohm) with its
 always-on bias network. Built so far: the leaf cells (MOS finger row with end dummies, tap edge and
-corner, cap_cmim unit), the tap-ring tiler, the row placement helpers, the sizing code, the shaper and
-the triangle pulse generator.
+corner, cap_cmim unit), the tap-ring tiler, the row placement helpers, the sizing code, the shaper,
+the triangle pulse generator and the delay chain.
 
 ## Quick start (fresh machine)
 
@@ -33,15 +33,20 @@ prints the open items of signoff/pending and its own wall time.
                          into .mag and GDS)
     cells/shaper/        shaper.tcl (layout generator), shaper.spice (schematic, written apart)
     cells/tpg/           tpg.tcl and tpg.spice, the triangle pulse generator
+    cells/delay/         delay.tcl and delay.spice, the current-starved inverter delay chain
     sizing/              sizing code and its ngspice decks: run.tcl writes build/sizing.{tcl,param},
-                         and tpg_run.tcl (the TPG on the extracted shaper) build/sizing/tpg.txt
-    benches/             ngspice decks (shaper.sp, tpg.sp)
+                         and tpg_run.tcl (the TPG on the extracted shaper, the delay chain on a
+                         second TPG's input) build/sizing/tpg.txt
+    benches/             ngspice decks (shaper.sp, tpg.sp, preview.sp: the first monocycle from both
+                         generators, the chain and the shaper)
     signoff/             pulsegen.toml, prims.toml, the locked limits files, pending (open items)
     tests/               tcltest files and the runner (all.tcl); cases/ holds the project's own inputs
     doc/                 design_review.rst (the one review table: each finding and case, its
                          severity, fix, test or run, and state), one datasheet page a block
-                         (shaper.md, tpg.md), generated tables (shaper_table.md, tpg_table.md)
-                         with their generator (bench_table.tcl)
+                         (shaper.md, tpg.md, delay.md) and one for the preview testbench
+                         (preview.md), generated tables (*_table.md) with their generator
+                         (bench_table.tcl), and the preview's plot (preview_tt27.svg) with its
+                         generator (preview_plot.tcl)
 
 The specification's limits are locked in signoff/*.limits.toml (copies, never edited). signoff/pending
 lists every row, cell and fault of the specification not yet met or built; no release is cut while it
