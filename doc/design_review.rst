@@ -72,7 +72,13 @@ The entries are listed below in the order of the review.
      - Medium (lobe ratio, T0)
      - GO is Command delayed by the settle time, and both TPGs and the delay chain start from GO.
      - The pulse bench prints the spacing and the peaks of both triangles.
-     - Not built (triangle generator, where GO is a bench input, and the whole block).
+     - Built for the monocycle path and met there; the wake one-shot and the settle delay that
+       make GO are not built (the whole block). On the preview testbench (benches/preview.sp),
+       GO starts TPG A and the delay chain, and the chain starts TPG B, all extracted, with bench
+       currents that follow EN. The peaks on C and D are 563 to 593 mV and differ by at most
+       2.1 mV at any of the 15 corner points, the peaks lie 201.4 to 291.4 ps apart, and the lobe
+       ratio is 1.008 to 1.024 (``signoff run signoff/pulsegen.toml`` at commit 8b3aef5, Preview
+       of the monocycle, section 2).
    * - 4
      - The rhigh beta multiplier misses +-25%. A plain DeltaVgs/R multiplier (K = 4, 1.42 uA) spans
        0.61 to 1.94 times its nominal over the 15 corner points (review run, rhigh at 1020, 1360
@@ -101,8 +107,15 @@ The entries are listed below in the order of the review.
        survives, and a second entry on spec:swing. The design is not made asymmetric to catch the
        fault. The fault no_startup gets one entry for each start-up row.
      - Both entries in signoff/pulsegen.toml, added with the part they test.
-     - Not built (delay chain and the whole block). signoff/pending lists
-       unbuilt:fault:delay_two_stages and unbuilt:fault:no_startup.
+     - Open. The chain is built with its stage count as a generator parameter, and the rows that
+       the entries name come with the whole block's testbench, so signoff/pending still lists
+       unbuilt:fault:delay_two_stages and unbuilt:fault:no_startup. The case holds on the preview
+       testbench: a two-stage copy of the chain (laid out and extracted in a copy of the tree,
+       run at tt, ss and ff with ``signoff sim``) gives tau 92.6 to 124.9 ps, a T0 of 358.8 to
+       520.5 ps (shorter, against 432.8 to 643.2 ps with four stages), 672.2 to 914.4 mV of swing
+       and a lobe ratio of 0.946 to 0.982, so it meets the limits of spec:t0 and spec:swing at
+       those nine points (Preview of the monocycle, section 4). If the whole block behaves the same,
+       both entries survive and become listed misses with this analysis.
    * - 7
      - TPG nodes float in sleep. With the sources off, the cap and the comparator input drift to
        about VDD/2, and the comparator's inverters draw 10 to 25 uA of shoot-through current.
@@ -126,14 +139,16 @@ The entries are listed below in the order of the review.
        are current-starved from the TPG mirror, so tau tracks the triangle.
      - Sizing check of tau + triangle <= 650 ps at ss, wcs, -20 C, and the pulse bench at all 15
        corner points.
-     - Triangle generator built; delay chain not built. The triangle's width (10% crossings) is
-       219.0 to 300.3 ps on the extracted generator and shaper at the 15 corner points, and 274.1 ps
-       at ss, wcs, -20 C (row tpg_width, at most 325 ps, binding; ``signoff run
-       signoff/pulsegen.toml`` at commit a90dd0e). The sizing step's check of tau + triangle takes
-       the triangle from a run of the generator's schematic on the extracted shaper (234.3 ps at
-       ss, wcs, -20 C; tau taken as one triangle until the chain exists: 468.5 ps against 650 ps).
-       On the ideal 440 ps monocycle the shaper adds at most 27 ps to T0 (shaper.t0_ps 419 to 467
-       ps, same run).
+     - Built and met on the preview testbench. The chain's four stages are starved from TPG B's
+       mirror gates. The sizing step's check takes tau from a run of the chain's schematic on a
+       generator's GO input (sizing/delay.sp, 194.7 ps) and the triangle from a run of the
+       generator's schematic on the extracted shaper (234.3 ps), both at ss, wcs, -20 C: 428.9 ps
+       against 650 ps (``make sizing`` at commit 8b3aef5). Extracted, tau is 181.0 to 257.5 ps and
+       the width 220.2 to 301.0 ps over the 15 corner points, and the preview's T0 is 432.8 to
+       643.2 ps against the 700 ps of row preview_t0, binding (``signoff run
+       signoff/pulsegen.toml`` at commit 8b3aef5). The starving widths were chosen on the extracted
+       preview (Delay chain, section 5), because the first chain's extracted T0 reached 822 ps at
+       ss 85 C. The block's row t0 comes with the whole block's testbench.
    * - 9
      - CI time. A whole run needs about 350 to 400 ngspice runs, and a naive ``tran 1p 1u`` did
        not finish in 10 minutes (review run).
@@ -143,10 +158,15 @@ The entries are listed below in the order of the review.
        size sweep is small.
      - A whole ``signoff run`` timed on two cores before the whole block lands. .ci/run prints its
        own wall time.
-     - Built for what exists, and within budget, with little room left. The shaper bench runs
-       6.6 ns at a 5 ps max step. The generator's bench runs 7 ns at a 10 ps max step on both
-       extracted netlists, and then 100 us coarse; it takes about 200 s a corner point on two
-       cores, nearly twice the shaper's. The CI wall time is in section 2.
+     - Built for what exists, and within budget. The shaper bench runs 6.6 ns at a 5 ps max step,
+       the generator's bench 7 ns at a 10 ps max step and then 100 us coarse, and the preview
+       bench 7.4 ns at a 10 ps max step. Most of each run was the factorisation of the extracted
+       netlists' matrix, so the sign-off configuration now selects ngspice's KLU solver
+       ([spice] options), as do the sizing stage's run on the extracted shaper and the hand
+       checks. The generator's bench at tt 27 C took 265 s with the default solver and 50 s with
+       KLU, with every printed figure equal; the shaper's bench at ss -20 C took 77 s and 15 s,
+       also with equal figures (scratch runs of the decks that signoff wrote). The CI wall time is
+       in section 2.
    * - 10
      - TPG nodes float outside their ramps. Nothing holds C and D between EN and GO, so the NMOS
        gates falling through 0.6 pF pull them to -57 to -131 mV. Each triangle then ends 0.1 V
@@ -275,14 +295,19 @@ The entries are listed below in the order of the review.
 2. CI wall time (finding 9)
 ---------------------------
 
+``bash .ci/run`` was run on a clean clone at commit 8b3aef5 with an empty environment (``env -i``,
+keeping only PATH and PYTHON_EXE) and pinned to two cores (``taskset -c 0,1``). It passed in
+14 min 13 s by its own clock, with the delay chain and the preview bench added and the KLU solver
+selected (finding 9): 358 tests passed with one listed miss, the pulsegen spec check took 741 s,
+and both configurations ended SIGNOFF OPEN with each open item on signoff/pending. The runs before
+the solver change follow.
+
 ``bash .ci/run`` was run on clean clones with an empty environment (``env -i``, keeping only PATH
 and PDK_ROOT, with HOME pointing nowhere) and pinned to two cores (``taskset``). At commit 5303c5a,
 with the generator's bench at a 5 ps max step, it passed in 59 min 1 s, of which the pulsegen
 spec check took 3149 s. The step went to 10 ps, and at commit 143f0a4 it passed in 45 min 36 s
 (304 tests passed, one listed miss, both configurations SIGNOFF OPEN with each open item on
-signoff/pending). The generator's 15 corner points take about 25 minutes of that on two cores, and
-the delay chain and the whole block will add benches, so the next benches need a smaller budget
-or the CI more cores.
+signoff/pending). The generator's 15 corner points took about 25 minutes of that on two cores.
 
 The earlier records follow.
 

@@ -360,13 +360,7 @@ proc diplet::cell::delay_draw {params} {
 }
 
 proc diplet::cell::delay {args} {
-    set params [diplet::util::parse_params delay [delay_defaults] $args]
-    set params [delay_check $params]
-    if {[catch {delay_draw $params} result opts]} {
-        diplet::util::drop_cell delay
-        return -options $opts $result
-    }
-    return $result
+    diplet::util::draw_block delay $args
 }
 
 # Inside Magic (the build driver) the cell is drawn, and plain tclsh only loads the procs.

@@ -724,13 +724,7 @@ proc diplet::cell::shaper_draw {params} {
 }
 
 proc diplet::cell::shaper {args} {
-    set params [diplet::util::parse_params shaper [shaper_defaults] $args]
-    set params [shaper_check $params]
-    if {[catch {shaper_draw $params} result opts]} {
-        diplet::util::drop_cell shaper
-        return -options $opts $result
-    }
-    return $result
+    diplet::util::draw_block shaper $args
 }
 
 # Inside Magic (the build driver) the cell is drawn, and plain tclsh only loads the procs.

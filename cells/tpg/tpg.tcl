@@ -588,13 +588,7 @@ proc diplet::cell::tpg_draw {params} {
 }
 
 proc diplet::cell::tpg {args} {
-    set params [diplet::util::parse_params tpg [tpg_defaults] $args]
-    set params [tpg_check $params]
-    if {[catch {tpg_draw $params} result opts]} {
-        diplet::util::drop_cell tpg
-        return -options $opts $result
-    }
-    return $result
+    diplet::util::draw_block tpg $args
 }
 
 # Inside Magic (the build driver) the cell is drawn, and plain tclsh only loads the procs.

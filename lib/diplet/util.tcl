@@ -177,6 +177,18 @@ proc diplet::util::drop_cell {name} {
     catch {cellname delete $name}
 }
 
+# A block's cell from its generator's NAME_defaults, NAME_check and NAME_draw procs; a failed
+# draw drops the half-drawn cell.
+proc diplet::util::draw_block {name argv} {
+    set params [parse_params $name [diplet::cell::${name}_defaults] $argv]
+    set params [diplet::cell::${name}_check $params]
+    if {[catch {diplet::cell::${name}_draw $params} result opts]} {
+        drop_cell $name
+        return -options $opts $result
+    }
+    return $result
+}
+
 proc diplet::util::paint_shapes {shapes} {
     foreach s $shapes {
         lassign $s layer x1 y1 x2 y2

@@ -145,8 +145,10 @@ their full oxide capacitance, so the hand sum runs high.
 The sizing step characterises the generator's schematic on the extracted shaper at ss, wcs, -20 C
 (sizing/tpg.sp, `make sizing`). At commit a90dd0e it gives a width of 234.3 ps, a peak of 593 mV,
 a node of 698 fF by charge per volt and a charge current of 3.55 mA over the rise, and the node needs
-3.81 mA for the nominal 0.6 V rise in 110 ps. With tau taken as one triangle the T0 estimate is
-468.5 ps against 650 ps. The extracted layout adds 40 ps to that width (274.1 ps, above).
+3.81 mA for the nominal 0.6 V rise in 110 ps. At that commit tau was taken as one triangle, and
+the T0 estimate was 468.5 ps against 650 ps. Since commit 8b3aef5 tau comes from a run of the delay
+chain's schematic (Delay chain, section 4), and the estimate is 428.9 ps. The extracted layout adds
+40 ps to the width (274.1 ps, above).
 
 ## 5. The comparator's delay, the attempts
 The plan first sized the generator as I/C alone. The design review's run (Design review table,
@@ -201,9 +203,9 @@ it is 34 to 40 ps shorter than attempt 4 at the three corner points run, and its
 14 mV lower.
 
 ## 6. Open points
-- The width row is met with 25 ps to spare at ss 85 C. The delay chain (next in the order of work)
-  must track it: at ss -20 C, tau + triangle within 650 ps leaves tau at most 375 ps against the
-  extracted triangle.
+- The width row is met with 25 ps to spare at ss 85 C. The delay chain tracks it, and the preview
+  testbench (Preview of the monocycle, section 2) runs both generators with the chain and the
+  shaper.
 - The sizing step takes the triangle from the schematic on the extracted shaper, as the budget
   asks, and reads 40 ps short of the extracted layout at ss -20 C.
 - The charge mirror's output runs with about 0.2 V of headroom at the top of the rise, so the charge
@@ -215,5 +217,6 @@ it is 34 to 40 ps shorter than attempt 4 at the three corner points run, and its
 
 ## 7. Not run
 Mismatch, antenna and density rules were not run. The crossings of process and passive corners
-were not run. The generator was run with one shaper and bench currents, not with the delay chain,
-the second generator firing, or the bias network's mirrors.
+were not run. This testbench runs one generator with the shaper and bench currents; the preview
+testbench adds the delay chain and the second generator firing. Neither runs the bias network's
+mirrors.
