@@ -273,9 +273,9 @@ test tpg-slope-hand {the rise slope is the charge current over the node's capaci
 # schematic, driven by a copy of itself and loaded by a third copy, on the schematic's own bias
 # devices and a generator's mirror gates. Its delay is the mean of its rising and falling output
 # delays. The chain's first stage sees GO's ideal 50 ps edge and its last drives only the
-# generator's GO input, so both run faster than an inner stage and the ratio sits below 1 (0.789
-# on the schematic at tt 27 C). Twice the stage delay (0.39) or half the stages (1.58) fall well
-# outside the 25% allowed.
+# generator's GO input, so both run faster than an inner stage and the ratio sits below 1 (0.905
+# on the schematic at tt 27 C, commit 8b3aef5). Twice the stage delay (0.45) or half the stages
+# (1.81) fall well outside the 25% allowed.
 
 set delay_hand_dir [file join $bench_root build tests delay_tt]
 
