@@ -1,6 +1,9 @@
-# Shared helpers of Diplet's generators: parameter parsing and checks (pure Tcl, usable from
-# tclsh) and the few Magic calls that paint, place and label (used only inside Magic).
-# Geometry is passed around in internal units (5 nm, see rules.tcl) as {x1 y1 x2 y2}.
+# ==========================================================================================
+# util.tcl  parameter checks and Magic calls shared by generators
+# ==========================================================================================
+
+# The checks are pure Tcl and run in tclsh; the painting, placing and labelling calls run only
+# inside Magic. Geometry is in internal units (5 nm) as {x1 y1 x2 y2}.
 
 namespace eval diplet::util {
     # Cells made in this Magic session: name -> {params ... dict ...}. A second call with the
