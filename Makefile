@@ -14,7 +14,7 @@ PRIMS := $(basename $(notdir $(wildcard tests/cases/prims/*.tcl)))
 PRIM_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(PRIMS)))
 
 # ---- blocks ------------------------------------------------------------------------------
-BLOCKS := shaper tpg delay
+BLOCKS := shaper tpg delay bias
 BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
 LIB_TCL := $(wildcard lib/diplet/*.tcl lib/diplet/leaf/*.tcl lib/diplet/tile/*.tcl)
@@ -33,8 +33,8 @@ gds-prims: $(PRIM_GDS)
 # base stage
 # A failed sizing check still writes both files (-on_fail write), because every testbench includes
 # sizing.param. The check then stays open as a failing test.
-SIZING_SRC := $(filter-out sizing/tpg_run.tcl,$(wildcard sizing/*.tcl)) sizing/char.sp \
-	cells/shaper/shaper.spice
+SIZING_SRC := $(filter-out sizing/tpg_run.tcl,$(wildcard sizing/*.tcl)) sizing/char.sp sizing/bias.sp \
+	cells/shaper/shaper.spice cells/bias/bias.spice
 build/sizing.tcl build/sizing.param &: $(SIZING_SRC)
 	$(TCLSH) sizing/run.tcl -out build -on_fail write
 
@@ -50,25 +50,31 @@ build/sizing/tpg.txt: $(TPG_SRC) build/extracted/shaper.spice build/sizing.param
 sizing: build/sizing/tpg.txt
 # ---- sizing (end) ----------------------------------------------------------------------------
 
+# ---- GDS: Magic's raw GDS, completed by KLayout ---------------------------------------------------
+# Every cell's GDS is made in two rules, one tool each: Magic (lib/diplet/build.tcl) writes its raw
+# GDS to build/gds/raw/CELL.gds, and lib/diplet/gds_complete.py (KLayout's Python) adds what the
+# kit's Magic technology leaves out, EXTBlock over rppd and rhigh and nSD over rhigh, into
+# build/gds/CELL.gds, the GDS that is judged. A cell without resistors comes out unchanged.
+PYTHON_EXE ?= python3
+GDS_COMPLETE := lib/diplet/gds_complete.py
+# the raw GDS stays beside the completed one (make would delete it as an intermediate file)
+.SECONDARY: $(addprefix build/gds/raw/,$(addsuffix .gds,$(PRIMS) $(BLOCKS)))
+
+build/gds/%.gds: build/gds/raw/%.gds $(GDS_COMPLETE)
+	@mkdir -p build/log
+	$(PYTHON_EXE) $(GDS_COMPLETE) $< $@ > build/log/$*.complete.log 2>&1 || { cat build/log/$*.complete.log; exit 1; }
+
 # one Magic run per cell: the driver sources the library and the cell's own script
-build/gds/%.gds: tests/cases/prims/%.tcl $(LIB_TCL)
-	@mkdir -p build/gds build/mag build/log
-	$(MAGIC) lib/diplet/build.tcl tests/cases/prims/$*.tcl $* > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
+build/gds/raw/%.gds: tests/cases/prims/%.tcl $(LIB_TCL)
+	@mkdir -p build/gds/raw build/mag build/log
+	$(MAGIC) lib/diplet/build.tcl tests/cases/prims/$*.tcl $* $@ > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 
-# the shaper draws from its own device table (cells/shaper/shaper.tcl), not from build/sizing.tcl
-build/gds/shaper.gds: cells/shaper/shaper.tcl $(LIB_TCL)
-	@mkdir -p build/gds build/mag build/log
-	$(MAGIC) lib/diplet/build.tcl cells/shaper/shaper.tcl shaper > build/log/shaper.magic.log 2>&1 || { tail -20 build/log/shaper.magic.log; exit 1; }
-
-# the generator draws from its own device table (cells/tpg/tpg.tcl)
-build/gds/tpg.gds: cells/tpg/tpg.tcl $(LIB_TCL)
-	@mkdir -p build/gds build/mag build/log
-	$(MAGIC) lib/diplet/build.tcl cells/tpg/tpg.tcl tpg > build/log/tpg.magic.log 2>&1 || { tail -20 build/log/tpg.magic.log; exit 1; }
-
-# the delay chain draws its stages from its own stage table (cells/delay/delay.tcl)
-build/gds/delay.gds: cells/delay/delay.tcl $(LIB_TCL)
-	@mkdir -p build/gds build/mag build/log
-	$(MAGIC) lib/diplet/build.tcl cells/delay/delay.tcl delay > build/log/delay.magic.log 2>&1 || { tail -20 build/log/delay.magic.log; exit 1; }
+# each block BLOCK draws from its own script cells/BLOCK/BLOCK.tcl and its own device table there
+# (the shaper, the generator and the delay chain's stage table), not from build/sizing.tcl
+.SECONDEXPANSION:
+$(addprefix build/gds/raw/,$(addsuffix .gds,$(BLOCKS))): build/gds/raw/%.gds: cells/$$*/$$*.tcl $(LIB_TCL)
+	@mkdir -p build/gds/raw build/mag build/log
+	$(MAGIC) lib/diplet/build.tcl cells/$*/$*.tcl $* $@ > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 
 # the generator's extracted netlist, for the slope hand check in tests/bench.test
 build/extracted/tpg.spice: build/gds/tpg.gds cells/tpg/tpg.spice

@@ -4,7 +4,8 @@ Design review table
 This table holds every finding of the design review of the architecture, the one case of the
 second review of the plan, and the findings of the shaper's change review. Findings 1 to 9 come from
 the first round, findings 10 to 12 from the change review after the first shaper landed, case 1 from
-the second review, and findings 13 to 17 from the review of the balanced shaper before its layout.
+the second review, findings 13 to 17 from the review of the balanced shaper before its layout,
+and findings 18 to 20 and 22 from the change review before the whole block.
 Each entry gives the case that fails, its severity, the fix or the reason for none, the test or run
 that covers it, and its state with its result and the commit of the run that gave it. Severity is
 high when a row of the specification cannot be met without the fix, medium when a row is at risk
@@ -62,7 +63,12 @@ The entries are listed below in the order of the review.
        mirrors, and only the reference is always on.
      - Standby bench at ff 85 C listing each always-on branch, and a printed wake figure (time for
        the tail to reach 90%).
-     - Open, because the bias network and the local mirrors are not built. The shaper's part is
+     - Open for the local mirrors, which are not built. The bias cell is built with this split:
+       only the reference and its start-up are always on (two branches of about 0.68 uA at tt
+       27 C), and its six intermediate branches (12 units of the reference's PMOS diode, about
+       8.2 uA each) are switched by EN. The cell draws 1.797 uA with EN low at ff 85 C on the
+       extracted layout (project row bias_always_on, at most 2.5 uA; Bias reference, section 4).
+       The shaper's part is
        built. Its mirror inputs (IBN, IBP) and every node go to a rail with EN low. Extracted
        (``signoff run signoff/pulsegen.toml`` at commit 08ae784), shaper.isleep_ua is at most
        0.41 uA (ff 85 C) and shaper.wake_ns at most 1.90 ns.
@@ -89,7 +95,12 @@ The entries are listed below in the order of the review.
        current distributed to the mirrors.
      - iref bench at every corner point on the schematic, then on the extracted bias cell. Three
        attempts are recorded before the row may stay unmet.
-     - Not built (bias network).
+     - Built and met. Three attempts are tabulated on the schematic (Bias reference, section 5,
+       ``tclsh doc/bias_study.tcl``): the plain multiplier spans 0.605 to 1.967, half of its
+       resistance in series rppd 0.680 to 1.610, and the Vgs/R loop with rhigh 0.879 to 1.181.
+       The cell uses the Vgs/R loop. Its delivered current (source branch A over iref_nom) is
+       0.866 to 1.172 over the 15 extracted points (``signoff run signoff/pulsegen.toml`` in a
+       copy of the working tree of the commit that added the cell).
    * - 5
      - Source of the iref nominal. A nominal typed into the bench drifts from the design and can
        hide an error of a factor of 2.
@@ -98,7 +109,11 @@ The entries are listed below in the order of the review.
        at tt 27 C, and the benches include it.
      - Row iref_nominal (extracted layout, tt, within 2%), and a sizing test that fails on a
        missing or garbled run output.
-     - Not built (bias network).
+     - Built and met. ``make sizing`` runs sizing/bias.sp on the schematic at tt 27 C and writes
+       iref_nom_ua = 8.153 into build/sizing.param; tests/sizing_bias.test refuses a missing line,
+       a repeated line, a garbled value, an ngspice error line, an empty file and values just
+       outside 1 to 100 uA, and a hand check (M1 alone swept, R from the kit's sheet resistance)
+       gives 8.181 uA, ratio 0.997. Row iref_nominal reads 0.999 on the extracted layout.
    * - 6
      - The fault delay_two_stages can survive. With symmetric triangles a two-stage chain overlaps
        A and B, so T0 gets shorter and the lobes stay equal. Only the swing drops.
@@ -291,6 +306,48 @@ The entries are listed below in the order of the review.
        replicas' levels move.
      - The bias network's benches with the shaper attached.
      - Open, and listed in the description of unbuilt:block:mirrors on signoff/pending.
+   * - 18
+     - The bias wake comes before the settle delay, and the intermediate switches kick the
+       reference's gates.
+     - High (T0, swing, iavg)
+     - Charge-cancelling devices on b at each intermediate switch (MOS capacitors whose source and
+       drain follow EN), sized on the extracted layout; the local mirrors' pre-charge follows with
+       the mirrors.
+     - Project rows kick_srca to kick_sinks: each delivered current 4 ns after EN rises over its
+       settled value, 0.97 to 1.03 at every corner point (iref testbench).
+     - Met for the intermediate branches: 0.999 to 1.018 (sources) and 0.983 to 1.003 (sinks) at
+       the 15 extracted points. Without the devices a scratch schematic run with one copy moved b
+       by -112 mV and the current by 72% at 4 ns. The local mirrors' wake is not built.
+   * - 19
+     - The reference's spread has no per-corner budget.
+     - High (T0, iavg)
+     - Per-point targets: at least 0.85 of nominal at ss 85 C, at most about 1.2 at ff 85 C.
+     - Project rows iref_ss85 and iref_ff85 on the iref testbench, and the 15-point tables of
+       Bias reference, sections 4 and 5.
+     - Met on the extracted layout: 0.912 at ss 85 C and 1.127 at ff 85 C. The sizing T0 check at
+       ss 85 C moves with the local mirrors.
+   * - 20
+     - The standby budget has no room for the reference as described.
+     - High (istandby)
+     - The reference's budget is 4 uA less the monocycle path's 0.947 uA and allowances of 0.35 uA
+       (local mirrors) and 0.2 uA (wake control) at ff 85 C: 2.5 uA.
+     - Project row bias_always_on (iref testbench, EN low, ff 85 C); the standby bench comes with
+       the whole block.
+     - Met: 1.797 uA on the extracted layout. The allowances are not yet measured.
+   * - 22
+     - Start-up and iref run on a reference without its load.
+     - High (startup rows, fault)
+     - The iref and startup testbenches run the extracted bias cell with its intermediate branches
+       loaded by kit diodes in the local mirrors' place, EN low through the ramp; the reading time
+       is 300 ns after the ramp.
+     - Rows startup_slow and startup_fast, and the fault entries no_startup_slow and
+       no_startup_fast (tests/faults/no_startup.patch).
+     - Rows met at the 15 extracted points (slow 0.878 to 1.182, fast 2.385 to 3.296), and both
+       entries caught (``signoff run signoff/pulsegen.toml`` in a copy of the working tree of the
+       commit that added the cell): the copy without start-up reads at most 0.0008 of nominal on
+       the fast ramp at every point, and stays at zero on the slow ramp at nine points. At ff 85 C
+       it carries 0.017 of nominal 3 us (ten reading times) after the fast ramp, so it is leaving
+       zero by then (Bias reference, section 6).
 
 2. CI wall time (finding 9)
 ---------------------------

@@ -1,5 +1,5 @@
 # ==========================================================================================
-# sizing.tcl  sizing equations, stack checks and the TPG stage
+# sizing.tcl  sizing equations, stack checks, TPG and bias stages
 # ==========================================================================================
 package require Tcl 8.6
 package provide diplet::sizing 0.2
@@ -81,6 +81,7 @@ namespace eval ::diplet::sizing {
         tpg    {VDD VSS OUT GO EN ENB IBN IBP}
         shaper {VDD VSS C D OUTP OUTN IBN IBP EN ENB GO}
         delay  {VDD VSS IN OUT EN ENB IBN IBP}
+        bias   {VDD VSS EN ENB SINKA SINKB SINKS SRCA SRCB SRCS}
     }
     variable tpg_figures {
         temp_c tpg_peak_v tpg_rise_ps tpg_fall_ps tpg_width_ps
@@ -89,6 +90,16 @@ namespace eval ::diplet::sizing {
     variable delay_figures {
         temp_c delay_tau_ps delay_tau_fall_ps delay_d_peak_v
     }
+
+    # bias stage: the bias schematic at tt 27 C with the iref testbench's loads (sizing/bias.sp)
+    variable bias_schematic [file join [file dirname $dir] cells bias bias.spice]
+    variable bias_temp_c 27
+    variable bias_figures {
+        temp_c iref_nom_ua bias_srcb_ua bias_srcs_ua bias_sinka_ua bias_sinkb_ua bias_sinks_ua bias_vx_v
+    }
+    # The design gives about 8 uA. The window refuses the reference's zero state, a current of the
+    # wrong sign and a unit slip, and leaves a factor of about ten for design changes.
+    variable iref_window_ua {1 100}
 
     variable cite_9  {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 9}
     variable cite_10 {UWB CMOS Monocycle Pulse Generator, section IV-C, eq. 10}
@@ -541,6 +552,8 @@ proc ::diplet::sizing::figures_scan {text names temp_c} {
             lappend problems "$name $value is outside (0, 1e6] ps"
         } elseif {[string match *_pc $name] && ($value <= 0 || $value > 1e3)} {
             lappend problems "$name $value is outside (0, 1e3] pC"
+        } elseif {[string match *_ua $name] && ($value <= 0 || $value > 1e6)} {
+            lappend problems "$name $value is outside (0, 1e6] uA"
         }
     }
     if {[dict exists $figs temp_c] && [dict get $figs temp_c] ne {}
@@ -1150,6 +1163,67 @@ proc ::diplet::sizing::run_options {who opts argv usage} {
     return $opts
 }
 
+# ---- the bias stage (sizing/bias.sp) -----------------------------------------------------
+
+# Every figure must appear once as a decimal number in range, temp_c must be 27, and iref_nom_ua
+# must lie inside the sanity window. A missing, repeated, garbled or unexpected figure, or an
+# ngspice error line, fails.
+proc ::diplet::sizing::bias_parse {text} {
+    variable bias_figures
+    variable bias_temp_c
+    variable iref_window_ua
+    lassign [figures_scan $text $bias_figures $bias_temp_c] figs problems errors
+    lassign $iref_window_ua low high
+    if {[dict exists $figs iref_nom_ua] && [dict get $figs iref_nom_ua] ne {}} {
+        set iref [dict get $figs iref_nom_ua]
+        if {$iref < $low || $iref > $high} {
+            lappend problems "iref_nom_ua $iref is outside the sanity window \[$low, $high\] uA"
+        }
+    }
+    set msg [figures_failure bias $problems $errors]
+    if {$msg ne {}} { error $msg }
+    return $figs
+}
+
+proc ::diplet::sizing::bias_read {file} {
+    bias_parse [text_read bias $file]
+}
+
+# sizing/bias.sp (or -deck FILE) run in RUNDIR on the bias schematic (or -schematic FILE)
+proc ::diplet::sizing::bias_run {inputs rundir args} {
+    variable dir
+    variable bias_schematic
+    set opts [call_options bias_run [dict create -deck [file join $dir bias.sp] \
+        -schematic $bias_schematic] $args]
+    stage_run bias $inputs $rundir [dict get $opts -deck] [dict create \
+        bias.spice [list [dict get $opts -schematic] bias]]
+}
+
+# the figures of the bias run that sizing.param and sizing.tcl carry
+proc ::diplet::sizing::bias_nominal {figs} {
+    dict create iref_nom_ua [dict get $figs iref_nom_ua]
+}
+
+# the bias run's part of the base stage's report, SCHEMATIC as the report gives it
+proc ::diplet::sizing::bias_report {figs schematic} {
+    variable bias_figures
+    set lines {}
+    lappend lines "Diplet bias reference at tt 27 C (mos_tt, res_typ, cap_typ; ngspice run of sizing/bias.sp)"
+    lappend lines "the bias schematic $schematic with EN high, each source output into an NMOS diode\
+        (w=5u l=0.5u) and each sink output from a PMOS diode (w=10u l=0.5u ng=2), as on the iref testbench"
+    set notes [dict create \
+        temp_c        {} \
+        iref_nom_ua   {into SRCA's diode, the nominal that sizing.param carries} \
+        bias_srcb_ua  {into SRCB's diode} \
+        bias_srcs_ua  {into SRCS's diode} \
+        bias_sinka_ua {from SINKA's diode} \
+        bias_sinkb_ua {from SINKB's diode} \
+        bias_sinks_ua {from SINKS's diode} \
+        bias_vx_v     {M1's Vgs, across the rhigh resistor}]
+    lappend lines {*}[figure_lines $bias_figures $figs $notes]
+    return [join $lines \n]
+}
+
 # ---- writers -----------------------------------------------------------------------------
 
 proc ::diplet::sizing::write_file {file text} {
@@ -1160,8 +1234,9 @@ proc ::diplet::sizing::write_file {file text} {
     file rename -force $tmp $file
 }
 
-# SPICE .param lines of every input, then of the derived figures given, in the units of their names
-proc ::diplet::sizing::param_text {inputs derived generator} {
+# SPICE .param lines of every input, then of the derived figures and the bias run's nominal
+# figures given, in the units of their names
+proc ::diplet::sizing::param_text {inputs derived generator {nominal {}}} {
     variable input_keys
     inputs_check $inputs
     set out "* generated by $generator from sizing/inputs.tcl; do not edit\n"
@@ -1177,6 +1252,16 @@ proc ::diplet::sizing::param_text {inputs derived generator} {
             append out ".param $key = [format %.6g $value]\n"
         }
     }
+    if {[dict size $nominal]} {
+        append out "* nominal at tt 27 C (mos_tt, res_typ, cap_typ) by an ngspice run of sizing/bias.sp\n"
+        dict for {key value} $nominal {
+            if {[dict exists $inputs $key] || [dict exists $derived $key]} {
+                error "param_text: $key is given twice"
+            }
+            need_number param_text $key $value
+            append out ".param $key = [format %.6g $value]\n"
+        }
+    }
     return $out
 }
 
@@ -1186,13 +1271,16 @@ proc ::diplet::sizing::param_derived {ev} {
 }
 
 # the dict that the Magic generators read with [source build/sizing.tcl]
-proc ::diplet::sizing::dict_text {inputs figs ev generator} {
+proc ::diplet::sizing::dict_text {inputs figs ev generator {nominal {}}} {
     variable input_keys
     variable char_figures
-    set out "# generated by $generator from sizing/inputs.tcl and an ngspice run of sizing/char.sp\
-        (mos_ss, cap_wcs, -20 C); do not edit\n"
-    append out "# \[source\] returns the dict: inputs, characterised figures and derived figures,\
-        units in the key names\n"
+    set runs "an ngspice run of sizing/char.sp (mos_ss, cap_wcs, -20 C)"
+    if {[dict size $nominal]} {
+        append runs " and one of sizing/bias.sp (mos_tt, res_typ, cap_typ, 27 C)"
+    }
+    set out "# generated by $generator from sizing/inputs.tcl and $runs; do not edit\n"
+    append out "# \[source\] returns the dict: inputs, characterised figures, derived figures and the\
+        bias run's nominal, units in the key names\n"
     append out "return {\n"
     foreach key $input_keys {
         append out "    [list $key [dict get $inputs $key]]\n"
@@ -1202,6 +1290,13 @@ proc ::diplet::sizing::dict_text {inputs figs ev generator} {
     }
     dict for {key value} [dict get $ev derived] {
         if {[dict exists $inputs $key] || [dict exists $figs $key]} { continue }
+        append out "    [list $key $value]\n"
+    }
+    dict for {key value} $nominal {
+        if {[dict exists $inputs $key] || [dict exists $figs $key] || [dict exists $ev derived $key]} {
+            error "dict_text: $key is given twice"
+        }
+        need_number dict_text $key $value
         append out "    [list $key $value]\n"
     }
     append out "}\n"

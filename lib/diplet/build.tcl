@@ -1,7 +1,10 @@
 # Magic driver that builds one cell from its script:
-#   magic -dnull -noconsole -rcfile $MAGICRC lib/diplet/build.tcl CELLSCRIPT CELLNAME
+#   magic -dnull -noconsole -rcfile $MAGICRC lib/diplet/build.tcl CELLSCRIPT CELLNAME ?GDS?
 # It loads the diplet package, sources CELLSCRIPT (which calls generators that make the cell
-# CELLNAME), saves build/mag/CELLNAME.mag with its subcells and writes build/gds/CELLNAME.gds.
+# CELLNAME), saves build/mag/CELLNAME.mag with its subcells and writes Magic's GDS to GDS (a path
+# from the project's root; default build/gds/CELLNAME.gds). The Makefile writes it to
+# build/gds/raw/CELLNAME.gds, which lib/diplet/gds_complete.py completes into build/gds/: Magic
+# leaves EXTBlock and rhigh's nSD out.
 # Magic itself goes on after a failing command-line script and exits 0, so every step runs
 # under catch and any error ends in `exit 1` with no GDS left behind (the GDS is written to a
 # temporary name and renamed only when everything passed).
@@ -23,16 +26,20 @@ foreach a $argv {
         set diplet_build_seen 1
     }
 }
-if {[llength $diplet_build_args] != 2} {
-    diplet_build_fail "usage: magic -dnull -noconsole -rcfile MAGICRC lib/diplet/build.tcl CELLSCRIPT CELLNAME\
+if {[llength $diplet_build_args] ni {2 3}} {
+    diplet_build_fail "usage: magic -dnull -noconsole -rcfile MAGICRC lib/diplet/build.tcl CELLSCRIPT CELLNAME ?GDS?\
                        (got: $diplet_build_args)"
 }
-lassign $diplet_build_args diplet_build_cellscript diplet_build_cell
+lassign $diplet_build_args diplet_build_cellscript diplet_build_cell diplet_build_gdsarg
 
 set diplet_build_root [pwd]
 set diplet_build_mag  [file join $diplet_build_root build mag]
-set diplet_build_gds  [file join $diplet_build_root build gds]
-set diplet_build_out  [file join $diplet_build_gds $diplet_build_cell.gds]
+if {$diplet_build_gdsarg eq ""} {
+    set diplet_build_out [file join $diplet_build_root build gds $diplet_build_cell.gds]
+} else {
+    set diplet_build_out [file join $diplet_build_root $diplet_build_gdsarg]
+}
+set diplet_build_gds  [file dirname $diplet_build_out]
 set diplet_build_tmp  $diplet_build_out.part
 
 if {[catch {
@@ -71,5 +78,5 @@ if {[catch {
     catch {file delete -force $diplet_build_tmp $diplet_build_out}
     diplet_build_fail $diplet_build_err
 }
-puts "build.tcl: wrote build/mag/$diplet_build_cell.mag and build/gds/$diplet_build_cell.gds"
+puts "build.tcl: wrote build/mag/$diplet_build_cell.mag and $diplet_build_out"
 exit 0

@@ -18,7 +18,10 @@ foreach diplet::part {
     leaf/tap_edge.tcl
     leaf/tap_corner.tcl
     leaf/cmim_unit.tcl
+    leaf/rppd_segment.tcl
+    leaf/rhigh_segment.tcl
     tile/ring.tcl
+    tile/serpentine.tcl
 } {
     source [file join $diplet::home $diplet::part]
 }

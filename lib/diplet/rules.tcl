@@ -89,6 +89,23 @@ diplet::rules::define psd_enc_pgate   pSD.i    0.30   "min. pSD enclosure of PFE
 # SG13G2 Layout Rules Rev. 0.4, rule pSD.j: min. pSD space to NFET gate (thin oxide)
 diplet::rules::define psd_sp_ngate    pSD.j    0.30   "min. pSD space to NFET gate"
 
+# ---- EXTBlock (section 5.12) and SalBlock (section 5.13) ------------------------------------
+# SG13G2 Layout Rules Rev. 0.4, rule EXTB.a: min. EXTBlock width
+diplet::rules::define extb_w_min      EXTB.a   0.31   "min. EXTBlock width"
+# SG13G2 Layout Rules Rev. 0.4, rule EXTB.b: min. EXTBlock space or notch
+diplet::rules::define extb_space      EXTB.b   0.31   "min. EXTBlock space or notch"
+# SG13G2 Layout Rules Rev. 0.4, rule EXTB.c: min. EXTBlock space to pSD
+diplet::rules::define extb_sp_psd     EXTB.c   0.31   "min. EXTBlock space to pSD"
+# SG13G2 Layout Rules Rev. 0.4, rule Sal.a: min. SalBlock width
+diplet::rules::define sal_w_min       Sal.a    0.42   "min. SalBlock width"
+# SG13G2 Layout Rules Rev. 0.4, rule Sal.b: min. SalBlock space or notch
+diplet::rules::define sal_space       Sal.b    0.42   "min. SalBlock space or notch"
+# SG13G2 Layout Rules Rev. 0.4, rule Sal.c: min. SalBlock extension over Activ or GatPoly (the
+# kit's Magic technology writes SalBlock this far past a pres or xres body, across it only)
+diplet::rules::define sal_ext         Sal.c    0.20   "min. SalBlock extension over GatPoly"
+# SG13G2 Layout Rules Rev. 0.4, rule Sal.d: min. SalBlock space to unrelated Activ or GatPoly
+diplet::rules::define sal_sp_poly     Sal.d    0.20   "min. SalBlock space to unrelated Activ or GatPoly"
+
 # ---- Cont (section 5.14) ------------------------------------------------------------------
 # SG13G2 Layout Rules Rev. 0.4, rule Cnt.a: min. and max. Cont width
 diplet::rules::define cont_size       Cnt.a    0.16   "Cont width (min. and max.)"
@@ -174,6 +191,53 @@ diplet::rules::define tm1_sp_mim      MIM.e    0.60   "min. TopMetal1 space to M
 diplet::rules::define mim_area_min    MIM.f    1.30   "min. MIM area per device (um2)"
 # SG13G2 Layout Rules Rev. 0.4, rule MIM.g: max. MIM area per MIM device (um2)
 diplet::rules::define mim_area_max    MIM.g    5625.0 "max. MIM area per device (um2)"
+
+# ---- Rppd (section 6.3): unsalicided p+ poly resistor = SalBlock + GatPoly + pSD ---------------
+# SG13G2 Layout Rules Rev. 0.4, rule Rppd.a: min. GatPoly width
+diplet::rules::define rppd_w_min      Rppd.a   0.50   "min. rppd GatPoly width"
+# SG13G2 Layout Rules Rev. 0.4, rule Rppd.b: min. pSD enclosure of GatPoly
+diplet::rules::define rppd_psd_enc    Rppd.b   0.18   "min. pSD enclosure of rppd GatPoly"
+# SG13G2 Layout Rules Rev. 0.4, rule Rppd.c: min. and max. SalBlock space to Cont
+diplet::rules::define rppd_sal_cont   Rppd.c   0.20   "SalBlock space to Cont, rppd (min. and max.)"
+# SG13G2 Layout Rules Rev. 0.4, rule Rppd.d: min. EXTBlock enclosure of GatPoly
+diplet::rules::define rppd_extb_enc   Rppd.d   0.18   "min. EXTBlock enclosure of rppd GatPoly"
+# SG13G2 Layout Rules Rev. 0.4, rule Rppd.e: min. SalBlock length
+diplet::rules::define rppd_l_min      Rppd.e   0.50   "min. rppd SalBlock length"
+
+# ---- Rhigh (section 6.4): unsalicided low n-doped poly = SalBlock + GatPoly + pSD + nSD ------------
+# SG13G2 Layout Rules Rev. 0.4, rule Rhi.a: min. GatPoly width
+diplet::rules::define rhigh_w_min     Rhi.a    0.50   "min. rhigh GatPoly width"
+# SG13G2 Layout Rules Rev. 0.4, rule Rhi.c: min. pSD and nSD enclosure of GatPoly (Rhi.b: pSD and
+# nSD are identical)
+diplet::rules::define rhigh_sd_enc    Rhi.c    0.18   "min. pSD and nSD enclosure of rhigh GatPoly"
+# SG13G2 Layout Rules Rev. 0.4, rule Rhi.d: min. and max. SalBlock space to Cont
+diplet::rules::define rhigh_sal_cont  Rhi.d    0.20   "SalBlock space to Cont, rhigh (min. and max.)"
+# SG13G2 Layout Rules Rev. 0.4, rule Rhi.e: min. EXTBlock enclosure of GatPoly
+diplet::rules::define rhigh_extb_enc  Rhi.e    0.18   "min. EXTBlock enclosure of rhigh GatPoly"
+# SG13G2 Layout Rules Rev. 0.4, rule Rhi.f: min. SalBlock length
+diplet::rules::define rhigh_l_min_sal Rhi.f    0.50   "min. rhigh SalBlock length"
+
+# ---- the kit's resistor devices (not layout rules) ------------------------------------------------
+# The kit's rhigh device is longer at its shortest than Rhi.f: its PCell (techparams rhigh_minL,
+# libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json) and its model's default
+# (libs.tech/ngspice/models/resistors_mod.lib, subckt rhigh: l=0.96e-6) are 0.96 um. rppd's are
+# Rppd.a and Rppd.e (rppd_minW, rppd_minL 0.50 um).
+diplet::rules::define rhigh_l_min     rhigh_minL 0.96 "kit's shortest rhigh (PCell rhigh_minL, model default l)"
+# Typical sheet resistance in ohm per square (libs.tech/ngspice/models/cornerRES.lib, .LIB res_typ:
+# rsh_rppd, rsh_rhigh; res_wcs 286 and 1700, res_bcs 234 and 1020).
+diplet::rules::define rppd_rsh        rsh_rppd   260.0  "rppd sheet resistance, typical (ohm/sq)"
+diplet::rules::define rhigh_rsh       rsh_rhigh  1360.0 "rhigh sheet resistance, typical (ohm/sq)"
+# Resistance of one head (the transition from contact area to body) times width, in ohm um
+# (resistors_mod.lib: rzspec 35e-6 and 80e-6 ohm m, rz = rzspec / w at each end).
+diplet::rules::define rppd_rz         rzspec     35.0   "rppd head resistance x width (ohm um), each end"
+diplet::rules::define rhigh_rz        rzspec     80.0   "rhigh head resistance x width (ohm um), each end"
+# Width offset of the body in the model, in um: resistors_mod.lib passes W = weff = w + 0.006e-6
+# (rppd) or w - 0.04e-6 (rhigh) to an r3_cmc model whose own xw (0.006 and -0.04) adds as much
+# again, so the body is rsh l / (w + dw) with dw twice the subcircuit's offset. The kit's PCell
+# label (CbResCalc) counts the offset once; ngspice at tt 27 C gives 5218.2 ohm for rppd w 0.5 l 10
+# and 32701 ohm for rhigh w 0.5 l 10, as this formula does (the PCell's: 5278 and 29885).
+diplet::rules::define rppd_dw         weff+xw    0.012  "rppd model width offset (um), weff and xw"
+diplet::rules::define rhigh_dw        weff+xw    -0.08  "rhigh model width offset (um), weff and xw"
 
 # ---- Latch-up (section 7.2.2) -------------------------------------------------------------
 # SG13G2 Layout Rules Rev. 0.4, rule LU.a: max. space from P+Activ in NWell to an NWell tie

@@ -5,8 +5,9 @@ sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim), and the analog blocks drawn 
 block is the transmitter of a wearable impulse radar: a duty-cycled UWB monocycle pulse generator (two
 triangle generators, an inverter delay chain, a complementary source-coupled shaper on 100 ohm) with its
 always-on bias network. Built so far: the leaf cells (MOS finger row with end dummies, tap edge and
-corner, cap_cmim unit), the tap-ring tiler, the row placement helpers, the sizing code, the shaper,
-the triangle pulse generator and the delay chain.
+corner, cap_cmim unit, rppd and rhigh segments), the tap-ring and serpentine tilers, the row placement
+helpers, the sizing code, the shaper, the triangle pulse generator, the delay chain and the bias
+reference with its switched intermediate branches.
 
 ## Quick start (fresh machine)
 
@@ -22,7 +23,8 @@ prints the open items of signoff/pending and its own wall time.
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 - Magic (run as `magic -dnull`) with the kit's ihp-sg13g2 tech files, ngspice with the kit's models,
-  KLayout (the kit's DRC deck, through signoff), tclsh 8.6 with tcllib (tcltest), GNU make.
+  KLayout (the kit's DRC deck, through signoff, and `$PYTHON_EXE` with the klayout module for
+  lib/diplet/gds_complete.py), tclsh 8.6 with tcllib (tcltest), GNU make.
 - The kit is read from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk); nothing of it is copied here.
 
 ## Tree
@@ -30,20 +32,24 @@ prints the open items of signoff/pending and its own wall time.
     lib/diplet/          Tcl package: rules.tcl (kit rules as named constants), leaf/*.tcl, tile/*.tcl,
                          route.tcl (wires, via stacks, buses, pins and port labels), place.tcl (device
                          rows in tap rings), build.tcl (the Magic driver that turns one cell script
-                         into .mag and GDS)
+                         into .mag and a raw GDS in build/gds/raw), gds_complete.py (adds the
+                         resistor layers that Magic leaves out, into build/gds/CELL.gds)
     cells/shaper/        shaper.tcl (layout generator), shaper.spice (schematic, written apart)
     cells/tpg/           tpg.tcl and tpg.spice, the triangle pulse generator
     cells/delay/         delay.tcl and delay.spice, the current-starved inverter delay chain
+    cells/bias/          bias.tcl and bias.spice, the reference, start-up and intermediate branches
     sizing/              sizing code and its ngspice decks: run.tcl writes build/sizing.{tcl,param},
                          and tpg_run.tcl (the TPG on the extracted shaper, the delay chain on a
                          second TPG's input) build/sizing/tpg.txt
     benches/             ngspice decks (shaper.sp, tpg.sp, preview.sp: the first monocycle from both
-                         generators, the chain and the shaper)
+                         generators, the chain and the shaper; iref.sp and startup.sp on the bias
+                         cell; serpentine.sp for the primitives)
     signoff/             pulsegen.toml, prims.toml, the locked limits files, pending (open items)
     tests/               tcltest files and the runner (all.tcl); cases/ holds the project's own inputs
     doc/                 design_review.rst (the one review table: each finding and case, its
                          severity, fix, test or run, and state), one datasheet page a block
-                         (shaper.md, tpg.md, delay.md) and one for the preview testbench
+                         (shaper.md, tpg.md, delay.md, bias.md, with the reference study decks in
+                         bias_study/ and their table script bias_study.tcl) and one for the preview testbench
                          (preview.md), generated tables (*_table.md) with their generator
                          (bench_table.tcl), and the preview's plot (preview_tt27.svg) with its
                          generator (preview_plot.tcl)
