@@ -1,4 +1,6 @@
+* ==========================================================================================
 * plain.sp  study: DeltaVgs/R beta multiplier with rhigh (K = 4)
+* ==========================================================================================
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .temp @TEMP@

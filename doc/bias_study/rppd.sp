@@ -1,4 +1,6 @@
+* ==========================================================================================
 * rppd.sp  study: beta multiplier on rppd alone
+* ==========================================================================================
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .temp @TEMP@

@@ -1,4 +1,6 @@
+* ==========================================================================================
 * series.sp  study: beta multiplier, half rhigh and half rppd
+* ==========================================================================================
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .temp @TEMP@

@@ -1,4 +1,6 @@
-* vgsr.sp  study: Vgs/R loop with rhigh, the bare core of the bias cell
+* ==========================================================================================
+* vgsr.sp  study: Vgs/R loop with rhigh, the cell's bare core
+* ==========================================================================================
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .temp @TEMP@

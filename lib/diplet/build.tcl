@@ -1,13 +1,6 @@
-# Magic driver that builds one cell from its script:
-#   magic -dnull -noconsole -rcfile $MAGICRC lib/diplet/build.tcl CELLSCRIPT CELLNAME ?GDS?
-# It loads the diplet package, sources CELLSCRIPT (which calls generators that make the cell
-# CELLNAME), saves build/mag/CELLNAME.mag with its subcells and writes Magic's GDS to GDS (a path
-# from the project's root; default build/gds/CELLNAME.gds). The Makefile writes it to
-# build/gds/raw/CELLNAME.gds, which lib/diplet/gds_complete.py completes into build/gds/: Magic
-# leaves EXTBlock and rhigh's nSD out.
-# Magic itself goes on after a failing command-line script and exits 0, so every step runs
-# under catch and any error ends in `exit 1` with no GDS left behind (the GDS is written to a
-# temporary name and renamed only when everything passed).
+# ==========================================================================================
+# build.tcl  Magic driver that builds one cell from its script
+# ==========================================================================================
 
 proc diplet_build_fail {msg} {
     puts stderr "build.tcl: $msg"

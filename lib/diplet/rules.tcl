@@ -1,8 +1,9 @@
-# Kit layout rules that Diplet's generators use, as named constants.
+# ==========================================================================================
+# rules.tcl  kit layout rules as named constants
+# ==========================================================================================
 # Source: SG13G2 Layout Rules Rev. 0.4 (IHP SG13G2 open source layout rules, 2024-12-19).
 # Every value is in um as the document prints it; generators draw in internal units of 5 nm
 # (section 3.1, grid rules: all features on a 5 nm drawing grid) through [iu NAME].
-# Pure Tcl: sourced by Magic and by plain tclsh (tests, _check procs).
 
 namespace eval diplet::rules {
     namespace export rule iu um_to_iu iu_to_um on_grid cite

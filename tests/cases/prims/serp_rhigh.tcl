@@ -1,3 +1,4 @@
-# Size sweep: an rhigh serpentine of three of the shortest segments (0.5 x 0.96 um) in series, no
-# dummies: MINUS at the top of the last segment.
+# ==========================================================================================
+# serp_rhigh.tcl  size sweep: rhigh serpentine of three segments
+# ==========================================================================================
 diplet::tile::serpentine name serp_rhigh type rhigh w_um 0.5 l_um 0.96 n 3 dummies 0

@@ -1,7 +1,6 @@
-# Size sweep: an rppd serpentine of four 1 x 10 um segments in series, with one dummy segment at
-# each end. The prims bench serpentine (benches/serpentine.sp) characterises it against its
-# designed value, which this script takes from the generator's dict and writes for the bench as
-# build/prims/serp_rppd.param (signoff/prims.toml, [spice] include): never typed.
+# ==========================================================================================
+# serp_rppd.tcl  size sweep: rppd serpentine for the serpentine bench
+# ==========================================================================================
 set serp [diplet::tile::serpentine name serp_rppd type rppd w_um 1 l_um 10 n 4 dummies 1]
 file mkdir build/prims
 set f [open build/prims/serp_rppd.param w]
