@@ -14,7 +14,7 @@ PRIMS := $(basename $(notdir $(wildcard tests/cases/prims/*.tcl)))
 PRIM_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(PRIMS)))
 
 # ---- blocks ------------------------------------------------------------------------------
-BLOCKS := shaper tpg delay bias
+BLOCKS := shaper tpg delay bias mirrors
 BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
 LIB_TCL := $(wildcard lib/diplet/*.tcl lib/diplet/leaf/*.tcl lib/diplet/tile/*.tcl)
@@ -44,7 +44,7 @@ build/extracted/shaper.spice: build/gds/shaper.gds cells/shaper/shaper.spice
 
 # TPG stage (the generator and the delay chain), after the base stage
 TPG_SRC := sizing/sizing.tcl sizing/pkgIndex.tcl sizing/tpg_run.tcl sizing/tpg.sp cells/tpg/tpg.spice \
-	sizing/delay.sp cells/delay/delay.spice
+	sizing/delay.sp cells/delay/delay.spice cells/bias/bias.spice cells/mirrors/mirrors.spice
 build/sizing/tpg.txt: $(TPG_SRC) build/extracted/shaper.spice build/sizing.param
 	$(TCLSH) sizing/tpg_run.tcl -out build -on_fail write
 sizing: build/sizing/tpg.txt

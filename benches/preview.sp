@@ -4,9 +4,11 @@
 
 * ---- timing --------------------------------------------------------------------------------------
 * EN rises at ten and GO a settle delay later, as on the shaper and generator testbenches. GO
-* starts generator A and the chain, and the chain's output starts generator B. The input currents
-* stand in for the bias network's local mirrors; they follow EN and are drawn from VDD, so the
-* charge figure includes them. The chain's starving gates share generator B's mirror inputs.
+* starts generator A and the chain, and the chain's output starts generator B. The inputs come
+* from the bias network (reference, intermediate branches and local mirrors), all drawn from VDD,
+* so the charge figure includes them; only GO is a bench input. The chain's starving gates share
+* generator B's mirror inputs. The operating point takes the sources' dc values (EN high, GO low):
+* the settled currents that the currents at GO are read against.
 .param ten=1n tedge=50p tsettle=3.9n tstop=7.4n
 .param tgo={ten + tsettle}
 .csparam vdd_c = {vdd}
@@ -18,15 +20,21 @@
 * ---- supplies and drive -------------------------------------------------------------------------
 Vdd   vdd    0  {vdd}
 Vss   vss    0  0
-Ven   en     0  dc 0      pwl(0 0 {ten} 0 {ten+tedge} {vdd})
-Venb  enb    0  dc {vdd}  pwl(0 {vdd} {ten} {vdd} {ten+tedge} 0)
+Ven   en     0  dc {vdd}  pwl(0 0 {ten} 0 {ten+tedge} {vdd})
+Venb  enb    0  dc 0      pwl(0 {vdd} {ten} {vdd} {ten+tedge} 0)
 Vgo   go     0  dc 0      pwl(0 0 {tgo} 0 {tgo+tedge} {vdd})
-Bibn  vdd    ibn   i = {iin_n_ua*1e-6} * v(en) / {vdd}
-Bibp  ibp    0     i = {iin_p_ua*1e-6} * v(en) / {vdd}
-Bian  vdd    ibna  i = {tpg_ibn_ua*1e-6} * v(en) / {vdd}
-Biap  ibpa   0     i = {tpg_ibp_ua*1e-6} * v(en) / {vdd}
-Bibnb vdd    ibnb  i = {tpg_ibn_ua*1e-6} * v(en) / {vdd}
-Bibpb ibpb   0     i = {tpg_ibp_ua*1e-6} * v(en) / {vdd}
+
+* ---- bias network -------------------------------------------------------------------------------
+* A 0 V source on each delivered current reads it, positive in the direction the load takes it:
+* into IBN, out of IBP.
+Xbi   vdd vss en enb ka kb ks sa sb ss bias
+Xmi   vdd vss en enb ka kb ks sa sb ss ibna_m ibpa_m ibnb_m ibpb_m ibn_m ibp_m mirrors
+Vina  ibna_m ibna   0
+Vipa  ibpa   ibpa_m 0
+Vinb  ibnb_m ibnb   0
+Vipb  ibpb   ibpb_m 0
+Vins  ibn_m  ibn    0
+Vips  ibp    ibp_m  0
 
 * ---- the monocycle path --------------------------------------------------------------------------
 Xa    vdd vss c go   en enb ibna ibpa tpg
@@ -37,6 +45,27 @@ Rl    outp outn {rl_ohm}
 
 .control
 set num_threads = 1
+
+* awake and settled: EN high, GO low; kept as variables for the transient's plot
+op
+let i_ibna_ua = i(vina) * 1e6
+let i_ibpa_ua = i(vipa) * 1e6
+let i_ibnb_ua = i(vinb) * 1e6
+let i_ibpb_ua = i(vipb) * 1e6
+let i_ibn_ua = i(vins) * 1e6
+let i_ibp_ua = i(vips) * 1e6
+echo "i_ibna_ua = $&i_ibna_ua"
+echo "i_ibpa_ua = $&i_ibpa_ua"
+echo "i_ibnb_ua = $&i_ibnb_ua"
+echo "i_ibpb_ua = $&i_ibpb_ua"
+echo "i_ibn_ua = $&i_ibn_ua"
+echo "i_ibp_ua = $&i_ibp_ua"
+set ibna_c = $&i_ibna_ua
+set ibpa_c = $&i_ibpa_ua
+set ibnb_c = $&i_ibnb_ua
+set ibpb_c = $&i_ibpb_ua
+set ibn_c = $&i_ibn_ua
+set ibp_c = $&i_ibp_ua
 
 * At a 10 ps max step, as on the generator testbench.
 tran 1p 7.4n 0 10p
@@ -89,7 +118,7 @@ else
   let vres = 0
 end
 
-* VDD charge from EN rising to the end of the pulse, bench input currents included
+* VDD charge from EN rising to the end of the pulse, the bias network included
 meas tran qvdd integ i(vdd) from=ten_c to=t_last
 
 let vpp_mv = (vmax - vmin) * 1e3
@@ -125,6 +154,26 @@ else
   echo "residual window shorter than 100 ps: no residual_pct"
 end
 echo "q_pulse_pc = $&q_pulse_pc"
+
+* each delivered current at GO over its settled value
+meas tran m_ibna_go find i(vina) at=tgo_c
+meas tran m_ibpa_go find i(vipa) at=tgo_c
+meas tran m_ibnb_go find i(vinb) at=tgo_c
+meas tran m_ibpb_go find i(vipb) at=tgo_c
+meas tran m_ibn_go find i(vins) at=tgo_c
+meas tran m_ibp_go find i(vips) at=tgo_c
+let go_ibna = m_ibna_go * 1e6 / $ibna_c
+let go_ibpa = m_ibpa_go * 1e6 / $ibpa_c
+let go_ibnb = m_ibnb_go * 1e6 / $ibnb_c
+let go_ibpb = m_ibpb_go * 1e6 / $ibpb_c
+let go_ibn = m_ibn_go * 1e6 / $ibn_c
+let go_ibp = m_ibp_go * 1e6 / $ibp_c
+echo "go_ibna = $&go_ibna"
+echo "go_ibpa = $&go_ibpa"
+echo "go_ibnb = $&go_ibnb"
+echo "go_ibpb = $&go_ibpb"
+echo "go_ibn = $&go_ibn"
+echo "go_ibp = $&go_ibp"
 
 * waveforms for the datasheet's plot (doc/preview_plot.tcl), in the run's folder
 set wr_singlescale

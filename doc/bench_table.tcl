@@ -22,6 +22,7 @@ set titles {
     shaper  "Shaper bench (benches/shaper.sp)"
     tpg     "Triangle pulse generator bench (benches/tpg.sp)"
     preview "Preview bench (benches/preview.sp)"
+    mirrors "Local mirrors bench (benches/mirrors.sp)"
 }
 set all_columns {}
 dict set all_columns shaper {
@@ -72,6 +73,27 @@ dict set all_columns preview {
     start_ps             "start ps"
     residual_pct         "residual %"
     q_pulse_pc           "Q pulse pC"
+    go_ibna              "IBNA at GO"
+    go_ibpa              "IBPA at GO"
+    go_ibnb              "IBNB at GO"
+    go_ibpb              "IBPB at GO"
+    go_ibn               "IBN at GO"
+    go_ibp               "IBP at GO"
+}
+dict set all_columns mirrors {
+    i_ibna_ua            "IBNA uA"
+    i_ibpa_ua            "IBPA uA"
+    i_ibnb_ua            "IBNB uA"
+    i_ibpb_ua            "IBPB uA"
+    i_ibns_ua            "IBNS uA"
+    i_ibps_ua            "IBPS uA"
+    wakego_ibna          "IBNA at GO"
+    wakego_ibpa          "IBPA at GO"
+    wakego_ibnb          "IBNB at GO"
+    wakego_ibpb          "IBPB at GO"
+    wakego_ibns          "IBNS at GO"
+    wakego_ibps          "IBPS at GO"
+    isleep_ua            "I sleep uA"
 }
 if {![dict exists $all_columns $bench]} {
     puts stderr "bench_table: no columns for bench '$bench' (known: [dict keys $all_columns])"

@@ -17,9 +17,9 @@ dict set inputs vtri_v       0.6   ;# triangle peak at the TPG output, VDD/2
 dict set inputs ttri_ps      220   ;# nominal triangle, rise and fall
 dict set inputs tau_ps       220   ;# delay chain, one triangle
 dict set inputs tpg_cap_ff   100   ;# the TPG's own cap_cmim
-dict set inputs tpg_ibn_ua   240   ;# into the TPG's IBN (discharge is 24 times this)
-dict set inputs tpg_ibp_ua   240   ;# out of the TPG's IBP (charge is 16 times this)
-dict set inputs t0_budget_ps 650   ;# tau + triangle at ss, wcs, -20 C
+dict set inputs tpg_ibn_ua   240   ;# into the TPG's IBN (discharge is 32 times this)
+dict set inputs tpg_ibp_ua   240   ;# out of the TPG's IBP (charge is 24 times this)
+dict set inputs t0_budget_ps 650   ;# tau + triangle at ss, wcs, 85 C, on the bias network's currents
 
 # ---- shaper devices ----------------------------------------------------------------------
 # Each MOS device is given as the schematic draws it: finger width, L and finger count, with the

@@ -72,23 +72,29 @@ namespace eval ::diplet::sizing {
         vmax_v 0.33 t0_s 380e-12 rl_ohm 100 ep_j 0.21e-12 \
         ec_j 8.14e-12]
 
-    # TPG stage: the generator's schematic on C of the extracted shaper (sizing/tpg.sp), and the
-    # delay chain's schematic driving a second generator's GO (sizing/delay.sp)
-    variable tpg_schematic   [file join [file dirname $dir] cells tpg tpg.spice]
-    variable tpg_extracted   [file join [file dirname $dir] build extracted shaper.spice]
-    variable delay_schematic [file join [file dirname $dir] cells delay delay.spice]
+    # TPG stage at ss 85 C: the generator's schematic on C of the extracted shaper (sizing/tpg.sp),
+    # and the delay chain's schematic driving a second generator's GO (sizing/delay.sp), each fed by
+    # the bias network and the local mirrors
+    variable tpg_temp_c        85
+    variable tpg_schematic     [file join [file dirname $dir] cells tpg tpg.spice]
+    variable tpg_extracted     [file join [file dirname $dir] build extracted shaper.spice]
+    variable delay_schematic   [file join [file dirname $dir] cells delay delay.spice]
+    variable mirrors_schematic [file join [file dirname $dir] cells mirrors mirrors.spice]
     variable deck_ports {
-        tpg    {VDD VSS OUT GO EN ENB IBN IBP}
-        shaper {VDD VSS C D OUTP OUTN IBN IBP EN ENB GO}
-        delay  {VDD VSS IN OUT EN ENB IBN IBP}
-        bias   {VDD VSS EN ENB SINKA SINKB SINKS SRCA SRCB SRCS}
+        tpg     {VDD VSS OUT GO EN ENB IBN IBP}
+        shaper  {VDD VSS C D OUTP OUTN IBN IBP EN ENB GO}
+        delay   {VDD VSS IN OUT EN ENB IBN IBP}
+        bias    {VDD VSS EN ENB SINKA SINKB SINKS SRCA SRCB SRCS}
+        mirrors {VDD VSS EN ENB SINKA SINKB SINKS SRCA SRCB SRCS IBNA IBPA IBNB IBPB IBNS IBPS}
     }
     variable tpg_figures {
         temp_c tpg_peak_v tpg_rise_ps tpg_fall_ps tpg_width_ps
         tpg_q_rise_pc tpg_dv_rise_v tpg_dt_rise_ps
+        tpg_ibn_used_ua tpg_ibp_used_ua iin_n_used_ua iin_p_used_ua
     }
     variable delay_figures {
         temp_c delay_tau_ps delay_tau_fall_ps delay_d_peak_v
+        delay_ibn_used_ua delay_ibp_used_ua
     }
 
     # bias stage: the bias schematic at tt 27 C with the iref testbench's loads (sizing/bias.sp)
@@ -106,6 +112,7 @@ namespace eval ::diplet::sizing {
     variable cite_12 {UWB CMOS Monocycle Pulse Generator, section V, eq. 12}
     variable cite_r1 {Diplet design review, finding 1}
     variable cite_t0 {Diplet architecture, section 3}
+    variable cite_r19 {Diplet design review, finding 19}
 }
 
 # ---- small helpers -----------------------------------------------------------------------
@@ -966,8 +973,8 @@ proc ::diplet::sizing::ports_check {who file name} {
 }
 
 proc ::diplet::sizing::stage_parse {who names text} {
-    variable char_temp_c
-    lassign [figures_scan $text $names $char_temp_c] figs problems errors
+    variable tpg_temp_c
+    lassign [figures_scan $text $names $tpg_temp_c] figs problems errors
     set msg [figures_failure $who $problems $errors]
     if {$msg ne {}} { error $msg }
     return $figs
@@ -991,39 +998,51 @@ proc ::diplet::sizing::delay_read {file} {
     delay_parse [text_read delay $file]
 }
 
-# sizing/tpg.sp (or -deck FILE) run in RUNDIR on the TPG schematic and the extracted shaper
+# sizing/tpg.sp (or -deck FILE) run in RUNDIR on the TPG schematic and the extracted shaper, both
+# fed by the bias and mirrors schematics
 proc ::diplet::sizing::tpg_run {inputs rundir args} {
     variable dir
     variable tpg_schematic
     variable tpg_extracted
+    variable bias_schematic
+    variable mirrors_schematic
     set opts [call_options tpg_run [dict create -deck [file join $dir tpg.sp] \
-        -schematic $tpg_schematic -extracted $tpg_extracted] $args]
+        -schematic $tpg_schematic -extracted $tpg_extracted -bias $bias_schematic \
+        -mirrors $mirrors_schematic] $args]
     stage_run tpg $inputs $rundir [dict get $opts -deck] [dict create \
-        tpg.spice    [list [dict get $opts -schematic] tpg] \
-        shaper.spice [list [dict get $opts -extracted] shaper]]
+        tpg.spice     [list [dict get $opts -schematic] tpg] \
+        shaper.spice  [list [dict get $opts -extracted] shaper] \
+        bias.spice    [list [dict get $opts -bias] bias] \
+        mirrors.spice [list [dict get $opts -mirrors] mirrors]]
 }
 
 # sizing/delay.sp (or -deck FILE) run in RUNDIR on the delay schematic, which drives GO of the
-# TPG schematic
+# TPG schematic, both fed by the bias and mirrors schematics
 proc ::diplet::sizing::delay_run {inputs rundir args} {
     variable dir
     variable delay_schematic
     variable tpg_schematic
+    variable bias_schematic
+    variable mirrors_schematic
     set opts [call_options delay_run [dict create -deck [file join $dir delay.sp] \
-        -schematic $delay_schematic -tpg $tpg_schematic] $args]
+        -schematic $delay_schematic -tpg $tpg_schematic -bias $bias_schematic \
+        -mirrors $mirrors_schematic] $args]
     stage_run delay $inputs $rundir [dict get $opts -deck] [dict create \
-        delay.spice [list [dict get $opts -schematic] delay] \
-        tpg.spice   [list [dict get $opts -tpg] tpg]]
+        delay.spice   [list [dict get $opts -schematic] delay] \
+        tpg.spice     [list [dict get $opts -tpg] tpg] \
+        bias.spice    [list [dict get $opts -bias] bias] \
+        mirrors.spice [list [dict get $opts -mirrors] mirrors]]
 }
 
 proc ::diplet::sizing::check_t0 {t0_est_ps t0_budget_ps} {
     variable cite_t0
+    variable cite_r19
     need_positive check_t0 t0_est_ps $t0_est_ps
     need_positive check_t0 t0_budget_ps $t0_budget_ps
     if {$t0_est_ps > $t0_budget_ps} {
         error "t0: t0_est_ps [format %.1f $t0_est_ps] is over t0_budget_ps $t0_budget_ps by\
-            [format %.1f [expr {$t0_est_ps - $t0_budget_ps}]] ps (tau + triangle at ss, wcs, -20 C;\
-            $cite_t0)"
+            [format %.1f [expr {$t0_est_ps - $t0_budget_ps}]] ps (tau + triangle at ss, wcs, 85 C with\
+            the currents that the bias network delivers there; $cite_t0; $cite_r19)"
     }
     return
 }
@@ -1069,42 +1088,67 @@ proc ::diplet::sizing::figure_lines {names values notes} {
     return $lines
 }
 
-# SOURCES names the decks (deck, delay_deck), the schematics (schematic, delay_schematic) and the
-# extracted shaper as the report gives them. DELAY holds the figures of the delay run.
+# SOURCES names the decks (deck, delay_deck), the schematics (schematic, delay_schematic, bias,
+# mirrors) and the extracted shaper as the report gives them. DELAY holds the figures of the delay
+# run.
 proc ::diplet::sizing::tpg_report {inputs figs delay ev sources} {
     variable tpg_figures
     variable delay_figures
     set d [dict get $ev derived]
     set lines {}
-    lappend lines "Diplet TPG characterisation at ss -20 C (mos_ss, cap_wcs; ngspice run of\
+    lappend lines "Diplet TPG characterisation at ss 85 C (mos_ss, cap_wcs, res_wcs; ngspice run of\
         [dict get $sources deck])"
     lappend lines "the TPG schematic [dict get $sources schematic] drives C of the extracted shaper\
         [dict get $sources extracted]; a second TPG whose GO stays low holds D"
-    lappend lines "delay chain at ss -20 C (mos_ss, cap_wcs, res_wcs; ngspice run of\
+    lappend lines "delay chain at ss 85 C (mos_ss, cap_wcs, res_wcs; ngspice run of\
         [dict get $sources delay_deck]): the delay schematic [dict get $sources delay_schematic],\
         IN on GO, drives GO of a second TPG schematic [dict get $sources schematic], whose IBN and\
         IBP it shares"
-    lappend lines [format "bench currents: tpg_ibn_ua %g uA into IBN, tpg_ibp_ua %g uA out of IBP\
-        (shaper: iin_n_ua %g uA, iin_p_ua %g uA)" [dict get $inputs tpg_ibn_ua] \
-        [dict get $inputs tpg_ibp_ua] [dict get $inputs iin_n_ua] [dict get $inputs iin_p_ua]]
+
+    # delivered currents against the nominal inputs
+    lappend lines "delivered currents: the bias schematic [dict get $sources bias] through the local\
+        mirrors [dict get $sources mirrors] (path a to generator A, path b to generator B and the\
+        chain, path s to the shaper) in both runs, read as GO rises"
+    set ibn [dict get $inputs tpg_ibn_ua]
+    set ibp [dict get $inputs tpg_ibp_ua]
+    set iin_n [dict get $inputs iin_n_ua]
+    set iin_p [dict get $inputs iin_p_ua]
+    lappend lines [format "  generator A: %.1f uA into IBN and %.1f uA out of IBP, %.3f and %.3f of\
+        tpg_ibn_ua %g uA and tpg_ibp_ua %g uA" [dict get $figs tpg_ibn_used_ua] \
+        [dict get $figs tpg_ibp_used_ua] [expr {[dict get $figs tpg_ibn_used_ua] / $ibn}] \
+        [expr {[dict get $figs tpg_ibp_used_ua] / $ibp}] $ibn $ibp]
+    lappend lines [format "  generator B and the chain: %.1f uA into IBN and %.1f uA out of IBP, %.3f\
+        and %.3f of the same" [dict get $delay delay_ibn_used_ua] [dict get $delay delay_ibp_used_ua] \
+        [expr {[dict get $delay delay_ibn_used_ua] / $ibn}] \
+        [expr {[dict get $delay delay_ibp_used_ua] / $ibp}]]
+    lappend lines [format "  shaper: %.1f uA into IBN and %.1f uA out of IBP, %.3f and %.3f of\
+        iin_n_ua %g uA and iin_p_ua %g uA" [dict get $figs iin_n_used_ua] \
+        [dict get $figs iin_p_used_ua] [expr {[dict get $figs iin_n_used_ua] / $iin_n}] \
+        [expr {[dict get $figs iin_p_used_ua] / $iin_p}] $iin_n $iin_p]
 
     # figures
     set notes [dict create \
-        temp_c         {} \
-        tpg_peak_v     {peak of C after GO} \
-        tpg_rise_ps    {10% of peak on the rise to the peak} \
-        tpg_fall_ps    {peak to 10% of peak on the fall} \
-        tpg_width_ps   {between the 10%-of-peak crossings} \
-        tpg_q_rise_pc  {charge from the generator's own supply while C goes from 20% to 60% of peak} \
-        tpg_dv_rise_v  {that voltage step} \
-        tpg_dt_rise_ps {its time}]
+        temp_c          {} \
+        tpg_peak_v      {peak of C after GO} \
+        tpg_rise_ps     {10% of peak on the rise to the peak} \
+        tpg_fall_ps     {peak to 10% of peak on the fall} \
+        tpg_width_ps    {between the 10%-of-peak crossings} \
+        tpg_q_rise_pc   {charge from the generator's own supply while C goes from 20% to 60% of peak} \
+        tpg_dv_rise_v   {that voltage step} \
+        tpg_dt_rise_ps  {its time} \
+        tpg_ibn_used_ua {into generator A's IBN as GO rises} \
+        tpg_ibp_used_ua {out of generator A's IBP as GO rises} \
+        iin_n_used_ua   {into the shaper's IBN as GO rises} \
+        iin_p_used_ua   {out of the shaper's IBP as GO rises}]
     lappend lines "figures of the TPG run"
     lappend lines {*}[figure_lines $tpg_figures $figs $notes]
     set notes [dict create \
         temp_c            {} \
         delay_tau_ps      {GO at VDD/2 to OUT at VDD/2, rising} \
         delay_tau_fall_ps {the same on the falling edge (reported only)} \
-        delay_d_peak_v    {peak of the second generator's output after OUT rises}]
+        delay_d_peak_v    {peak of the second generator's output after OUT rises} \
+        delay_ibn_used_ua {into IBN of the chain and the second generator as GO rises} \
+        delay_ibp_used_ua {out of their IBP as GO rises}]
     lappend lines "figures of the delay run"
     lappend lines {*}[figure_lines $delay_figures $delay $notes]
 
@@ -1124,7 +1168,8 @@ proc ::diplet::sizing::tpg_report {inputs figs delay ev sources} {
     lappend lines "check"
     foreach c [dict get $ev checks] {
         lassign $c name ok msg margin
-        lappend lines [format "  %s: t0_est_ps %.1f <= t0_budget_ps %g at ss, wcs, -20 C: margin %+.1f ps  %s" \
+        lappend lines [format "  %s: t0_est_ps %.1f <= t0_budget_ps %g at ss, wcs, 85 C with the delivered\
+            currents: margin %+.1f ps  %s" \
             $name [dict get $d t0_est_ps] [dict get $inputs t0_budget_ps] $margin \
             [expr {$ok ? "pass" : "FAIL"}]]
     }

@@ -58,7 +58,9 @@ set sources [dict create \
     schematic       [shown [dict get $opts -schematic]] \
     extracted       [shown [dict get $opts -extracted]] \
     delay_deck      sizing/delay.sp \
-    delay_schematic [shown [dict get $opts -delay]]]
+    delay_schematic [shown [dict get $opts -delay]] \
+    bias            [shown $diplet::sizing::bias_schematic] \
+    mirrors         [shown $diplet::sizing::mirrors_schematic]]
 set text [diplet::sizing::tpg_report $inputs $figs $delay $ev $sources]
 puts $text
 puts [format "TPG stage took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]

@@ -356,7 +356,7 @@ proc delay_chain_deck {} {
         {^\.lib cornerMOSlv\.lib mos_ss$}    {.lib cornerMOSlv.lib mos_tt}
         {^\.lib cornerCAP\.lib cap_wcs$}     {.lib cornerCAP.lib cap_typ}
         {^\.lib cornerRES\.lib res_wcs$}     {.lib cornerRES.lib res_typ}
-        {^\.temp -20$}                       {.temp 27}
+        {^\.temp 85$}                        {.temp 27}
     } {
         if {[regsub -line $from $deck $to deck] != 1} {
             error "hand: sizing/delay.sp has no line '$from'"
@@ -430,7 +430,8 @@ proc delay_hand_figures {} {
     set fh [open [file join $bench_root cells delay delay.spice]]
     set text [read $fh]
     close $fh
-    set files {build/sizing.param cells/delay/delay.spice cells/tpg/tpg.spice}
+    set files {build/sizing.param cells/delay/delay.spice cells/tpg/tpg.spice cells/bias/bias.spice
+        cells/mirrors/mirrors.spice}
     set chain [bench_figures [delay_spice $delay_hand_dir chain [delay_chain_deck] $files] \
         {temp_c delay_tau_ps delay_tau_fall_ps}]
     set stage [bench_figures [delay_spice $delay_hand_dir stage [delay_stage_deck $text] $files] \
@@ -491,5 +492,112 @@ test delay-tau-hand-doubled {the same comparison with the stage delay doubled fa
     delay_ratio_ok [delay_ratio [dict get $f delay_tau_ps] [dict get $f stages] \
         [expr {2 * [dict get $f stage_rise_ps]}] [expr {2 * [dict get $f stage_fall_ps]}]]
 } -result 0
+
+# ---- local mirrors: delivered current over input against the device ratio ---------------------
+# Path a of the local mirrors at tt 27 C on the schematic: 8.15 uA into SRCA and out of SINKA (the
+# bias network's nominal branch), IBNA held at 0.55 V and IBPA at 0.27 V (the generator's pins at
+# rest). The delivered current over the input is held against the ratio of the devices' widths
+# in the schematic, stage 1 times stage 2 (equal lengths within each stage), within 10%.
+
+# the total width in um of device DEV in the schematic TEXT, which must be there once
+proc mirrors_width {text dev} {
+    regsub -all {\n\+} $text { } text
+    set own [regexp -all -inline -line -nocase "^${dev}\\s.*$" $text]
+    if {[llength $own] != 1} {
+        error "hand: $dev is [expr {[llength $own] ? {given twice} : {missing}}] in the schematic"
+    }
+    if {![regexp -nocase {\sw=([0-9.]+)u(?:\s|$)} [lindex $own 0] -> w] || ![string is double -strict $w]} {
+        error "hand: $dev has no width in um: [lindex $own 0]"
+    }
+    return $w
+}
+
+# the device ratio of one path: stage 1 (copy over diode) times stage 2 (output over main)
+proc mirrors_ratio {text diode copy main out} {
+    expr {double([mirrors_width $text $copy]) / [mirrors_width $text $diode]
+          * [mirrors_width $text $out] / [mirrors_width $text $main]}
+}
+
+proc mirrors_ratio_ok {measured expected} {
+    expr {abs($measured / $expected - 1) <= 0.10}
+}
+
+# the delivered currents of path a over its inputs, from an ngspice run at tt 27 C
+proc mirrors_hand_figures {} {
+    set deck {* local mirrors, path a, at tt 27 C for a hand check
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include mirrors.spice
+.temp 27
+Vdd   vdd  0  1.2
+Ven   en   0  1.2
+Venb  enb  0  0
+Isa   vdd  sa  8.15u
+Ika   ka   0   8.15u
+Vna   na   0   0.55
+Vpa   pa   0   0.27
+Vnb   nb   0   0.55
+Vpb   pb   0   0.27
+Vns   ns   0   0.8
+Vps   ps   0   0.15
+Xm vdd 0 en enb ka kb ks sa sb ss na pa nb pb ns ps mirrors
+.control
+set num_threads = 1
+op
+let n_ratio = i(vna) / 8.15e-6
+let p_ratio = -i(vpa) / 8.15e-6
+echo "n_ratio = $&n_ratio"
+echo "p_ratio = $&p_ratio"
+.endc
+.end}
+    set out [delay_spice [makeDirectory mirrors_hand] mirrors $deck {cells/mirrors/mirrors.spice}]
+    bench_figures $out {n_ratio p_ratio}
+}
+
+set mirrors_case {* two paths
+XN1a SRCA SRCA VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
+XN2a pca  SRCA VSS VSS sg13_lv_nmos w=6u l=0.25u ng=6
+XPMa pxa  pga  VDD VDD sg13_lv_pmos w=14u l=0.2u ng=2
+XPOa pya  pga  VDD VDD sg13_lv_pmos w=70u
++ l=0.2u ng=10
+}
+
+test mirrors-hand-width {a device's width is read, its continuation line too} -body {
+    list [mirrors_width $mirrors_case XN2a] [mirrors_width $mirrors_case XPOa] \
+        [mirrors_ratio $mirrors_case XN1a XN2a XPMa XPOa]
+} -result {6 70 30.0}
+
+test mirrors-hand-missing {a device missing from the schematic fails} -body {
+    list [catch {mirrors_width $mirrors_case XN2b} msg] $msg
+} -result {1 {hand: XN2b is missing in the schematic}}
+
+test mirrors-hand-twice {a device given twice fails} -body {
+    list [catch {mirrors_width "$mirrors_case\nXN2a a b c d sg13_lv_nmos w=6u l=0.25u\n" XN2a} msg] $msg
+} -result {1 {hand: XN2a is given twice in the schematic}}
+
+test mirrors-hand-garbled {a width that is not a number of um fails} -body {
+    list [catch {mirrors_width "XN2a a b c d sg13_lv_nmos w=6x l=0.25u\n" XN2a} msg] $msg
+} -result {1 {hand: XN2a has no width in um: XN2a a b c d sg13_lv_nmos w=6x l=0.25u}}
+
+test mirrors-hand-limits {against 30, 26.9 and 33.1 fail, 27.1 and 32.9 pass} -body {
+    lmap r {26.9 27.1 32.9 33.1} {mirrors_ratio_ok $r 30}
+} -result {0 1 1 0}
+
+test mirrors-hand-real {path a delivers its device ratio times its input within 10% at tt 27 C} -body {
+    set f [mirrors_hand_figures]
+    set text [read [set fh [open [file join $bench_root cells mirrors mirrors.spice]]]][close $fh]
+    set rn [mirrors_ratio $text XN1a XN2a XPMa XPOa]
+    set rp [mirrors_ratio $text XP1a XP2a XNMa XNOa]
+    puts "  IBNA over SRCA [format %.2f [dict get $f n_ratio]] against $rn,\
+          IBPA over SINKA [format %.2f [dict get $f p_ratio]] against $rp"
+    list [mirrors_ratio_ok [dict get $f n_ratio] $rn] [mirrors_ratio_ok [dict get $f p_ratio] $rp]
+} -result {1 1}
+
+test mirrors-hand-real-doubled {the same comparison against twice the device ratio fails} -body {
+    set f [mirrors_hand_figures]
+    set text [read [set fh [open [file join $bench_root cells mirrors mirrors.spice]]]][close $fh]
+    list [mirrors_ratio_ok [dict get $f n_ratio] [expr {2 * [mirrors_ratio $text XN1a XN2a XPMa XPOa]}]] \
+        [mirrors_ratio_ok [dict get $f p_ratio] [expr {2 * [mirrors_ratio $text XP1a XP2a XNMa XNOa]}]]
+} -result {0 0}
 
 cleanupTests

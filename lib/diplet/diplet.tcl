@@ -22,6 +22,7 @@ foreach diplet::part {
     leaf/rhigh_segment.tcl
     tile/ring.tcl
     tile/serpentine.tcl
+    tile/mirror.tcl
 } {
     source [file join $diplet::home $diplet::part]
 }

@@ -5,9 +5,10 @@ sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim), and the analog blocks drawn 
 block is the transmitter of a wearable impulse radar: a duty-cycled UWB monocycle pulse generator (two
 triangle generators, an inverter delay chain, a complementary source-coupled shaper on 100 ohm) with its
 always-on bias network. Built so far: the leaf cells (MOS finger row with end dummies, tap edge and
-corner, cap_cmim unit, rppd and rhigh segments), the tap-ring and serpentine tilers, the row placement
-helpers, the sizing code, the shaper, the triangle pulse generator, the delay chain and the bias
-reference with its switched intermediate branches.
+corner, cap_cmim unit, rppd and rhigh segments), the tap-ring, serpentine and interdigitated mirror
+tilers, the row placement helpers, the sizing code, the shaper, the triangle pulse generator, the delay
+chain, the bias reference with its switched intermediate branches, and the cascoded local mirrors that
+feed both generators and the shaper from it.
 
 ## Quick start (fresh machine)
 
@@ -38,17 +39,20 @@ prints the open items of signoff/pending and its own wall time.
     cells/tpg/           tpg.tcl and tpg.spice, the triangle pulse generator
     cells/delay/         delay.tcl and delay.spice, the current-starved inverter delay chain
     cells/bias/          bias.tcl and bias.spice, the reference, start-up and intermediate branches
+    cells/mirrors/       mirrors.tcl and mirrors.spice, the cascoded local mirrors with power-down
+                         and their wake pre-charge
     sizing/              sizing code and its ngspice decks: run.tcl writes build/sizing.{tcl,param},
                          and tpg_run.tcl (the TPG on the extracted shaper, the delay chain on a
                          second TPG's input) build/sizing/tpg.txt
     benches/             ngspice decks (shaper.sp, tpg.sp, preview.sp: the first monocycle from both
-                         generators, the chain and the shaper; iref.sp and startup.sp on the bias
-                         cell; serpentine.sp for the primitives)
+                         generators, the chain and the shaper on the bias network's own currents;
+                         iref.sp and startup.sp on the bias cell; mirrors.sp, the local mirrors'
+                         wake and sleep; serpentine.sp and mirror.sp for the primitives)
     signoff/             pulsegen.toml, prims.toml, the locked limits files, pending (open items)
     tests/               tcltest files and the runner (all.tcl); cases/ holds the project's own inputs
     doc/                 design_review.rst (the one review table: each finding and case, its
                          severity, fix, test or run, and state), one datasheet page a block
-                         (shaper.md, tpg.md, delay.md, bias.md, with the reference study decks in
+                         (shaper.md, tpg.md, delay.md, bias.md, mirrors.md, with the reference study decks in
                          bias_study/ and their table script bias_study.tcl) and one for the preview testbench
                          (preview.md), generated tables (*_table.md) with their generator
                          (bench_table.tcl), and the preview's plot (preview_tt27.svg) with its
