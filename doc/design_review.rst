@@ -63,11 +63,14 @@ The entries are listed below in the order of the review.
        mirrors, and only the reference is always on.
      - Standby bench at ff 85 C listing each always-on branch, and a printed wake figure (time for
        the tail to reach 90%).
-     - Open for the local mirrors, which are not built. The bias cell is built with this split:
-       only the reference and its start-up are always on (two branches of about 0.68 uA at tt
-       27 C), and its six intermediate branches (12 units of the reference's PMOS diode, about
-       8.2 uA each) are switched by EN. The cell draws 1.797 uA with EN low at ff 85 C on the
-       extracted layout (project row bias_always_on, at most 2.5 uA; Bias reference, section 4).
+     - Built. Only the reference and its start-up are always on (two branches of about 0.68 uA
+       at tt 27 C); the six intermediate branches (about 8.2 uA each) and the two-stage local
+       mirrors (1:7 or 1:11, then 2:10, 2:20 or 2:8) are switched by EN. The bias cell draws 1.797
+       uA with EN low at ff 85 C (row bias_always_on, at most 2.5 uA; Bias reference, section 4).
+       The mirrors leak 0.521 uA there, over their 0.35 uA allowance (stretch row mirrors_sleep;
+       Local mirrors, section 6). The wake figure is the mirrors testbench's delivered current at
+       2, 3.9 and 8 ns after EN (doc/mirrors_table.md). Runs: ``signoff run
+       signoff/pulsegen.toml`` in a copy of the tree at commit 45742ea.
        The shaper's part is
        built. Its mirror inputs (IBN, IBP) and every node go to a rail with EN low. Extracted
        (``signoff run signoff/pulsegen.toml`` at commit 08ae784), shaper.isleep_ua is at most
@@ -215,6 +218,13 @@ The entries are listed below in the order of the review.
        GO. The binding row shaper_hold_error (at most 10 mV) is met at every corner point: at most
        6.78 mV at ss 85 C, extracted (``signoff run signoff/pulsegen.toml`` at commit 08ae784),
        with GO 3.9 ns after EN.
+       On the block's own currents the shaper's IBN, which feeds the gates' level, comes from the
+       local mirrors, whose one-shot also drives the IBN pin up while waking (the wake drive of
+       the feed); the shaper's IBN current at GO is 0.937 to 1.059 of its settled value (stretch
+       row mirrors_wake_ibns; Local mirrors, section 5). The held level at GO on these currents is
+       not yet printed by a testbench; the lobe ratio on the preview is 0.998 to 1.011 (Preview of
+       the monocycle, section 2). Runs: ``signoff run signoff/pulsegen.toml`` in a copy of the
+       tree at commit 45742ea.
    * - 12
      - The comparator's delay sets the triangle. Two inverters (Wp = 2 Wn) cross mid-rail 134 to
        198 ps after the node passes 0.6 V at 4.4 V/ns, for every size pair tried, with the switch
@@ -317,15 +327,27 @@ The entries are listed below in the order of the review.
        settled value, 0.97 to 1.03 at every corner point (iref testbench).
      - Met for the intermediate branches: 0.999 to 1.018 (sources) and 0.983 to 1.003 (sinks) at
        the 15 extracted points. Without the devices a scratch schematic run with one copy moved b
-       by -112 mV and the current by 72% at 4 ns. The local mirrors' wake is not built.
+       by -112 mV and the current by 72% at 4 ns. The local mirrors have a wake-only pre-charge of
+       every diode and of the loads' pins; on the mirrors testbench their currents at 3.9 ns are
+       0.937 to 1.088 of the settled values, so the rows mirrors_wake_ibna to mirrors_wake_ibns
+       are stretch rows (cold points short, hot points over; three recorded attempts and the plan
+       in Local mirrors, section 5) and mirrors_wake_ibps (0.972 to 0.996) is binding. On the
+       preview the currents at GO are 0.935 to 1.087; the wake widens T0 at ss -20 C to 723.0 ps
+       (Preview of the monocycle, section 2). Runs: ``signoff run signoff/pulsegen.toml`` in a
+       copy of the tree at commit 45742ea.
    * - 19
      - The reference's spread has no per-corner budget.
      - High (T0, iavg)
      - Per-point targets: at least 0.85 of nominal at ss 85 C, at most about 1.2 at ff 85 C.
      - Project rows iref_ss85 and iref_ff85 on the iref testbench, and the 15-point tables of
        Bias reference, sections 4 and 5.
-     - Met on the extracted layout: 0.912 at ss 85 C and 1.127 at ff 85 C. The sizing T0 check at
-       ss 85 C moves with the local mirrors.
+     - Met for the reference on the extracted layout: 0.912 at ss 85 C and 1.127 at ff 85 C. The
+       delivered currents (Local mirrors, section 4) are 1.02 and 0.97 of 240 uA at ss 85 C for
+       the generators, and 1.40, 1.31 and 1.18 (shaper) at ff 85 C, over the 1.2 target, with the
+       preview's charge at 39.6 pC there. The sizing T0 check now runs at ss, wcs, 85 C on the
+       schematics of the bias network: t0_est_ps 468.7, margin 181.3 ps (build/sizing/tpg.txt in
+       the same copy). The widest point of the preview moved to ss -20 C, where the wake, not the
+       settled current, sets T0 (Preview of the monocycle, section 2).
    * - 20
      - The standby budget has no room for the reference as described.
      - High (istandby)
@@ -333,7 +355,9 @@ The entries are listed below in the order of the review.
        (local mirrors) and 0.2 uA (wake control) at ff 85 C: 2.5 uA.
      - Project row bias_always_on (iref testbench, EN low, ff 85 C); the standby bench comes with
        the whole block.
-     - Met: 1.797 uA on the extracted layout. The allowances are not yet measured.
+     - Met: 1.797 uA on the extracted layout. The mirrors' allowance is measured: 0.521 uA at ff
+       85 C, over its 0.35 uA (stretch row mirrors_sleep); the sum with the monocycle path's 0.947
+       uA is 3.265 uA. The wake control's allowance is not yet measured.
    * - 22
      - Start-up and iref run on a reference without its load.
      - High (startup rows, fault)

@@ -9,7 +9,7 @@ budget of the reference is the sum below.
 |---|---|---|
 | standby limit | 4.000 uA | specification, row istandby |
 | monocycle path asleep (shaper, both generators, delay chain) | -0.947 uA | preview testbench, operating point with EN low (Delay chain, section 2) |
-| allowance for the local mirrors asleep | -0.350 uA | allowance, not yet measured (mirrors not built) |
+| allowance for the local mirrors asleep | -0.350 uA | allowance; measured 0.521 uA on the extracted mirrors (Local mirrors, section 6), over it |
 | allowance for the wake control asleep | -0.200 uA | allowance, not yet measured (wake control not built) |
 | reference, start-up and the intermediate branches asleep | 2.503 uA | remainder |
 

@@ -94,7 +94,10 @@ TPG B's input at ss, wcs, -20 C (sizing/delay.sp) and the generator's schematic 
 shaper (sizing/tpg.sp). At commit 8b3aef5 it gives tau 194.7 ps and a width of 234.3 ps, so
 tau + triangle is 428.9 ps against the 650 ps budget. The extracted chain is slower: 251.8 ps at
 ss -20 C on the preview testbench, and with the width of the same run (275.0 ps) the extracted
-tau + triangle there is 526.8 ps.
+tau + triangle there is 526.8 ps. Since commit 45742ea both sizing runs take ss, wcs, 85 C and the
+bias network's currents (Triangle pulse generator, section 4); on the preview with those
+currents the chain's tau is 171.6 to 326.2 ps, longest at ss -20 C (Preview of the monocycle,
+section 2).
 
 A hand check in tests/bench.test (delay-tau-hand) compares tau with the stage count times one
 stage's delay, at tt 27 C on the schematic, at every `make test`. One stage is stage 2 of the

@@ -4,11 +4,13 @@
 The preview testbench (benches/preview.sp) builds the first monocycle from drawn cells: TPG A on C,
 the delay chain, TPG B on D and the shaper on 100 ohm, all four as extracted netlists ("rc"). EN
 rises at 1 ns and GO 3.9 ns later, as on the shaper's and the generator's testbenches. GO starts
-TPG A and the chain, and the chain's OUT starts TPG B (Design review table, finding 3). The bias
-network is not built, so bench current sources that follow EN stand in for its local mirrors: 240
-uA at each input of both generators, and the shaper's 800 uA (IBN) and 225 uA (IBP). All of them
-are drawn from VDD. The chain's starving gates share TPG B's mirror inputs. The deck runs one
-transient to 7.4 ns at a 10 ps max step.
+TPG A and the chain, and the chain's OUT starts TPG B (Design review table, finding 3). The inputs
+come from the block's own bias network: the extracted bias cell and the extracted local mirrors
+(Local mirrors, section 1) feed both generators and the shaper; GO is the only bench input. Earlier
+runs (commit 8b3aef5 and before) used bench current sources of 240 uA, 800 uA and 225 uA that
+followed EN. The chain's starving gates share TPG B's mirror inputs. An operating point with EN high
+and GO low gives the settled delivered currents; the deck then runs one transient to 7.4 ns at a 10
+ps max step.
 
 The testbench prints the figures below.
 
@@ -23,7 +25,9 @@ The testbench prints the figures below.
 | peak_a_mv, peak_b_mv | peaks of the triangles on C and D |
 | start_ps | GO at VDD/2 to the output's first 10% crossing |
 | residual_pct | largest \|Vout\| from 1 ns after the last 10% crossing to the end of the window, over the peak |
-| q_pulse_pc | VDD charge from EN rising to the last 10% crossing, bench currents included |
+| q_pulse_pc | VDD charge from EN rising to the last 10% crossing, the bias network included |
+| i_*_ua | each delivered current in the operating point with EN high and GO low |
+| go_* | each delivered current at GO over its settled value |
 
 The residual is the measure of the specification's ringing row, taken over the 0.5 to 0.8 ns that
 the window leaves after the pulse. If less than 100 ps is left, the testbench prints no residual and
@@ -31,32 +35,43 @@ the row fails. The testbench also writes the waveforms of GO, C, D and Vout into
 (preview_wave.txt) for the plot of section 3.
 
 ## 2. Results
-The figures in this section come from `signoff run signoff/pulsegen.toml` at commit 8b3aef5. The
-table of all 15 corner points is doc/preview_table.md, which doc/bench_table.tcl generates from the
-run logs. The project's rows on this testbench are summarised below with their worst value over the
-15 corner points. Every row is met at every point, so every row is binding.
+The figures in this section come from `signoff run signoff/pulsegen.toml` in a copy of the tree at
+commit 45742ea, on the bias network's own currents. The table of all 15 corner points is
+doc/preview_table.md, which doc/bench_table.tcl generates from the run logs. The project's rows on
+this testbench are summarised below with their worst value over the 15 corner points.
 
-| row | limit | worst (extracted, 15 points) | where |
-|---|---|---|---|
-| preview_swing | >= 600 mV | 692.1 mV (692.1 to 942.5) | ss 85 C |
-| preview_t0 | <= 700 ps | 643.2 ps (432.8 to 643.2) | ss 85 C |
-| preview_lobe_ratio | 0.75 to 1.33 | 1.024 (1.008 to 1.024) | fs -20 C |
-| preview_residual | <= 10% | 0.076% | ss -20 C |
-| preview_q_pulse | <= 43 pC | 36.1 pC (34.4 to 36.1) | fs -20 C |
+| row | limit | worst (extracted, 15 points) | where | bench sources, commit 8b3aef5 |
+|---|---|---|---|---|
+| preview_swing | >= 600 mV | 686.2 mV (686.2 to 919.6) | ss 85 C | 692.1 mV, ss 85 C |
+| preview_t0 | <= 700 ps | 723.0 ps (425.2 to 723.0) | ss -20 C | 643.2 ps, ss 85 C |
+| preview_lobe_ratio | 0.75 to 1.33 | 1.011 (0.998 to 1.011) | fs -20 C | 1.024, fs -20 C |
+| preview_residual | <= 10% | 0.062% | ss 27 C | 0.076%, ss -20 C |
+| preview_q_pulse | <= 43 pC | 39.6 pC (24.1 to 39.6) | ff 85 C | 36.1 pC, fs -20 C |
 
-The chain's tau is 181.0 to 257.5 ps, and the triangles' peaks lie 201.4 to 291.4 ps apart. The
-peaks on C and D are 563 to 593 mV and differ by at most 2.1 mV at any point, so TPG A, which starts
-3.9 ns after EN, and TPG B, which starts a tau later, give the same triangle. The lobes are within
-2.4% of each other. The output passes 10% of its peak 230 to 341 ps after GO.
+Row preview_t0 is missed at one point, ss -20 C (723.0 ps; ss 27 C gives 696.1 ps, ss 85 C 686.9
+ps), so it is a stretch row now; the other rows are met at every point and stay binding. The
+delivered currents at GO are 0.935 to 1.087 of their settled values (Local mirrors, section 5).
+
+The widest point moved from ss 85 C to ss -20 C. There the chain's tau is 326.2 ps, against 251.8 ps
+on bench sources, while the settled inputs are 0.96 and 0.94 of 240 uA. Run with the same layouts
+and GO 6 ns or 10 ns after EN (scratch runs at ss -20 C), T0 is 658.5 and 633.1 ps and tau 273.9 and
+256.7 ps: the extra width is the wake. At a cold corner the generators' mirror gates (1.3 to 1.7 pF)
+and the chain's starving gates still move at GO, because the bias network's currents rise over the
+first ns after EN where bench sources stepped at once. Raising paths a and b from 30 to 35 (the
+committed ratio) took T0 at ss -20 C from 737.3 ps (a sign-off run of a copy before that change) to
+723.0 ps, and twice to four times the pre-charge on the generators' pins gave 718.4 and 713.1 ps
+(scratch runs, not committed). Plan: the pre-charge timed so that it grows when cold
+(Local mirrors, section 5), and the settle delay of the wake block set from this testbench's T0 at
+ss -20 C within the charge budget; the block's row t0 stays pending until the pulse testbench.
 
 The 43 pC of row preview_q_pulse are the shaper's 33 pC (row shaper_q_pulse) and 5 pC for each
-generator (row tpg_q_pulse). The chain's own charge is a few fC a pulse.
+generator (row tpg_q_pulse); the bias network's own awake current now counts in it too.
 
 ## 3. The monocycle at tt 27 C
 The plot below shows C, D and the output at tt 27 C from the run of section 2, with GO's midpoint
 at 0 ns. doc/preview_plot.tcl draws it from the waveform file of that run
 (`tclsh doc/preview_plot.tcl build/signoff/pulsegen/spec/preview/tt_temp_27/preview_wave.txt
-doc/preview_tt27.svg 8b3aef5`); the waveform itself is not kept.
+doc/preview_tt27.svg 45742ea`); the waveform itself is not kept.
 
 ![Preview monocycle at tt 27 C](preview_tt27.svg)
 
@@ -71,8 +86,8 @@ knee, loses little swing (3% at tt -20 C). This is the case of the Design review
 the fault's entries on spec:t0 and spec:swing come with the whole block's testbench.
 
 ## 5. Open points
-- T0 has 57 ps of margin at ss 85 C, where the triangle is widest. The bias network's spread moves
-  both the triangle and tau, and tau follows the bias current only in part (doc/delay.md, section 2).
+- T0 is 23.0 ps over its row at ss -20 C on the bias network's own currents (section 2); it had 57
+  ps of margin at ss 85 C on bench sources.
 - Two extractions of the same layouts name the nets' pieces differently, and the figures move a
   little. Two sign-off runs of the same layouts, at commit 8b3aef5 and in the working tree just
   before it (whose testbench differed only in how the spacing is measured), gave 870.0 and 869.4 mV
@@ -80,5 +95,4 @@ the fault's entries on spec:t0 and spec:swing come with the whole block's testbe
 
 ## 6. Not run
 Mismatch, antenna and density rules were not run. The crossings of process and passive corners
-were not run. The testbench runs on bench currents, not on the bias network's mirrors, and with GO
-a fixed 3.9 ns after EN, not from a Command edge through the wake one-shot.
+were not run. GO comes a fixed 3.9 ns after EN, not from a Command edge through the wake one-shot.

@@ -148,7 +148,10 @@ a node of 698 fF by charge per volt and a charge current of 3.55 mA over the ris
 3.81 mA for the nominal 0.6 V rise in 110 ps. At that commit tau was taken as one triangle, and
 the T0 estimate was 468.5 ps against 650 ps. Since commit 8b3aef5 tau comes from a run of the delay
 chain's schematic (Delay chain, section 4), and the estimate is 428.9 ps. The extracted layout adds
-40 ps to the width (274.1 ps, above).
+40 ps to the width (274.1 ps, above). Since commit 45742ea the check runs at ss, wcs, 85 C, the widest
+point of the bench-source preview (Design review table, finding 19), with the generators' inputs
+delivered by the bias network's schematics instead of bench sources: 251.1 and 244.6 uA at GO, and
+the estimate is 468.7 ps (build/sizing/tpg.txt of the sign-off copy at that commit).
 
 ## 5. The comparator's delay, the attempts
 The plan first sized the generator as I/C alone. The design review's run (Design review table,
