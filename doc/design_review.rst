@@ -376,6 +376,15 @@ The entries are listed below in the order of the review.
 2. CI wall time (finding 9)
 ---------------------------
 
+``bash .ci/run`` was run on a clean clone at commit 45742ea with an empty environment (``env -i``,
+keeping only PATH and PYTHON_EXE, HOME an empty folder) on eight cores, not pinned. It passed in
+23 min 4 s by its own clock (``time``: 133 min 45 s of user CPU): 610 tests passed with one listed
+miss, the pulsegen spec check took 861 s with the new mirrors testbench (15 runs) and the preview
+now carrying the bias cell and the mirrors, and both configurations ended SIGNOFF OPEN. It was not
+timed on two cores; its CPU time alone is about 67 min over two cores, over the 60 min of finding
+21. Plan: the preview cut to tt or retired when the pulse testbench lands (finding 21), and one
+pulse run timed on two cores before its mismatch and fault entries.
+
 ``bash .ci/run`` was run on a clean clone at commit 8b3aef5 with an empty environment (``env -i``,
 keeping only PATH and PYTHON_EXE) and pinned to two cores (``taskset -c 0,1``). It passed in
 14 min 13 s by its own clock, with the delay chain and the preview bench added and the KLU solver
