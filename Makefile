@@ -80,19 +80,21 @@ $(addprefix build/gds/raw/,$(addsuffix .gds,$(BLOCKS))): build/gds/raw/%.gds: ce
 build/extracted/tpg.spice: build/gds/tpg.gds cells/tpg/tpg.spice
 	signoff extract signoff/pulsegen.toml tpg
 
-# the README's test command: the project's tests, then signoff on each configuration (both run,
-# and the target fails when either fails)
+# the README's test command: the project's tests, then signoff on each configuration (all run,
+# and the target fails when any fails)
 test: all
 	$(TCLSH) tests/all.tcl
 	@rc=0; \
 	signoff run signoff/prims.toml || rc=1; \
 	signoff run signoff/pulsegen.toml || rc=1; \
+	signoff run signoff/pulsegen_cross.toml || rc=1; \
 	exit $$rc
 
 signoff: all
 	@rc=0; \
 	signoff run signoff/prims.toml || rc=1; \
 	signoff run signoff/pulsegen.toml || rc=1; \
+	signoff run signoff/pulsegen_cross.toml || rc=1; \
 	exit $$rc
 
 clean:

@@ -48,7 +48,8 @@ prints the open items of signoff/pending and its own wall time.
                          generators, the chain and the shaper on the bias network's own currents;
                          iref.sp and startup.sp on the bias cell; mirrors.sp, the local mirrors'
                          wake and sleep; serpentine.sp and mirror.sp for the primitives)
-    signoff/             pulsegen.toml, prims.toml, the locked limits files, pending (open items)
+    signoff/             pulsegen.toml, pulsegen_cross.toml (the reference with crossed passives),
+                         prims.toml, the locked limits files, pending (open items)
     tests/               tcltest files and the runner (all.tcl); cases/ holds the project's own inputs
     doc/                 design_review.rst (the one review table: each finding and case, its
                          severity, fix, test or run, and state), one datasheet page a block
