@@ -1,19 +1,27 @@
 # ==========================================================================================
-# bias_study.tcl  15-point table of a reference study deck
+# bias_study.tcl  corner table of a reference study deck
 # ==========================================================================================
 
 namespace eval bias_study {
-    variable corners {tt ss ff sf fs}
-    variable temps   {-20 27 85}
+    variable corners   {tt ss ff sf fs}
+    variable crossings {ss_bcs ff_wcs}
+    variable temps     {-20 27 85}
 }
 
 # ---- corner files ------------------------------------------------------------------------
+# The five corners take the kit's pairing of passives; the crossings turn it round.
 proc bias_study::passives {corner} {
     switch -- $corner {
         ss      { return {res_wcs cap_wcs} }
         ff      { return {res_bcs cap_bcs} }
+        ss_bcs  { return {res_bcs cap_bcs} }
+        ff_wcs  { return {res_wcs cap_wcs} }
         default { return {res_typ cap_typ} }
     }
+}
+
+proc bias_study::mos {corner} {
+    return [lindex [split $corner _] 0]
 }
 
 # ---- one figure from an ngspice log ------------------------------------------------------
@@ -42,7 +50,7 @@ proc bias_study::run {deck dir corner temp} {
     set fd [open $deck]
     set text [read $fd]
     close $fd
-    set text [string map [list @MOS@ mos_$corner @RES@ $res @CAP@ $cap @TEMP@ $temp] $text]
+    set text [string map [list @MOS@ mos_[mos $corner] @RES@ $res @CAP@ $cap @TEMP@ $temp] $text]
     set path [file join $dir ${corner}_$temp.sp]
     set fd [open $path w]
     puts -nonewline $fd $text
@@ -52,31 +60,41 @@ proc bias_study::run {deck dir corner temp} {
 }
 
 # ---- table -------------------------------------------------------------------------------
+# One row a corner, then one a crossing; the last line gives the range of each group.
 proc bias_study::table {values} {
     variable corners
+    variable crossings
     variable temps
     set nom [dict get $values tt,27]
     if {$nom <= 0} {
         error "tt 27 C current is not positive: $nom"
     }
     set lines [list "| corner | -20 C | 27 C | 85 C |" "|---|---|---|---|"]
-    set all {}
-    foreach c $corners {
-        set row "| $c |"
-        foreach t $temps {
-            set r [expr {[dict get $values $c,$t] / $nom}]
-            lappend all $r
-            append row [format " %.3f |" $r]
+    set range [dict create corners {} crossings {}]
+    foreach group {corners crossings} {
+        foreach c [set $group] {
+            lassign [passives $c] res
+            set label [expr {$group eq "corners" ? $c : "[mos $c], [string range $res 4 end] passives"}]
+            set row "| $label |"
+            foreach t $temps {
+                set r [expr {[dict get $values $c,$t] / $nom}]
+                dict lappend range $group $r
+                append row [format " %.3f |" $r]
+            }
+            lappend lines $row
         }
-        lappend lines $row
     }
-    lappend lines "" [format "Nominal %.4g uA at tt 27 C; %.3f to %.3f of nominal." $nom \
-        [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+    set c [dict get $range corners]
+    set x [dict get $range crossings]
+    lappend lines "" [format "Nominal %.4g uA at tt 27 C; %.3f to %.3f of nominal at the 15 points,\
+        %.3f to %.3f at the crossings." $nom [tcl::mathfunc::min {*}$c] [tcl::mathfunc::max {*}$c] \
+        [tcl::mathfunc::min {*}$x] [tcl::mathfunc::max {*}$x]]
     return [join $lines \n]
 }
 
 proc bias_study::main {argv} {
     variable corners
+    variable crossings
     variable temps
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         error "usage: tclsh doc/bias_study.tcl DECK ?RUNDIR?"
@@ -92,7 +110,7 @@ proc bias_study::main {argv} {
     set deck [file normalize $deck]
     cd $dir
     set values [dict create]
-    foreach c $corners {
+    foreach c [concat $corners $crossings] {
         foreach t $temps {
             dict set values $c,$t [run $deck . $c $t]
         }

@@ -48,6 +48,13 @@ proc bias_devices_with {name line} {
     return $out
 }
 
+# The serpentines with one serpentine's KEY set to VALUE.
+proc bias_serps_with {name key value} {
+    set serps [dict get [diplet::cell::bias_defaults] serps]
+    dict set serps $name $key $value
+    return $serps
+}
+
 # ---- the schematic, read as text --------------------------------------------------------------
 
 # A SPICE size ("0.5u", "4u", "0.13u") in um.
@@ -165,17 +172,17 @@ proc bias_schematic_dummies {sch} {
 
 # ---- the design ------------------------------------------------------------------------------
 
-test bias-check-design {the defaults are accepted: 26 devices, QF in two rows} -body {
+test bias-check-design {the defaults are accepted: 32 devices, QF in two rows} -body {
     set p [diplet::cell::bias_check [bias_params]]
     list [dict size [dict get $p devs]] [dict get $p devs QF rows] [dict get $p devs QF nf]
-} -result {26 2 32}
+} -result {32 2 32}
 
 test bias-schematic-devices {the device table holds the schematic's devices, nets and sizes} -body {
     set sch [bias_schematic $bias_spice]
     set table [bias_table_mos [diplet::cell::bias_check [bias_params]]]
     set want [bias_schematic_mos $sch]
     list [llength $want] [expr {$table eq $want}]
-} -result {26 1}
+} -result {32 1}
 
 test bias-schematic-ports {the generator labels the schematic's ports in its order} -body {
     set sch [bias_schematic $bias_spice]
@@ -187,7 +194,7 @@ test bias-schematic-dummies {the schematic lists exactly the end dummies of the 
     set want [bias_implied_dummies [diplet::cell::bias_check [bias_params]]]
     set have [bias_schematic_dummies $sch]
     list [llength $want] [expr {$have eq $want}]
-} -result {54 1}
+} -result {66 1}
 
 test bias-schematic-dummies-miss {a schematic with one dummy line fewer does not agree} -body {
     set sch [bias_schematic $bias_spice]
@@ -225,7 +232,7 @@ test bias-check-split {a finger count that does not split into the rows is refus
 test bias-check-unplaced {a row that the plan leaves out is refused} -body {
     set hang [dict get [diplet::cell::bias_defaults] plan hang]
     bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set hang [lrange $hang 0 1]]]
-} -result {1 {bias: row CB is placed 0 times in the plan (once is needed)}}
+} -result {1 {bias: row CP is placed 0 times in the plan (once is needed)}}
 
 test bias-check-twice {a row that the plan places twice is refused} -body {
     set hang [dict get [diplet::cell::bias_defaults] plan hang]
@@ -243,24 +250,84 @@ test bias-check-pin-row {a pin that stops on a row which is no device is refused
 } -result {1 {bias: the plan names QX, which is no row}}
 
 test bias-check-serp {a serpentine of no segment is refused by the tiler's check} -body {
-    bias_try diplet::cell::bias_check [bias_params serp {w_um 0.5 l_um 11.5 n 0 dummies 1 plus x minus VSS}]
+    bias_try diplet::cell::bias_check [bias_params serps [bias_serps_with RH n 0]]
 } -result {1 {serpentine: n 0 is under the minimum 1 segment}}
+
+test bias-check-serp-garbled {a serpentine without its end nets is refused} -body {
+    set serps [dict get [diplet::cell::bias_defaults] serps]
+    dict unset serps RP minus
+    bias_try diplet::cell::bias_check [bias_params serps $serps]
+} -result {1 {bias: serpentine RP 'type rppd w_um 0.5 l_um 25 n 22 dummies 1 plus y' is not {type ... w_um ... l_um ... n ... dummies ... plus ... minus ...}}}
+
+test bias-check-serp-unplaced {a serpentine that the plan leaves out is refused} -body {
+    set at [dict get [diplet::cell::bias_defaults] plan serps_um]
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serps_um [lrange $at 0 1]]]
+} -result {1 {bias: serpentine RP is placed 0 times in the plan (once is needed)}}
+
+test bias-check-serp-twice {a serpentine that the plan places twice is refused} -body {
+    set at [dict get [diplet::cell::bias_defaults] plan serps_um]
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serps_um [concat $at {{RC 0 60 v}}]]]
+} -result {1 {bias: serpentine RC is placed 2 times in the plan (once is needed)}}
+
+test bias-check-serp-stranger {a plan that places a serpentine which is not in the table is refused} -body {
+    set at [dict get [diplet::cell::bias_defaults] plan serps_um]
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serps_um [concat $at {{RX 0 60 v}}]]]
+} -result {1 {bias: the plan places RX, which is no serpentine}}
+
+test bias-check-serp-turned {a serpentine turned by a quarter is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serps_um {{RC -0.1 0.2 vh} {RH 50.06 13.7 90} {RP 54.02 0.2 v}}]]
+} -result {1 {bias: serpentine placement 'RH 50.06 13.7 90' is not {NAME x y 0|v|h|vh}}}
+
+test bias-check-strap-nets {a strap between serpentine ends of two nets is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serp_straps {{RC PLUS RP PLUS}}]]
+} -result {1 {bias: the strap 'RC PLUS RP PLUS' joins h and y}}
+
+test bias-check-strap-end {a strap on an end that is neither PLUS nor MINUS is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serp_straps {{RC TOP RH MINUS}}]]
+} -result {1 {bias: serpentine RC has no end 'TOP' (PLUS or MINUS)}}
+
+test bias-check-strap-garbled {a strap that names three ends' worth of words is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serp_straps {{RC PLUS RH}}]]
+} -result {1 {bias: serpentine strap 'RC PLUS RH' is not {NAME END NAME END}}}
+
+test bias-check-serp-unwired {a serpentine end off the rail's net that no strap or pin takes is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set serp_straps {}]]
+} -result {1 {bias: the serpentine RH's MINUS end (h) is wired by nothing (no strap, no pin, and it is not the rail's net VSS)}}
+
+test bias-check-serp-rail {a serpentine end on the rail's net needs no strap or pin} -body {
+    set serps [bias_serps_with RP plus VSS]
+    set pins [lsearch -all -inline -not -index 0 [dict get [diplet::cell::bias_defaults] plan pins_um] y]
+    lindex [bias_try diplet::cell::bias_check [bias_params serps $serps plan [bias_plan_set pins_um $pins]]] 0
+} -result 0
 
 test bias-check-cap {a capacitor under MIM.f is refused by the unit's check} -body {
     bias_try diplet::cell::bias_check [bias_params cap {CA 1.14 1.14 a VSS}]
 } -match glob -result {1 {cmim_unit: area 1.2996 um2 * MIM.f *}}
 
 test bias-check-hang {a hanging group that is turned sideways is refused} -body {
-    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set hang {{1.14 h down S4 S1} {28.98 v right VF VS VB VA} {45.9 0 right CB}}]]
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set hang {{1.14 h down S4 S1} {28.98 v right VF VS VB VA} {45.9 0 right CP CB} {86.34 0 right S7}}]]
 } -result {1 {bias: hanging group '1.14 h down S4 S1' is not {x 0|v down|right ROW ...}}}
+
+test bias-check-cap-turned {a capacitor turned over (which the placement does not follow) is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set cap_um {76.53 14.86 v}]]
+} -result {1 {bias: capacitor placement '76.53 14.86 v' is not {x y 0|h}}}
+
+test bias-check-cap-garbled {a capacitor placement without its height is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set cap_um {76.53 h}]]
+} -result {1 {bias: capacitor placement '76.53 h' is not {x y 0|h}}}
 
 test bias-check-rail {a capacitor whose bottom plate is not on the rail's net is refused} -body {
     bias_try diplet::cell::bias_check [bias_params cap {CA 10 10 a VDD}]
 } -result {1 {bias: the CA bottom net VDD is not the rail's net VSS, to which it is drawn}}
 
-test bias-check-serp-end {a pin on the serpentine's end under another net is refused} -body {
-    bias_try diplet::cell::bias_check [bias_params serp {w_um 0.5 l_um 11.5 n 10 dummies 1 plus a minus VSS}]
-} -result {1 {bias: the x pin stops on the serpentine's PLUS end, which is a}}
+test bias-check-serp-end {a pin on a serpentine's end under another net is refused} -body {
+    bias_try diplet::cell::bias_check [bias_params serps [bias_serps_with RH plus a]]
+} -result {1 {bias: the x pin stops on the serpentine RH's PLUS end, which is a}}
+
+test bias-check-serp-pin-end {a pin on a serpentine end that is neither PLUS nor MINUS is refused} -body {
+    set pins [dict get [diplet::cell::bias_defaults] plan pins_um]
+    bias_try diplet::cell::bias_check [bias_params plan [bias_plan_set pins_um [concat $pins {{y 1 {serp RP MID}}}]]]
+} -result {1 {bias: serpentine RP has no end 'MID' (PLUS or MINUS)}}
 
 # ---- spacings and widths ---------------------------------------------------------------------
 
@@ -338,8 +405,13 @@ rename getcell diplet_hidden_getcell
 source @CELL@
 rename diplet_hidden_getcell getcell
 attempt refuse_param diplet::cell::bias pin_w_um 0.285
-attempt refuse_np diplet::cell::bias np_gap_um 2.865
+attempt refuse_np diplet::cell::bias np_gap_um 1.365
 attempt refuse_res diplet::cell::bias res_gap_um 1.505
+set plan [dict get [diplet::cell::bias_defaults] plan]
+dict set plan serps_um {{RC -0.1 0.2 vh} {RH 50.055 13.7 h} {RP 54.02 0.2 v}}
+attempt refuse_serps diplet::cell::bias plan $plan
+dict set plan serps_um {{RC -0.1 0.2 vh} {RH 50.06 13.695 h} {RP 54.02 0.2 v}}
+attempt refuse_strap diplet::cell::bias plan $plan
 say left_nothing [cellname list exists bias]
 attempt draw diplet::cell::bias
 diplet::util::focus bias
@@ -387,11 +459,19 @@ test bias-magic-refuse-param {a refused parameter in Magic names it} -body {
 
 test bias-magic-refuse-np {rings one grid step closer than np_gap_um are refused at the floorplan, naming the rows} -body {
     bias_saw refuse_np
-} -result {1 {bias: M2 and CB lie 2.86 um apart, under np_gap_um 2.865}}
+} -result {1 {bias: M2 and S7 lie 1.36 um apart, under np_gap_um 1.365}}
 
 test bias-magic-refuse-res {a serpentine one grid step closer to a ring than res_gap_um is refused} -body {
     bias_saw refuse_res
-} -result {1 {bias: M2 and serp lie 1.5 um apart, under res_gap_um 1.505}}
+} -result {1 {bias: M1 and RP lie 1.5 um apart, under res_gap_um 1.505}}
+
+test bias-magic-refuse-serps {two serpentines one grid step closer than their segments' spacing (the defaults keep it exactly) are refused} -body {
+    bias_saw refuse_serps
+} -result {1 {bias: serpentines RC and RH lie closer than their segments' spacing (0.82 um across, 0.67 um along)}}
+
+test bias-magic-refuse-strap {a strap between serpentine ends one grid step apart in height is refused} -body {
+    bias_saw refuse_strap
+} -result {1 {bias: the strap 'RC PLUS RH MINUS' joins ends at different heights}}
 
 test bias-magic-nothing-made {the refused draws leave no cell behind} -body {
     bias_saw left_nothing

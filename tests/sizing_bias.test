@@ -62,7 +62,7 @@ proc ::hb::param_value {text name} {
 test sizing-bias-parse-real {the recorded run (bias_real.txt, the whole log) gives every figure once at 27 C} -body {
     set f [diplet::sizing::bias_read [::hb::case bias_real.txt]]
     list [lsort [dict keys $f]] [dict get $f temp_c] [dict get $f iref_nom_ua] [dict get $f bias_sinka_ua]
-} -result [list [lsort $diplet::sizing::bias_figures] 27.0 8.15373 8.26171]
+} -result [list [lsort $diplet::sizing::bias_figures] 27.0 8.14309 8.252]
 
 test sizing-bias-parse-missing {a run without its iref_nom_ua line fails} -body {
     diplet::sizing::bias_read [::hb::case bias_missing.txt]
@@ -182,9 +182,9 @@ test sizing-bias-param-text {sizing.param carries the bias run's iref_nom_ua onc
     set nominal [diplet::sizing::bias_nominal [diplet::sizing::bias_read [::hb::case bias_real.txt]]]
     set t [diplet::sizing::param_text $in {itail_ma 5.912} sizing/run.tcl $nominal]
     list [::hb::param_value $t iref_nom_ua] \
-        [regexp -line {^\* nominal at tt 27 C \(mos_tt, res_typ, cap_typ\) by an ngspice run of sizing/bias.sp\n\.param iref_nom_ua = 8.15373$} $t] \
+        [regexp -line {^\* nominal at tt 27 C \(mos_tt, res_typ, cap_typ\) by an ngspice run of sizing/bias.sp\n\.param iref_nom_ua = 8.14309$} $t] \
         [::hb::param_value $t itail_ma]
-} -result {8.15373 1 5.912}
+} -result {8.14309 1 5.912}
 
 test sizing-bias-param-text-garbled {sizing.param refuses a garbled nominal} -body {
     diplet::sizing::param_text [::hb::inputs] {} sizing/run.tcl {iref_nom_ua 8.l5}
@@ -238,49 +238,82 @@ test sizing-bias-make-outputs {build/sizing.param and build/sizing.tcl carry the
     list [expr {$param == [dict get $run iref_nom_ua]}] [expr {[dict get $dict iref_nom_ua] == $param}]
 } -result {1 1}
 
-# ---- hand check: iref_nom against Vgs/R ---------------------------------------------------
-# The reference forces M1's Vgs across the rhigh chain from x to VSS, and the 1:1 PMOS mirror P1/P2
-# makes M1's current equal to the chain's. The loop therefore settles where M1's Id(Vgs) meets
-# Vgs/R, and SRCA's copy is 12 units of P2. M1 alone, its drain at 0.5 V (0.504 V in the cell), is
-# swept in a deck of this file's own, and the meeting point is interpolated on that sweep.
-# R is taken by hand from the kit's rhigh model at 27 C, its reference temperature. The subcircuit
-# passes W = w - 0.04 um to the model, and the model adds its own xw = -0.04 um, so the body is
-# 1360 ohm/sq over 11.5 um by 0.42 um. Each end of a segment adds rz = 80 ohm um / w = 160 ohm.
-# The head length (lhead) enters only the parasitic area and perimeter, and the model's field terms
-# are left out. Two tests hold this reading to the kit (its files' lines and a run of one segment).
-# Note that w - 0.04 um alone gives R 9% low and a ratio of 0.891.
-# Covered: the chain's resistance and segment count, M1's size, the copy ratio, and the value in
-# build/sizing.param. Not covered: the mirrors' Vds mismatch, the switch, the sink fold, start-up,
-# corners and layout. The sinks agree with SRCA within 2% and would pass here, so the branch that
-# iref_nom_ua reads is held by sizing-bias-deck-known-currents instead.
-# On the schematic at tt 27 C (working tree, 2026-12-23) the ratio was 0.997. Twice R gives 2.34
-# and half the copy ratio 1.99, both well outside the 10% allowed.
+# ---- hand check: iref_nom against the beta multiplier -------------------------------------
+# The reference is a beta multiplier. M1 and MK (8 units of M1) share the gate x, and the 1:1
+# PMOS mirror P1/P2 makes their currents equal (I_p), so I_p R1 = Vgs(M1 at I_p) - Vgs(unit at
+# I_p / 8). The follower M2 holds x at Vgs(M1 at I_p) across R2, and R2's current I_c = x / R2
+# flows in the diode PB. M5, equal to M1 on the same gate, copies I_p into PB as well. SRCA's
+# copy is 12 units of PB, so the hand gives SRCA = 12 (I_p + I_c). M1 alone, its drain at 0.5 V,
+# is swept in a deck of this file's own. Vgs(I) is interpolated in ln Id on that sweep, and I_p is
+# bisected between the two sweep currents where I R1 - (Vgs(I) - Vgs(I / 8)) changes sign.
+# R1 and R2 are taken by hand from the kit's models at 27 C, their reference temperature. The
+# rhigh subcircuit passes W = w - 0.04 um to the model, and the model adds its own xw = -0.04 um,
+# so the body is 1360 ohm/sq over 11.5 um by 0.42 um. Each end adds rz = 80 ohm um / w = 160 ohm.
+# The rppd subcircuit passes W = w + 0.006 um, and its model adds xw = +0.006 um, so the body is
+# 260 ohm/sq over 25 um by 0.512 um, and each end adds rz = 35 ohm um / w = 70 ohm. The head
+# length (lhead) enters only the parasitic area and perimeter, and the model's field terms are
+# left out. Three tests hold this reading to the kit (its files' lines and a run of one segment of
+# each kind).
+# Covered: the kinds, sizes and counts of R1's and R2's segments, M1's size, MK's unit count, M5
+# as M1, the mirror and copy ratios, and the value in build/sizing.param. Not covered: MK's body
+# effect, the Vds differences of M1, MK and M5, the switch, the sink fold, start-up, corners and
+# layout. The sinks agree with SRCA within 2% and would pass here, so the branch that iref_nom_ua
+# reads is held by sizing-bias-deck-known-currents instead.
+# Note that the omissions partly cancel. An operating point of the schematic at tt 27 C (a copy of
+# the working tree's schematic with ammeters in its branches, run outside the project on
+# 2026-12-24) gave 0.240 uA in M1, 0.255 uA in M5 and 0.425 uA in R2, against the hand's 0.259 uA
+# for I_p and 0.427 uA for I_c. MK's source sits at y = 67 mV there, and a run of MK alone at that
+# bias gave 0.239 uA, against 0.316 uA with its source on VSS. The drains of M1, MK and M5 sat at
+# 0.44, 0.60 and 0.53 V against the sweep's 0.5 V. The body effect raises the hand's I_p and the
+# sweep's Vds lowers it, for a net 8% above M1's current, and M5's larger Vds puts its copy 6%
+# above M1's current.
+# On the schematic at tt 27 C (the test run of the working tree on 2026-12-24) the ratio was
+# 0.990. Twice R1 and R2 gives 2.20 and half the copy ratio 1.98, both well outside the 10%
+# allowed.
 
 set ::hb::hand_dir [file join $root build tests bias_hand]
 
 # the hand's reading of the schematic and the kit
-set ::hb::m1_w_um      2
-set ::hb::m1_l_um      2
-set ::hb::m1_vds_v     0.5
-set ::hb::segments     10
-set ::hb::seg_w_um     0.5
-set ::hb::seg_l_um     11.5
-set ::hb::rsh_ohm      1360
-set ::hb::dw_sub_um    0.04
-set ::hb::dw_model_um  0.04
-set ::hb::rz_ohm_um    80
-set ::hb::copy_ratio   12
+set ::hb::m1_w_um       2.0
+set ::hb::m1_l_um       2.0
+set ::hb::m1_vds_v      0.5
+set ::hb::mk_units      8
+set ::hb::copy_ratio    12
 
-proc ::hb::segment_ohm {} {
-    variable rsh_ohm
-    variable seg_w_um
-    variable seg_l_um
-    variable dw_sub_um
-    variable dw_model_um
-    variable rz_ohm_um
-    expr {$rsh_ohm * $seg_l_um / ($seg_w_um - $dw_sub_um - $dw_model_um) + 2.0 * $rz_ohm_um / $seg_w_um}
+# segment kind  w (um)  l (um)  rsh (ohm/sq)  subcircuit dW (um)  model xw (um)  rz (ohm um)
+set ::hb::segment_kinds {
+    rhigh {w 0.5  l 11.5  rsh 1360  dw_sub -0.04   xw -0.04   rz 80}
+    rppd  {w 0.5  l 25.0  rsh 260   dw_sub  0.006  xw  0.006  rz 35}
 }
-proc ::hb::chain_ohm {} { expr {$::hb::segments * [segment_ohm]} }
+
+# R1 and R2 from their top node to VSS, as runs of {count kind}
+set ::hb::r1_runs {{22 rppd}}
+set ::hb::r2_runs {{1 rhigh} {36 rppd}}
+
+proc ::hb::segment_ohm {kind} {
+    set segment [dict get $::hb::segment_kinds $kind]
+    dict with segment {}
+    expr {$rsh * $l / ($w + $dw_sub + $xw) + 2.0 * $rz / $w}
+}
+proc ::hb::chain_ohm {runs} {
+    set ohm 0.0
+    foreach run $runs {
+        lassign $run count kind
+        set ohm [expr {$ohm + $count * [segment_ohm $kind]}]
+    }
+    return $ohm
+}
+proc ::hb::r1_ohm {} { chain_ohm $::hb::r1_runs }
+proc ::hb::r2_ohm {} { chain_ohm $::hb::r2_runs }
+
+# RUNS of {count kind} as the schematic reader gives them, {count {kind w l b m}}
+proc ::hb::runs_wanted {runs} {
+    lmap run $runs {
+        lassign $run count kind
+        set segment [dict get $::hb::segment_kinds $kind]
+        list $count [list $kind [dict get $segment w] [dict get $segment l] 0 1]
+    }
+}
 
 # the instance lines of the .subckt bias in TEXT, continuation lines joined, as a dict of the
 # lower-case instance name to its words
@@ -317,47 +350,90 @@ proc ::hb::param_word {words key} {
     }
     error "hand: [lindex $words 0] has no $key"
 }
+proc ::hb::fingers {words} {
+    set ng [param_word $words ng]
+    if {![string is digit -strict $ng] || $ng < 1} { error "hand: [lindex $words 0] ng '$ng' is not a count" }
+    return $ng
+}
 proc ::hb::device {instances name} {
     if {![dict exists $instances [string tolower $name]]} { error "hand: $name is missing in the schematic" }
     dict get $instances [string tolower $name]
 }
 
-# What the schematic gives for the hand's inputs: M1's terminals and size, the rhigh segments from
-# M1's gate to VSS (each as {w l b m}), the W ratios of SRCA's copy and of P1 over P2 at equal L.
-proc ::hb::schematic_inputs {text} {
-    set inst [instances $text]
-    set m1 [device $inst XM1]
-    set out [dict create m1 [list {*}[lrange $m1 1 5] [param_um $m1 w] [param_um $m1 l]]]
-
-    # the chain, walked from M1's gate
-    set node [lindex $m1 2]
+# the rhigh and rppd segments from NODE to VSS, each as {kind w l b m}
+proc ::hb::chain {inst node} {
     set used {}
     set segments {}
     while {$node ne {VSS}} {
         set next {}
         dict for {name words} $inst {
-            if {[lindex $words 4] ne {rhigh} || $name in $used} { continue }
+            if {[lindex $words 4] ni {rhigh rppd} || $name in $used} { continue }
             if {$node in [lrange $words 1 2]} { lappend next $name }
         }
         if {[llength $next] != 1} {
-            error "hand: [llength $next] unused rhigh segments at node $node, one wanted"
+            error "hand: [llength $next] unused resistor segments at node $node, one wanted"
         }
         set words [dict get $inst [lindex $next 0]]
         lappend used [lindex $next 0]
         set node [lindex [lsearch -inline -all -not -exact [lrange $words 1 2] $node] 0]
         if {$node eq {}} { error "hand: [lindex $words 0] has both ends on one node" }
-        lappend segments [list [param_um $words w] [param_um $words l] [param_word $words b] [param_word $words m]]
+        lappend segments [list [lindex $words 4] [param_um $words w] [param_um $words l] \
+            [param_word $words b] [param_word $words m]]
     }
-    dict set out segments $segments
+    return $segments
+}
 
-    # mirror ratios at equal L and a shared gate
-    set p2 [device $inst XP2]
-    foreach {key name} {copy XQA mirror XP1} {
-        set words [device $inst $name]
-        if {[lindex $words 2] ne [lindex $p2 2] || [param_um $words l] != [param_um $p2 l]} {
-            error "hand: $name does not share P2's gate and L"
+# SEGMENTS as runs of {count segment}, in order
+proc ::hb::runs_of {segments} {
+    set runs {}
+    foreach segment $segments {
+        if {[llength $runs] && [lindex $runs end 1] eq $segment} {
+            lset runs end 0 [expr {[lindex $runs end 0] + 1}]
+        } else {
+            lappend runs [list 1 $segment]
         }
-        dict set out $key [expr {[param_um $words w] / [param_um $p2 w]}]
+    }
+    return $runs
+}
+
+# What the schematic gives for the hand's inputs: M1's terminals and size, MK's terminals and unit
+# count, M5's terminals, R2 from M1's gate and R1 from MK's source to VSS (each segment as
+# {kind w l b m}), and the W ratios of SRCA's copy over PB and of P1 over P2 at equal L.
+proc ::hb::schematic_inputs {text} {
+    set inst [instances $text]
+    set m1 [device $inst XM1]
+    if {[fingers $m1] != 1} { error "hand: XM1 has [fingers $m1] fingers, one wanted" }
+    set unit_w [param_um $m1 w]
+    set unit_l [param_um $m1 l]
+    set out [dict create m1 [list {*}[lrange $m1 1 5] $unit_w $unit_l]]
+
+    # MK in units of M1
+    set mk [device $inst XMK]
+    set mk_w [expr {[param_um $mk w] / [fingers $mk]}]
+    if {$mk_w != $unit_w || [param_um $mk l] != $unit_l} {
+        error "hand: XMK's fingers (${mk_w}u by [param_um $mk l]u) differ from M1's (${unit_w}u by ${unit_l}u)"
+    }
+    dict set out mk [list {*}[lrange $mk 1 5] [fingers $mk]]
+
+    # M5 as M1
+    set m5 [device $inst XM5]
+    if {[param_um $m5 w] != $unit_w || [param_um $m5 l] != $unit_l || [fingers $m5] != 1} {
+        error "hand: XM5 ([param_um $m5 w]u by [param_um $m5 l]u) is not M1's size"
+    }
+    dict set out m5 [lrange $m5 1 5]
+
+    # the chains
+    dict set out r2 [chain $inst [lindex $m1 2]]
+    dict set out r1 [chain $inst [lindex $mk 3]]
+
+    # copy and mirror ratios at equal L and a shared gate
+    foreach {key name base} {copy XQA XPB mirror XP1 XP2} {
+        set words [device $inst $name]
+        set under [device $inst $base]
+        if {[lindex $words 2] ne [lindex $under 2] || [param_um $words l] != [param_um $under l]} {
+            error "hand: $name does not share [string range $base 1 end]'s gate and L"
+        }
+        dict set out $key [expr {[param_um $words w] / [param_um $under w]}]
     }
     return $out
 }
@@ -369,12 +445,14 @@ proc ::hb::kit_missing {} {
     set res [text_of [file join $ngspice resistors_mod.lib]]
     regsub -all {\n\+} $res { } res
     if {![regexp {(?s)\.subckt rhigh .*?\.ends rhigh} $res rhigh]} { error "hand: the kit has no rhigh subcircuit" }
+    if {![regexp {(?s)\.subckt rppd .*?\.ends rppd} $res rppd]} { error "hand: the kit has no rppd subcircuit" }
     if {![regexp {(?s)\.LIB res_typ\n.*?\.ENDL res_typ} [text_of [file join $ngspice cornerRES.lib]] typ]} {
         error "hand: the kit has no res_typ section"
     }
     set missing {}
     foreach {text pattern} [list \
         $typ   {rsh_rhigh = 1360\M} \
+        $typ   {rsh_rppd\s+=\s+260\.0\M} \
         $rhigh {weff=w-0\.04e-6\M} \
         $rhigh {leff=\(b\+1\)\*l\+} \
         $rhigh {rzspec=80e-6\M} \
@@ -384,6 +462,15 @@ proc ::hb::kit_missing {} {
         $rhigh {rsh=rsh_rhigh\M} \
         $rhigh {xw=-0\.04\M} \
         $rhigh {rc=rz\M} \
+        $rppd  {weff=w\+0\.006e-6\M} \
+        $rppd  {leff=\(b\+1\)\*l\+} \
+        $rppd  {rzspec=35e-6\M} \
+        $rppd  {rz=rzspec/w-\(postsim>0\)} \
+        $rppd  {res_rppd L=leff W=weff\M} \
+        $rppd  {c1=1 c2=1\M} \
+        $rppd  {rsh=rsh_rppd\M} \
+        $rppd  {xw=0\.006\M} \
+        $rppd  {rc=rz\M} \
         [text_of $va] {weff_um\s*=\s*\(w_um\+xw\+} \
         [text_of $va] {r0\s*=\s*rsh\*delr_rsh\*\(leff_um/weff_um\)} \
         [text_of $va] {rc1_tnom\s*=\s*\(rc\+rcw/w_um\)/c1;} \
@@ -421,6 +508,30 @@ proc ::hb::spice {dir name deck} {
         if {[regexp -nocase {^\s*error} $line]} { error "hand: ngspice error: [string trim $line]" }
     }
     return $log
+}
+
+# one segment of KIND run at tt 27 C with VOLTS across it; its resistance
+proc ::hb::segment_sim {kind volts} {
+    set segment [dict get $::hb::segment_kinds $kind]
+    dict with segment {}
+    set log [spice [file join $::hb::hand_dir $kind] $kind "* one $kind segment at tt 27 C for a hand check
+.lib cornerRES.lib res_typ
+.temp 27
+Va  a  0  $volts
+Vm  b  0  0
+XR  a  b  0  $kind w=${w}u l=${l}u b=0 m=1
+.control
+set num_threads = 1
+op
+let r_ohm = $volts / i(vm)
+echo \"temp_c = \$temp\"
+echo \"segment_ohm = \$&r_ohm\"
+.endc
+.end"]
+    if {![regexp -line {^temp_c = 27$} $log] || ![regexp -line {^segment_ohm = (\S+)$} $log -> sim]} {
+        error "hand: the $kind segment run gave no figure at 27 C"
+    }
+    return $sim
 }
 
 proc ::hb::m1_deck {} {
@@ -469,31 +580,81 @@ proc ::hb::sweep_parse {text {min_points 100}} {
     return $out
 }
 
-# The Vgs where Id(Vgs) rises through Vgs/R_OHM on SWEEP, by linear interpolation. Near zero Id
-# leaks above Vgs/R and then falls under it, so the one upward crossing is the reference's
-# operating point.
-proc ::hb::loop_solve {sweep r_ohm} {
-    set up {}
+# SWEEP refused unless its Id is positive and rises at every point
+proc ::hb::sweep_rising {sweep} {
+    set n 0
     set prev {}
     foreach point $sweep {
-        lassign $point v i
-        set f [expr {$i - $v / $r_ohm}]
-        if {$prev ne {}} {
-            lassign $prev pv pf
-            if {$pf < 0 && $f >= 0} {
-                lappend up [expr {$pv - $pf * ($v - $pv) / ($f - $pf)}]
-            }
-        }
-        set prev [list $v $f]
+        incr n
+        set i [lindex $point 1]
+        if {$i <= 0} { error "hand: Id at sweep point $n is not positive" }
+        if {$prev ne {} && $i <= $prev} { error "hand: Id does not rise at sweep point $n" }
+        set prev $i
     }
-    if {[llength $up] != 1} {
-        error "hand: Id rises through Vgs/R [llength $up] times on the sweep, once wanted"
-    }
-    return [lindex $up 0]
 }
 
-proc ::hb::hand_ua {sweep r_ohm ratio} {
-    expr {$ratio * [loop_solve $sweep $r_ohm] / $r_ohm * 1e6}
+# the Vgs where SWEEP carries CURRENT, interpolated in ln Id
+proc ::hb::vgs_at {sweep current} {
+    if {$current < [lindex $sweep 0 1] || $current > [lindex $sweep end 1]} {
+        error "hand: Id $current A is outside the sweep"
+    }
+    set low 0
+    set high [expr {[llength $sweep] - 1}]
+    while {$high - $low > 1} {
+        set mid [expr {($low + $high) / 2}]
+        if {[lindex $sweep $mid 1] <= $current} { set low $mid } else { set high $mid }
+    }
+    lassign [lindex $sweep $low] v0 i0
+    lassign [lindex $sweep $high] v1 i1
+    expr {$v0 + ($v1 - $v0) * log($current / $i0) / log($i1 / $i0)}
+}
+
+proc ::hb::ptat_diff {sweep r1_ohm units current} {
+    expr {$current * $r1_ohm - ([vgs_at $sweep $current] - [vgs_at $sweep [expr {$current / $units}]])}
+}
+
+# The current I_p where I_p R1_OHM = Vgs(I_p) - Vgs(I_p / UNITS) on SWEEP. The difference of the
+# two sides is taken at every sweep current whose UNITS-th part is on the sweep too, and it must
+# change sign exactly once along them. Near zero Id the Vgs difference exceeds I R1, and at high
+# Id it falls under it.
+proc ::hb::ptat_solve {sweep r1_ohm units} {
+    sweep_rising $sweep
+    set first [expr {$units * [lindex $sweep 0 1]}]
+    set changes {}
+    set prev {}
+    foreach point $sweep {
+        set current [lindex $point 1]
+        if {$current < $first} { continue }
+        set diff [ptat_diff $sweep $r1_ohm $units $current]
+        if {$prev ne {} && ([lindex $prev 1] < 0) != ($diff < 0)} {
+            lappend changes [list [lindex $prev 0] $current]
+        }
+        set prev [list $current $diff]
+    }
+    if {[llength $changes] != 1} {
+        error "hand: I R1 - (Vgs(I) - Vgs(I/K)) changes sign [llength $changes] times on the sweep, once wanted"
+    }
+
+    # bisection
+    lassign [lindex $changes 0] low high
+    set low_negative [expr {[ptat_diff $sweep $r1_ohm $units $low] < 0}]
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {0.5 * ($low + $high)}]
+        if {([ptat_diff $sweep $r1_ohm $units $mid] < 0) == $low_negative} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+# the hand's parts as a dict: ip_a and ic_a in A, x_v in V, the copy ratio and srca_ua
+proc ::hb::hand_parts {sweep r1_ohm r2_ohm units copy} {
+    set ip [ptat_solve $sweep $r1_ohm $units]
+    set x  [vgs_at $sweep $ip]
+    set ic [expr {$x / $r2_ohm}]
+    dict create ip_a $ip x_v $x ic_a $ic copy $copy srca_ua [expr {$copy * ($ip + $ic) * 1e6}]
 }
 proc ::hb::ratio_ok {ratio} {
     expr {$ratio > 0.9 && $ratio < 1.1}
@@ -515,88 +676,139 @@ proc ::hb::iref_nom {} {
     param_value [text_of [file join $::root build sizing.param]] iref_nom_ua
 }
 
-# a made-up device: Id = 1e-5 A/V^2 x Vgs^2 plus 1 pA of leakage, on 1 mV steps to 0.6 V
-proc ::hb::square_sweep {} {
+# iref_nom_ua over the hand's SRCA, printed with the hand's parts under LABEL
+proc ::hb::compare {label parts} {
+    set iref [iref_nom]
+    set ip_ua [expr {[dict get $parts ip_a] * 1e6}]
+    set ic_ua [expr {[dict get $parts ic_a] * 1e6}]
+    set ratio [expr {$iref / [dict get $parts srca_ua]}]
+    puts [format "  %s: I_p %.4f uA, x = Vgs(I_p) %.4f V, I_c = x / R2 %.4f uA" $label $ip_ua \
+        [dict get $parts x_v] $ic_ua]
+    puts [format "  iref_nom_ua %s (build/sizing.param) against %g x (%.4f + %.4f) uA = %.3f uA, ratio %.3f" \
+        $iref [dict get $parts copy] $ip_ua $ic_ua [dict get $parts srca_ua] $ratio]
+    return $ratio
+}
+
+# a made-up device: Id = 1 nA x exp(Vgs / 37.5 mV), on 1 mV steps to 0.6 V
+proc ::hb::exp_sweep {} {
     set out {}
     for {set k 0} {$k <= 600} {incr k} {
         set v [expr {$k * 1e-3}]
-        lappend out [list $v [expr {1e-5 * $v * $v + 1e-12}]]
+        lappend out [list $v [expr {1e-9 * exp($v / 0.0375)}]]
     }
     return $out
 }
 
-test bias-hand-segment {one segment by hand: 1360 x 11.5 / 0.42 + 2 x 160 = 37558.1 ohm, the chain 375.581 kohm} -body {
-    list [format %.1f [::hb::segment_ohm]] [format %.3f [expr {[::hb::chain_ohm] / 1e3}]]
-} -result {37558.1 375.581}
+test bias-hand-segment {the segments by hand: rhigh 1360 x 11.5 / 0.42 + 2 x 160 = 37558.1 ohm, rppd 260 x 25 / 0.512 + 2 x 70 = 12835.3 ohm, R1 282.377 kohm, R2 499.629 kohm} -body {
+    list [format %.1f [::hb::segment_ohm rhigh]] [format %.1f [::hb::segment_ohm rppd]] \
+        [format %.3f [expr {[::hb::r1_ohm] / 1e3}]] [format %.3f [expr {[::hb::r2_ohm] / 1e3}]]
+} -result {37558.1 12835.3 282.377 499.629}
 
-# The hand's reading of the model against the model itself: one segment with the 25.6 mV that
-# each segment carries in the cell.
+# The hand's reading of the model against the model itself: one segment with the voltage that
+# it carries in the cell (16 mV on the rhigh segment, 5.5 mV on each rppd segment of R2).
 test bias-hand-segment-sim {a run of one rhigh segment at tt 27 C agrees with the hand's 37558.1 ohm within 0.5%} -body {
-    set log [::hb::spice [file join $::hb::hand_dir segment] segment "* one rhigh segment at tt 27 C for a hand check
-.lib cornerRES.lib res_typ
-.temp 27
-Va  a  0  0.0256
-Vm  b  0  0
-XR  a  b  0  rhigh w=${::hb::seg_w_um}u l=${::hb::seg_l_um}u b=0 m=1
-.control
-set num_threads = 1
-op
-let r_ohm = 0.0256 / i(vm)
-echo \"temp_c = \$temp\"
-echo \"segment_ohm = \$&r_ohm\"
-.endc
-.end"]
-    if {![regexp -line {^temp_c = 27$} $log] || ![regexp -line {^segment_ohm = (\S+)$} $log -> sim]} {
-        error "hand: the segment run gave no figure at 27 C"
-    }
-    puts "  one segment: run [format %.1f $sim] ohm, hand [format %.1f [::hb::segment_ohm]] ohm"
-    expr {abs($sim / [::hb::segment_ohm] - 1) < 0.005}
+    set sim [::hb::segment_sim rhigh 0.016]
+    puts "  one rhigh segment: run [format %.1f $sim] ohm, hand [format %.1f [::hb::segment_ohm rhigh]] ohm"
+    expr {abs($sim / [::hb::segment_ohm rhigh] - 1) < 0.005}
 } -result 1
 
-test bias-hand-kit {the kit's rhigh model and res_typ corner hold the values the hand takes} -body {
+test bias-hand-segment-sim-rppd {a run of one rppd segment at tt 27 C agrees with the hand's 12835.3 ohm within 0.5%} -body {
+    set sim [::hb::segment_sim rppd 0.0055]
+    puts "  one rppd segment: run [format %.1f $sim] ohm, hand [format %.1f [::hb::segment_ohm rppd]] ohm"
+    expr {abs($sim / [::hb::segment_ohm rppd] - 1) < 0.005}
+} -result 1
+
+test bias-hand-kit {the kit's rhigh and rppd models and res_typ corner hold the values the hand takes} -body {
     ::hb::kit_missing
 } -result {}
 
-test bias-hand-schematic {the bias schematic gives the hand's inputs: M1 2u by 2u from a to x, ten 0.5u by 11.5u segments from x to VSS, a copy of 12 and a 1:1 mirror} -body {
+test bias-hand-schematic {the bias schematic gives the hand's inputs: M1 2u by 2u from a to x, MK of 8 units from p to y, M5 as M1 from b, R2 one rhigh and 36 rppd segments from x to VSS, R1 22 rppd segments from y to VSS, a copy of 12 and a 1:1 mirror} -body {
     set s [::hb::schematic_inputs [::hb::text_of $diplet::sizing::bias_schematic]]
-    list [dict get $s m1] [llength [dict get $s segments]] [lsort -unique [dict get $s segments]] \
-        [dict get $s copy] [dict get $s mirror]
-} -result [list {a x VSS VSS sg13_lv_nmos 2.0 2.0} $::hb::segments \
-    [list [list $::hb::seg_w_um $::hb::seg_l_um 0 1]] 12.0 1.0]
+    list [dict get $s m1] [dict get $s mk] [dict get $s m5] \
+        [::hb::runs_of [dict get $s r2]] [::hb::runs_of [dict get $s r1]] [dict get $s copy] [dict get $s mirror]
+} -result [list [list a x VSS VSS sg13_lv_nmos $::hb::m1_w_um $::hb::m1_l_um] \
+    [list p x y VSS sg13_lv_nmos $::hb::mk_units] {b x VSS VSS sg13_lv_nmos} \
+    [::hb::runs_wanted $::hb::r2_runs] [::hb::runs_wanted $::hb::r1_runs] [expr {double($::hb::copy_ratio)}] 1.0]
+
+set ::hb::small_bias {.subckt bias VDD VSS
+XM1 a x VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMK p x y VSS sg13_lv_nmos w=16u l=2u ng=8
+XM5 b x VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRH x h VSS rhigh w=0.5u l=11.5u b=0 m=1
+XRC1 h VSS VSS rppd w=0.5u l=25u b=0 m=1
+XRP1 y VSS VSS rppd w=0.5u l=25u b=0 m=1
+XP1 a p VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XP2 p p VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XPB b b VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XQA ua b VDD VDD sg13_lv_pmos w=6u l=4u ng=12
+.ends bias}
+
+test bias-hand-schematic-small {a small schematic of the same topology gives its own chains and ratios} -body {
+    set s [::hb::schematic_inputs $::hb::small_bias]
+    list [dict get $s mk] [dict get $s r2] [dict get $s r1] [dict get $s copy] [dict get $s mirror]
+} -result {{p x y VSS sg13_lv_nmos 8} {{rhigh 0.5 11.5 0 1} {rppd 0.5 25.0 0 1}} {{rppd 0.5 25.0 0 1}} 12.0 1.0}
 
 test bias-hand-schematic-branch {a chain that branches fails} -body {
-    ::hb::schematic_inputs ".subckt bias VDD VSS
-XM1 a x VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XR1 x r1 VSS rhigh w=0.5u l=11.5u b=0 m=1
-XR2 r1 VSS VSS rhigh w=0.5u l=11.5u b=0 m=1
-XR3 r1 VSS VSS rhigh w=0.5u l=11.5u b=0 m=1
-.ends bias"
-} -returnCodes error -result {hand: 2 unused rhigh segments at node r1, one wanted}
+    ::hb::schematic_inputs [string map {"XRC1 h VSS VSS rppd w=0.5u l=25u b=0 m=1"
+        "XRC1 h VSS VSS rppd w=0.5u l=25u b=0 m=1\nXRC2 h VSS VSS rppd w=0.5u l=25u b=0 m=1"} $::hb::small_bias]
+} -returnCodes error -result {hand: 2 unused resistor segments at node h, one wanted}
 
 test bias-hand-schematic-open {a chain that does not reach VSS fails} -body {
-    ::hb::schematic_inputs ".subckt bias VDD VSS
-XM1 a x VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XR1 x r1 VSS rhigh w=0.5u l=11.5u b=0 m=1
-.ends bias"
-} -returnCodes error -result {hand: 0 unused rhigh segments at node r1, one wanted}
+    ::hb::schematic_inputs [string map {"XRP1 y VSS VSS" "XRP1 y y1 VSS"} $::hb::small_bias]
+} -returnCodes error -result {hand: 0 unused resistor segments at node y1, one wanted}
 
 test bias-hand-schematic-missing {a schematic without M1 fails} -body {
-    ::hb::schematic_inputs ".subckt bias VDD VSS\nXM2 b a x VSS sg13_lv_nmos w=4u l=1u ng=1\n.ends bias"
+    ::hb::schematic_inputs [string map {"XM1 a x VSS VSS sg13_lv_nmos w=2u l=2u ng=1\n" {}} $::hb::small_bias]
 } -returnCodes error -result {hand: XM1 is missing in the schematic}
 
-test bias-hand-solve-known {on Id = 1e-5 Vgs^2 with R = 400 kohm the loop settles at 0.25 V (0.2 mV), 0.625 uA, 7.5 uA at 12:1} -body {
-    set sweep [::hb::square_sweep]
-    list [::hb::near [::hb::loop_solve $sweep 4e5] 0.25 0.2e-3] \
-        [::hb::near [::hb::hand_ua $sweep 4e5 12] 7.5 0.01]
-} -result {1 1}
+test bias-hand-schematic-mk-fingers {an MK whose fingers are wider than M1 fails} -body {
+    ::hb::schematic_inputs [string map {"w=16u l=2u ng=8" "w=16u l=2u ng=4"} $::hb::small_bias]
+} -returnCodes error -result {hand: XMK's fingers (4.0u by 2.0u) differ from M1's (2.0u by 2.0u)}
 
-test bias-hand-solve-none {a sweep on which Id never rises through Vgs/R fails} -body {
-    ::hb::loop_solve [::hb::square_sweep] 100
-} -returnCodes error -result {hand: Id rises through Vgs/R 0 times on the sweep, once wanted}
+test bias-hand-schematic-mk-length {an MK longer than M1 fails} -body {
+    ::hb::schematic_inputs [string map {"w=16u l=2u ng=8" "w=16u l=2.5u ng=8"} $::hb::small_bias]
+} -returnCodes error -result {hand: XMK's fingers (2.0u by 2.5u) differ from M1's (2.0u by 2.0u)}
 
-test bias-hand-solve-twice {a sweep on which Id rises through Vgs/R twice fails} -body {
-    ::hb::loop_solve {{0.0 0.0} {0.1 -1e-6} {0.2 1e-6} {0.3 -1e-6} {0.4 2e-6}} 1e6
-} -returnCodes error -result {hand: Id rises through Vgs/R 2 times on the sweep, once wanted}
+test bias-hand-schematic-m1-fingers {an M1 of two fingers fails} -body {
+    ::hb::schematic_inputs [string map {"XM1 a x VSS VSS sg13_lv_nmos w=2u l=2u ng=1" "XM1 a x VSS VSS sg13_lv_nmos w=2u l=2u ng=2"} $::hb::small_bias]
+} -returnCodes error -result {hand: XM1 has 2 fingers, one wanted}
+
+test bias-hand-schematic-m5 {an M5 of another size than M1 fails} -body {
+    ::hb::schematic_inputs [string map {"XM5 b x VSS VSS sg13_lv_nmos w=2u" "XM5 b x VSS VSS sg13_lv_nmos w=4u"} $::hb::small_bias]
+} -returnCodes error -result {hand: XM5 (4.0u by 2.0u) is not M1's size}
+
+test bias-hand-schematic-copy-gate {a copy on another gate than PB's fails} -body {
+    ::hb::schematic_inputs [string map {"XQA ua b VDD" "XQA ua p VDD"} $::hb::small_bias]
+} -returnCodes error -result {hand: XQA does not share PB's gate and L}
+
+test bias-hand-solve-known {on Id = 1 nA exp(Vgs / 37.5 mV) with R1 = 300 kohm and K = 8, I_p = 37.5 mV ln 8 / R1 = 0.259930 uA, and with R2 = 500 kohm SRCA = 12 (I_p + x / R2) = 8.12353 uA (both 1e-6)} -body {
+    set parts [::hb::hand_parts [::hb::exp_sweep] 3e5 5e5 8 12]
+    set ip [expr {0.0375 * log(8) / 3e5}]
+    set srca [expr {12e6 * ($ip + 0.0375 * log($ip / 1e-9) / 5e5)}]
+    list [::hb::near [dict get $parts ip_a] $ip [expr {1e-6 * $ip}]] \
+        [::hb::near [dict get $parts srca_ua] $srca [expr {1e-6 * $srca}]] [format %.6f [expr {$ip * 1e6}]] \
+        [format %.5f $srca]
+} -result {1 1 0.259930 8.12353}
+
+test bias-hand-solve-none {a sweep on which I R1 never reaches the Vgs difference fails} -body {
+    ::hb::ptat_solve [::hb::exp_sweep] 1 8
+} -returnCodes error -result {hand: I R1 - (Vgs(I) - Vgs(I/K)) changes sign 0 times on the sweep, once wanted}
+
+test bias-hand-solve-twice {a sweep on which the difference changes sign twice fails} -body {
+    ::hb::ptat_solve {{0.0 1e-7} {0.01 2e-7} {0.30 4e-7} {0.31 8e-7} {0.32 1.6e-6} {0.60 3.2e-6}} 1e5 2
+} -returnCodes error -result {hand: I R1 - (Vgs(I) - Vgs(I/K)) changes sign 2 times on the sweep, once wanted}
+
+test bias-hand-solve-falling {a sweep whose Id falls fails} -body {
+    ::hb::ptat_solve {{0.0 1e-9} {0.1 2e-9} {0.2 1.5e-9} {0.3 4e-9}} 1e5 2
+} -returnCodes error -result {hand: Id does not rise at sweep point 3}
+
+test bias-hand-solve-zero {a sweep with an Id of zero fails} -body {
+    ::hb::ptat_solve {{0.0 0.0} {0.1 2e-9} {0.2 4e-9} {0.3 8e-9}} 1e5 2
+} -returnCodes error -result {hand: Id at sweep point 1 is not positive}
+
+test bias-hand-vgs-outside {a current above the sweep fails} -body {
+    ::hb::vgs_at {{0.0 1e-9} {0.1 2e-9} {0.2 4e-9}} 5e-9
+} -returnCodes error -result {hand: Id 5e-9 A is outside the sweep}
 
 test bias-hand-sweep-garbled {a garbled sweep line fails} -body {
     ::hb::sweep_parse " v-sweep  i(vs)\n 0.0 1e-10\n 1e-3 4.O2e-10\n" 2
@@ -614,31 +826,21 @@ test bias-hand-ratio-limits {ratios 0.899 and 1.101 fail, 0.901 and 1.099 pass} 
     lmap ratio {0.899 0.901 1.099 1.101} { ::hb::ratio_ok $ratio }
 } -result {0 1 1 0}
 
-test bias-hand-iref {iref_nom_ua of build/sizing.param is 12 Vgs/R from M1's sweep within 10% at tt 27 C} -body {
-    set sweep [::hb::hand_sweep]
-    set r [::hb::chain_ohm]
-    set vgs [::hb::loop_solve $sweep $r]
-    set hand [::hb::hand_ua $sweep $r $::hb::copy_ratio]
-    set iref [::hb::iref_nom]
-    set ratio [expr {$iref / $hand}]
-    puts "  iref_nom_ua $iref (build/sizing.param) against $::hb::copy_ratio x [format %.4f $vgs] V /\
-          [format %.3f [expr {$r / 1e3}]] kohm = $::hb::copy_ratio x [format %.4f [expr {$vgs / $r * 1e6}]] uA\
-          = [format %.3f $hand] uA, ratio [format %.3f $ratio]"
-    ::hb::ratio_ok $ratio
+test bias-hand-iref {iref_nom_ua of build/sizing.param is 12 (I_p + I_c) from M1's sweep within 10% at tt 27 C} -body {
+    set parts [::hb::hand_parts [::hb::hand_sweep] [::hb::r1_ohm] [::hb::r2_ohm] $::hb::mk_units $::hb::copy_ratio]
+    ::hb::ratio_ok [::hb::compare hand $parts]
 } -result 1
 
-test bias-hand-iref-double-r {the same comparison with twice the hand's R fails} -body {
-    set hand [::hb::hand_ua [::hb::hand_sweep] [expr {2 * [::hb::chain_ohm]}] $::hb::copy_ratio]
-    set ratio [expr {[::hb::iref_nom] / $hand}]
-    puts "  with 2 R: [format %.3f $hand] uA, ratio [format %.3f $ratio]"
-    ::hb::ratio_ok $ratio
+test bias-hand-iref-double-r {the same comparison with twice R1 and R2 fails} -body {
+    set parts [::hb::hand_parts [::hb::hand_sweep] [expr {2 * [::hb::r1_ohm]}] [expr {2 * [::hb::r2_ohm]}] \
+        $::hb::mk_units $::hb::copy_ratio]
+    ::hb::ratio_ok [::hb::compare "with 2 R1 and 2 R2" $parts]
 } -result 0
 
 test bias-hand-iref-half-copy {the same comparison with half the copy ratio fails} -body {
-    set hand [::hb::hand_ua [::hb::hand_sweep] [::hb::chain_ohm] [expr {$::hb::copy_ratio / 2.0}]]
-    set ratio [expr {[::hb::iref_nom] / $hand}]
-    puts "  with a copy of [expr {$::hb::copy_ratio / 2}]: [format %.3f $hand] uA, ratio [format %.3f $ratio]"
-    ::hb::ratio_ok $ratio
+    set copy [expr {$::hb::copy_ratio / 2.0}]
+    set parts [::hb::hand_parts [::hb::hand_sweep] [::hb::r1_ohm] [::hb::r2_ohm] $::hb::mk_units $copy]
+    ::hb::ratio_ok [::hb::compare "with a copy of [expr {$::hb::copy_ratio / 2}]" $parts]
 } -result 0
 
 cleanupTests

@@ -8,23 +8,32 @@ namespace eval diplet::cell {
 }
 
 # Devices (schematic name, type, finger width, length, fingers, rows, and which schematic nets go
-# on the row's S, D and G), the serpentine and the capacitor, and the floorplan's spacings. Rows of
-# a split device are named _a and _b. The plan places the rows (x in um of each group's first
-# row) and routes them: Metal2 gate segments, links and twins, the diodes' Metal2, the ENB gate
-# bus, Metal4 buses at their heights, and Metal3 jogs and pins at their x through their stops
-# (d, g, gm, s: a row's D bar, gate twin, G bar or S bar; bus; serp: the serpentine's end).
+# on the row's S, D and G), the serpentines (segment size and count, dummies, the nets of their
+# PLUS and MINUS ends) and the capacitor, and the floorplan's spacings. Rows of a split device are
+# named _a and _b. The plan places the rows (x in um of each group's first row), the serpentines
+# and the capacitor (lower left in um, and how each is turned) and routes them: Metal2 gate
+# segments, links and twins, the diodes' Metal2, the ENB gate bus, Metal1 straps between
+# serpentine ends, Metal4 buses at their heights, and Metal3 jogs and pins at their x through
+# their stops (d, g, gm, s: a row's D bar, gate twin, G bar or S bar; bus; serp: a serpentine's
+# end).
 proc diplet::cell::bias_defaults {} {
     return [dict create \
         devices {
             M1 nmos 2   2    1  1  VSS  a     x
             M2 nmos 4   1    1  1  x    b     a
-            P1 pmos 0.5 4    1  1  VDD  a     b
-            P2 pmos 0.5 4    1  1  VDD  b     b
-            CB pmos 2.5 4    4  1  VDD  VDD   b
+            MK nmos 2   2    8  1  y    p     x
+            M5 nmos 2   2    1  1  VSS  b     x
+            P1 pmos 0.5 4    1  1  VDD  a     p
+            P2 pmos 0.5 4    1  1  VDD  p     p
+            PB pmos 0.5 4    1  1  VDD  b     b
+            CP pmos 2.5 4    2  1  VDD  VDD   p
+            CB pmos 2.5 4    2  1  VDD  VDD   b
             S4 pmos 0.3 8    1  1  VDD  t     t
             S1 pmos 0.3 8    1  1  t    s     s
-            S2 nmos 1   0.5  1  1  VSS  s     a
-            S3 nmos 1   0.5  1  1  VSS  b     s
+            S2 nmos 5   0.5  1  1  VSS  s     x
+            S3 nmos 1   0.5  1  1  VSS  p     s
+            S7 pmos 4   0.5  1  1  b    k     k
+            S5 nmos 2   0.5  1  1  VSS  k     s
             QA pmos 0.5 4    12 1  VDD  ua    b
             VA pmos 2   0.13 1  1  ua   SRCA  ENB
             DA pmos 0.5 4    4  1  EN   EN    b
@@ -43,21 +52,27 @@ proc diplet::cell::bias_defaults {} {
             NB nmos 2   1    1  1  VSS  SINKB f
             NS nmos 2   1    1  1  VSS  SINKS f
         } \
-        serp        {w_um 0.5 l_um 11.5 n 10 dummies 1 plus x minus VSS} \
+        serps {
+            RH {type rhigh w_um 0.5 l_um 11.5 n 1  dummies 1 plus x minus h}
+            RC {type rppd  w_um 0.5 l_um 25   n 36 dummies 1 plus h minus VSS}
+            RP {type rppd  w_um 0.5 l_um 25   n 22 dummies 1 plus y minus VSS}
+        } \
         cap         {CA 10 10 a VSS} \
         ports       {VDD VSS EN ENB SINKA SINKB SINKS SRCA SRCB SRCS} \
-        probes      {a b x s t f ua ub us uf} \
+        probes      {a b x s t f ua ub us uf p y h k} \
         ptap_gap_um 0.4 \
         np_gap_um   1.0 \
         res_gap_um  1.5 \
         pin_w_um    0.3 \
         bus_w_um    0.4 \
         plan {
-            pmos_y_um 15.1
+            nmos_y_um   27.74
+            pmos_y_um   42.84
             bands {
+                B0 {{50.0 P2 P1}}
                 B1 {{0 DS QS}}
                 B2 {{0 DA QA}}
-                B3 {{8.76 DF P1 P2}}
+                B3 {{8.76 DF PB}}
                 B4 {{0 DB QB}}
                 B5 {{0 QF_a}}
                 B6 {{0 QF_b}}
@@ -65,18 +80,20 @@ proc diplet::cell::bias_defaults {} {
             hang {
                 {1.14  0 down  S4 S1}
                 {28.98 v right VF VS VB VA}
-                {45.9  0 right CB}
+                {45.9  0 right CP CB}
+                {86.34 0 right S7}
             }
-            nmos        {{0 ZF NA NF NB NS} {52.8 S3 S2 M1 M2}}
-            serp_um     {77.78 1.0}
-            cap_um      {1.0 1.4}
-            gate_segs   {{NA NF NB NS}}
-            gate_links  {{DS QS} {DA QA} {DF P1 P2} {DB QB}}
-            twins       {VF VS VB VA ZF M1 M2 S2 S3}
-            diodes      {P2 NF S4 S1}
-            gate_bus    {ENB 7.2 {VF VS VB VA}}
+            nmos        {{0 ZF NA NF NB NS} {31.2 MK S3 S2 M5 M1 M2 S5}}
+            serps_um    {{RC -0.1 0.2 vh} {RH 50.06 13.7 h} {RP 54.02 0.2 v}}
+            serp_straps {{RC PLUS RH MINUS}}
+            cap_um      {76.53 14.86 0}
+            gate_segs   {{NA NF NB NS} {M5 M1}}
+            gate_links  {{DS QS} {DA QA} {DF PB} {DB QB} {P2 P1}}
+            twins       {VF VS VB VA ZF MK S3 S2 M2 S5}
+            diodes      {P2 PB NF S4 S1 S7}
+            gate_bus    {ENB 34.94 {VF VS VB VA}}
             rail        VSS
-            buses_um    {x 5.0 s 1.0 b 6.2}
+            buses_um    {x 32.74 s 28.74 b 33.94}
             jogs_um {
                 ENB -0.5 {{gate_bus ENB} {g ZF}}
                 f   30.6 {{d VF} {g NA}}
@@ -88,17 +105,22 @@ proc diplet::cell::bias_defaults {} {
                 {ub  39.55 {s VB} {d QB}}
                 {ua  43.8  {s VA} {d QA}}
                 {EN  15.0  {d DS} {d DA} {d DF} {d DB}}
-                {b   72.0  {gm QS} {gm QA} {gm P1} {gm QB} {gm QF_a} {gm QF_b} {gm CB} {d M2} {bus b}}
-                {a   63.0  {d P1} {d M1} {bus a}}
-                {a   59.0  {g S2} {bus a}}
-                {a   74.7  {g M2} {bus a}}
-                {x   66.0  {g M1} {bus x}}
-                {x   73.35 {s M2} {bus x}}
-                {x   79.35 {serp PLUS} {bus x}}
-                {s   60.2  {d S2} {bus s}}
-                {s   55.8  {g S3} {bus s}}
+                {b   72.0  {gm QS} {gm QA} {d PB} {gm QB} {gm QF_a} {gm QF_b} {gm CB} {d M5} {bus b}}
+                {b   88.0  {s S7} {d M2} {bus b}}
+                {a   78.0  {d P1} {d M1} {bus a}}
+                {a   86.2  {g M2} {bus a}}
+                {p   53.9  {d P2} {gm CP} {d MK}}
+                {p   59.5  {gm CP} {d S3}}
+                {x   51.63 {g MK} {bus x} {serp RH PLUS}}
+                {x   62.2  {g S2} {bus x}}
+                {x   66.8  {g M5} {bus x}}
+                {x   84.4  {s M2} {bus x}}
+                {y   55.59 {s MK} {serp RP PLUS}}
+                {s   57.8  {g S3} {bus s}}
+                {s   64.1  {d S2} {bus s}}
+                {s   92.4  {g S5} {bus s}}
                 {s   27.0  {d S1} {bus s}}
-                {b   54.0  {d S3} {bus b}}
+                {k   90.2  {d S7} {d S5}}
                 {t   14.0  {d S4} {s S1}}
             }
         }]
@@ -146,19 +168,58 @@ proc diplet::cell::bias_check {params} {
         }
     }
 
-    # rows named elsewhere in the plan
+    # serpentines: sizes through the tiler's own check, nets, and each placed once
+    set serps [dict create]
+    dict for {name s} [dict get $params serps] {
+        diplet::util::check_name $who "serpentine name" $name
+        set keys {type w_um l_um n dummies plus minus}
+        if {[catch {dict size $s}] || [lsort [dict keys $s]] ne [lsort $keys]} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: serpentine $name '$s' is not {[join $keys { ... }] ...}"
+        }
+        set sp [diplet::tile::serpentine_check [dict create type [dict get $s type] \
+            w_um [dict get $s w_um] l_um [dict get $s l_um] n [dict get $s n] \
+            dummies [dict get $s dummies] name {}]]
+        foreach end {plus minus} {diplet::util::check_name $who "$name $end net" [dict get $s $end]}
+        dict set serps $name [dict merge $s [dict remove $sp name]]
+    }
+    dict set params serps $serps
+    set seen {}
+    foreach item [dict get $plan serps_um] {
+        lassign $item name - - orient
+        if {[llength $item] != 4 || $orient ni {0 v h vh}} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: serpentine placement '$item' is not {NAME x y 0|v|h|vh}"
+        }
+        if {![dict exists $serps $name]} {
+            return -code error -errorcode {DIPLET PARAM} "$who: the plan places $name, which is no serpentine"
+        }
+        lappend seen $name
+    }
+    foreach name [dict keys $serps] {
+        set n [llength [lsearch -all -exact $seen $name]]
+        if {$n != 1} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: serpentine $name is placed $n times in the plan (once is needed)"
+        }
+    }
+
+    # rows named elsewhere in the plan; the serpentine ends that pins stop on
     set named [concat {*}[dict get $plan gate_segs] {*}[dict get $plan gate_links] \
                    [dict get $plan twins] [dict get $plan diodes] \
                    [lindex [dict get $plan gate_bus] 2]]
-    set serp [dict get $params serp]
+    set wired {}
     foreach pin [dict get $plan pins_um] {
         foreach stop [lrange $pin 2 end] {
-            lassign $stop kind what
+            lassign $stop kind what end
             if {$kind in {s d g gm}} {lappend named $what}
-            if {$kind eq "serp" && [dict get $serp [string tolower $what]] ne [lindex $pin 0]} {
-                return -code error -errorcode {DIPLET PARAM} \
-                    "$who: the [lindex $pin 0] pin stops on the serpentine's $what end, which is\
-                     [dict get $serp [string tolower $what]]"
+            if {$kind eq "serp"} {
+                set net [bias_serp_end $who $serps $what $end]
+                if {$net ne [lindex $pin 0]} {
+                    return -code error -errorcode {DIPLET PARAM} \
+                        "$who: the [lindex $pin 0] pin stops on the serpentine $what's $end end, which is $net"
+                }
+                lappend wired [list $what $end]
             }
         }
     }
@@ -166,6 +227,21 @@ proc diplet::cell::bias_check {params} {
         if {$inst ni $want} {
             return -code error -errorcode {DIPLET PARAM} "$who: the plan names $inst, which is no row"
         }
+    }
+
+    # Metal1 straps join two serpentine ends of one net
+    foreach strap [dict get $plan serp_straps] {
+        if {[llength $strap] != 4} {
+            return -code error -errorcode {DIPLET PARAM} \
+                "$who: serpentine strap '$strap' is not {NAME END NAME END}"
+        }
+        lassign $strap a ea b eb
+        set na [bias_serp_end $who $serps $a $ea]
+        set nb [bias_serp_end $who $serps $b $eb]
+        if {$na ne $nb} {
+            return -code error -errorcode {DIPLET PARAM} "$who: the strap '$strap' joins $na and $nb"
+        }
+        lappend wired [list $a $ea] [list $b $eb]
     }
 
     # spacings and widths
@@ -178,41 +254,69 @@ proc diplet::cell::bias_check {params} {
         [expr {[$um vian_size] + 2 * [$um mn_endcap_via]}] "Vn.a + 2 x Mn.c1"
     diplet::util::check_um $who bus_w_um [dict get $params bus_w_um] [$um mn_w_min] Mn.a
 
-    # serpentine and capacitor
-    diplet::tile::serpentine_check [dict create type rhigh w_um [dict get $serp w_um] \
-        l_um [dict get $serp l_um] n [dict get $serp n] dummies [dict get $serp dummies] name {}]
+    # capacitor, placed as it is drawn or mirrored
     lassign [dict get $params cap] name w l top bottom
     diplet::util::check_name $who "cap name" $name
     foreach net [list $top $bottom] {diplet::util::check_name $who "$name net" $net}
     diplet::leaf::cmim_unit_check [dict create w_um $w l_um $l name {}]
+    set at [dict get $plan cap_um]
+    if {[llength $at] != 3 || [lindex $at 2] ni {0 h}
+            || ![string is double -strict [lindex $at 0]] || ![string is double -strict [lindex $at 1]]} {
+        return -code error -errorcode {DIPLET PARAM} "$who: capacitor placement '$at' is not {x y 0|h}"
+    }
 
-    # The serpentine's MINUS end and the capacitor's bottom plate are drawn down to the rail.
+    # The serpentine ends on the rail's net and the capacitor's bottom plate are drawn to the
+    # rail; every other serpentine end needs a strap or a pin.
     set rail [dict get $plan rail]
-    foreach {what net} [list "serpentine's minus" [dict get $serp minus] "$name bottom" $bottom] {
-        if {$net ne $rail} {
-            return -code error -errorcode {DIPLET PARAM} \
-                "$who: the $what net $net is not the rail's net $rail, to which it is drawn"
+    if {$bottom ne $rail} {
+        return -code error -errorcode {DIPLET PARAM} \
+            "$who: the $name bottom net $bottom is not the rail's net $rail, to which it is drawn"
+    }
+    dict for {sname s} $serps {
+        foreach end {PLUS MINUS} {
+            set net [dict get $s [string tolower $end]]
+            if {$net ne $rail && [list $sname $end] ni $wired} {
+                return -code error -errorcode {DIPLET PARAM} \
+                    "$who: the serpentine $sname's $end end ($net) is wired by nothing (no strap,\
+                     no pin, and it is not the rail's net $rail)"
+            }
         }
     }
     return $params
+}
+
+# The net of serpentine NAME's end END (PLUS or MINUS); an unknown serpentine or end is refused.
+proc diplet::cell::bias_serp_end {who serps name end} {
+    if {![dict exists $serps $name]} {
+        return -code error -errorcode {DIPLET PARAM} "$who: the plan names $name, which is no serpentine"
+    }
+    if {$end ni {PLUS MINUS}} {
+        return -code error -errorcode {DIPLET PARAM} \
+            "$who: serpentine $name has no end '$end' (PLUS or MINUS)"
+    }
+    return [dict get $serps $name [string tolower $end]]
 }
 
 # ---- floorplan ------------------------------------------------------------------------------
 
 # PMOS bands stack up from pmos_y_um, each band's rows abutting (ntap rings share their NWell).
 # Under the lowest band hang the start-up diodes (one under the other), the switches (turned over,
-# so that their gates face the ENB bus below them) and the holding capacitor CB, all abutting it;
-# the NMOS groups stand on the bottom edge, and the serpentine stands at the right with the
-# capacitor over it:
+# so that their gates face the ENB bus below them), the holding capacitors CP and CB, all abutting
+# it, and past its end the start-up diode S7, abutting CB; the NMOS groups stand at nmos_y_um on
+# the rail, and the serpentines stand under the rail, turned so that their ends face it, with the
+# capacitor over them:
+#   B0            P2 P1        the mirror of the PTAT branch (the diode P2 on p)
 #   B1  DS QS                  each band: the dummy on EN, then its copy
 #   B2  DA QA
-#   B3  DF P1 P2               the reference between the A and B copies
+#   B3  DF PB                  the copies' diode PB between the A and B copies
 #   B4  DB QB
 #   B5  QF_a                   the fold copy in two rows
 #   B6  QF_b
-#   S4/S1  VF VS VB VA  CB
-#   ZF NA NF NB NS        S3 S2 M1 M2   serpentine (capacitor over it)
-proc diplet::cell::bias_floorplan {params sd} {
+#   S4/S1  VF VS VB VA  CP CB  S7
+#   ZF NA NF NB NS   MK S3 S2 M5 M1 M2 S5
+#   ------------------------------------------------ rail (VSS)
+#   RC (R2's rppd, h to VSS)   RH (rhigh, x to h)   RP (R1, y to VSS)   capacitor over RP
+proc diplet::cell::bias_floorplan {params sds} {
     set plan [dict get $params plan]
     set gp [to_iu [dict get $params ptap_gap_um]]
 
@@ -254,54 +358,78 @@ proc diplet::cell::bias_floorplan {params sd} {
         }
     }
 
-    # NMOS groups on the bottom edge
+    # NMOS groups on the rail
+    set ny [to_iu [dict get $plan nmos_y_um]]
     foreach group [dict get $plan nmos] {
         set x [to_iu [lindex $group 0]]
         foreach inst [lrange $group 1 end] {
-            place $inst 0 $x 0
+            place $inst 0 $x $ny
             incr x [expr {[row $inst wid] + $gp}]
         }
     }
 
-    # serpentine
-    lassign [dict get $plan serp_um] sx sy
-    set sx [to_iu $sx]
-    set sy [to_iu $sy]
-    diplet::util::place [dict get $sd cell] 0 0 $sx $sy
-    lassign [lmap v [dict get $sd bbox_um] {to_iu $v}] - - sw sh
-    lassign [lmap v [dict get $sd halo_um] {to_iu $v}] hx hy
-    set serp [list [expr {$sx - $hx}] [expr {$sy - $hy}] [expr {$sx + $sw + $hx}] [expr {$sy + $sh + $hy}]]
+    # serpentines: each placed box (drawn shapes) and its halo, the reach of the layers that the
+    # completed GDS adds, and its ends in block coordinates
+    set boxes [dict create]
+    set halos [dict create]
+    set terms [dict create]
+    foreach item [dict get $plan serps_um] {
+        lassign $item name xu yu orient
+        set sd [dict get $sds $name]
+        set sx [to_iu $xu]
+        set sy [to_iu $yu]
+        lassign [lmap v [dict get $sd bbox_um] {to_iu $v}] - - sw sh
+        lassign [lmap v [dict get $sd halo_um] {to_iu $v}] hx hy
+        box values ${sx}i ${sy}i ${sx}i ${sy}i
+        getcell [dict get $sd cell] [dict get {0 0 v v h h vh 180} $orient]
+        select clear
+        dict set boxes $name [list $sx $sy [expr {$sx + $sw}] [expr {$sy + $sh}]]
+        dict set halos $name [list [expr {$sx - $hx}] [expr {$sy - $hy}] \
+                                   [expr {$sx + $sw + $hx}] [expr {$sy + $sh + $hy}]]
+        foreach t {PLUS MINUS} {
+            lassign [lmap v [dict get $sd terminals $t rect_um] {to_iu $v}] x1 y1 x2 y2
+            if {[string match *h* $orient]} {lassign [list [expr {$sw - $x2}] [expr {$sw - $x1}]] x1 x2}
+            if {[string match *v* $orient]} {lassign [list [expr {$sh - $y2}] [expr {$sh - $y1}]] y1 y2}
+            dict set terms $name $t [list [expr {$sx + $x1}] [expr {$sy + $y1}] \
+                                          [expr {$sx + $x2}] [expr {$sy + $y2}]]
+        }
+    }
 
-    bias_spacing $params $serp
+    bias_spacing $params $boxes $halos
     foreach inst [row_names] {row_holes $inst}
-    return [dict create serp $serp sx $sx sy $sy]
+    return [dict create serps $boxes serp_terms $terms nmos_y $ny]
 }
 
 # Every pair of rings keeps its gap: ptap rings the ptap gap, ntap rings touch (their NWells
 # merge) or keep NBL.b between the nBuLay that Magic writes over their NWells, and rings of the two
 # types np_gap_um.
-# The serpentine's implant and block layers keep res_gap_um from every ring.
-proc diplet::cell::bias_spacing {params serp} {
+# Each serpentine's implant and block layers (its halo) keep res_gap_um from every ring, and two
+# serpentines' drawn boxes keep the segments' own spacing across or along them.
+proc diplet::cell::bias_spacing {params boxes halos} {
     set gp  [to_iu [dict get $params ptap_gap_um]]
     set gnp [to_iu [dict get $params np_gap_um]]
     set gr  [to_iu [dict get $params res_gap_um]]
     set nbl [rule_iu nbl_space]
-    set boxes [dict create]
+    set rows [dict create]
     foreach inst [row_names] {
         set x0 [row $inst x0]
         set y0 [row $inst y0]
-        dict set boxes $inst [list $x0 $y0 [expr {$x0 + [row $inst wid]}] [expr {$y0 + [row $inst hgt]}]]
+        dict set rows $inst [list $x0 $y0 [expr {$x0 + [row $inst wid]}] [expr {$y0 + [row $inst hgt]}]]
     }
-    set insts [dict keys $boxes]
+    set gap {{a b} {
+        lassign $a ax1 ay1 ax2 ay2
+        lassign $b bx1 by1 bx2 by2
+        list [expr {max($bx1 - $ax2, $ax1 - $bx2)}] [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    }}
+    set insts [dict keys $rows]
     foreach a $insts {
-        lassign [dict get $boxes $a] ax1 ay1 ax2 ay2
-        foreach b [concat [lrange $insts [expr {[lsearch -exact $insts $a] + 1}] end] serp] {
-            lassign [expr {$b eq "serp" ? $serp : [dict get $boxes $b]}] bx1 by1 bx2 by2
-            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-            if {$dx < 0 && $dy < 0} {error "bias: rows $a and $b overlap"}
+        set others [concat [lrange $insts [expr {[lsearch -exact $insts $a] + 1}] end] [dict keys $halos]]
+        foreach b $others {
+            set serp [dict exists $halos $b]
+            lassign [apply $gap [dict get $rows $a] [expr {$serp ? [dict get $halos $b] : [dict get $rows $b]}]] dx dy
+            if {$dx < 0 && $dy < 0} {error "bias: [expr {$serp ? "row $a and serpentine" : "rows $a and"}] $b overlap"}
             set d [expr {hypot(max($dx, 0), max($dy, 0))}]
-            if {$b eq "serp"} {
+            if {$serp} {
                 set bad [expr {$d < $gr}]
                 set what "res_gap_um [dict get $params res_gap_um]"
             } elseif {[row $a tap] ne [row $b tap]} {
@@ -320,14 +448,30 @@ proc diplet::cell::bias_spacing {params serp} {
             }
         }
     }
+    set names [dict keys $boxes]
+    foreach a $names {
+        foreach b [lrange $names [expr {[lsearch -exact $names $a] + 1}] end] {
+            lassign [apply $gap [dict get $boxes $a] [dict get $boxes $b]] dx dy
+            set sa [diplet::leaf::polyres_space [dict get $params serps $a type]]
+            set sb [diplet::leaf::polyres_space [dict get $params serps $b type]]
+            set sx [expr {max([lindex $sa 0], [lindex $sb 0])}]
+            set sy [expr {max([lindex $sa 1], [lindex $sb 1])}]
+            if {$dx < $sx && $dy < $sy} {
+                error "bias: serpentines $a and $b lie closer than their segments' spacing\
+                       ([diplet::util::num [diplet::rules::iu_to_um $sx]] um across,\
+                       [diplet::util::num [diplet::rules::iu_to_um $sy]] um along)"
+            }
+        }
+    }
 }
 
 # ---- supplies -------------------------------------------------------------------------------
 
 # Source jumpers of the rows whose source is their ring's net, Via1 from the S straps onto the D
-# bar of the rows whose source and drain are one net, the rail along the bottom edge under the
-# NMOS rings, and the serpentine's and the capacitor's bottom ends down to it. Returns the rail.
-proc diplet::cell::bias_supplies {params fp sd caps} {
+# bar of the rows whose source and drain are one net, the rail along the NMOS rings' bottom edge,
+# the serpentine ends on the rail's net up to it in Metal1 and the capacitor's bottom plate in
+# Metal2, and the Metal1 straps between serpentine ends. Returns the rail and the straps by net.
+proc diplet::cell::bias_supplies {params fp caps} {
     foreach inst [row_names] {
         if {[row $inst S] eq [row $inst ring_net]} {slab $inst}
         if {[row $inst S] eq [row $inst D]} {
@@ -338,27 +482,57 @@ proc diplet::cell::bias_supplies {params fp sd caps} {
         }
     }
 
-    # rail
+    # rail, under every ptap ring and over every end that it takes
     set net [dict get $params plan rail]
     set t [expr {[rule_iu cont_size] + 2 * [rule_iu diff_enc_cont]}]
-    lassign [lmap v [dict get $sd terminals MINUS rect_um] {to_iu $v}] mx1 - mx2 my2
-    set sx [dict get $fp sx]
-    set sy [dict get $fp sy]
-    set x1 [tcl::mathfunc::min {*}[lmap inst [row_names] {
+    set ny [dict get $fp nmos_y]
+    set ends {}
+    dict for {name s} [dict get $params serps] {
+        foreach end {PLUS MINUS} {
+            if {[dict get $s [string tolower $end]] eq $net} {
+                lappend ends [dict get $fp serp_terms $name $end]
+            }
+        }
+    }
+    set xs1 {}
+    set xs2 {}
+    foreach inst [row_names] {
         if {[row $inst tap] ne "ptap"} continue
-        row $inst x0
-    }]]
-    lassign [dict get $caps MINUS] cx1 - cx2 cy2
-    set x2 [expr {max($sx + $mx2, $cx2)}]
-    set rail [diplet::route::wire m1 $net [list $x1 0 $x2 $t]]
+        lappend xs1 [row $inst x0]
+        lappend xs2 [expr {[row $inst x0] + [row $inst wid]}]
+    }
+    lassign [dict get $caps MINUS] cx1 cy1 cx2 cy2
+    foreach r [concat $ends [list [dict get $caps MINUS]]] {
+        lappend xs1 [lindex $r 0]
+        lappend xs2 [lindex $r 2]
+    }
+    set rail [diplet::route::wire m1 $net [list [tcl::mathfunc::min {*}$xs1] $ny \
+                                            [tcl::mathfunc::max {*}$xs2] [expr {$ny + $t}]]]
 
-    # serpentine's bottom end
-    diplet::route::wire m1 $net [list [expr {$sx + $mx1}] $t [expr {$sx + $mx2}] [expr {$sy + $my2}]]
+    # serpentine ends on the rail's net
+    foreach r $ends {
+        lassign $r x1 y1 x2 y2
+        diplet::route::wire m1 $net [list $x1 [expr {min($y1, $ny)}] $x2 [expr {max($y2, $ny + $t)}]]
+    }
 
-    # capacitor's bottom plate: its Metal2 pad straight down over the serpentine to the rail
-    diplet::route::wire m2 $net [list $cx1 0 $cx2 $cy2]
-    diplet::route::via via1 $net [diplet::route::via_in [list $cx1 0 $cx2 $t] $rail]
-    return $rail
+    # capacitor's bottom plate: its Metal2 pad straight to the rail
+    diplet::route::wire m2 $net [list $cx1 [expr {min($cy1, $ny)}] $cx2 [expr {max($cy2, $ny + $t)}]]
+    diplet::route::via via1 $net [diplet::route::via_in [list $cx1 $ny $cx2 [expr {$ny + $t}]] $rail]
+
+    # straps between serpentine ends, which lie at one height
+    set straps [dict create]
+    foreach strap [dict get $params plan serp_straps] {
+        lassign $strap a ea b eb
+        lassign [dict get $fp serp_terms $a $ea] ax1 ay1 ax2 ay2
+        lassign [dict get $fp serp_terms $b $eb] bx1 by1 bx2 by2
+        if {$ay1 != $by1 || $ay2 != $by2} {
+            error "bias: the strap '$strap' joins ends at different heights"
+        }
+        set snet [dict get $params serps $a [string tolower $ea]]
+        dict lappend straps $snet [diplet::route::wire m1 $snet \
+            [list [expr {min($ax1, $bx1)}] $ay1 [expr {max($ax2, $bx2)}] $ay2]]
+    }
+    return [dict create rail $rail straps $straps]
 }
 
 # ---- gates ----------------------------------------------------------------------------------
@@ -423,8 +597,8 @@ proc diplet::cell::bias_gates {params} {
 # ---- lines ----------------------------------------------------------------------------------
 
 # The stop of a pin at X as route::pin takes it: a row's D bar or gate twin (Metal2), its G bar
-# (Metal1, the pad grown away from the D bar), its S bar (a Metal2 pad of its own), the
-# serpentine's end pad, or a bus (Metal4).
+# (Metal1, the pad grown away from the D bar), its S bar (a Metal2 pad of its own), a
+# serpentine's end pad ({serp NAME END}, the Metal2 pad grown down from it), or a bus (Metal4).
 proc diplet::cell::bias_stop {params fp gates buses x stop} {
     lassign $stop kind what
     switch -- $kind {
@@ -434,7 +608,7 @@ proc diplet::cell::bias_stop {params fp gates buses x stop} {
         s    {return [list m2 [bias_source_pad $params $what $x]]}
         bus  {return [list m4 [dict get $buses $what]]}
         serp {
-            set r [dict get $fp serp_terms $what]
+            set r [dict get $fp serp_terms $what [lindex $stop 2]]
             return [list m1 $r [expr {[lindex $r 3] + 1}]]
         }
     }
@@ -534,29 +708,23 @@ proc diplet::cell::bias_draw {params} {
     diplet::place::reset
     diplet::route::reset
     rows [dict get $params devs]
-    set s [dict get $params serp]
-    set sd [diplet::tile::serpentine type rhigh w_um [dict get $s w_um] l_um [dict get $s l_um] \
-                n [dict get $s n] dummies [dict get $s dummies]]
+    set sds [dict create]
+    dict for {name s} [dict get $params serps] {
+        dict set sds $name [diplet::tile::serpentine type [dict get $s type] w_um [dict get $s w_um] \
+                                l_um [dict get $s l_um] n [dict get $s n] dummies [dict get $s dummies]]
+    }
     lassign [dict get $params cap] name w l
     set cd [diplet::leaf::cmim_unit w_um $w l_um $l]
     diplet::util::open_cell bias
-    set fp [bias_floorplan $params $sd]
+    set fp [bias_floorplan $params $sds]
 
-    # Serpentine ends in block coordinates, and the capacitor mirrored over the serpentine so that
-    # its top plate lies on the side of the reference.
-    set terms [dict create]
-    foreach t {PLUS MINUS} {
-        lassign [lmap v [dict get $sd terminals $t rect_um] {to_iu $v}] x1 y1 x2 y2
-        dict set terms $t [list [expr {$x1 + [dict get $fp sx]}] [expr {$y1 + [dict get $fp sy]}] \
-                               [expr {$x2 + [dict get $fp sx]}] [expr {$y2 + [dict get $fp sy]}]]
-    }
-    dict set fp serp_terms $terms
-    lassign [dict get $params plan cap_um] dx dy
-    set caps [cap $cd [expr {[dict get $fp sx] + [to_iu $dx]}] \
-                  [expr {[dict get $fp sy] + [to_iu $dy]}] h]
+    # the capacitor over the serpentines
+    lassign [dict get $params plan cap_um] cx cy corient
+    set caps [cap $cd [to_iu $cx] [to_iu $cy] $corient]
 
     bridges [bridge_reach [dict get $params ptap_gap_um]]
-    set rail [bias_supplies $params $fp $sd $caps]
+    set sup [bias_supplies $params $fp $caps]
+    set rail [dict get $sup rail]
     set gates [bias_gates $params]
     set jogs [bias_jogs $params $gates]
     set gates [dict get $jogs gates]
@@ -591,7 +759,11 @@ proc diplet::cell::bias_draw {params} {
         ua    [list m3 [lindex [dict get $pins ua] 0]] \
         ub    [list m3 [lindex [dict get $pins ub] 0]] \
         us    [list m3 [lindex [dict get $pins us] 0]] \
-        uf    [list m3 [lindex [dict get $pins uf] 0]]]
+        uf    [list m3 [lindex [dict get $pins uf] 0]] \
+        p     [list m3 [lindex [dict get $pins p] 0]] \
+        y     [list m3 [lindex [dict get $pins y] 0]] \
+        h     [list m1 [lindex [dict get $sup straps h] 0]] \
+        k     [list m3 [lindex [dict get $pins k] 0]]]
     labels [dict get $params ports] [dict get $params probes] $where
     diplet::route::paint_vias
     return [dict create fp $fp]
