@@ -172,17 +172,17 @@ proc bias_schematic_dummies {sch} {
 
 # ---- the design ------------------------------------------------------------------------------
 
-test bias-check-design {the defaults are accepted: 32 devices, QF in two rows} -body {
+test bias-check-design {the defaults are accepted: 33 devices, QF in two rows} -body {
     set p [diplet::cell::bias_check [bias_params]]
     list [dict size [dict get $p devs]] [dict get $p devs QF rows] [dict get $p devs QF nf]
-} -result {32 2 32}
+} -result {33 2 32}
 
 test bias-schematic-devices {the device table holds the schematic's devices, nets and sizes} -body {
     set sch [bias_schematic $bias_spice]
     set table [bias_table_mos [diplet::cell::bias_check [bias_params]]]
     set want [bias_schematic_mos $sch]
     list [llength $want] [expr {$table eq $want}]
-} -result {32 1}
+} -result {33 1}
 
 test bias-schematic-ports {the generator labels the schematic's ports in its order} -body {
     set sch [bias_schematic $bias_spice]
@@ -194,7 +194,7 @@ test bias-schematic-dummies {the schematic lists exactly the end dummies of the 
     set want [bias_implied_dummies [diplet::cell::bias_check [bias_params]]]
     set have [bias_schematic_dummies $sch]
     list [llength $want] [expr {$have eq $want}]
-} -result {66 1}
+} -result {68 1}
 
 test bias-schematic-dummies-miss {a schematic with one dummy line fewer does not agree} -body {
     set sch [bias_schematic $bias_spice]

@@ -62,7 +62,7 @@ proc ::hb::param_value {text name} {
 test sizing-bias-parse-real {the recorded run (bias_real.txt, the whole log) gives every figure once at 27 C} -body {
     set f [diplet::sizing::bias_read [::hb::case bias_real.txt]]
     list [lsort [dict keys $f]] [dict get $f temp_c] [dict get $f iref_nom_ua] [dict get $f bias_sinka_ua]
-} -result [list [lsort $diplet::sizing::bias_figures] 27.0 8.14309 8.252]
+} -result [list [lsort $diplet::sizing::bias_figures] 27.0 8.1431 8.25201]
 
 test sizing-bias-parse-missing {a run without its iref_nom_ua line fails} -body {
     diplet::sizing::bias_read [::hb::case bias_missing.txt]
@@ -182,9 +182,9 @@ test sizing-bias-param-text {sizing.param carries the bias run's iref_nom_ua onc
     set nominal [diplet::sizing::bias_nominal [diplet::sizing::bias_read [::hb::case bias_real.txt]]]
     set t [diplet::sizing::param_text $in {itail_ma 5.912} sizing/run.tcl $nominal]
     list [::hb::param_value $t iref_nom_ua] \
-        [regexp -line {^\* nominal at tt 27 C \(mos_tt, res_typ, cap_typ\) by an ngspice run of sizing/bias.sp\n\.param iref_nom_ua = 8.14309$} $t] \
+        [regexp -line {^\* nominal at tt 27 C \(mos_tt, res_typ, cap_typ\) by an ngspice run of sizing/bias.sp\n\.param iref_nom_ua = 8.1431$} $t] \
         [::hb::param_value $t itail_ma]
-} -result {8.14309 1 5.912}
+} -result {8.1431 1 5.912}
 
 test sizing-bias-param-text-garbled {sizing.param refuses a garbled nominal} -body {
     diplet::sizing::param_text [::hb::inputs] {} sizing/run.tcl {iref_nom_ua 8.l5}

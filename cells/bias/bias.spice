@@ -88,10 +88,12 @@ XCB  VDD b   VDD VDD sg13_lv_pmos w=5u l=4u ng=2
 XCA  a   VSS cap_cmim w=10u l=10u
 
 * ---- start-up ----------------------------------------------------------------------------
-* Two long diodes pull s up with a few tens of nA. XS3 then pulls p down to start the loop,
-* and XS5 pulls b down through the diode XS7, which keeps b above M2's source so that M2 can
-* always lift x. XS2 holds s low once x stands at the loop's own Vgs; a sense on a would let
-* go at ss -20 C while the loop still crept up from a few nA on a slow ramp.
+* Two long diodes pull s up with a few tens of nA, and XCS lifts s with a fast ramp, where the
+* diodes alone leave it near 0.35 V at ss -20 C. XS3 then pulls p down to start the loop, and
+* XS5 pulls b down through the diode XS7, which keeps b above M2's source so that M2 can always
+* lift x. XS2 holds s low once x stands at the loop's own Vgs; a sense on a would let go at
+* ss -20 C while the loop still crept up from a few nA on a slow ramp.
+XCS  VDD s   VDD VDD sg13_lv_pmos w=2u l=4u ng=4
 XS4  t   t   VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1
 XS1  s   s   t   VDD sg13_lv_pmos w=0.3u l=8u ng=1
 XS2  s   x   VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1
@@ -100,7 +102,7 @@ XS7  k   k   b   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XS5  k   s   VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * ---- source branches ---------------------------------------------------------------------
-* Each copy is 12 units of P2 behind a switch. Its dummy (S/D on EN) is a third of the copy,
+* Each copy is 12 units of PB behind a switch. Its dummy (S/D on EN) is a third of the copy,
 * so the channel charge that the copy gives up on waking is taken back from b.
 XQA  ua  b   VDD VDD sg13_lv_pmos w=6u l=4u ng=12
 XVA  SRCA ENB ua VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -144,6 +146,7 @@ XDPB_s VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 XDPB_d b   VDD b   VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 XDCP VDD VDD VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1 m=2
 XDCB VDD VDD VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1 m=2
+XDCS VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=2
 XDS4_s VDD VDD VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1 m=1
 XDS4_d t   VDD t   VDD sg13_lv_pmos w=0.3u l=8u ng=1 m=1
 XDS1_s t   VDD t   VDD sg13_lv_pmos w=0.3u l=8u ng=1 m=1

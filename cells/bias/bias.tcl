@@ -28,6 +28,7 @@ proc diplet::cell::bias_defaults {} {
             PB pmos 0.5 4    1  1  VDD  b     b
             CP pmos 2.5 4    2  1  VDD  VDD   p
             CB pmos 2.5 4    2  1  VDD  VDD   b
+            CS pmos 0.5 4    4  1  VDD  VDD   s
             S4 pmos 0.3 8    1  1  VDD  t     t
             S1 pmos 0.3 8    1  1  t    s     s
             S2 nmos 5   0.5  1  1  VSS  s     x
@@ -69,7 +70,7 @@ proc diplet::cell::bias_defaults {} {
             nmos_y_um   27.74
             pmos_y_um   42.84
             bands {
-                B0 {{50.0 P2 P1}}
+                B0 {{14.0 CS} {50.0 P2 P1}}
                 B1 {{0 DS QS}}
                 B2 {{0 DA QA}}
                 B3 {{8.76 DF PB}}
@@ -119,7 +120,7 @@ proc diplet::cell::bias_defaults {} {
                 {s   57.8  {g S3} {bus s}}
                 {s   64.1  {d S2} {bus s}}
                 {s   92.4  {g S5} {bus s}}
-                {s   27.0  {d S1} {bus s}}
+                {s   27.0  {d S1} {gm CS} {bus s}}
                 {k   90.2  {d S7} {d S5}}
                 {t   14.0  {d S4} {s S1}}
             }
@@ -305,7 +306,7 @@ proc diplet::cell::bias_serp_end {who serps name end} {
 # it, and past its end the start-up diode S7, abutting CB; the NMOS groups stand at nmos_y_um on
 # the rail, and the serpentines stand under the rail, turned so that their ends face it, with the
 # capacitor over them:
-#   B0            P2 P1        the mirror of the PTAT branch (the diode P2 on p)
+#   B0  CS        P2 P1        the start-up's ramp capacitor, the mirror of the PTAT branch
 #   B1  DS QS                  each band: the dummy on EN, then its copy
 #   B2  DA QA
 #   B3  DF PB                  the copies' diode PB between the A and B copies
