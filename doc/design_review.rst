@@ -5,7 +5,9 @@ This table holds every finding of the design review of the architecture, the one
 second review of the plan, and the findings of the shaper's change review. Findings 1 to 9 come from
 the first round, findings 10 to 12 from the change review after the first shaper landed, case 1 from
 the second review, findings 13 to 17 from the review of the balanced shaper before its layout,
-and findings 18 to 20 and 22 from the change review before the whole block.
+findings 18 to 20 and 22 from the change review before the whole block, and finding 23 from the
+crossings of passives against transistors that the specification asks for before the corners count
+as closed.
 Each entry gives the case that fails, its severity, the fix or the reason for none, the test or run
 that covers it, and its state with its result and the commit of the run that gave it. Severity is
 high when a row of the specification cannot be met without the fix, medium when a row is at risk
@@ -98,12 +100,11 @@ The entries are listed below in the order of the review.
        current distributed to the mirrors.
      - iref bench at every corner point on the schematic, then on the extracted bias cell. Three
        attempts are recorded before the row may stay unmet.
-     - Built and met. Three attempts are tabulated on the schematic (Bias reference, section 5,
-       ``tclsh doc/bias_study.tcl``): the plain multiplier spans 0.605 to 1.967, half of its
-       resistance in series rppd 0.680 to 1.610, and the Vgs/R loop with rhigh 0.879 to 1.181.
-       The cell uses the Vgs/R loop. Its delivered current (source branch A over iref_nom) is
-       0.866 to 1.172 over the 15 extracted points (``signoff run signoff/pulsegen.toml`` in a
-       copy of the working tree of the commit that added the cell).
+     - Built and met. The attempts are tabulated on the schematic at the 15 points and the two
+       crossings of passives against transistors (Bias reference, section 5, ``tclsh
+       doc/bias_study.tcl``). The cell sums a PTAT beta multiplier and a Vgs/R branch on rppd. Its
+       delivered current (source branch A over iref_nom) is 0.944 to 1.149 over the 15 extracted
+       points and 0.851 to 1.199 at the crossings (clean-clone CI run at commit 51a6160).
    * - 5
      - Source of the iref nominal. A nominal typed into the bench drifts from the design and can
        hide an error of a factor of 2.
@@ -341,12 +342,12 @@ The entries are listed below in the order of the review.
      - Per-point targets: at least 0.85 of nominal at ss 85 C, at most about 1.2 at ff 85 C.
      - Project rows iref_ss85 and iref_ff85 on the iref testbench, and the 15-point tables of
        Bias reference, sections 4 and 5.
-     - Met for the reference on the extracted layout: 0.912 at ss 85 C and 1.127 at ff 85 C. The
-       delivered currents (Local mirrors, section 4) are 1.02 and 0.97 of 240 uA at ss 85 C for
-       the generators, and 1.40, 1.31 and 1.18 (shaper) at ff 85 C, over the 1.2 target, with the
-       preview's charge at 39.6 pC there. The sizing T0 check now runs at ss, wcs, 85 C on the
-       schematics of the bias network: t0_est_ps 468.7, margin 181.3 ps (build/sizing/tpg.txt in
-       the same copy). The widest point of the preview moved to ss -20 C, where the wake, not the
+     - Met for the reference on the extracted layout: 0.944 at ss 85 C and 1.149 at ff 85 C
+       (clean-clone CI run at commit 51a6160). The delivered currents (Local mirrors, section 4)
+       are 1.05 and 0.99 of 240 uA at ss 85 C for the generators, and 1.42, 1.33 and 1.20 (shaper)
+       at ff 85 C, over the 1.2 target, with the preview's charge at 39.9 pC there. The sizing T0
+       check now runs at ss, wcs, 85 C on the schematics of the bias network: t0_est_ps 464.0,
+       margin 186.0 ps (build/sizing/tpg.txt in the same run). The widest point of the preview moved to ss -20 C, where the wake, not the
        settled current, sets T0 (Preview of the monocycle, section 2).
    * - 20
      - The standby budget has no room for the reference as described.
@@ -355,9 +356,10 @@ The entries are listed below in the order of the review.
        (local mirrors) and 0.2 uA (wake control) at ff 85 C: 2.5 uA.
      - Project row bias_always_on (iref testbench, EN low, ff 85 C); the standby bench comes with
        the whole block.
-     - Met: 1.797 uA on the extracted layout. The mirrors' allowance is measured: 0.521 uA at ff
-       85 C, over its 0.35 uA (stretch row mirrors_sleep); the sum with the monocycle path's 0.947
-       uA is 3.265 uA. The wake control's allowance is not yet measured.
+     - Met: 1.761 uA on the extracted layout (clean-clone CI run at commit 51a6160). The mirrors'
+       allowance is measured: 0.521 uA at ff 85 C, over its 0.35 uA (stretch row mirrors_sleep);
+       the sum with the monocycle path's 0.947 uA is 3.229 uA. The wake control's allowance is not
+       yet measured.
    * - 22
      - Start-up and iref run on a reference without its load.
      - High (startup rows, fault)
@@ -366,15 +368,28 @@ The entries are listed below in the order of the review.
        is 300 ns after the ramp.
      - Rows startup_slow and startup_fast, and the fault entries no_startup_slow and
        no_startup_fast (tests/faults/no_startup.patch).
-     - Rows met at the 15 extracted points (slow 0.878 to 1.182, fast 2.385 to 3.296), and both
-       entries caught (``signoff run signoff/pulsegen.toml`` in a copy of the working tree of the
-       commit that added the cell): the copy without start-up reads at most 0.0008 of nominal on
-       the fast ramp at every point, and stays at zero on the slow ramp at nine points. At ff 85 C
-       it carries 0.017 of nominal 3 us (ten reading times) after the fast ramp, so it is leaving
-       zero by then (Bias reference, section 6).
+     - Rows met at the 15 extracted points (slow 0.950 to 1.167, fast 1.063 to 1.695), and both
+       entries caught (clean-clone CI run at commit 51a6160): the copy without start-up reads at
+       most 0.0008 of nominal on the fast ramp at every point, and stays at zero on the slow ramp
+       at three points. At ff 85 C leakage starts it about 1 us after the fast ramp (0.157 of
+       nominal at 1 us, 1.066 at 3 us), so it does not stay at zero for ten reading times
+       (Bias reference, section 6).
+   * - 23
+     - Vgs/R reference on rhigh: 0.561 to 1.727 of nominal with passives against transistors.
+     - High (iref_cross)
+     - rppd sets the current: PTAT beta multiplier plus Vgs/R branch.
+     - Row iref_cross.
+     - Met: 0.851 to 1.199 (CI at 51a6160).
 
 2. CI wall time (finding 9)
 ---------------------------
+
+``bash .ci/run`` was run on a clean clone at commit 51a6160 with an empty environment (``env -i``,
+keeping only PATH and PYTHON_EXE, HOME an empty folder) on eight cores, not pinned. It passed in
+14 min 33 s by its own clock (``time``: 84 min 43 s of user CPU), with the redrawn bias cell and
+the third configuration, signoff/pulsegen_cross.toml: 639 tests passed with one listed miss, the
+pulsegen spec check took 514 s, prims and pulsegen ended SIGNOFF OPEN and pulsegen_cross SIGNOFF
+PASS. It was not timed on two cores; its CPU time alone is about 42 min over two cores.
 
 ``bash .ci/run`` was run on a clean clone at commit 45742ea with an empty environment (``env -i``,
 keeping only PATH and PYTHON_EXE, HOME an empty folder) on eight cores, not pinned. It passed in

@@ -35,32 +35,32 @@ the row fails. The testbench also writes the waveforms of GO, C, D and Vout into
 (preview_wave.txt) for the plot of section 3.
 
 ## 2. Results
-The figures in this section come from `signoff run signoff/pulsegen.toml` in a copy of the tree at
-commit 45742ea, on the bias network's own currents. The table of all 15 corner points is
+The figures in this section come from `signoff run signoff/pulsegen.toml` in the clean-clone CI run
+at commit 51a6160, on the bias network's own currents. The table of all 15 corner points is
 doc/preview_table.md, which doc/bench_table.tcl generates from the run logs. The project's rows on
 this testbench are summarised below with their worst value over the 15 corner points.
 
 | row | limit | worst (extracted, 15 points) | where | bench sources, commit 8b3aef5 |
 |---|---|---|---|---|
-| preview_swing | >= 600 mV | 686.2 mV (686.2 to 919.6) | ss 85 C | 692.1 mV, ss 85 C |
-| preview_t0 | <= 700 ps | 723.0 ps (425.2 to 723.0) | ss -20 C | 643.2 ps, ss 85 C |
-| preview_lobe_ratio | 0.75 to 1.33 | 1.011 (0.998 to 1.011) | fs -20 C | 1.024, fs -20 C |
-| preview_residual | <= 10% | 0.062% | ss 27 C | 0.076%, ss -20 C |
-| preview_q_pulse | <= 43 pC | 39.6 pC (24.1 to 39.6) | ff 85 C | 36.1 pC, fs -20 C |
+| preview_swing | >= 600 mV | 682.5 mV (682.5 to 926.8) | ss 85 C | 692.1 mV, ss 85 C |
+| preview_t0 | <= 700 ps | 710.6 ps (428.6 to 710.6) | ss -20 C | 643.2 ps, ss 85 C |
+| preview_lobe_ratio | 0.75 to 1.33 | 1.013 (1.004 to 1.013) | fs -20 C | 1.024, fs -20 C |
+| preview_residual | <= 10% | 0.081% | ss 27 C | 0.076%, ss -20 C |
+| preview_q_pulse | <= 43 pC | 39.9 pC (24.9 to 39.9) | ff 85 C | 36.1 pC, fs -20 C |
 
-Row preview_t0 is missed at one point, ss -20 C (723.0 ps; ss 27 C gives 696.1 ps, ss 85 C 686.9
+Row preview_t0 is missed at one point, ss -20 C (710.6 ps; ss 27 C gives 692.3 ps, ss 85 C 684.4
 ps), so it is a stretch row now; the other rows are met at every point and stay binding. The
-delivered currents at GO are 0.935 to 1.087 of their settled values (Local mirrors, section 5).
+delivered currents at GO are 0.942 to 1.086 of their settled values (Local mirrors, section 5).
 
-The widest point moved from ss 85 C to ss -20 C. There the chain's tau is 326.2 ps, against 251.8 ps
-on bench sources, while the settled inputs are 0.96 and 0.94 of 240 uA. Run with the same layouts
-and GO 6 ns or 10 ns after EN (scratch runs at ss -20 C), T0 is 658.5 and 633.1 ps and tau 273.9 and
-256.7 ps: the extra width is the wake. At a cold corner the generators' mirror gates (1.3 to 1.7 pF)
+The widest point moved from ss 85 C to ss -20 C. There the chain's tau is 316.2 ps, against 251.8 ps
+on bench sources, while the settled inputs are 1.01 and 0.98 of 240 uA. Run with the same layouts
+and GO 6 ns or 10 ns after EN (scratch runs at ss -20 C on the reference before commit 0356773), T0
+is 658.5 and 633.1 ps and tau 273.9 and 256.7 ps: the extra width is the wake. At a cold corner the generators' mirror gates (1.3 to 1.7 pF)
 and the chain's starving gates still move at GO, because the bias network's currents rise over the
 first ns after EN where bench sources stepped at once. Raising paths a and b from 30 to 35 (the
 committed ratio) took T0 at ss -20 C from 737.3 ps (a sign-off run of a copy before that change) to
-723.0 ps, and twice to four times the pre-charge on the generators' pins gave 718.4 and 713.1 ps
-(scratch runs, not committed). Plan: the pre-charge timed so that it grows when cold
+723.0 ps on that reference, and twice to four times the pre-charge on the generators' pins gave
+718.4 and 713.1 ps (scratch runs, not committed). Plan: the pre-charge timed so that it grows when cold
 (Local mirrors, section 5), and the settle delay of the wake block set from this testbench's T0 at
 ss -20 C within the charge budget; the block's row t0 stays pending until the pulse testbench.
 
@@ -71,7 +71,7 @@ generator (row tpg_q_pulse); the bias network's own awake current now counts in 
 The plot below shows C, D and the output at tt 27 C from the run of section 2, with GO's midpoint
 at 0 ns. doc/preview_plot.tcl draws it from the waveform file of that run
 (`tclsh doc/preview_plot.tcl build/signoff/pulsegen/spec/preview/tt_temp_27/preview_wave.txt
-doc/preview_tt27.svg 45742ea`); the waveform itself is not kept.
+doc/preview_tt27.svg 51a6160`); the waveform itself is not kept.
 
 ![Preview monocycle at tt 27 C](preview_tt27.svg)
 
@@ -86,7 +86,7 @@ knee, loses little swing (3% at tt -20 C). This is the case of the Design review
 the fault's entries on spec:t0 and spec:swing come with the whole block's testbench.
 
 ## 5. Open points
-- T0 is 23.0 ps over its row at ss -20 C on the bias network's own currents (section 2); it had 57
+- T0 is 10.6 ps over its row at ss -20 C on the bias network's own currents (section 2); it had 57
   ps of margin at ss 85 C on bench sources.
 - Two extractions of the same layouts name the nets' pieces differently, and the figures move a
   little. Two sign-off runs of the same layouts, at commit 8b3aef5 and in the working tree just
