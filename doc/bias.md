@@ -140,6 +140,13 @@ larger currents; this is not yet a row.
 Note that branch_mismatch reads two delivered branches (SRCB over SRCA), not the reference's own
 branches: the extracted netlist gives no way to read a current inside the cell.
 
+The pulse at the crossings was checked on the preview testbench (Preview of the monocycle), run by
+`signoff sim` at ss with bcs passives through a configuration of the preview's cells on the
+crossing corners that is not kept. The swing is 657.1 mV at -20 C and 639.7 mV at 85 C at commit
+51a6160, against 657.4 and 614.8 mV with the previous reference (the same run at commit aab7e83),
+and T0 is 654.6 and 648.9 ps. At ff with wcs passives (51a6160 only) the swing is 950.8 and 815.5
+mV and T0 455.0 and 445.1 ps.
+
 ## 5. The compensation and its attempts
 Each table below gives the current over its tt 27 C value at the 15 corner points and at the two
 crossings of section 4, made by `tclsh doc/bias_study.tcl doc/bias_study/NAME.sp` at the commit of
