@@ -8,7 +8,8 @@ always-on bias network. Built so far: the leaf cells (MOS finger row with end du
 corner, cap_cmim unit, rppd and rhigh segments), the tap-ring, serpentine and interdigitated mirror
 tilers, the row placement helpers, the sizing code, the shaper, the triangle pulse generator, the delay
 chain, the bias reference with its switched intermediate branches, and the cascoded local mirrors that
-feed both generators and the shaper from it.
+feed both generators and the shaper from it. VDD is 1.2 V. No supply tolerance is specified or
+characterised, and at 10% below 1.2 V the pulse fails its swing, T0 and lobe-ratio rows at ss, -20 C.
 
 ## Quick start (fresh machine)
 

@@ -38,7 +38,7 @@ The ports are listed below in the order the layout labels them.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V supply and ground |
+| VDD, VSS | supply | 1.2 V supply and ground, no tolerance characterised |
 | EN, ENB | input | enable of the intermediate branches (asserted high) and its complement |
 | SINKA, SINKB, SINKS | output | current sinks for the local mirrors of generator A, generator B and the shaper |
 | SRCA, SRCB, SRCS | output | current sources for the local mirrors of generator A, generator B and the shaper |

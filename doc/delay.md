@@ -13,7 +13,7 @@ The ports are listed below in the order the layout labels them.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V supply and ground |
+| VDD, VSS | supply | 1.2 V supply and ground, no tolerance characterised |
 | IN | input | GO |
 | OUT | output | GO delayed by tau, to TPG B's GO |
 | EN, ENB | input | enable (asserted high) and its complement |

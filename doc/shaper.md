@@ -10,7 +10,7 @@ The ports are listed below in the order the layout labels them.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V supply and ground |
+| VDD, VSS | supply | 1.2 V supply and ground, no tolerance characterised |
 | C | input | first triangle, coupled to gn1 and gp1 (drains on OUTN) |
 | D | input | second triangle, coupled to gn2 and gp2 (drains on OUTP) |
 | OUTP, OUTN | output | differential output, 100 ohm across them |

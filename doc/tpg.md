@@ -12,7 +12,7 @@ The ports are listed below in the order the layout labels them.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V supply and ground |
+| VDD, VSS | supply | 1.2 V supply and ground, no tolerance characterised |
 | OUT | output | the triangle, held at VSS outside its own ramps |
 | GO | input | start; the ramp begins two inverter delays and a NAND delay after its rising edge |
 | EN, ENB | input | enable (asserted high) and its complement |
